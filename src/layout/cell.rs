@@ -1,0 +1,75 @@
+//! A flat cell of painted rectangles and labelled ports, and its Magic script.
+
+use super::geom::Rect;
+use std::fmt::Write;
+
+#[derive(Clone, Debug)]
+pub struct Shape {
+    pub layer: &'static str,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Debug)]
+pub struct Port {
+    pub name: String,
+    pub layer: &'static str,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Cell {
+    pub name: String,
+    pub shapes: Vec<Shape>,
+    pub ports: Vec<Port>,
+}
+
+/// Metal layers a port label may sit on.
+pub const METALS: [&str; 5] = ["locali", "metal1", "metal2", "metal3", "metal4"];
+
+impl Cell {
+    pub fn new(name: &str) -> Cell {
+        Cell { name: name.to_string(), ..Default::default() }
+    }
+
+    pub fn paint(&mut self, layer: &'static str, rect: Rect) {
+        assert!(rect.width() > 0 && rect.height() > 0, "empty {layer} rectangle {rect}");
+        self.shapes.push(Shape { layer, rect });
+    }
+
+    pub fn port(&mut self, name: &str, layer: &'static str, rect: Rect) {
+        self.ports.push(Port { name: name.to_string(), layer, rect });
+    }
+
+    pub fn on(&self, layer: &str) -> impl Iterator<Item = &Rect> + '_ {
+        let layer = layer.to_string();
+        self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
+    }
+
+    /// Magic Tcl that paints the cell in order, labels its ports and writes .mag and GDS.
+    pub fn magic_script(&self, dir: &str, gds: bool) -> String {
+        let mut s = String::new();
+        writeln!(s, "# Written by delrung tile; do not edit.").unwrap();
+        writeln!(s, "drc off").unwrap();
+        writeln!(s, "cd {dir}").unwrap();
+        writeln!(s, "load {} -silent", self.name).unwrap();
+        for shape in &self.shapes {
+            writeln!(s, "box {}; paint {}", shape.rect, shape.layer).unwrap();
+        }
+        for (index, port) in self.ports.iter().enumerate() {
+            writeln!(s, "box {}", port.rect).unwrap();
+            writeln!(s, "label {} FreeSans 0.2um 0 0 0 c {}", port.name, port.layer).unwrap();
+            writeln!(s, "port {} make {}", port.name, index + 1).unwrap();
+        }
+        writeln!(s, "select top cell").unwrap();
+        writeln!(s, "save {}", self.name).unwrap();
+        if gds {
+            writeln!(s, "gds write {}", self.name).unwrap();
+        }
+        writeln!(s, "quit -noprompt").unwrap();
+        s
+    }
+}

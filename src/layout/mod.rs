@@ -1,0 +1,17 @@
+pub mod cell;
+pub mod check;
+pub mod geom;
+pub mod rules;
+pub mod unit;
+
+pub use cell::{Cell, Port, Shape};
+pub use geom::Rect;
+
+use crate::design::Design;
+use anyhow::Result;
+
+/// Every cell the tiler draws for a design.
+pub fn all(design: &Design) -> Result<Vec<Cell>> {
+    design.check()?;
+    Ok(vec![unit::build(crate::netlist::UNIT, &design.unit)])
+}

@@ -1,0 +1,4 @@
+pub mod design;
+pub mod kit;
+pub mod layout;
+pub mod netlist;

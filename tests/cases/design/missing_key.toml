@@ -1,0 +1,16 @@
+# switch.l_um left out
+kit = "sky130"
+
+[unit]
+width_um = 1.41
+segments = 4
+segment_length_um = 300.0
+
+[switch]
+nfet_w_um = 4.0
+pfet_w_um = 16.0
+
+[driver]
+nfet_w_um = 1.0
+pfet_w_um = 2.0
+l_um = 0.15

@@ -1,0 +1,17 @@
+# unit.segments as a string
+kit = "sky130"
+
+[unit]
+width_um = 1.41
+segments = "four"
+segment_length_um = 300.0
+
+[switch]
+nfet_w_um = 4.0
+pfet_w_um = 16.0
+l_um = 0.18
+
+[driver]
+nfet_w_um = 1.0
+pfet_w_um = 2.0
+l_um = 0.15

@@ -1,0 +1,101 @@
+use delrung::design::Design;
+use std::path::Path;
+
+fn default_text() -> String {
+    std::fs::read_to_string("design/dac12.toml").unwrap()
+}
+
+fn with(key: &str, value: &str) -> String {
+    let (table, name) = key.split_once('.').unwrap();
+    let mut table_now = String::new();
+    let mut out = String::new();
+    let mut found = false;
+    for line in default_text().lines() {
+        if line.starts_with('[') {
+            table_now = line.trim_matches(|c| c == '[' || c == ']').to_string();
+        }
+        if table_now == table && line.starts_with(&format!("{name} =")) {
+            out.push_str(&format!("{name} = {value}\n"));
+            found = true;
+        } else {
+            out.push_str(line);
+            out.push('\n');
+        }
+    }
+    assert!(found, "{key} not found");
+    out
+}
+
+fn error(path: &str) -> String {
+    format!("{:#}", Design::load(Path::new(path)).unwrap_err())
+}
+
+#[test]
+fn default_design_loads() {
+    Design::load(Path::new("design/dac12.toml")).unwrap();
+}
+
+#[test]
+fn missing_key_is_named() {
+    let message = error("tests/cases/design/missing_key.toml");
+    assert!(message.contains("l_um") && message.contains("switch"), "{message}");
+}
+
+#[test]
+fn wrong_type_is_named() {
+    let message = error("tests/cases/design/wrong_type.toml");
+    assert!(message.contains("segments") && message.contains("four"), "{message}");
+}
+
+#[test]
+fn unknown_kit_fails() {
+    let message = error("tests/cases/design/nokit.toml");
+    assert!(message.contains("nokit") && message.contains("kit"), "{message}");
+}
+
+#[test]
+fn garbled_file_fails() {
+    let message = error("tests/cases/design/garbled.toml");
+    assert!(message.contains("garbled.toml"), "{message}");
+}
+
+#[test]
+fn unknown_key_fails() {
+    let message = error("tests/cases/design/unknown_key.toml");
+    assert!(message.contains("corner"), "{message}");
+}
+
+#[test]
+fn missing_file_fails() {
+    let message = error("tests/cases/design/absent.toml");
+    assert!(message.contains("absent.toml"), "{message}");
+}
+
+// each limit: (key, just inside, just past)
+const LIMITS: [(&str, &str, &str); 16] = [
+    ("unit.width_um", "2.85", "1.4"),
+    ("unit.segments", "1", "0"),
+    ("unit.segments", "8", "9"),
+    ("unit.segment_length_um", "50.0", "49.995"),
+    ("unit.segment_length_um", "600.0", "600.005"),
+    ("switch.l_um", "0.18", "0.175"),
+    ("switch.l_um", "1.0", "1.005"),
+    ("switch.nfet_w_um", "0.42", "0.415"),
+    ("switch.pfet_w_um", "32.0", "32.005"),
+    ("switch.nfet_w_um", "4.0", "4.001"),
+    ("driver.l_um", "0.15", "0.145"),
+    ("driver.l_um", "1.0", "1.005"),
+    ("driver.nfet_w_um", "0.42", "0.415"),
+    ("driver.pfet_w_um", "8.0", "8.005"),
+    ("unit.segment_length_um", "300.005", "300.001"),
+    ("switch.pfet_w_um", "0.42", "-16.0"),
+];
+
+#[test]
+fn limits_hold_at_both_sides() {
+    for (key, inside, past) in LIMITS {
+        Design::parse(&with(key, inside)).unwrap_or_else(|e| panic!("{key} = {inside} refused: {e:#}"));
+        let message = format!("{:#}", Design::parse(&with(key, past)).expect_err(&format!("{key} = {past} accepted")));
+        assert!(message.contains(key), "{key} = {past}: {message}");
+    }
+}

@@ -1,0 +1,114 @@
+use delrung::design::Design;
+use delrung::netlist;
+use std::path::Path;
+use std::process::Command;
+
+fn design() -> Design {
+    Design::load(Path::new("design/dac12.toml")).unwrap()
+}
+
+fn ports(text: &str) -> Vec<String> {
+    let line = text.lines().find(|l| l.starts_with(".subckt")).expect("no .subckt line");
+    line.split_whitespace().skip(2).map(str::to_string).collect()
+}
+
+#[test]
+fn unit_devices_as_magic_extracts_them() {
+    let text = netlist::unit(&design(), "test").unwrap();
+    let devices: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
+    assert_eq!(devices.len(), 4);
+    for line in devices {
+        assert!(line.contains(" sky130_fd_pr__res_high_po_1p41 "), "{line}");
+        assert!(line.ends_with(" l=300.16"), "{line}");
+        assert!(line.split_whitespace().nth(3) == Some("VSS"), "{line}");
+    }
+}
+
+#[test]
+fn unit_chain_runs_from_a_to_b() {
+    let text = netlist::unit(&design(), "test").unwrap();
+    let nodes: Vec<(String, String)> = text
+        .lines()
+        .filter(|l| l.starts_with('X'))
+        .map(|l| {
+            let f: Vec<&str> = l.split_whitespace().collect();
+            (f[1].to_string(), f[2].to_string())
+        })
+        .collect();
+    assert_eq!(nodes.first().unwrap().0, "A");
+    assert_eq!(nodes.last().unwrap().1, "B");
+    for pair in nodes.windows(2) {
+        assert_eq!(pair[0].1, pair[1].0);
+    }
+}
+
+#[test]
+fn wider_unit_takes_its_own_device_name() {
+    let mut d = design();
+    d.unit.width_um = 2.85;
+    let text = netlist::unit(&d, "test").unwrap();
+    assert!(text.contains(" sky130_fd_pr__res_high_po_2p85 "), "{text}");
+}
+
+#[test]
+fn every_port_present() {
+    let d = design();
+    assert_eq!(ports(&netlist::unit(&d, "t").unwrap()), netlist::UNIT_PORTS);
+    assert_eq!(ports(&netlist::switch(&d, "t").unwrap()), netlist::SWITCH_PORTS);
+    let text = netlist::switch(&d, "t").unwrap();
+    for port in netlist::SWITCH_PORTS {
+        let used = text.lines().filter(|l| l.starts_with('X')).any(|l| l.split_whitespace().any(|w| w == port));
+        assert!(used, "port {port} drives no device");
+    }
+}
+
+#[test]
+fn no_multiplier_on_any_instance() {
+    for (_, text) in netlist::all(&design(), "t").unwrap() {
+        for line in text.lines().filter(|l| l.starts_with('X')) {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            assert!(!words.iter().any(|w| w.to_lowercase().starts_with("m=")), "{line}");
+        }
+    }
+}
+
+#[test]
+fn switch_devices_at_design_sizes() {
+    let text = netlist::switch(&design(), "t").unwrap();
+    let line = |name: &str| text.lines().find(|l| l.starts_with(name)).unwrap().to_string();
+    assert!(line("XMN3").contains("sky130_fd_pr__nfet_01v8 w=4 l=0.18"));
+    assert!(line("XMP3").contains("sky130_fd_pr__pfet_01v8 w=16 l=0.18"));
+    // the VREFH gate conducts with D high: nfet gate on DP, pfet gate on DN
+    assert!(line("XMN3").starts_with("XMN3 OUT DP VREFH VSS"));
+    assert!(line("XMP3").starts_with("XMP3 OUT DN VREFH VDD"));
+    assert!(line("XMN4").starts_with("XMN4 OUT DN VREFL VSS"));
+    assert!(line("XMP4").starts_with("XMP4 OUT DP VREFL VDD"));
+}
+
+#[test]
+fn nokit_fails_and_writes_nothing() {
+    let out = std::env::temp_dir().join(format!("delrung-nokit-{}", std::process::id()));
+    let status = Command::new(env!("CARGO_BIN_EXE_delrung"))
+        .args(["netlist", "--design", "tests/cases/design/nokit.toml", "--out"])
+        .arg(&out)
+        .output()
+        .unwrap();
+    assert!(!status.status.success());
+    let message = String::from_utf8_lossy(&status.stderr);
+    assert!(message.contains("nokit"), "{message}");
+    assert!(!out.exists());
+}
+
+#[test]
+fn bad_design_writes_no_layout() {
+    for case in ["missing_key", "wrong_type", "garbled", "nokit"] {
+        let out = std::env::temp_dir().join(format!("delrung-{case}-{}", std::process::id()));
+        let status = Command::new(env!("CARGO_BIN_EXE_delrung"))
+            .args(["tile", "--script-only", "--design", &format!("tests/cases/design/{case}.toml"), "--out"])
+            .arg(&out)
+            .output()
+            .unwrap();
+        assert!(!status.status.success(), "{case} accepted");
+        assert!(!out.exists(), "{case} wrote {}", out.display());
+    }
+}
