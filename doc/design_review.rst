@@ -1,0 +1,112 @@
+Design review
+=============
+
+Three reviewers worked through the first plan with the kit's models in
+ngspice, one on normal operation, one on limits and mode changes, and one on
+the budgets. Each finding below gives the case that failed, what we changed,
+and the test or run that covers it. Where that test does not exist yet, the
+row of ``signoff/pending`` that stands for it is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - Rung gates in series with the ladder rungs sit near mid-rail, where a
+       1.8 V transmission gate hardly conducts. At ss_cold a 4/12 um gate
+       measures 31 kΩ at 0.8 V, and a 4+8 DAC with 2/6 um leg switches shows
+       30 to 39 LSB of DNL with no mismatch.
+     - Rungs are plain poly. Only the legs carry switches, which conduct at
+       a rail. The switch starts at 4 um NMOS and 16 um PMOS, and the model
+       keeps separate high-state and low-state resistances per corner.
+     - The switch bench prints both resistances at every corner. The dnl and
+       inl rows wait for dac12 (``delrung:review:R1``).
+   * - R2
+     - high
+     - Magic extracts a 1.41 um stripe as sky130_fd_pr__res_high_po_1p41
+       with l 0.16 um above the drawn body, so a netlist with the generic
+       device fails on device class. Magic's resistance extraction of a cell
+       with no MOS exits with a segmentation fault.
+     - The netlister writes the width-suffixed name and Magic's length.
+       The unit resistor is extracted with capacitance only, and the leg
+       switch with resistance and capacitance.
+     - DRC, LVS and extraction of unit_res and leg_switch in every CI run,
+       and the netlister's test of device names and lengths.
+   * - R3
+     - medium
+     - At ss_cold a 4/16 um switch passing VREFH measures 105 kΩ at 0.9 V,
+       19.5 kΩ at 1.0 V and 1.2 kΩ at 1.2 V, an INL of 210, 42 and 2.3 LSB.
+       No bench sees it, because every bench ties VREFH to VDD.
+     - VREFH is specified at VDD only. Lower values may appear in the
+       datasheet as characterisation with the run that made them.
+     - A linearity run at VREFH of 1.2 V and 1.5 V at tt and ss_cold,
+       outside CI (``delrung:review:R3``).
+   * - R4
+     - medium
+     - The poly's capacitance to substrate (about 0.106 fF/um²) gives
+       0.18 pF per 1.41 by 1200 um unit. The MSB step into 1 pF then settles
+       in 1.10 us at tt and 1.56 us at ss_hot, and a 1400 um unit takes
+       2.10 us.
+     - Sizing models settling as a transient of the network with each
+       unit's capacitance at ss_hot, which caps the unit near 1300 um.
+     - The settle row at every corner, and a sizing test that refuses a
+       1400 um unit (``delrung:review:R4``).
+   * - R5
+     - medium
+     - For 4+8 the largest VREFH current is 2.885·VREFH/R at code 0x7AB,
+       44 % above the mid-code formula. A 2.85 by 600 um unit draws 101 to
+       102 uA at ff_cold where the formula predicts 70 uA.
+     - Sizing takes the largest current over all codes from its nodal
+       solve at ff_cold with the low resistor corner.
+     - The supply row at every corner, and a test of the 2.885·VREFH/R
+       figure and its code (``delrung:review:R5``).
+   * - R6
+     - medium
+     - A pfet_01v8 at L = 0.15 um leaks about 115 nA/um at ff_hot. With
+       10/30 um switches the VREFH current reaches 70 uA there.
+     - Every switch device is drawn at L = 0.18 um or longer (about
+       6 nA/um), and sizing counts the leakage at ff_hot.
+     - The design file refuses a switch length under 0.18 um (tested). The
+       supply row at ff_hot waits for dac12 (``delrung:review:R6``).
+   * - R7
+     - medium
+     - In ngspice 45 a B-source test floor(v(code)/256) >= 15 is false at
+       every code, because the literal parses one ulp high. Leg 15 never
+       turns on and the sweep shows -273 LSB of DNL at 0xEFF to 0xF00.
+     - The code fixture decodes at half-integer thresholds, re-encodes the
+       bits against the swept code and fails the run on any mismatch.
+     - The linearity bench's self-check and a test that feeds it a wrong
+       threshold (``delrung:review:R7``).
+   * - R8
+     - medium
+     - A 4096-code sweep takes 21 s on two cores, and eight at once gain
+       only 1.4 times one core. The rows need 47 linearity and 7 supply
+       sweeps, about 13 minutes before extraction.
+     - CI is planned on two effective cores. Past 40 minutes the mismatch
+       samples move to the short form of the linearity bench.
+     - The CI run time in the README (``delrung:review:R8`` until the full
+       benches exist).
+   * - R9
+     - medium
+     - One mirror stage at the planned areas gives about 1.9 % 3σ error and
+       two stages about 2.6 %, close to the 3 % row. A long PMOS at 2 uA
+       needs about 1.33 V at ss_cold, leaving about 0.3 V for the rest of the
+       core at 1.62 V.
+     - Every output mirrors the reference branch in one stage, the core is
+       not cascoded, and its headroom is checked at ss_cold.
+     - The mirror_mc and startup rows (``delrung:review:R9``).
+   * - R10
+     - medium
+     - For 4+8 at σ = 0.05 % the worst |INL| of 40 draws has a median of
+       0.53 LSB, above the 0.5 LSB stretch row, and a smaller σ needs longer
+       units, which R4 forbids.
+     - Sizing also evaluates 5+7, which roughly halves INL for 85 units,
+       and reports both splits.
+     - The sizing report's table of splits and the inl_stretch row
+       (``delrung:review:R10``).

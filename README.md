@@ -1,0 +1,37 @@
+# delrung
+
+delrung sizes and compiles segmented resistor DACs on SKY130. The first product is a 12-bit voltage-output DAC (dac12): thermometer-decoded 2R legs for the upper bits, an R-2R ladder for the lower bits, transmission-gate leg switches on nfet_01v8 and pfet_01v8, and one unit poly resistor (res_high_po). A self-biased current reference with a mirror bank (ibias) sits beside it. The Rust program `delrung` writes the SPICE netlists and draws the Magic layouts of every cell from the design point in `design/dac12.toml`.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| unit_res | one unit resistor, res_high_po 1.41 um wide, as equal stripes in series inside a p+ tap ring | A, B, VSS |
+| leg_switch | two transmission gates, to VREFH and to VREFL, driven by a local inverter pair | D, VREFH, VREFL, OUT, VDD, VSS |
+
+The leg, the full DAC and the bias block are not built yet. `signoff/pending` lists what is open.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off: DRC, LVS, extraction and the specification's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off |
+| Rust (cargo) | building delrung |
+| Magic | drawing the layouts and writing GDS |
+| netgen, KLayout | LVS and DRC, called by signoff |
+| ngspice | benches and the hand checks |
+| sky130A PDK | under `$PDK_ROOT` |
+| make, python3 | the build and the hand checks |
+
+## Use
+
+    make          # every netlist and layout of the default design, in build/
+    make test     # unit tests, signoff run signoff/dac12.toml, hand checks
+
+`delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
+
+The specification is `signoff/dac12.limits.toml`, a locked copy that is never edited. `signoff/dac12.toml` adds the cells and benches.
+
+## CI
+
+`.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
