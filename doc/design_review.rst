@@ -110,3 +110,48 @@ row of ``signoff/pending`` that stands for it is named instead.
        and reports both splits.
      - The sizing report's table of splits and the inl_stretch row
        (``delrung:review:R10``).
+
+Second review
+-------------
+
+A second reading of the plan found two more cases. Each was checked with the
+shortest run that shows it, and both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - medium
+     - With unequal high-state and low-state switch resistances the ladder's
+       conductance matrix changes with the code. For 4+8 with 2R = 560 kΩ
+       and switches of 200 Ω (low) and 300 Ω (high), one factored matrix
+       with the legs superposed misses the true curve by 0.183 LSB after
+       endpoint correction, and a sum of single-leg operating points by
+       0.182 LSB. A 0.02 LSB agreement check holds only below about 11 Ω of
+       difference (``python3 studies/review/switch_difference.py``). The
+       switch bench shows up to 92 Ω of difference at ss_cold.
+     - The nodal solve takes every code with each branch at its own
+       state's resistance, by a per-code reduced solve or rank-k updates of
+       one factorisation. The short linearity bench rebuilds codes through
+       the same solve from each leg's high and low values.
+     - ``delrung:review:S1`` until the ladder model and its comparison with
+       ngspice exist.
+   * - S2
+     - medium
+     - IBN is two mirror stages from the resistor current, the core PMOS
+       pair and then an NMOS pair. At the planned areas (PMOS 15/10 um, NMOS
+       5/10 um, 2 uA, tt) 400 Monte Carlo samples give a 3σ error of 1.91 %
+       for one PMOS stage and 2.92 % for the two stages, with a -0.36 %
+       offset from unequal drain voltages and a worst sample of 3.16 %
+       (``python3 studies/review/mirror_stages.py``).
+     - Every output's ratio is taken against the resistor-branch current.
+       The core PMOS pair and the NMOS mirrors are drawn at about twice the
+       planned area (300 um² and 100 um², 2.05 % in the same run with
+       argument 2), and the core PMOS drain voltages are matched.
+     - ``delrung:review:S2`` until ibias and its mirror bench exist.
