@@ -28,7 +28,7 @@ signoff: all
 	signoff run signoff/dac12.toml
 
 hand:
-	$(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spec/switch/tt/run.log
+	$(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spec/switch
 
 test: unit-test
 	$(MAKE) signoff; status=$$?; $(MAKE) hand || exit 1; exit $$status

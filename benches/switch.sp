@@ -23,7 +23,7 @@ IL3 0 l3 3u
 op
 let r_high = (v(h1) - v(h3)) / 2e-6
 let r_low = (v(l3) - v(l1)) / 2e-6
-let r_diff = r_high - r_low
+let r_diff = abs(r_high - r_low)
 echo "r_high_ohm = $&r_high"
 echo "r_low_ohm = $&r_low"
 echo "r_diff_ohm = $&r_diff"

@@ -74,10 +74,16 @@ fn no_multiplier_on_any_instance() {
 
 #[test]
 fn switch_devices_at_design_sizes() {
-    let text = netlist::switch(&design(), "t").unwrap();
+    let mut d = design();
+    d.switch.nfet_w_um = 4.0;
+    d.switch.pfet_w_um = 16.0;
+    d.switch.l_um = 0.18;
+    let text = netlist::switch(&d, "t").unwrap();
     let line = |name: &str| text.lines().find(|l| l.starts_with(name)).unwrap().to_string();
     assert!(line("XMN3").contains("sky130_fd_pr__nfet_01v8 w=4 l=0.18"));
     assert!(line("XMP3").contains("sky130_fd_pr__pfet_01v8 w=16 l=0.18"));
+    assert!(line("XMN4").contains("sky130_fd_pr__nfet_01v8 w=4 l=0.18"));
+    assert!(line("XMP4").contains("sky130_fd_pr__pfet_01v8 w=16 l=0.18"));
     // the VREFH gate conducts with D high: nfet gate on DP, pfet gate on DN
     assert!(line("XMN3").starts_with("XMN3 OUT DP VREFH VSS"));
     assert!(line("XMP3").starts_with("XMP3 OUT DN VREFH VDD"));

@@ -115,3 +115,32 @@ fn encloses_needs_all_four_sides() {
     }
     assert!(!check::encloses(&[], &target));
 }
+
+fn switch_cell() -> Cell {
+    delrung::layout::switch::build(netlist::SWITCH, &design())
+}
+
+#[test]
+fn switch_ports_on_metal() {
+    check::ports_on_metal(&switch_cell(), &netlist::SWITCH_PORTS).unwrap();
+}
+
+#[test]
+fn switch_signals_stay_off_the_taps() {
+    let cell = switch_cell();
+    for port in ["VREFL", "VREFH", "OUT", "D"] {
+        check::clear_of_taps(&cell, port).unwrap_or_else(|e| panic!("{e:#}"));
+    }
+    assert!(check::clear_of_taps(&cell, "VSS").is_err());
+    assert!(check::clear_of_taps(&cell, "VDD").is_err());
+}
+
+#[test]
+fn vrefl_strapped_to_the_substrate_tap_fails() {
+    let mut cell = switch_cell();
+    let net = check::net(&cell, "VREFL").unwrap();
+    let column = net.iter().map(|&i| cell.shapes[i].clone()).find(|s| s.layer == "metal1").unwrap().rect;
+    let vss = cell.ports.iter().find(|p| p.name == "VSS").unwrap().rect;
+    cell.paint("metal1", Rect::new(column.x0, vss.y0, column.x1, column.y1));
+    assert!(check::clear_of_taps(&cell, "VREFL").is_err());
+}

@@ -16,7 +16,7 @@ fn planes(layer: &str) -> &'static [&'static str] {
         "metal2" => &["metal2"],
         "via2" => &["metal2", "metal3"],
         "metal3" => &["metal3"],
-        "ndiffc" | "pdiffc" | "psubdiffcont" | "nsubdiffcont" | "polycontact" | "xpolycontact" => &["locali"],
+        "ndiffc" | "pdiffc" | "psubdiffcont" | "nsubdiffcont" | "polycont" | "xpolycontact" => &["locali"],
         _ => &[],
     }
 }

@@ -2,6 +2,7 @@ pub mod cell;
 pub mod check;
 pub mod geom;
 pub mod rules;
+pub mod switch;
 pub mod unit;
 
 pub use cell::{Cell, Port, Shape};
@@ -13,5 +14,8 @@ use anyhow::Result;
 /// Every cell the tiler draws for a design.
 pub fn all(design: &Design) -> Result<Vec<Cell>> {
     design.check()?;
-    Ok(vec![unit::build(crate::netlist::UNIT, &design.unit)])
+    Ok(vec![
+        unit::build(crate::netlist::UNIT, &design.unit),
+        switch::build(crate::netlist::SWITCH, design),
+    ])
 }

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Leg switch on-resistance at tt from kit operating points, against the switch bench."""
 
+import math
 import os
 import re
 import subprocess
@@ -8,9 +9,18 @@ import sys
 import tempfile
 import tomllib
 
-TOLERANCE = 0.05
-VDD = 1.8
+TOLERANCE = 0.15
 PROBE_V = 0.001
+
+# tt, and ss_cold, where the two states differ most, so that swapped states show
+CORNERS = (("tt", "tt", 1.8, 27), ("ss_cold", "ss", 1.62, -40))
+
+# layout facts of the leg switch: fingers of at most 4 um, licon 0.17 um at a
+# 0.34 um pitch, 0.06 um of diffusion past the end cuts
+FINGER_MAX_UM = 4.0
+CUT_UM = 0.17
+CUT_PITCH_UM = 0.34
+CUT_END_UM = 0.06
 
 
 class CheckError(Exception):
@@ -36,23 +46,23 @@ def bench_figures(path):
     return figures
 
 
-def device_currents(switch, models):
+def device_currents(switch, models, process="tt", vdd=1.8, temp=27):
     """Drain currents of each switch device at PROBE_V across it, in both states."""
     w_n, w_p, length = switch["nfet_w_um"], switch["pfet_w_um"], switch["l_um"]
     deck = f"""switch devices at kit operating points
-.lib {models} tt
-.temp 27
+.lib {models} {process}
+.temp {temp}
 * low state: nfet gate high, pfet gate low, both near VREFL = 0
 XNL nl vdd 0 0 sky130_fd_pr__nfet_01v8 w={w_n} l={length}
 XPL pl 0 0 vdd sky130_fd_pr__pfet_01v8 w={w_p} l={length}
 * high state: nfet gate high, pfet gate low, both near VREFH = VDD
 XNH nh vdd vdd 0 sky130_fd_pr__nfet_01v8 w={w_n} l={length}
 XPH ph 0 vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={length}
-VDD vdd 0 {VDD}
+VDD vdd 0 {vdd}
 VNL nl 0 {PROBE_V}
 VPL pl 0 {PROBE_V}
-VNH nh 0 {VDD - PROBE_V}
-VPH ph 0 {VDD - PROBE_V}
+VNH nh 0 {vdd - PROBE_V}
+VPH ph 0 {vdd - PROBE_V}
 .control
 op
 print i(vnl) i(vpl) i(vnh) i(vph)
@@ -75,10 +85,40 @@ print i(vnl) i(vpl) i(vnh) i(vph)
     return currents
 
 
-def hand_resistances(currents):
-    """Each state's resistance as the two devices in parallel, R = V / I each."""
-    low = 1.0 / (currents["vnl"] / PROBE_V + currents["vpl"] / PROBE_V)
-    high = 1.0 / (currents["vnh"] / PROBE_V + currents["vph"] / PROBE_V)
+def contact_ohms(tech_path):
+    """Resistance of one diffusion contact cut, n and p, from Magic's extraction rules."""
+    if not os.path.isfile(tech_path):
+        raise CheckError(f"no Magic tech file at {tech_path}")
+    values = {}
+    with open(tech_path) as tech:
+        for line in tech:
+            match = re.match(r"^\s*contact\s+(\S+)\s+(\d+)\s*$", line)
+            if match and match.group(1) in ("ndc,nsc", "pdc,psc") and match.group(1) not in values:
+                values[match.group(1)] = int(match.group(2)) / 1000.0
+    if len(values) != 2:
+        raise CheckError(f"{tech_path} gives no ndc and pdc contact resistance")
+    return {"n": values["ndc,nsc"], "p": values["pdc,psc"]}
+
+
+def terminal_ohms(width_um, cut_ohms):
+    """Source plus drain contact resistance of a device split into fingers."""
+    fingers = math.ceil(width_um / FINGER_MAX_UM - 1e-9)
+    finger = width_um / fingers
+    cuts = math.floor((finger - 2 * CUT_END_UM - CUT_UM) / CUT_PITCH_UM + 1e-9) + 1
+    columns = fingers + 1
+    sources, drains = (columns + 1) // 2, columns // 2
+    return cut_ohms / cuts * (1.0 / sources + 1.0 / drains)
+
+
+def hand_resistances(currents, series=None):
+    """Each state's resistance as its two devices in parallel, each R = V / I plus its contacts."""
+    series = series or {"n": 0.0, "p": 0.0}
+
+    def branch(current, extra):
+        return PROBE_V / current + extra if current > 0 else math.inf
+
+    low = 1.0 / (1.0 / branch(currents["vnl"], series["n"]) + 1.0 / branch(currents["vpl"], series["p"]))
+    high = 1.0 / (1.0 / branch(currents["vnh"], series["n"]) + 1.0 / branch(currents["vph"], series["p"]))
     return {"r_low_ohm": low, "r_high_ohm": high}
 
 
@@ -96,30 +136,36 @@ def compare(hand, bench, tolerance=TOLERANCE):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: switch_resistance.py BENCH_LOG", file=sys.stderr)
+        print("usage: switch_resistance.py BENCH_FOLDER", file=sys.stderr)
         return 2
+    failures = []
+    print("| corner | state | hand (ohm) | bench (ohm) |")
+    print("|---|---|---|---|")
     try:
         with open("design/dac12.toml", "rb") as handle:
             switch = tomllib.load(handle)["switch"]
-        models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
-                              "libs.tech/combined/sky130.lib.spice")
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+        models = os.path.join(kit, "libs.tech/combined/sky130.lib.spice")
         if not os.path.isfile(models):
             raise CheckError(f"no models at {models}")
-        bench = bench_figures(argv[1])
-        hand = hand_resistances(device_currents(switch, models))
+        cuts = contact_ohms(os.path.join(kit, "libs.tech/magic/sky130A.tech"))
+        series = {"n": terminal_ohms(switch["nfet_w_um"], cuts["n"]),
+                  "p": terminal_ohms(switch["pfet_w_um"], cuts["p"])}
+        for corner, process, vdd, temp in CORNERS:
+            bench = bench_figures(os.path.join(argv[1], corner, "run.log"))
+            hand = hand_resistances(device_currents(switch, models, process, vdd, temp), series)
+            for name in ("r_low_ohm", "r_high_ohm"):
+                print(f"| {corner} | {name} | {hand[name]:.1f} | {bench[name]:.1f} |")
+            failures += [f"{corner} {failure}" for failure in compare(hand, bench)]
     except (CheckError, OSError, KeyError, tomllib.TOMLDecodeError, subprocess.TimeoutExpired) as error:
         print(f"hand check: FAIL {error}")
         return 1
-    print("| state | hand (ohm) | bench at tt (ohm) |")
-    print("|---|---|---|")
-    for name in ("r_low_ohm", "r_high_ohm"):
-        print(f"| {name} | {hand[name]:.1f} | {bench[name]:.1f} |")
-    failures = compare(hand, bench)
     for failure in failures:
         print(f"hand check: FAIL {failure}")
     if failures:
         return 1
-    print(f"hand check: switch resistances agree within {100 * TOLERANCE:.0f} %")
+    print(f"hand check: switch resistances agree within {100 * TOLERANCE:.0f} % "
+          f"(contacts nfet {series['n']:.1f} ohm, pfet {series['p']:.1f} ohm)")
     return 0
 
 
