@@ -9,7 +9,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | unit_res | one unit resistor, res_high_po 1.41 um wide, as equal stripes in series inside a p+ tap ring | A, B, VSS |
 | leg_switch | two transmission gates, to VREFH and to VREFL, driven by a local inverter pair | D, VREFH, VREFL, OUT, VDD, VSS |
 
-The leg, the full DAC and the bias block are not built yet. `signoff/pending` lists what is open.
+`doc/cells.md` describes both cells with their figures. The leg, the full DAC and the bias block are not built yet. `signoff/pending` lists what is open.
 
 ## Tools
 
