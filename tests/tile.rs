@@ -144,3 +144,10 @@ fn vrefl_strapped_to_the_substrate_tap_fails() {
     cell.paint("metal1", Rect::new(column.x0, vss.y0, column.x1, column.y1));
     assert!(check::clear_of_taps(&cell, "VREFL").is_err());
 }
+
+#[test]
+#[should_panic(expected = "polycontact is not a Magic type")]
+fn misspelt_layer_is_refused() {
+    let mut cell = Cell::new("bad");
+    cell.paint("polycontact", Rect::new(0, 0, 170, 170));
+}

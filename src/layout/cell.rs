@@ -23,6 +23,14 @@ pub struct Cell {
     pub ports: Vec<Port>,
 }
 
+/// Magic type names the tiler paints. Magic skips a paint command with an unknown
+/// name without an error, and the cell then fails LVS with an open, so paint refuses one.
+pub const LAYERS: [&str; 20] = [
+    "ndiff", "pdiff", "nfet", "pfet", "poly", "polycont", "ndiffc", "pdiffc", "psubdiff", "psubdiffcont",
+    "nsubdiff", "nsubdiffcont", "nwell", "locali", "viali", "metal1", "via1", "metal2", "ppolyres",
+    "xpolycontact",
+];
+
 /// Metal layers a port label may sit on.
 pub const METALS: [&str; 5] = ["locali", "metal1", "metal2", "metal3", "metal4"];
 
@@ -32,6 +40,7 @@ impl Cell {
     }
 
     pub fn paint(&mut self, layer: &'static str, rect: Rect) {
+        assert!(LAYERS.contains(&layer), "{layer} is not a Magic type the tiler knows");
         assert!(rect.width() > 0 && rect.height() > 0, "empty {layer} rectangle {rect}");
         self.shapes.push(Shape { layer, rect });
     }

@@ -551,22 +551,6 @@ mod tests {
         }
     }
 
-    // Magic ignores a paint command with an unknown type name, so a misspelt layer only
-    // shows up later as an open in LVS.
-    #[test]
-    fn layers_are_magic_types() {
-        let known = [
-            "ndiff", "pdiff", "nfet", "pfet", "poly", "polycont", "ndiffc", "pdiffc", "psubdiff",
-            "psubdiffcont", "nsubdiff", "nsubdiffcont", "nwell", "locali", "viali", "metal1", "via1", "metal2",
-        ];
-        for design in corners() {
-            let cell = build("leg_switch", &design);
-            for shape in &cell.shapes {
-                assert!(known.contains(&shape.layer), "{}", shape.layer);
-            }
-        }
-    }
-
     #[test]
     fn coordinates_sit_on_the_grid() {
         for design in corners() {

@@ -101,7 +101,7 @@ pub fn build(name: &str, unit: &Unit) -> Cell {
     }
 
     let last = bodies.len() - 1;
-    let b_top = last % 2 == 0;
+    let b_top = last.is_multiple_of(2);
     cell.port("A", "metal1", head_metal(&bodies[0], false));
     cell.port("B", "metal1", head_metal(&bodies[last], b_top));
 
