@@ -1,5 +1,6 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
+use delrung::linearity::{read_curve, Line, Linearity};
 use delrung::{design::Design, layout, netlist};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -29,6 +30,13 @@ enum Action {
         /// Write only the Magic scripts
         #[arg(long)]
         script_only: bool,
+    },
+    /// DNL and INL of a transfer curve written by ngspice's wrdata
+    Linearity {
+        file: PathBuf,
+        /// Resolution of the curve; the file must hold 2^bits codes
+        #[arg(long, default_value_t = 12)]
+        bits: u32,
     },
 }
 
@@ -82,11 +90,33 @@ fn tile(design_path: &Path, out: &Path, script_only: bool) -> Result<()> {
     Ok(())
 }
 
+fn linearity(path: &Path, bits: u32) -> Result<()> {
+    anyhow::ensure!((1..=24).contains(&bits), "--bits {bits} is outside 1 to 24");
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let curve = read_curve(&text, 1 << bits).with_context(|| format!("bad transfer curve {}", path.display()))?;
+    println!("{:<9} {:>12} {:>10} {:>8} {:>10} {:>8}", "line", "LSB", "DNL (LSB)", "code", "INL (LSB)", "code");
+    for line in [Line::Endpoint, Line::BestFit] {
+        let figures = Linearity::of(&curve, line)?;
+        let (dnl, inl) = (figures.worst_dnl(), figures.worst_inl());
+        println!(
+            "{:<9} {:>12.6e} {:>+10.4} {:>#8x} {:>+10.4} {:>#8x}",
+            line.name(),
+            figures.lsb,
+            dnl.value,
+            dnl.code,
+            inl.value,
+            inl.code
+        );
+    }
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
         Action::Netlist { design, out } => netlist(&design, &out),
         Action::Tile { design, out, script_only } => tile(&design, &out, script_only),
+        Action::Linearity { file, bits } => linearity(&file, bits),
     };
     if let Err(error) = result {
         eprintln!("delrung: {error:#}");
