@@ -5,3 +5,4 @@ pub mod layout;
 pub mod linearity;
 pub mod montecarlo;
 pub mod netlist;
+pub mod spice;

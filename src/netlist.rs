@@ -1,7 +1,8 @@
 //! SPICE subcircuits of the cells, with devices named as Magic extracts them.
 
 use crate::design::Design;
-use anyhow::Result;
+use crate::ladder::{Drive, Ladder, Leg, Mode};
+use anyhow::{bail, ensure, Result};
 use std::fmt::Write;
 
 pub const UNIT: &str = "unit_res";
@@ -59,4 +60,126 @@ pub fn switch(design: &Design, source: &str) -> Result<String> {
 /// Every cell's name and netlist.
 pub fn all(design: &Design, source: &str) -> Result<Vec<(&'static str, String)>> {
     Ok(vec![(UNIT, unit(design, source)?), (SWITCH, switch(design, source)?)])
+}
+
+/// A value with every digit that makes it round-trip.
+fn exact(value: f64) -> String {
+    format!("{value:e}")
+}
+
+/// Resistor-only deck of a voltage-mode ladder, swept over every code in one
+/// .dc analysis, that writes the output curve to `curve_file` in its run folder.
+///
+/// Each unit is its own resistor. Each leg switch is a B-source that holds its
+/// far end at VREFH or VREFL behind that state's resistance, taken from the
+/// current through a zero-volt sense source, so an ideal switch (0 ohm) needs
+/// no special case. The run exits with status 1 and a "ladder check: FAIL" line
+/// when the sweep is short or the decoded legs do not add back up to the swept
+/// code, and prints "ladder check: pass" only after it has written the curve.
+pub fn ladder_deck(ladder: &Ladder, drive: Drive, curve_file: &str) -> Result<String> {
+    ensure!(ladder.mode == Mode::Voltage, "the ladder deck is written for voltage mode only");
+    ensure!(
+        !curve_file.is_empty() && curve_file.chars().all(|c| c.is_ascii_graphic() && c != ';'),
+        "curve file name '{curve_file}' is not one word"
+    );
+    ensure!(
+        drive.high.is_finite() && drive.low.is_finite() && drive.high != drive.low,
+        "VREFH {} V and VREFL {} V must be finite and differ",
+        drive.high,
+        drive.low
+    );
+    if let Some(bad) = ladder.units().into_iter().find(|r| !(r.is_finite() && *r > 0.0)) {
+        bail!("unit resistance {bad} ohm is not positive");
+    }
+    let legs = ladder.thermometer.iter().chain(&ladder.bits).chain(std::iter::once(&ladder.termination));
+    for leg in legs {
+        for state in [leg.switch.high, leg.switch.low] {
+            ensure!(state.is_finite() && state >= 0.0, "switch resistance {state} ohm is negative or not finite");
+        }
+    }
+
+    let n = ladder.lsb as usize;
+    let codes = ladder.codes();
+    let mut s = String::new();
+    writeln!(s, "delrung ladder {}+{}, voltage mode, resistor-only model check", ladder.msb, ladder.lsb)?;
+    writeln!(s, "* written by delrung from the ladder model, {} units, ideal switches of two resistances", ladder.unit_count())?;
+    writeln!(s)?;
+    writeln!(s, "VREFH vrefh 0 {}", exact(drive.high))?;
+    writeln!(s, "VREFL vrefl 0 {}", exact(drive.low))?;
+    writeln!(s, "VCODE code 0 0")?;
+
+    // ngspice 45 reads some integer literals one ulp high, so every threshold
+    // sits halfway between codes (review R7)
+    writeln!(s)?;
+    writeln!(s, "* decoder")?;
+    for bit in 0..n {
+        writeln!(
+            s,
+            "BD{bit} d{bit} 0 V = (floor((v(code) + 0.5) / {}) - 2 * floor((v(code) + 0.5) / {})) > 0.5 ? 1 : 0",
+            1u64 << bit,
+            1u64 << (bit + 1)
+        )?;
+    }
+    for k in 1..=ladder.thermometer.len() {
+        writeln!(s, "BT{k} t{k} 0 V = v(code) > {}.5 ? 1 : 0", (k << n) - 1)?;
+    }
+    let mut sum: Vec<String> = (0..n).map(|bit| format!("{} * v(d{bit})", 1u64 << bit)).collect();
+    sum.extend((1..=ladder.thermometer.len()).map(|k| format!("{} * v(t{k})", 1u64 << n)));
+    writeln!(s, "BENC enc 0 V = {}", sum.join(" + "))?;
+
+    writeln!(s)?;
+    writeln!(s, "* thermometer legs")?;
+    for (index, l) in ladder.thermometer.iter().enumerate() {
+        let k = index + 1;
+        switched_leg(&mut s, &format!("t{k}"), "out", l, Some(&format!("t{k}")))?;
+    }
+    writeln!(s)?;
+    writeln!(s, "* R-2R ladder")?;
+    for (bit, l) in ladder.bits.iter().enumerate() {
+        switched_leg(&mut s, &format!("b{bit}"), &format!("n{bit}"), l, Some(&format!("d{bit}")))?;
+    }
+    for (i, &rung) in ladder.rungs.iter().enumerate() {
+        let next = if i + 1 < n { format!("n{}", i + 1) } else { "out".to_string() };
+        writeln!(s, "RR{i} n{i} {next} {}", exact(rung))?;
+    }
+    switched_leg(&mut s, "term", "n0", &ladder.termination, None)?;
+
+    writeln!(s)?;
+    writeln!(s, ".control")?;
+    writeln!(s, "dc VCODE 0 {} 1", codes - 1)?;
+    writeln!(s, "let rows = length(v(code))")?;
+    writeln!(s, "let mismatch = vecmax(abs(v(enc) - v(code)))")?;
+    writeln!(s, "if rows = {codes}")?;
+    writeln!(s, "  if mismatch < 0.25")?;
+    writeln!(s, "    set numdgt = 16")?;
+    writeln!(s, "    set wr_singlescale")?;
+    writeln!(s, "    wrdata {curve_file} v(out)")?;
+    writeln!(s, "    echo \"ladder check: pass, {codes} codes\"")?;
+    writeln!(s, "    quit 0")?;
+    writeln!(s, "  end")?;
+    writeln!(s, "  echo \"ladder check: FAIL, decoded legs miss the code by $&mismatch\"")?;
+    writeln!(s, "  quit 1")?;
+    writeln!(s, "end")?;
+    writeln!(s, "echo \"ladder check: FAIL, the sweep did not give {codes} codes\"")?;
+    writeln!(s, "quit 1")?;
+    writeln!(s, ".endc")?;
+    writeln!(s, ".end")?;
+    Ok(s)
+}
+
+/// Two units from `top` and the switch; `state` names the decoder node, or
+/// None for a leg held in the low state.
+fn switched_leg(s: &mut String, name: &str, top: &str, leg: &Leg, state: Option<&str>) -> Result<()> {
+    writeln!(s, "RU{name}a {top} {name}_m {}", exact(leg.units[0]))?;
+    writeln!(s, "RU{name}b {name}_m {name}_s {}", exact(leg.units[1]))?;
+    writeln!(s, "VS{name} {name}_s {name}_x 0")?;
+    let (high, low) = (exact(leg.switch.high), exact(leg.switch.low));
+    match state {
+        Some(state) => writeln!(
+            s,
+            "BS{name} {name}_x 0 V = v({state}) > 0.5 ? v(vrefh) + {high} * i(VS{name}) : v(vrefl) + {low} * i(VS{name})"
+        )?,
+        None => writeln!(s, "BS{name} {name}_x 0 V = v(vrefl) + {low} * i(VS{name})")?,
+    }
+    Ok(())
 }
