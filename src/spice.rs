@@ -13,17 +13,22 @@ pub const CURVE_FILE: &str = "curve.txt";
 /// return the output. The run fails on a non-zero exit, on any line that
 /// holds "error" in any case or "FAIL", and when no line holds `pass_line`.
 pub fn run(deck: &str, folder: &Path, pass_line: &str) -> Result<String> {
+    run_program("ngspice", deck, folder, pass_line)
+}
+
+/// `run` with another simulator binary of the same command line.
+pub fn run_program(program: &str, deck: &str, folder: &Path, pass_line: &str) -> Result<String> {
     std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let deck_path = folder.join("deck.sp");
     std::fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
-    let result = Command::new("ngspice")
+    let result = Command::new(program)
         .arg("-b")
         .arg("deck.sp")
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
         .output()
-        .context("cannot run ngspice")?;
+        .with_context(|| format!("cannot run {program}"))?;
     let mut text = String::from_utf8_lossy(&result.stdout).to_string();
     text.push_str(&String::from_utf8_lossy(&result.stderr));
     let log = folder.join("ngspice.log");
@@ -32,14 +37,14 @@ pub fn run(deck: &str, folder: &Path, pass_line: &str) -> Result<String> {
     let failure = text.lines().find(|l| l.to_lowercase().contains("error") || l.contains("FAIL"));
     if !result.status.success() || failure.is_some() {
         bail!(
-            "ngspice failed on {} ({}): {}",
+            "{program} failed on {} ({}): {}",
             deck_path.display(),
             result.status,
             failure.unwrap_or("no failure line, see ngspice.log").trim()
         );
     }
     if !text.lines().any(|l| l.contains(pass_line)) {
-        bail!("ngspice on {} printed no '{pass_line}' line, see ngspice.log", deck_path.display());
+        bail!("{program} on {} printed no '{pass_line}' line, see ngspice.log", deck_path.display());
     }
     Ok(text)
 }

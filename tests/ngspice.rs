@@ -187,6 +187,13 @@ fn ngspice_error_fails_the_run() {
 }
 
 #[test]
+fn missing_simulator_fails_the_run() {
+    let deck = ladder_deck(&drawn(2, 3, 1), DRIVE, spice::CURVE_FILE).unwrap();
+    let error = spice::run_program("nongspice", &deck, &folder("no_simulator"), "ladder check: pass").unwrap_err();
+    assert!(format!("{error:#}").contains("cannot run nongspice"), "{error:#}");
+}
+
+#[test]
 fn deck_starts_with_its_title_and_keeps_every_digit() {
     let ladder = drawn(4, 8, 0);
     let deck = ladder_deck(&ladder, DRIVE, "out.txt").unwrap();
