@@ -21,6 +21,7 @@ layout: $(DELRUNG)
 
 unit-test:
 	$(CARGO) test --release --locked
+	$(CARGO) bench --no-run --locked
 	$(PYTHON) -m unittest discover -s tests/hand -p 'test_*.py'
 
 # sign-off first, so that the hand checks read this run's figures

@@ -125,7 +125,11 @@ pub fn read_curve(text: &str, codes: usize) -> Result<Vec<f64>> {
             bail!("line {number} is empty");
         }
         let fields: Vec<&str> = line.split_whitespace().collect();
-        ensure!(fields.len() == 2, "line {number} has {} columns, expected the code and the output", fields.len());
+        ensure!(
+            fields.len() == 2,
+            "line {number} has {} field(s), expected two: the code and the output",
+            fields.len()
+        );
         let parse = |field: &str| -> Result<f64> {
             match field.parse::<f64>() {
                 Ok(v) if v.is_finite() => Ok(v),
