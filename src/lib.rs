@@ -5,3 +5,5 @@ pub mod layout;
 pub mod linearity;
 pub mod montecarlo;
 pub mod netlist;
+pub mod plot;
+pub mod study;

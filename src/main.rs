@@ -1,6 +1,7 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use delrung::linearity::{read_curve, Line, Linearity};
+use delrung::study::thesis;
 use delrung::{design::Design, layout, netlist};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -37,6 +38,30 @@ enum Action {
         /// Resolution of the curve; the file must hold 2^bits codes
         #[arg(long, default_value_t = 12)]
         bits: u32,
+    },
+    /// Mismatch studies against published figures
+    Study {
+        #[command(subcommand)]
+        study: Study,
+    },
+}
+
+#[derive(Subcommand)]
+enum Study {
+    /// Table 1 and Table 12 of the segmented-network thesis against our batches of draws
+    Thesis {
+        #[arg(long, default_value = "tests/fixtures/thesis_tables.toml")]
+        reference: PathBuf,
+        /// Batches of 100 draws per split
+        #[arg(long, default_value_t = 1000)]
+        batches: usize,
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        #[arg(long, default_value_t = 1)]
+        threads: usize,
+        /// Write SVG histograms and curves to DIR
+        #[arg(long, value_name = "DIR", num_args = 0..=1, default_missing_value = "build/studies/thesis")]
+        plots: Option<PathBuf>,
     },
 }
 
@@ -111,12 +136,27 @@ fn linearity(path: &Path, bits: u32) -> Result<()> {
     Ok(())
 }
 
+fn thesis_study(reference: &Path, options: thesis::Options, plots: Option<&Path>) -> Result<()> {
+    let reference = thesis::Reference::load(reference)?;
+    let study = thesis::run(&reference, &options)?;
+    print!("{}", thesis::report(&reference, &study)?);
+    if let Some(dir) = plots {
+        for path in thesis::plots(&reference, &study, dir)? {
+            println!("wrote {}", path.display());
+        }
+    }
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
         Action::Netlist { design, out } => netlist(&design, &out),
         Action::Tile { design, out, script_only } => tile(&design, &out, script_only),
         Action::Linearity { file, bits } => linearity(&file, bits),
+        Action::Study { study: Study::Thesis { reference, batches, seed, threads, plots } } => {
+            thesis_study(&reference, thesis::Options { batches, seed, threads }, plots.as_deref())
+        }
     };
     if let Err(error) = result {
         eprintln!("delrung: {error:#}");

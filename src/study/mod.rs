@@ -1,0 +1,3 @@
+//! Comparisons of the ladder model with published figures.
+
+pub mod thesis;
