@@ -5,4 +5,6 @@ pub mod layout;
 pub mod linearity;
 pub mod montecarlo;
 pub mod netlist;
+pub mod plot;
 pub mod spice;
+pub mod study;
