@@ -1,3 +1,4 @@
+pub mod analytic;
 pub mod design;
 pub mod kit;
 pub mod ladder;
@@ -5,3 +6,5 @@ pub mod layout;
 pub mod linearity;
 pub mod montecarlo;
 pub mod netlist;
+pub mod predict;
+pub mod study;

@@ -1,6 +1,9 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
-use delrung::linearity::{read_curve, Line, Linearity};
+use delrung::ladder::Switch;
+use delrung::linearity::{read_curve, Extreme, Line, Linearity};
+use delrung::predict::{self, Bounds, Options, Prediction, Quantiles, SPLITS};
+use delrung::study::superposition;
 use delrung::{design::Design, layout, netlist};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -38,6 +41,37 @@ enum Action {
         #[arg(long, default_value_t = 12)]
         bits: u32,
     },
+    /// Recompute a case of the reference documents
+    Study {
+        #[command(subcommand)]
+        study: Study,
+    },
+    /// DNL, INL and VREFH current of every split from 2+10 to 5+7
+    Predict {
+        /// Relative standard deviation of one unit, in percent
+        #[arg(long, default_value_t = 0.05)]
+        sigma_pct: f64,
+        #[arg(long, default_value_t = 280e3)]
+        unit_ohm: f64,
+        /// Leg switch resistance in the high state
+        #[arg(long, default_value_t = 0.0)]
+        switch_high_ohm: f64,
+        /// Leg switch resistance in the low state
+        #[arg(long, default_value_t = 0.0)]
+        switch_low_ohm: f64,
+        #[arg(long, default_value_t = 1000)]
+        draws: usize,
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        #[arg(long, default_value_t = 1)]
+        threads: usize,
+    },
+}
+
+#[derive(Subcommand)]
+enum Study {
+    /// The nonlinearity paper's single-deviation DNL cases by formula and by nodal solve
+    Superposition,
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {
@@ -111,12 +145,93 @@ fn linearity(path: &Path, bits: u32) -> Result<()> {
     Ok(())
 }
 
+fn worst_table(name: &str, rows: &[Prediction], pick: fn(&Prediction) -> (Extreme, Bounds, Quantiles)) {
+    println!("Analytic (ideal switches) against Monte Carlo, worst |{name}|");
+    println!(
+        "{:<6} {:>6} {:>8} {:>6} {:>15} {:>15} {:>8} {:>8}",
+        "split", "units", "sigma", "code", "median bounds", "p99 bounds", "median", "p99"
+    );
+    for p in rows {
+        let (sigma, bounds, monte_carlo) = pick(p);
+        println!(
+            "{:<6} {:>6} {:>8.4} {:>#6x} {:>7.3}-{:<7.3} {:>7.3}-{:<7.3} {:>8.3} {:>8.3}",
+            format!("{}+{}", p.msb, p.lsb),
+            p.units,
+            sigma.value,
+            sigma.code,
+            bounds[0].0,
+            bounds[0].1,
+            bounds[1].0,
+            bounds[1].1,
+            monte_carlo.median,
+            monte_carlo.p99
+        );
+    }
+    println!();
+}
+
+fn predict_all(options: &Options) -> Result<()> {
+    options.check()?;
+    println!(
+        "12-bit splits, voltage mode, unit {:.0} ohm, switch {} ohm high and {} ohm low, sigma {} % per unit",
+        options.unit_ohm,
+        options.switch.high,
+        options.switch.low,
+        options.sigma * 100.0
+    );
+    println!("Monte Carlo: {} draws from seed {}, units only; DNL and INL in LSB, endpoint line\n", options.draws, options.seed);
+    let mut rows = Vec::new();
+    for msb in SPLITS {
+        rows.push(predict::predict(msb, options)?);
+    }
+
+    worst_table("DNL", &rows, |p| (p.sigma_dnl, p.dnl_bounds, p.monte_carlo_dnl));
+    worst_table("INL", &rows, |p| (p.sigma_inl, p.inl_bounds, p.monte_carlo_inl));
+    println!("Nominal network (no mismatch) and VREFH current at VREFH = {} V", options.vrefh);
+    println!(
+        "{:<6} {:>10} {:>6} {:>10} {:>6} {:>12} {:>6} {:>12}",
+        "split", "DNL", "code", "INL", "code", "worst uA", "code", "middle uA"
+    );
+    for p in &rows {
+        println!(
+            "{:<6} {:>+10.2e} {:>#6x} {:>+10.2e} {:>#6x} {:>12.3} {:>#6x} {:>12.3}",
+            format!("{}+{}", p.msb, p.lsb),
+            p.nodal_dnl.value,
+            p.nodal_dnl.code,
+            p.nodal_inl.value,
+            p.nodal_inl.code,
+            p.reference.value * 1e6,
+            p.reference.code,
+            p.reference_middle * 1e6
+        );
+    }
+    println!("\nsigma: largest first-order sigma over the codes, at its code");
+    println!("bounds: the code of largest sigma alone (low) and the union bound over all codes (high)");
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
         Action::Netlist { design, out } => netlist(&design, &out),
         Action::Tile { design, out, script_only } => tile(&design, &out, script_only),
         Action::Linearity { file, bits } => linearity(&file, bits),
+        Action::Study { study: Study::Superposition } => superposition::cases().and_then(|cases| {
+            print!("{}", superposition::report(&cases));
+            superposition::check(&cases)
+        }),
+        Action::Predict { sigma_pct, unit_ohm, switch_high_ohm, switch_low_ohm, draws, seed, threads } => {
+            let options = Options {
+                sigma: sigma_pct / 100.0,
+                unit_ohm,
+                switch: Switch { high: switch_high_ohm, low: switch_low_ohm },
+                draws,
+                seed,
+                threads,
+                vrefh: 1.8,
+            };
+            predict_all(&options)
+        }
     };
     if let Err(error) = result {
         eprintln!("delrung: {error:#}");

@@ -1,0 +1,3 @@
+//! Studies that recompute the reference documents' cases.
+
+pub mod superposition;
