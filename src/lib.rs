@@ -1,3 +1,4 @@
+pub mod analytic;
 pub mod design;
 pub mod kit;
 pub mod ladder;
@@ -6,5 +7,6 @@ pub mod linearity;
 pub mod montecarlo;
 pub mod netlist;
 pub mod plot;
+pub mod predict;
 pub mod spice;
 pub mod study;

@@ -1,3 +1,4 @@
-//! Comparisons of the ladder model with published figures.
+//! Studies that recompute the reference documents' cases.
 
+pub mod superposition;
 pub mod thesis;
