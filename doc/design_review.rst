@@ -64,8 +64,9 @@ row of ``signoff/pending`` that stands for it is named instead.
        102 uA at ff_cold where the formula predicts 70 uA.
      - Sizing takes the largest current over all codes from its nodal
        solve at ff_cold with the low resistor corner.
-     - The supply row at every corner, and a test of the 2.885·VREFH/R
-       figure and its code (``delrung:review:R5``).
+     - The model's test of the 2.885·VREFH/R figure and its code
+       (``tests/ladder.rs``). The supply row at every corner and the
+       sizing step wait (``delrung:review:R5``).
    * - R6
      - medium
      - A pfet_01v8 at L = 0.15 um leaks about 115 nA/um at ff_hot. With
@@ -81,8 +82,10 @@ row of ``signoff/pending`` that stands for it is named instead.
        turns on and the sweep shows -273 LSB of DNL at 0xEFF to 0xF00.
      - The code fixture decodes at half-integer thresholds, re-encodes the
        bits against the swept code and fails the run on any mismatch.
-     - The linearity bench's self-check and a test that feeds it a wrong
-       threshold (``delrung:review:R7``).
+     - The resistor-only model deck decodes at half-integer thresholds,
+       and its tests feed it the integer form and see the run fail
+       (``tests/ngspice.rs``). The linearity bench's own self-check waits
+       (``delrung:review:R7``).
    * - R8
      - medium
      - A 4096-code sweep takes 21 s on two cores, and eight at once gain
@@ -109,7 +112,10 @@ row of ``signoff/pending`` that stands for it is named instead.
      - Sizing also evaluates 5+7, which roughly halves INL for 85 units,
        and reports both splits.
      - The sizing report's table of splits and the inl_stretch row
-       (``delrung:review:R10``).
+       (``delrung:review:R10``). ``delrung predict`` shows that 5+7 lowers
+       the worst INL by about 1/sqrt(2), not by half: a Monte Carlo 99th
+       percentile of 0.567 LSB for 4+8 against 0.403 LSB for 5+7 with
+       ideal switches (``doc/prediction.md``).
 
 Second review
 -------------
@@ -140,8 +146,11 @@ shortest run that shows it, and both held.
        state's resistance, by a per-code reduced solve or rank-k updates of
        one factorisation. The short linearity bench rebuilds codes through
        the same solve from each leg's high and low values.
-     - ``delrung:review:S1`` until the ladder model and its comparison with
-       ngspice exist.
+     - ``tests/ladder.rs`` checks that a single factorisation misses a
+       100 Ω difference by 0.183 LSB while the per-code solve agrees with
+       the full nodal solve at every code. ``tests/ngspice.rs`` holds the
+       solve against an ngspice sweep of a 4+8 netlist whose legs have
+       unequal, drawn switch states, within 1e-6 of full scale.
    * - S2
      - medium
      - IBN is two mirror stages from the resistor current, the core PMOS
@@ -155,3 +164,31 @@ shortest run that shows it, and both held.
        planned area (300 um² and 100 um², 2.05 % in the same run with
        argument 2), and the core PMOS drain voltages are matched.
      - ``delrung:review:S2`` until ibias and its mirror bench exist.
+
+Found by the ladder model
+-------------------------
+
+The prediction work turned up one more case. ``doc/prediction.md`` gives
+the derivation and the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - medium
+     - An equal switch resistance s on every leg makes the R-2R ladder look
+       like 2R + s/3 from the output while each thermometer leg is 2R + s,
+       so every carry takes a DNL of -2^N·s/(3R). With the switch bench's
+       figures the nominal 4+8 network shows -0.103 LSB at ss_cold and
+       -0.111 LSB at ff_hot, over the 0.1 LSB given to the switches.
+     - The sizing step adds about 2s/3 in series with the ladder's top
+       rung, or sizes the switch so the carry error fits its budget.
+     - ``analytic::switch_carry_dnl`` against the nodal solve (tested).
+       The fix waits for the sizing step (``delrung:review:P1``).
+

@@ -11,6 +11,20 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 
 `doc/cells.md` describes both cells with their figures. The leg, the full DAC and the bias block are not built yet. `signoff/pending` lists what is open.
 
+## Ladder model
+
+delrung holds the segmented network as unit resistors with a high-state and a low-state resistance for every leg switch, in voltage mode (dac12) and in current mode (the nonlinearity paper's DAC), for any split up to 16 bits. Every code is solved with each switch in its own state, and a 12-bit curve costs about 5,000 steps, so a Monte Carlo of 10,200 draws takes well under a second on one core (`doc/speed.md`).
+
+| command | result |
+|---|---|
+| `delrung predict` | worst DNL and INL of every split from 2+10 to 5+7 by closed form, nodal solve and Monte Carlo, and the worst VREFH current with its code |
+| `delrung study superposition` | the nonlinearity paper's single-deviation DNL cases by formula and by nodal solve |
+| `delrung study thesis` | the thesis's Table 1 recomputed from 1000 batches of 100 draws, with each of its figures placed in our distribution |
+| `delrung linearity FILE` | DNL and INL of a transfer curve written by ngspice's wrdata, against the endpoint and the best-fit line |
+| `cargo bench --bench speed` | the 10,200-draw Monte Carlo of 4+8 against one ngspice sweep of the same ladder |
+
+`doc/prediction.md` derives the closed form and gives the predictions and the superposition study, and `doc/thesis.md` gives the thesis study. `tests/ngspice.rs` sweeps the netlister's resistor-only deck of drawn ladders in ngspice and holds the solve to it at every code.
+
 ## Tools
 
 | tool | used for |
@@ -26,7 +40,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 ## Use
 
     make          # every netlist and layout of the default design, in build/
-    make test     # unit tests, signoff run signoff/dac12.toml, hand checks
+    make test     # unit tests and model checks against ngspice, signoff run signoff/dac12.toml, hand checks
 
 `delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
 
