@@ -13,7 +13,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 
 ## Ladder model
 
-delrung holds the segmented network as unit resistors with a high-state and a low-state resistance for every leg switch, in voltage mode (dac12) and in current mode (the nonlinearity paper's DAC), for any split up to 16 bits. Every code is solved with each switch in its own state, and a 12-bit curve costs about 5,000 steps, so a Monte Carlo of 10,200 draws takes well under a second on one core (`doc/speed.md`).
+delrung holds the segmented network as unit resistors with a high-state and a low-state resistance for every leg switch, in voltage mode (dac12) and in current mode (the nonlinearity paper's DAC), for any split up to 16 bits. Every code is solved with each switch in its own state. A 4+8 curve costs about 6,000 steps, and a Monte Carlo of 10,200 draws took about 0.6 s on one core (`doc/speed.md`).
 
 | command | result |
 |---|---|
