@@ -302,7 +302,8 @@ impl Ladder {
                 }
             }
             Mode::Current => {
-                let ladder: Vec<f64> = (0..lower).map(|j| self.ladder_output_current(j, drive)).collect();
+                // with every thermometer leg low, only the ladder feeds the output
+                let ladder: Vec<f64> = (0..lower).map(|j| self.solve(j, drive).unwrap().output).collect();
                 let span = drive.high - drive.low;
                 let mut thermometer = 0.0;
                 for k in 0..=legs {
@@ -342,39 +343,6 @@ impl Ladder {
         let last = *self.rungs.last().unwrap();
         let through = 1.0 / (1.0 / g + last);
         (through, i * through / g)
-    }
-
-    /// Current mode: the ladder's current into the high-state line for lower code j.
-    fn ladder_output_current(&self, j: usize, drive: Drive) -> f64 {
-        let n = self.lsb as usize;
-        let mut diag = vec![0.0; n];
-        let mut off = vec![0.0; n];
-        let mut rhs = vec![0.0; n];
-        let g = self.termination.conductance(false);
-        diag[0] += g;
-        rhs[0] += g * drive.low;
-        for (bit, leg) in self.bits.iter().enumerate() {
-            let g = leg.conductance(self.bit(j, bit));
-            diag[bit] += g;
-            rhs[bit] += g * drive.low;
-        }
-        for (bit, &rung) in self.rungs.iter().enumerate() {
-            let g = 1.0 / rung;
-            diag[bit] += g;
-            if bit + 1 < n {
-                diag[bit + 1] += g;
-                off[bit] = -g;
-            } else {
-                rhs[bit] += g * drive.high;
-            }
-        }
-        let nodes = thomas(&diag, &off, &rhs);
-        self.bits
-            .iter()
-            .enumerate()
-            .filter(|(bit, _)| self.bit(j, *bit))
-            .map(|(bit, leg)| (nodes[bit] - drive.low) * leg.conductance(true))
-            .sum()
     }
 
     /// Each leg's share of the output for a network that does not change with

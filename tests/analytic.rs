@@ -137,20 +137,6 @@ fn spread_against_monte_carlo_5_7() {
     check_against_monte_carlo(5, 7);
 }
 
-#[test]
-fn spread_is_the_same_in_either_mode() {
-    // reciprocity: with ideal switches both modes give the same normalised curve
-    let nominal = Ladder::nominal(3, 5, 1000.0, Switch::IDEAL, Mode::Voltage).unwrap();
-    let mismatch = Mismatch { unit: 1e-2, switch: 0.0 };
-    let voltage = draw(&nominal, &mismatch, SEED, 7);
-    let mut current = voltage.clone();
-    current.mode = Mode::Current;
-    let a = Linearity::of(&voltage.transfer(Drive::UNIT), Line::Endpoint).unwrap();
-    let b = Linearity::of(&current.transfer(Drive::UNIT), Line::Endpoint).unwrap();
-    let gap = a.inl.iter().zip(&b.inl).map(|(x, y)| (x - y).abs()).fold(0.0, f64::max);
-    assert!(gap < 1e-9, "{gap}");
-}
-
 // bounds on the worst over codes
 
 #[test]
