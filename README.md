@@ -50,4 +50,4 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-23 a run of `.ci/run` in a fresh clone, with an empty HOME, took 23 s on an 8-core machine of this project (`make test` including a cold release build, with cargo's crate cache already filled). The tools and the kit were already installed.
+On 2026-12-23 a run of `.ci/run` in a fresh clone, with an empty HOME, took 28 s on an 8-core machine of this project (`make test` including a cold release build, the model checks against ngspice and `signoff run`, with cargo's crate cache already filled). The tools and the kit were already installed.
