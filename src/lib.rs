@@ -8,5 +8,6 @@ pub mod montecarlo;
 pub mod netlist;
 pub mod plot;
 pub mod predict;
+pub mod spec;
 pub mod spice;
 pub mod study;
