@@ -8,6 +8,7 @@ pub mod montecarlo;
 pub mod netlist;
 pub mod plot;
 pub mod predict;
+pub mod settle;
 pub mod spec;
 pub mod spice;
 pub mod study;
