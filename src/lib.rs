@@ -4,6 +4,7 @@ pub mod kit;
 pub mod ladder;
 pub mod layout;
 pub mod linearity;
+pub mod models;
 pub mod montecarlo;
 pub mod netlist;
 pub mod plot;

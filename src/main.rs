@@ -1,8 +1,11 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use delrung::ladder::Switch;
+use delrung::kit::{Corner, Level};
 use delrung::linearity::{read_curve, Extreme, Line, Linearity};
+use delrung::models::{Device, Models, Poly};
 use delrung::predict::{self, Bounds, Options, Prediction, Quantiles, SPLITS};
+use delrung::spec::Spec;
 use delrung::study::{superposition, thesis};
 use delrung::{design::Design, layout, netlist};
 use std::path::{Path, PathBuf};
@@ -65,6 +68,17 @@ enum Action {
         seed: u64,
         #[arg(long, default_value_t = 1)]
         threads: usize,
+    },
+    /// Resistor, capacitor and MOS figures from the kit's model files at every corner
+    Kit {
+        #[arg(long, default_value = "signoff/dac12.limits.toml")]
+        spec: PathBuf,
+        /// Segment width in um
+        #[arg(long, default_value_t = 1.41)]
+        width: f64,
+        /// Segment length in um as netlisted (drawn + 0.16)
+        #[arg(long, default_value_t = 300.16)]
+        length: f64,
     },
 }
 
@@ -237,6 +251,71 @@ fn predict_all(options: &Options) -> Result<()> {
     Ok(())
 }
 
+fn segment_table(models: &Models, poly: Poly, corners: &[Corner], width: f64, length: f64) -> Result<()> {
+    println!("{}, one segment {width} x {length} um", poly.name());
+    println!(
+        "{:<8} {:<4} {:>5} {:<4} {:<4} {:>8} {:>9} {:>11} {:>11} {:>8} {:>8}",
+        "corner", "mos", "temp", "res", "cap", "ohm/sq", "head ohm", "body ohm", "total ohm", "cap fF", "sigma %"
+    );
+    for corner in corners {
+        let segment = models.segment(poly, width, length, corner)?;
+        let sigma = models.segment_sigma(poly, width, length, corner)?;
+        println!(
+            "{:<8} {:<4} {:>5} {:<4} {:<4} {:>8.1} {:>9.2} {:>11.1} {:>11.1} {:>8.3} {:>8.4}",
+            corner.name,
+            corner.process.name(),
+            corner.temp,
+            corner.res.parameter_suffix(),
+            corner.cap.parameter_suffix(),
+            models.sheet_ohm(poly, corner.res)?,
+            segment.head_ohm,
+            segment.body_ohm,
+            segment.ohm(),
+            segment.cap_f * 1e15,
+            sigma * 100.0
+        );
+    }
+    println!();
+    Ok(())
+}
+
+fn kit(spec_path: &Path, width: f64, length: f64) -> Result<()> {
+    let spec = Spec::load(spec_path)?;
+    let models = Models::load(spec.kit)?;
+    println!("Model files under {}\n", spec.kit.models_dir()?.display());
+    for poly in [Poly::High, Poly::XHigh] {
+        segment_table(&models, poly, &spec.corners, width, length)?;
+    }
+
+    println!("{:<28} {:>10} {:>10} {:>6}  fixed widths (um)", "body model", "tc1 (/K)", "tc2 (/K2)", "tnom");
+    for poly in [Poly::High, Poly::XHigh] {
+        let tc = models.tc(poly, Level::Nominal)?;
+        let widths: Vec<String> = models.widths(poly)?.iter().map(|w| w.to_string()).collect();
+        println!("{:<28} {:>10.4e} {:>10.4e} {:>6}  {}", poly.name(), tc.tc1, tc.tc2, tc.tnom, widths.join(" "));
+    }
+    println!();
+
+    println!("{:<40} {:>8}  unit", "mismatch coefficient", "value");
+    for poly in [Poly::High, Poly::XHigh] {
+        let name = format!("{} body", poly.name());
+        println!("{name:<40} {:>8.4}  % um, over sqrt(W L)", models.mismatch(poly)? * 100.0);
+    }
+    println!("{:<40} {:>8.4}  % sqrt(um), over sqrt(W)", "poly head", models.head_mismatch()? * 100.0);
+    for device in [Device::Nfet, Device::Pfet] {
+        let name = format!("{} vth", device.name());
+        println!("{name:<40} {:>8.4}  mV um, over sqrt(W L)", models.vth_mismatch(device)? * 1e3);
+    }
+    println!();
+
+    for level in [Level::Nominal, Level::High, Level::Low] {
+        let cap = models.cap_per_um2(level)? * 1e15;
+        println!("capacitance to substrate at cap {:<4} {cap:.5} fF/um2", level.parameter_suffix());
+    }
+    println!("\nLengths are as netlisted (drawn + 0.16 um). Sigma is that of the total resistance.");
+    println!("res_xhigh_po is taken at zero bias, and ngspice applies no temperature coefficient to its body.");
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -262,6 +341,7 @@ fn main() {
             };
             predict_all(&options)
         }
+        Action::Kit { spec, width, length } => kit(&spec, width, length),
     };
     if let Err(error) = result {
         eprintln!("delrung: {error:#}");
