@@ -11,3 +11,4 @@ pub mod predict;
 pub mod spec;
 pub mod spice;
 pub mod study;
+pub mod switches;

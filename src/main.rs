@@ -3,7 +3,9 @@ use clap::{Parser, Subcommand};
 use delrung::ladder::Switch;
 use delrung::linearity::{read_curve, Extreme, Line, Linearity};
 use delrung::predict::{self, Bounds, Options, Prediction, Quantiles, SPLITS};
+use delrung::spec::Spec;
 use delrung::study::{superposition, thesis};
+use delrung::switches::{self, Grid};
 use delrung::{design::Design, layout, netlist};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -63,6 +65,30 @@ enum Action {
         draws: usize,
         #[arg(long, default_value_t = 1)]
         seed: u64,
+        #[arg(long, default_value_t = 1)]
+        threads: usize,
+    },
+    /// Simulate a cell over its sizes at every corner of the specification
+    Characterise {
+        #[command(subcommand)]
+        cell: Characterise,
+    },
+}
+
+#[derive(Subcommand)]
+enum Characterise {
+    /// Resistance, VREFH leakage and threshold sensitivity of the leg switch
+    Switch {
+        #[arg(long, default_value = "signoff/dac12.limits.toml")]
+        spec: PathBuf,
+        /// Design point that gives the kit and the driver sizes
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/sizing/switch_table.toml")]
+        out: PathBuf,
+        /// Folder of the ngspice runs, one subfolder for each run
+        #[arg(long, default_value = "build/sizing/switch")]
+        runs: PathBuf,
         #[arg(long, default_value_t = 1)]
         threads: usize,
     },
@@ -237,6 +263,22 @@ fn predict_all(options: &Options) -> Result<()> {
     Ok(())
 }
 
+fn characterise_switch(spec_path: &Path, design: &Path, out: &Path, runs: &Path, threads: usize) -> Result<()> {
+    let spec = Spec::load(spec_path)?;
+    let grid = Grid::standard(Design::load(design)?);
+    let start = std::time::Instant::now();
+    let table = switches::characterise(&spec, &spec_path.display().to_string(), &grid, threads, runs)?;
+    table.write(out)?;
+    println!(
+        "wrote {}: {} sizes at {} corners in {:.0} s on {threads} threads",
+        out.display(),
+        grid.sizes().len(),
+        table.corners.len(),
+        start.elapsed().as_secs_f64()
+    );
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -261,6 +303,9 @@ fn main() {
                 vrefh: 1.8,
             };
             predict_all(&options)
+        }
+        Action::Characterise { cell: Characterise::Switch { spec, design, out, runs, threads } } => {
+            characterise_switch(&spec, &design, &out, &runs, threads)
         }
     };
     if let Err(error) = result {

@@ -1,0 +1,630 @@
+//! Leg switch figures over switch sizes and corners, from ngspice operating points.
+
+use crate::design::{Design, Driver, Switch};
+use crate::kit::Corner;
+use crate::netlist::{self, SWITCH};
+use crate::spec::Spec;
+use crate::spice;
+use anyhow::{bail, ensure, Context, Result};
+use serde::Deserialize;
+use std::collections::{HashMap, HashSet};
+use std::fmt::{self, Write};
+use std::path::Path;
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::Mutex;
+
+pub const GENERATOR: &str = "delrung characterise switch";
+
+pub const NFET_W_UM: [f64; 10] = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0];
+pub const PFET_W_UM: [f64; 12] = [4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 17.5, 20.0, 24.0, 28.0, 32.0];
+/// Nothing below 0.18 um, because shorter devices leak too much from VREFH at ff_hot.
+pub const L_UM: [f64; 4] = [0.18, 0.25, 0.35, 0.5];
+
+/// Load currents of the resistance measurement, the same as the switch bench's.
+pub const LOADS_A: [f64; 2] = [1e-6, 3e-6];
+
+/// Step of the kit's threshold parameter in the sensitivity runs. The kit
+/// scales it by a factor of the device size, which the runs read back.
+pub const VTH_STEP_V: f64 = 0.005;
+
+/// Current tolerance of the runs. A leakage below minus ten times this is
+/// not rounding and fails.
+pub const ABSTOL_A: f64 = 1e-15;
+
+const PASS_LINE: &str = "switch characterisation: pass";
+
+/// Device sizes of both transmission gates.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct SwitchSize {
+    pub nfet_w_um: f64,
+    pub pfet_w_um: f64,
+    pub l_um: f64,
+}
+
+impl SwitchSize {
+    pub fn new(nfet_w_um: f64, pfet_w_um: f64, l_um: f64) -> SwitchSize {
+        SwitchSize { nfet_w_um, pfet_w_um, l_um }
+    }
+
+    /// Sizes in nanometres, so that lookups need no float comparison.
+    fn key(&self) -> [i64; 3] {
+        [self.nfet_w_um, self.pfet_w_um, self.l_um].map(|um| (um * 1000.0).round() as i64)
+    }
+}
+
+impl fmt::Display for SwitchSize {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(
+            f,
+            "{}/{}/{} um",
+            netlist::number(self.nfet_w_um),
+            netlist::number(self.pfet_w_um),
+            netlist::number(self.l_um)
+        )
+    }
+}
+
+/// ngspice figures of one size at one corner.
+///
+/// The leakages are the whole current drawn from VREFH with OUT unloaded. The
+/// sensitivities are the change of a state's resistance per volt of threshold
+/// shift of one of the two devices of the gate that is on, taken as the kit
+/// takes mismatch (its delvto). A positive shift raises the magnitude of the
+/// threshold and weakens the device. At a rail only one device of the gate
+/// conducts (the pfet at VREFH, the nfet at VREFL), so the other one's
+/// sensitivity is zero to within the runs' tolerance.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Figures {
+    pub r_high_ohm: f64,
+    pub r_low_ohm: f64,
+    pub leak_high_a: f64,
+    pub leak_low_a: f64,
+    pub dr_high_dvth_n: f64,
+    pub dr_high_dvth_p: f64,
+    pub dr_low_dvth_n: f64,
+    pub dr_low_dvth_p: f64,
+}
+
+impl Figures {
+    fn named(&self) -> [(&'static str, f64); 8] {
+        [
+            ("r_high_ohm", self.r_high_ohm),
+            ("r_low_ohm", self.r_low_ohm),
+            ("leak_high_a", self.leak_high_a),
+            ("leak_low_a", self.leak_low_a),
+            ("dr_high_dvth_n", self.dr_high_dvth_n),
+            ("dr_high_dvth_p", self.dr_high_dvth_p),
+            ("dr_low_dvth_n", self.dr_low_dvth_n),
+            ("dr_low_dvth_p", self.dr_low_dvth_p),
+        ]
+    }
+
+    fn check(&self) -> Result<()> {
+        for (name, value) in self.named() {
+            ensure!(value.is_finite(), "{name} = {value} is not finite");
+        }
+        for (name, value) in [("r_high_ohm", self.r_high_ohm), ("r_low_ohm", self.r_low_ohm)] {
+            ensure!(value > 0.0, "{name} = {value} is not positive");
+        }
+        for (name, value) in [("leak_high_a", self.leak_high_a), ("leak_low_a", self.leak_low_a)] {
+            ensure!(value >= -10.0 * ABSTOL_A, "{name} = {value} flows into VREFH");
+        }
+        Ok(())
+    }
+}
+
+/// Sizes to characterise. The cell's kit and driver are kept and its switch
+/// size is replaced by every grid point.
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub nfet_w_um: Vec<f64>,
+    pub pfet_w_um: Vec<f64>,
+    pub l_um: Vec<f64>,
+    pub cell: Design,
+}
+
+impl Grid {
+    pub fn standard(cell: Design) -> Grid {
+        Grid { nfet_w_um: NFET_W_UM.to_vec(), pfet_w_um: PFET_W_UM.to_vec(), l_um: L_UM.to_vec(), cell }
+    }
+
+    pub fn sizes(&self) -> Vec<SwitchSize> {
+        product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um)
+    }
+
+    pub fn check(&self) -> Result<()> {
+        for (name, axis) in [("nfet_w_um", &self.nfet_w_um), ("pfet_w_um", &self.pfet_w_um), ("l_um", &self.l_um)] {
+            ensure!(!axis.is_empty(), "the grid has no {name}");
+            let mut seen = HashSet::new();
+            for &value in axis.iter() {
+                ensure!(seen.insert((value * 1000.0).round() as i64), "the grid repeats {name} = {value}");
+            }
+        }
+        for size in self.sizes() {
+            with_size(&self.cell, size).check().with_context(|| format!("grid point {size}"))?;
+        }
+        Ok(())
+    }
+}
+
+/// Every size, by length, then nfet width, then pfet width.
+fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], l_um: &[f64]) -> Vec<SwitchSize> {
+    let mut sizes = Vec::new();
+    for &l in l_um {
+        for &n in nfet_w_um {
+            for &p in pfet_w_um {
+                sizes.push(SwitchSize::new(n, p, l));
+            }
+        }
+    }
+    sizes
+}
+
+/// The cell with its switch at `size`.
+fn with_size(cell: &Design, size: SwitchSize) -> Design {
+    let mut design = cell.clone();
+    design.switch = Switch { nfet_w_um: size.nfet_w_um, pfet_w_um: size.pfet_w_um, l_um: size.l_um };
+    design
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Entry {
+    pub corner: String,
+    pub size: SwitchSize,
+    pub figures: Figures,
+}
+
+/// Figures of every size at every corner, as `delrung characterise switch` writes them.
+#[derive(Clone, Debug)]
+pub struct Table {
+    /// Specification whose corners were run.
+    pub spec: String,
+    pub corners: Vec<String>,
+    pub nfet_w_um: Vec<f64>,
+    pub pfet_w_um: Vec<f64>,
+    pub l_um: Vec<f64>,
+    pub driver: Driver,
+    pub entries: Vec<Entry>,
+    index: HashMap<(String, [i64; 3]), usize>,
+}
+
+// file layout
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct File {
+    generator: String,
+    spec: String,
+    corners: Vec<String>,
+    load_a: Vec<f64>,
+    vth_step_v: f64,
+    grid: FileGrid,
+    driver: Driver,
+    #[serde(default)]
+    entry: Vec<FileEntry>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct FileGrid {
+    nfet_w_um: Vec<f64>,
+    pfet_w_um: Vec<f64>,
+    l_um: Vec<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct FileEntry {
+    corner: String,
+    nfet_w_um: f64,
+    pfet_w_um: f64,
+    l_um: f64,
+    r_high_ohm: f64,
+    r_low_ohm: f64,
+    leak_high_a: f64,
+    leak_low_a: f64,
+    dr_high_dvth_n: f64,
+    dr_high_dvth_p: f64,
+    dr_low_dvth_n: f64,
+    dr_low_dvth_p: f64,
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{v:?}")).collect::<Vec<_>>().join(", ")
+}
+
+impl Table {
+    /// A table that holds exactly one entry for every corner and size.
+    pub fn new(
+        spec: &str,
+        corners: Vec<String>,
+        axes: [Vec<f64>; 3],
+        driver: Driver,
+        entries: Vec<Entry>,
+    ) -> Result<Table> {
+        let [nfet_w_um, pfet_w_um, l_um] = axes;
+        ensure!(!corners.is_empty(), "the table names no corner");
+        ensure!(
+            corners.iter().collect::<HashSet<_>>().len() == corners.len(),
+            "the table names a corner twice"
+        );
+        let mut table = Table { spec: spec.to_string(), corners, nfet_w_um, pfet_w_um, l_um, driver, entries, index: HashMap::new() };
+        let grid: HashSet<[i64; 3]> = table.sizes().iter().map(SwitchSize::key).collect();
+        ensure!(!grid.is_empty(), "the table's grid is empty");
+
+        for (number, entry) in table.entries.iter().enumerate() {
+            let place = format!("entry {} ({} at {})", number + 1, entry.size, entry.corner);
+            entry.figures.check().with_context(|| place.clone())?;
+            ensure!(table.corners.contains(&entry.corner), "{place}: corner {} is not in the table's corners", entry.corner);
+            ensure!(grid.contains(&entry.size.key()), "{place}: the size is not on the table's grid");
+            let key = (entry.corner.clone(), entry.size.key());
+            if table.index.insert(key, number).is_some() {
+                bail!("{place}: the corner and size appear twice");
+            }
+        }
+        for corner in &table.corners {
+            for size in table.sizes() {
+                ensure!(
+                    table.index.contains_key(&(corner.clone(), size.key())),
+                    "no entry for {size} at corner {corner}"
+                );
+            }
+        }
+        Ok(table)
+    }
+
+    pub fn sizes(&self) -> Vec<SwitchSize> {
+        product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um)
+    }
+
+    pub fn lookup(&self, corner: &str, size: SwitchSize) -> Result<&Figures> {
+        match self.index.get(&(corner.to_string(), size.key())) {
+            Some(&number) => Ok(&self.entries[number].figures),
+            None if !self.corners.iter().any(|c| c == corner) => {
+                bail!("the switch table has no corner {corner} (it holds {})", self.corners.join(", "))
+            }
+            None => bail!("the switch table has no entry for {size} at corner {corner}"),
+        }
+    }
+
+    pub fn text(&self) -> String {
+        let mut s = String::new();
+        let quoted: Vec<String> = self.corners.iter().map(|c| format!("\"{c}\"")).collect();
+        let _ = writeln!(s, "# Leg switch figures, written by {GENERATOR} from {}.", self.spec);
+        let _ = writeln!(s, "# ngspice operating points of the schematic leg_switch at every corner and size.");
+        let _ = writeln!(s, "generator = \"{GENERATOR}\"");
+        let _ = writeln!(s, "spec = \"{}\"", self.spec);
+        let _ = writeln!(s, "corners = [{}]", quoted.join(", "));
+        let _ = writeln!(s, "load_a = [{}]", LOADS_A.map(|a| format!("{a:e}")).join(", "));
+        let _ = writeln!(s, "vth_step_v = {VTH_STEP_V:?}");
+        let _ = writeln!(s, "\n[grid]");
+        let _ = writeln!(s, "nfet_w_um = [{}]", list(&self.nfet_w_um));
+        let _ = writeln!(s, "pfet_w_um = [{}]", list(&self.pfet_w_um));
+        let _ = writeln!(s, "l_um = [{}]", list(&self.l_um));
+        let _ = writeln!(s, "\n[driver]");
+        let _ = writeln!(s, "nfet_w_um = {:?}", self.driver.nfet_w_um);
+        let _ = writeln!(s, "pfet_w_um = {:?}", self.driver.pfet_w_um);
+        let _ = writeln!(s, "l_um = {:?}", self.driver.l_um);
+        for entry in &self.entries {
+            let size = entry.size;
+            let _ = writeln!(s, "\n[[entry]]");
+            let _ = writeln!(s, "corner = \"{}\"", entry.corner);
+            let _ = writeln!(s, "nfet_w_um = {:?}", size.nfet_w_um);
+            let _ = writeln!(s, "pfet_w_um = {:?}", size.pfet_w_um);
+            let _ = writeln!(s, "l_um = {:?}", size.l_um);
+            for (name, value) in entry.figures.named() {
+                let _ = writeln!(s, "{name} = {value:e}");
+            }
+        }
+        s
+    }
+
+    pub fn write(&self, path: &Path) -> Result<()> {
+        if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
+            std::fs::create_dir_all(parent).with_context(|| format!("cannot make {}", parent.display()))?;
+        }
+        std::fs::write(path, self.text()).with_context(|| format!("cannot write {}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<Table> {
+        let file: File = toml::from_str(text)?;
+        ensure!(file.generator == GENERATOR, "generator = \"{}\", not \"{GENERATOR}\"", file.generator);
+        ensure!(
+            file.load_a.len() == LOADS_A.len() && file.load_a.iter().zip(LOADS_A).all(|(a, b)| (a - b).abs() <= 1e-9 * b),
+            "load_a = {:?}, not the {:?} this version measures with",
+            file.load_a,
+            LOADS_A
+        );
+        ensure!(
+            (file.vth_step_v - VTH_STEP_V).abs() < 1e-12,
+            "vth_step_v = {}, not the {VTH_STEP_V} this version measures with",
+            file.vth_step_v
+        );
+        let entries = file
+            .entry
+            .into_iter()
+            .map(|e| Entry {
+                corner: e.corner,
+                size: SwitchSize::new(e.nfet_w_um, e.pfet_w_um, e.l_um),
+                figures: Figures {
+                    r_high_ohm: e.r_high_ohm,
+                    r_low_ohm: e.r_low_ohm,
+                    leak_high_a: e.leak_high_a,
+                    leak_low_a: e.leak_low_a,
+                    dr_high_dvth_n: e.dr_high_dvth_n,
+                    dr_high_dvth_p: e.dr_high_dvth_p,
+                    dr_low_dvth_n: e.dr_low_dvth_n,
+                    dr_low_dvth_p: e.dr_low_dvth_p,
+                },
+            })
+            .collect();
+        let grid = file.grid;
+        Table::new(&file.spec, file.corners, [grid.nfet_w_um, grid.pfet_w_um, grid.l_um], file.driver, entries)
+    }
+
+    pub fn read(path: &Path) -> Result<Table> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read switch table {}", path.display()))?;
+        Table::parse(&text).with_context(|| format!("bad switch table {}", path.display()))
+    }
+}
+
+/// Characterise every grid size at every corner of `spec`, with each
+/// ngspice run in its own folder under `folder`. `source` names the
+/// specification in the table.
+pub fn characterise(spec: &Spec, source: &str, grid: &Grid, threads: usize, folder: &Path) -> Result<Table> {
+    ensure!(threads >= 1, "at least one thread is needed");
+    grid.check()?;
+    ensure!(
+        grid.cell.kit()? == spec.kit,
+        "the cell is drawn for kit {} but the specification is for {:?}",
+        grid.cell.kit,
+        spec.kit
+    );
+
+    let sizes = grid.sizes();
+    let mut jobs = Vec::new();
+    for corner in &spec.corners {
+        for (index, chunk) in sizes.chunks(SIZES_PER_RUN).enumerate() {
+            jobs.push((corner, index, chunk));
+        }
+    }
+    let results = spread(&jobs, threads, |&(corner, index, chunk)| {
+        let run = folder.join(format!("{}_{index:03}", corner.name));
+        run_sizes(spec, corner, &grid.cell, chunk, &run)
+    })?;
+
+    let mut entries = Vec::new();
+    for ((corner, _, chunk), figures) in jobs.iter().zip(results) {
+        for (size, figures) in chunk.iter().zip(figures) {
+            entries.push(Entry { corner: corner.name.clone(), size: *size, figures });
+        }
+    }
+    let corners = spec.corners.iter().map(|c| c.name.clone()).collect();
+    let axes = [grid.nfet_w_um.clone(), grid.pfet_w_um.clone(), grid.l_um.clone()];
+    Table::new(source, corners, axes, grid.cell.driver.clone(), entries)
+}
+
+/// Sizes in one ngspice run. Every kit MOS costs ngspice about 1 MB and the
+/// set-up time grows faster than the device count, so a run holds 288
+/// devices, about 320 MB.
+pub const SIZES_PER_RUN: usize = 6;
+
+/// Run `work` on every job over `threads` threads, results in job order.
+/// No new job starts after one has failed, and the first failure is returned.
+fn spread<J: Sync, T: Send>(jobs: &[J], threads: usize, work: impl Fn(&J) -> Result<T> + Sync) -> Result<Vec<T>> {
+    let next = AtomicUsize::new(0);
+    let failed = AtomicBool::new(false);
+    let results: Mutex<Vec<Option<Result<T>>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..threads.min(jobs.len()) {
+            scope.spawn(|| {
+                loop {
+                    let index = next.fetch_add(1, Ordering::SeqCst);
+                    if index >= jobs.len() || failed.load(Ordering::SeqCst) {
+                        break;
+                    }
+                    let result = work(&jobs[index]);
+                    if result.is_err() {
+                        failed.store(true, Ordering::SeqCst);
+                    }
+                    results.lock().unwrap_or_else(|e| e.into_inner())[index] = Some(result);
+                }
+            });
+        }
+    });
+    let results = results.into_inner().unwrap_or_else(|e| e.into_inner());
+    let mut done = Vec::new();
+    let mut skipped = false;
+    for result in results {
+        match result {
+            Some(Ok(value)) => done.push(value),
+            Some(Err(error)) => return Err(error),
+            None => skipped = true,
+        }
+    }
+    ensure!(!skipped, "a characterisation run was skipped with no failure to show for it");
+    Ok(done)
+}
+
+/// Operating points of one run: the nominal one, then the nfets and then the
+/// pfets weaker (w) and stronger (s). Each moves the kit's process-variation
+/// threshold parameter of one device type, which is zero at every corner.
+const POINTS: [(&str, &str, f64); 5] =
+    [("o", "n", 0.0), ("nw", "n", VTH_STEP_V), ("ns", "n", -VTH_STEP_V), ("pw", "p", -VTH_STEP_V), ("ps", "p", VTH_STEP_V)];
+
+/// Figures printed after each operating point.
+fn printed(point: &str) -> Vec<String> {
+    match point {
+        "o" => ["rh", "rl", "lh", "ll"].map(String::from).to_vec(),
+        _ => ["rh", "rl", "vhn", "vhp", "vln", "vlp"].iter().map(|f| format!("{f}{point}")).collect(),
+    }
+}
+
+fn renamed_switch(design: &Design, name: &str) -> Result<String> {
+    let text = netlist::switch(design, GENERATOR)?;
+    let head = format!(".subckt {SWITCH} ");
+    let tail = format!(".ends {SWITCH}");
+    ensure!(
+        text.matches(&head).count() == 1 && text.matches(&tail).count() == 1,
+        "the {SWITCH} netlist does not hold exactly one .subckt and .ends line"
+    );
+    Ok(text.replace(&head, &format!(".subckt {name} ")).replace(&tail, &format!(".ends {name}")))
+}
+
+/// Deck of several sizes at one corner. Each size has the switch bench's four
+/// loaded legs and two unloaded legs for the VREFH leakage.
+pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) -> Result<String> {
+    let kit = cell.kit()?;
+    let [low_load, high_load] = LOADS_A.map(|a| format!("{a:e}"));
+    let span = format!("({high_load} - {low_load})");
+
+    let mut s = String::new();
+    let names: Vec<String> = sizes.iter().map(|size| size.to_string()).collect();
+    writeln!(s, "delrung leg switch at {}: {}", corner.name, names.join(", "))?;
+    writeln!(s, "* written by {GENERATOR}")?;
+    s.push_str(header);
+    // The default gmin across every junction would swamp the leakage at cold
+    // corners, and the default tolerances leave resistances 0.03 % off, which
+    // is as large as the smallest threshold steps.
+    writeln!(s, ".option gmin=1e-15 reltol=1e-7 vntol=1e-10 abstol={ABSTOL_A:e}")?;
+    writeln!(s)?;
+    writeln!(s, "VDD vdd 0 {{vdd}}")?;
+    writeln!(s, "VREFH vrefh 0 {{vdd}}")?;
+    writeln!(s, "VREFL vrefl 0 0")?;
+    writeln!(s, "VHIGH dhigh 0 {{vdd}}")?;
+    writeln!(s, "VLOW dlow 0 0")?;
+
+    let mut nominal = String::new();
+    let mut moved = String::new();
+    for (k, size) in sizes.iter().enumerate() {
+        let name = format!("{SWITCH}_{k}");
+        writeln!(s, "\n* size {k}: {size}")?;
+        s.push_str(&renamed_switch(&with_size(cell, *size), &name)?);
+        writeln!(s, "XH1_{k} dhigh vrefh vrefl h1_{k} vdd 0 {name}")?;
+        writeln!(s, "XH3_{k} dhigh vrefh vrefl h3_{k} vdd 0 {name}")?;
+        writeln!(s, "IH1_{k} h1_{k} 0 {low_load}")?;
+        writeln!(s, "IH3_{k} h3_{k} 0 {high_load}")?;
+        writeln!(s, "XL1_{k} dlow vrefh vrefl l1_{k} vdd 0 {name}")?;
+        writeln!(s, "XL3_{k} dlow vrefh vrefl l3_{k} vdd 0 {name}")?;
+        writeln!(s, "IL1_{k} 0 l1_{k} {low_load}")?;
+        writeln!(s, "IL3_{k} 0 l3_{k} {high_load}")?;
+        writeln!(s, "VSH_{k} vrefh sh_{k} 0")?;
+        writeln!(s, "XSH_{k} dhigh sh_{k} vrefl oh_{k} vdd 0 {name}")?;
+        writeln!(s, "VSL_{k} vrefh sl_{k} 0")?;
+        writeln!(s, "XSL_{k} dlow sl_{k} vrefl ol_{k} vdd 0 {name}")?;
+
+        writeln!(nominal, "let k{k}_rh = (v(h1_{k}) - v(h3_{k})) / {span}")?;
+        writeln!(nominal, "let k{k}_rl = (v(l3_{k}) - v(l1_{k})) / {span}")?;
+        writeln!(nominal, "let k{k}_lh = i(VSH_{k})")?;
+        writeln!(nominal, "let k{k}_ll = i(VSL_{k})")?;
+        writeln!(nominal, "print k{k}_rh k{k}_rl k{k}_lh k{k}_ll")?;
+
+        // the conducting gate's devices: MN3 and MP3 when high, MN4 and MP4 when low
+        writeln!(moved, "let k{k}_rh%P = (v(h1_{k}) - v(h3_{k})) / {span}")?;
+        writeln!(moved, "let k{k}_rl%P = (v(l3_{k}) - v(l1_{k})) / {span}")?;
+        for (figure, instance, device, model) in
+            [("vhn", "xh1", "xmn3", kit.nfet()), ("vhp", "xh1", "xmp3", kit.pfet()), ("vln", "xl1", "xmn4", kit.nfet()), ("vlp", "xl1", "xmp4", kit.pfet())]
+        {
+            writeln!(moved, "let k{k}_{figure}%P = @m.{instance}_{k}.{device}.m{model}[delvto]")?;
+        }
+        writeln!(moved, "print k{k}_rh%P k{k}_rl%P k{k}_vhn%P k{k}_vhp%P k{k}_vln%P k{k}_vlp%P")?;
+    }
+
+    writeln!(s, "\n.control")?;
+    writeln!(s, "set numdgt = 12")?;
+    for (point, device, step) in POINTS {
+        if point != "o" {
+            for (other, model) in [("n", kit.nfet()), ("p", kit.pfet())] {
+                let value = if other == device { step } else { 0.0 };
+                writeln!(s, "alterparam sw_vth0_{model}_mc = {value}")?;
+            }
+            writeln!(s, "reset")?;
+        }
+        writeln!(s, "op")?;
+        match point {
+            "o" => s.push_str(&nominal),
+            _ => s.push_str(&moved.replace("%P", point)),
+        }
+    }
+    writeln!(s, "echo \"{PASS_LINE}, {} sizes\"", sizes.len())?;
+    writeln!(s, ".endc")?;
+    writeln!(s, ".end")?;
+    Ok(s)
+}
+
+/// The printed figures of every size, each exactly once.
+pub fn parse_output(text: &str, count: usize) -> Result<Vec<HashMap<String, f64>>> {
+    let expected: HashSet<String> = POINTS.iter().flat_map(|(point, _, _)| printed(point)).collect();
+    let mut values: Vec<HashMap<String, f64>> = vec![HashMap::new(); count];
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let Some((k, figure)) = name.trim().strip_prefix('k').and_then(|rest| rest.split_once('_')) else { continue };
+        let Ok(k) = k.parse::<usize>() else { continue };
+        ensure!(expected.contains(figure), "ngspice printed an unknown figure: {}", line.trim());
+        ensure!(k < count, "ngspice printed a figure for size {k} of {count}: {}", line.trim());
+        let value: f64 = value.trim().parse().with_context(|| format!("unreadable figure: {}", line.trim()))?;
+        ensure!(value.is_finite(), "figure is not finite: {}", line.trim());
+        ensure!(values[k].insert(figure.to_string(), value).is_none(), "figure printed twice: {}", line.trim());
+    }
+    for (k, found) in values.iter().enumerate() {
+        let mut missing: Vec<&String> = expected.iter().filter(|name| !found.contains_key(*name)).collect();
+        missing.sort();
+        if let Some(name) = missing.first() {
+            bail!("ngspice printed no {name} for size {k}");
+        }
+    }
+    Ok(values)
+}
+
+/// Resistance change per volt of threshold magnitude, from the weaker and
+/// stronger runs and the threshold shift each gave the device. A pfet's
+/// threshold is negative, so its magnitude moves against the kit's value.
+pub fn slope(r_weak: f64, r_strong: f64, vth_weak: f64, vth_strong: f64, pfet: bool) -> Result<f64> {
+    let shift = if pfet { vth_strong - vth_weak } else { vth_weak - vth_strong };
+    ensure!(
+        shift > 0.2 * VTH_STEP_V && shift < 5.0 * 2.0 * VTH_STEP_V,
+        "the threshold moved by {shift:.4e} V for a step of twice {VTH_STEP_V} V"
+    );
+    Ok((r_weak - r_strong) / shift)
+}
+
+/// Figures of one size from its printed values.
+pub fn figures(values: &HashMap<String, f64>) -> Result<Figures> {
+    let get = |name: &str| values.get(name).copied().with_context(|| format!("no {name} among the printed figures"));
+    let sensitivity = |state: &str, device: &str| -> Result<f64> {
+        let (weak, strong) = (format!("{device}w"), format!("{device}s"));
+        let vth = format!("v{state}{device}");
+        slope(
+            get(&format!("r{state}{weak}"))?,
+            get(&format!("r{state}{strong}"))?,
+            get(&format!("{vth}{weak}"))?,
+            get(&format!("{vth}{strong}"))?,
+            device == "p",
+        )
+        .with_context(|| format!("{} state, {device}fet", if state == "h" { "high" } else { "low" }))
+    };
+    let figures = Figures {
+        r_high_ohm: get("rh")?,
+        r_low_ohm: get("rl")?,
+        leak_high_a: get("lh")?,
+        leak_low_a: get("ll")?,
+        dr_high_dvth_n: sensitivity("h", "n")?,
+        dr_high_dvth_p: sensitivity("h", "p")?,
+        dr_low_dvth_n: sensitivity("l", "n")?,
+        dr_low_dvth_p: sensitivity("l", "p")?,
+    };
+    figures.check()?;
+    Ok(figures)
+}
+
+fn run_sizes(spec: &Spec, corner: &Corner, cell: &Design, sizes: &[SwitchSize], folder: &Path) -> Result<Vec<Figures>> {
+    let header = spec.kit.spice_header(corner)?;
+    let text = deck(&header, corner, cell, sizes)?;
+    let place = || format!("leg switch at {} in {}", corner.name, folder.display());
+    let output = spice::run(&text, folder, PASS_LINE).with_context(place)?;
+    let values = parse_output(&output, sizes.len()).with_context(place)?;
+    let mut rows = Vec::new();
+    for (size, values) in sizes.iter().zip(values) {
+        rows.push(figures(&values).with_context(|| format!("{size} at {} in {}", corner.name, folder.display()))?);
+    }
+    Ok(rows)
+}

@@ -1,0 +1,44 @@
+# Two corners of one size, as delrung characterise switch lays a table out.
+generator = "delrung characterise switch"
+spec = "signoff/dac12.limits.toml"
+corners = ["tt", "ss_cold"]
+load_a = [1e-6, 3e-6]
+vth_step_v = 0.005
+
+[grid]
+nfet_w_um = [4.0]
+pfet_w_um = [17.5]
+l_um = [0.18]
+
+[driver]
+nfet_w_um = 1.0
+pfet_w_um = 2.0
+l_um = 0.15
+
+[[entry]]
+corner = "tt"
+nfet_w_um = 4.0
+pfet_w_um = 17.5
+l_um = 0.18
+r_high_ohm = 2.199e2
+r_low_ohm = 2.227e2
+leak_high_a = 2.28e-12
+leak_low_a = 2.25e-12
+dr_high_dvth_n = 1e-4
+dr_high_dvth_p = 2.18e2
+dr_low_dvth_n = 2.06e2
+dr_low_dvth_p = -6e-7
+
+[[entry]]
+corner = "ss_cold"
+nfet_w_um = 4.0
+pfet_w_um = 17.5
+l_um = 0.18
+r_high_ohm = 2.738e2
+r_low_ohm = 2.016e2
+leak_high_a = 3.5e-14
+leak_low_a = 1.2e-14
+dr_high_dvth_n = 1e-4
+dr_high_dvth_p = 3.92e2
+dr_low_dvth_n = 2.19e2
+dr_low_dvth_p = 1e-6
