@@ -13,3 +13,4 @@ pub mod settle;
 pub mod spec;
 pub mod spice;
 pub mod study;
+pub mod switches;
