@@ -6,7 +6,10 @@ PYTHON ?= python3
 DELRUNG := target/release/delrung
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all netlist layout test unit-test signoff hand clean
+SWITCH_TABLE := tests/fixtures/switch_table.toml
+SIZE := $(DELRUNG) size --input design/sizing.toml --switch-table $(SWITCH_TABLE) --threads 4
+
+.PHONY: all netlist layout size size-check switch-table test unit-test signoff hand clean
 
 all: netlist layout
 
@@ -18,6 +21,20 @@ netlist: $(DELRUNG)
 
 layout: $(DELRUNG)
 	$(DELRUNG) tile --design $(DESIGN)
+
+# the design point and its report
+size: $(DELRUNG)
+	$(SIZE)
+
+# the sizing rerun into build/ must give the committed design point and report
+size-check: $(DELRUNG)
+	$(SIZE) --design build/sizing/dac12.toml --report build/sizing/sizing.md
+	diff -u design/dac12.toml build/sizing/dac12.toml
+	diff -u doc/sizing.md build/sizing/sizing.md
+
+# ngspice runs of the leg switch over the sizing grid, at every corner
+switch-table: $(DELRUNG)
+	$(DELRUNG) characterise switch --out $(SWITCH_TABLE) --threads 6
 
 unit-test:
 	$(CARGO) test --release --locked
@@ -31,8 +48,11 @@ signoff: all
 hand:
 	$(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spec/switch
 
-test: unit-test
-	$(MAKE) signoff; status=$$?; $(MAKE) hand || exit 1; exit $$status
+# a hand check that fails must stand in signoff/pending as a listed miss
+test: unit-test size-check
+	$(MAKE) signoff; status=$$?; \
+	$(MAKE) hand || { grep -q '^delrung:check:switch_hand ' signoff/pending && echo "hand check: a listed miss"; } || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build

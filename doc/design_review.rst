@@ -53,28 +53,36 @@ row of ``signoff/pending`` that stands for it is named instead.
        0.18 pF per 1.41 by 1200 um unit. The MSB step into 1 pF then settles
        in 1.10 us at tt and 1.56 us at ss_hot, and a 1400 um unit takes
        2.10 us.
-     - Sizing models settling as a transient of the network with each
-       unit's capacitance at ss_hot, which caps the unit near 1300 um.
-     - The settle row at every corner, and a sizing test that refuses a
-       1400 um unit (``delrung:review:R4``).
+     - Sizing models settling as the exact response of the array's network,
+       each segment a pi section with the kit's capacitance, at every corner,
+       and keeps the longest unit that settles with 10 % margin.
+     - ``tests/settle.rs`` holds the model to an ngspice transient of the
+       4+8 array at ss_hot within 3e-5 in both directions.
+       ``tests/sizing.rs`` refuses a 1.41 by 1400 um unit (2.07 us at
+       ff_hot). The settle row on dac12 waits (``delrung:review:R4``).
    * - R5
      - medium
      - For 4+8 the largest VREFH current is 2.885·VREFH/R at code 0x7AB,
        44 % above the mid-code formula. A 2.85 by 600 um unit draws 101 to
        102 uA at ff_cold where the formula predicts 70 uA.
-     - Sizing takes the largest current over all codes from its nodal
-       solve at ff_cold with the low resistor corner.
+     - Sizing takes the largest current over every code and corner from
+       its nodal solve, with the kit's unit value at each corner.
      - The model's test of the 2.885·VREFH/R figure and its code
-       (``tests/ladder.rs``). The supply row at every corner and the
-       sizing step wait (``delrung:review:R5``).
+       (``tests/ladder.rs``). ``tests/sizing.rs`` refuses a 2.85 by 600 um
+       unit for supply (99.9 uA at ff_cold, at 0x855, the mirror code of
+       0x7AB, with the switches' unequal states). The supply row waits for
+       dac12 and ibias (``delrung:review:R5``).
    * - R6
      - medium
      - A pfet_01v8 at L = 0.15 um leaks about 115 nA/um at ff_hot. With
        10/30 um switches the VREFH current reaches 70 uA there.
-     - Every switch device is drawn at L = 0.18 um or longer (about
-       6 nA/um), and sizing counts the leakage at ff_hot.
-     - The design file refuses a switch length under 0.18 um (tested). The
-       supply row at ff_hot waits for dac12 (``delrung:review:R6``).
+     - Every switch device is drawn at L = 0.18 um or longer, and sizing
+       adds each leg's off-state leakage from the switch table at its worst
+       corner (1.6 uA for the design point at ff_hot).
+     - The design file refuses a switch length under 0.18 um (tested), and
+       ``tests/switches.rs`` holds the table's leakage to the off devices at
+       ff_hot. The supply row at ff_hot waits for dac12
+       (``delrung:review:R6``).
    * - R7
      - medium
      - In ngspice 45 a B-source test floor(v(code)/256) >= 15 is false at
@@ -109,13 +117,13 @@ row of ``signoff/pending`` that stands for it is named instead.
      - For 4+8 at σ = 0.05 % the worst |INL| of 40 draws has a median of
        0.53 LSB, above the 0.5 LSB stretch row, and a smaller σ needs longer
        units, which R4 forbids.
-     - Sizing also evaluates 5+7, which roughly halves INL for 85 units,
-       and reports both splits.
-     - The sizing report's table of splits and the inl_stretch row
-       (``delrung:review:R10``). ``delrung predict`` shows that 5+7 lowers
-       the worst INL by about 1/sqrt(2), not by half: a Monte Carlo 99th
-       percentile of 0.567 LSB for 4+8 against 0.403 LSB for 5+7 with
-       ideal switches (``doc/prediction.md``).
+     - Sizing evaluates every split and prefers the best chance that 40
+       samples meet the stretch row. It picked 5+7 with 3 by 285 um units.
+     - ``doc/sizing.md`` gives every split's best candidate. The predicted
+       chance that 40 samples meet the stretch row is 0.73 at tt and 0.23 at
+       its worst corner (ss_hot) for 5+7, against 0.14 for the best 4+8. The
+       switch's bow, not the mismatch, sets the worst corner. The
+       inl_stretch row waits for dac12 (``delrung:review:R10``).
 
 Second review
 -------------
@@ -187,8 +195,77 @@ the derivation and the runs.
        so every carry takes a DNL of -2^N·s/(3R). With the switch bench's
        figures the nominal 4+8 network shows -0.103 LSB at ss_cold and
        -0.111 LSB at ff_hot, over the 0.1 LSB given to the switches.
-     - The sizing step adds about 2s/3 in series with the ladder's top
-       rung, or sizes the switch so the carry error fits its budget.
-     - ``analytic::switch_carry_dnl`` against the nodal solve (tested).
-       The fix waits for the sizing step (``delrung:review:P1``).
+     - The sizing holds the switch to 0.1 LSB of DNL with no mismatch at
+       every corner. The design point's switch gives 0.039 LSB at most.
+     - ``analytic::switch_carry_dnl`` against the nodal solve (tested). The
+       dnl row on dac12 waits (``delrung:review:P1``).
 
+Found by the sizing
+-------------------
+
+Reading the kit and characterising the switch for the sizing turned up six
+more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - K1
+     - medium
+     - The netlist had one switch device of the full width while the tiler
+       draws fingers of at most 4 um. The kit's pfet_01v8 at L = 0.18 um
+       leaks about 5 nA per device at ff_hot almost whatever its width, so
+       the drawn 17.5 um pfet leaked 1.95 times what the schematic showed,
+       and its resistance was 2 to 5 % higher.
+     - The netlister writes one device per drawn finger, and the switch
+       table is taken on that netlist.
+     - ``tests/netlist.rs`` checks the fingers, and ``tests/switches.rs``
+       holds the table's leakage to the off devices of the same fingers.
+   * - K2
+     - low
+     - Moving the gate voltage understates a device's threshold
+       sensitivity by 30 to 45 %, because the kit's BSIM4 cards tie the
+       mobility to the threshold as well as to the overdrive.
+     - The switch table moves the kit's own threshold parameter and reads
+       back the delvto each device received.
+     - ``tests/switches.rs``, against a single device whose delvto is moved.
+   * - K3
+     - medium
+     - The extracted leg switch is 34 Ω (high state) and 63 Ω (low state)
+       above the schematic at tt, and the contacts explain only about 24 Ω
+       and 28 Ω. The sizing balances the two states on schematic figures,
+       so the extracted difference moves from 54 Ω to 77.1 Ω at ss_hot, just
+       over its 77 Ω row, and the hand check of the low state is 25 to
+       37 % off.
+     - Not fixed. The switch table should be taken on the extracted cell.
+     - ``dac12:spec:switch_r_diff``, ``delrung:check:switch_hand`` and
+       ``delrung:review:K3``.
+   * - K4
+     - low
+     - Settling is slowest at ff_hot, not ss_hot, by about 1 %, because the
+       ff corner draws the poly narrower and the unit 1.5 % higher.
+     - Sizing takes every corner.
+     - ``tests/sizing.rs`` and the settle row on dac12.
+   * - K5
+     - low
+     - ngspice treats res_xhigh_po's body as a behavioural resistor, so it
+       applies none of the model's temperature coefficient, draws the two
+       heads apart, and its voltage coefficient takes the substrate voltage
+       of one end twice.
+     - The kit reader follows ngspice at zero bias, and the tiler draws
+       only res_high_po, so the sizing reports res_xhigh_po but never picks
+       it.
+     - ``tests/models.rs`` holds res_xhigh_po's value to ngspice at tt,
+       ss_hot and ff_cold.
+   * - K6
+     - low
+     - With unequal switch states the worst VREFH code can move from 0x7AB
+       to its mirror code 0x854 or 0x855, within 0.1 % of the same current.
+     - Sizing takes the largest current over every code.
+     - ``tests/sizing.rs`` accepts either code and holds the current to
+       2.885·VREFH/R within 2 %.

@@ -6,16 +6,25 @@ use std::path::Path;
 
 use crate::kit::Kit;
 
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Design {
     pub kit: String,
+    pub split: Split,
     pub unit: Unit,
     pub switch: Switch,
     pub driver: Driver,
 }
 
-#[derive(Clone, Debug, Deserialize)]
+/// Thermometer bits and R-2R bits.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(deny_unknown_fields)]
+pub struct Split {
+    pub msb: u32,
+    pub lsb: u32,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Unit {
     pub width_um: f64,
@@ -24,7 +33,7 @@ pub struct Unit {
 }
 
 /// The two transmission gates of a leg.
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Switch {
     pub nfet_w_um: f64,
@@ -33,13 +42,16 @@ pub struct Switch {
 }
 
 /// The local inverter pair.
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Driver {
     pub nfet_w_um: f64,
     pub pfet_w_um: f64,
     pub l_um: f64,
 }
+
+pub const BITS: u32 = 12;
+pub const MSB: (u32, u32) = (2, 5);
 
 /// Widths of res_high_po that the tiler draws.
 pub const UNIT_WIDTHS_UM: [f64; 2] = [1.41, 2.85];
@@ -95,17 +107,52 @@ impl Design {
         within("unit.segment_length_um", unit.segment_length_um, SEGMENT_LENGTH_UM)?;
         on_grid("unit.segment_length_um", unit.segment_length_um)?;
 
-        for (key, value, range) in [
-            ("switch.nfet_w_um", self.switch.nfet_w_um, SWITCH_W_UM),
-            ("switch.pfet_w_um", self.switch.pfet_w_um, SWITCH_W_UM),
-            ("switch.l_um", self.switch.l_um, SWITCH_L_UM),
-            ("driver.nfet_w_um", self.driver.nfet_w_um, DRIVER_W_UM),
-            ("driver.pfet_w_um", self.driver.pfet_w_um, DRIVER_W_UM),
-            ("driver.l_um", self.driver.l_um, DRIVER_L_UM),
-        ] {
-            within(key, value, range)?;
-            on_grid(key, value)?;
+        let split = self.split;
+        if split.msb < MSB.0 || split.msb > MSB.1 || split.msb + split.lsb != BITS {
+            bail!("split {}+{} is not one of 2+10 to 5+7", split.msb, split.lsb);
         }
-        Ok(())
+        check_switch(self.switch.nfet_w_um, self.switch.pfet_w_um, self.switch.l_um)?;
+        check_driver(&self.driver)
     }
+
+    /// The design file's text under `header`, one comment line per entry.
+    pub fn to_toml(&self, header: &[String]) -> String {
+        let mut text = String::new();
+        for line in header {
+            text.push_str(&format!("# {line}\n"));
+        }
+        let (u, s, d) = (&self.unit, &self.switch, &self.driver);
+        text.push_str(&format!("kit = \"{}\"\n\n[split]\nmsb = {}\nlsb = {}\n\n", self.kit, self.split.msb, self.split.lsb));
+        text.push_str(&format!(
+            "[unit]\nwidth_um = {:?}\nsegments = {}\nsegment_length_um = {:?}\n\n",
+            u.width_um, u.segments, u.segment_length_um
+        ));
+        text.push_str(&format!("[switch]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n\n", s.nfet_w_um, s.pfet_w_um, s.l_um));
+        text.push_str(&format!("[driver]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n", d.nfet_w_um, d.pfet_w_um, d.l_um));
+        text
+    }
+}
+
+pub fn check_switch(nfet_w_um: f64, pfet_w_um: f64, l_um: f64) -> Result<()> {
+    for (key, value, range) in [
+        ("switch.nfet_w_um", nfet_w_um, SWITCH_W_UM),
+        ("switch.pfet_w_um", pfet_w_um, SWITCH_W_UM),
+        ("switch.l_um", l_um, SWITCH_L_UM),
+    ] {
+        within(key, value, range)?;
+        on_grid(key, value)?;
+    }
+    Ok(())
+}
+
+pub fn check_driver(driver: &Driver) -> Result<()> {
+    for (key, value, range) in [
+        ("driver.nfet_w_um", driver.nfet_w_um, DRIVER_W_UM),
+        ("driver.pfet_w_um", driver.pfet_w_um, DRIVER_W_UM),
+        ("driver.l_um", driver.l_um, DRIVER_L_UM),
+    ] {
+        within(key, value, range)?;
+        on_grid(key, value)?;
+    }
+    Ok(())
 }

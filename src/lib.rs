@@ -10,6 +10,7 @@ pub mod netlist;
 pub mod plot;
 pub mod predict;
 pub mod settle;
+pub mod sizing;
 pub mod spec;
 pub mod spice;
 pub mod study;

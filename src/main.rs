@@ -6,8 +6,8 @@ use delrung::linearity::{read_curve, Extreme, Line, Linearity};
 use delrung::models::{Device, Models, Poly};
 use delrung::predict::{self, Bounds, Options, Prediction, Quantiles, SPLITS};
 use delrung::spec::Spec;
+use delrung::{sizing, switches};
 use delrung::study::{superposition, thesis};
-use delrung::switches::{self, Grid};
 use delrung::{design::Design, layout, netlist};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -81,6 +81,23 @@ enum Action {
         #[arg(long, default_value_t = 300.16)]
         length: f64,
     },
+    /// Choose the split, the unit and the leg switch, and write the design point and its report
+    Size {
+        #[arg(long, default_value = "design/sizing.toml")]
+        input: PathBuf,
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "doc/sizing.md")]
+        report: PathBuf,
+        /// Run folder of the switch characterisation
+        #[arg(long, default_value = "build/sizing")]
+        folder: PathBuf,
+        /// Read this switch table instead of characterising the grid
+        #[arg(long)]
+        switch_table: Option<PathBuf>,
+        #[arg(long, default_value_t = 4)]
+        threads: usize,
+    },
     /// Simulate a cell over its sizes at every corner of the specification
     Characterise {
         #[command(subcommand)]
@@ -92,11 +109,9 @@ enum Action {
 enum Characterise {
     /// Resistance, VREFH leakage and threshold sensitivity of the leg switch
     Switch {
-        #[arg(long, default_value = "signoff/dac12.limits.toml")]
-        spec: PathBuf,
-        /// Design point that gives the kit and the driver sizes
-        #[arg(long, default_value = "design/dac12.toml")]
-        design: PathBuf,
+        /// Sizing input that gives the grid and the driver
+        #[arg(long, default_value = "design/sizing.toml")]
+        input: PathBuf,
         #[arg(long, default_value = "build/sizing/switch_table.toml")]
         out: PathBuf,
         /// Folder of the ngspice runs, one subfolder for each run
@@ -341,9 +356,20 @@ fn kit(spec_path: &Path, width: f64, length: f64) -> Result<()> {
     Ok(())
 }
 
-fn characterise_switch(spec_path: &Path, design: &Path, out: &Path, runs: &Path, threads: usize) -> Result<()> {
-    let spec = Spec::load(spec_path)?;
-    let grid = Grid::standard(Design::load(design)?);
+fn switch_grid(input: &sizing::Input, spec: &Spec) -> switches::Grid {
+    switches::Grid {
+        nfet_w_um: input.switch.nfet_w_um.clone(),
+        pfet_w_um: input.switch.pfet_w_um.clone(),
+        l_um: input.switch.l_um.clone(),
+        cell: sizing::switch_cell(spec, &input.driver),
+    }
+}
+
+fn characterise_switch(input_path: &Path, out: &Path, runs: &Path, threads: usize) -> Result<()> {
+    let input = sizing::Input::load(input_path)?;
+    let spec = Spec::load(&input.spec)?;
+    let spec_path = &input.spec;
+    let grid = switch_grid(&input, &spec);
     let start = std::time::Instant::now();
     let table = switches::characterise(&spec, &spec_path.display().to_string(), &grid, threads, runs)?;
     table.write(out)?;
@@ -354,6 +380,32 @@ fn characterise_switch(spec_path: &Path, design: &Path, out: &Path, runs: &Path,
         table.corners.len(),
         start.elapsed().as_secs_f64()
     );
+    Ok(())
+}
+
+fn size(input_path: &Path, design_path: &Path, report_path: &Path, folder: &Path, table_path: Option<&Path>, threads: usize) -> Result<()> {
+    let input = sizing::Input::load(input_path)?;
+    let spec = Spec::load(&input.spec)?;
+    let models = Models::load(spec.kit)?;
+    let table = match table_path {
+        Some(path) => switches::Table::read(path)?,
+        None => {
+            let grid = switch_grid(&input, &spec);
+            let table = switches::characterise(&spec, &input.spec.display().to_string(), &grid, threads, &folder.join("switch"))?;
+            table.write(&folder.join("switch_table.toml"))?;
+            table
+        }
+    };
+    let context = sizing::Sizer::new(&input, &spec, &models, &table, threads)?;
+    let result = sizing::size(&context)?;
+    let text = sizing::report::document(&result, &input, &context)?;
+    write(report_path, &text)?;
+    let Some(design) = sizing::report::design(&result, &input, spec.kit_name()) else {
+        bail!("no candidate that the tiler can draw meets every row; {} lists the refusals", report_path.display());
+    };
+    write(design_path, &sizing::report::design_text(&design))?;
+    let pick = &result.outcomes[result.pick.unwrap()];
+    println!("picked {}", pick.candidate.name());
     Ok(())
 }
 
@@ -383,8 +435,11 @@ fn main() {
             predict_all(&options)
         }
         Action::Kit { spec, width, length } => kit(&spec, width, length),
-        Action::Characterise { cell: Characterise::Switch { spec, design, out, runs, threads } } => {
-            characterise_switch(&spec, &design, &out, &runs, threads)
+        Action::Characterise { cell: Characterise::Switch { input, out, runs, threads } } => {
+            characterise_switch(&input, &out, &runs, threads)
+        }
+        Action::Size { input, design, report, folder, switch_table, threads } => {
+            size(&input, &design, &report, &folder, switch_table.as_deref(), threads)
         }
     };
     if let Err(error) = result {

@@ -14,6 +14,15 @@ pub enum Poly {
 }
 
 impl Poly {
+    /// From the device name without the kit prefix (res_high_po, res_xhigh_po) or with it.
+    pub fn named(name: &str) -> Result<Poly> {
+        match name.trim_start_matches("sky130_fd_pr__") {
+            "res_high_po" => Ok(Poly::High),
+            "res_xhigh_po" => Ok(Poly::XHigh),
+            other => anyhow::bail!("resistor \"{other}\" is not res_high_po or res_xhigh_po"),
+        }
+    }
+
     pub fn name(self) -> &'static str {
         match self {
             Poly::High => "sky130_fd_pr__res_high_po",

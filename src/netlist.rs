@@ -1,6 +1,8 @@
 //! SPICE subcircuits of the cells, with devices named as Magic extracts them.
 
 use crate::design::Design;
+use crate::layout::geom::from_um;
+use crate::layout::switch::split;
 use crate::ladder::{Drive, Ladder, Leg, Mode};
 use anyhow::{bail, ensure, Result};
 use std::fmt::Write;
@@ -47,12 +49,21 @@ pub fn switch(design: &Design, source: &str) -> Result<String> {
     writeln!(s, "XMP1 DN D VDD VDD {pfet} w={} l={}", number(drv.pfet_w_um), number(drv.l_um))?;
     writeln!(s, "XMN2 DP DN VSS VSS {nfet} w={} l={}", number(drv.nfet_w_um), number(drv.l_um))?;
     writeln!(s, "XMP2 DP DN VDD VDD {pfet} w={} l={}", number(drv.pfet_w_um), number(drv.l_um))?;
+    // one device per drawn finger, as the layout is extracted
+    let fingered = |s: &mut String, name: &str, pins: &str, model: &str, width: f64| -> Result<()> {
+        let fingers = split(from_um(width));
+        for (k, finger) in fingers.iter().enumerate() {
+            let suffix = if fingers.len() == 1 { String::new() } else { format!("_{}", k + 1) };
+            writeln!(s, "{name}{suffix} {pins} {model} w={} l={}", number(*finger as f64 / 1000.0), number(sw.l_um))?;
+        }
+        Ok(())
+    };
     writeln!(s, "* VREFH gate, on for D high")?;
-    writeln!(s, "XMN3 OUT DP VREFH VSS {nfet} w={} l={}", number(sw.nfet_w_um), number(sw.l_um))?;
-    writeln!(s, "XMP3 OUT DN VREFH VDD {pfet} w={} l={}", number(sw.pfet_w_um), number(sw.l_um))?;
+    fingered(&mut s, "XMN3", "OUT DP VREFH VSS", nfet, sw.nfet_w_um)?;
+    fingered(&mut s, "XMP3", "OUT DN VREFH VDD", pfet, sw.pfet_w_um)?;
     writeln!(s, "* VREFL gate, on for D low")?;
-    writeln!(s, "XMN4 OUT DN VREFL VSS {nfet} w={} l={}", number(sw.nfet_w_um), number(sw.l_um))?;
-    writeln!(s, "XMP4 OUT DP VREFL VDD {pfet} w={} l={}", number(sw.pfet_w_um), number(sw.l_um))?;
+    fingered(&mut s, "XMN4", "OUT DN VREFL VSS", nfet, sw.nfet_w_um)?;
+    fingered(&mut s, "XMP4", "OUT DP VREFL VDD", pfet, sw.pfet_w_um)?;
     writeln!(s, ".ends {SWITCH}")?;
     Ok(s)
 }

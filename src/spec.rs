@@ -82,6 +82,12 @@ impl Spec {
         Spec::parse(&text).with_context(|| format!("bad specification {}", path.display()))
     }
 
+    pub fn kit_name(&self) -> &'static str {
+        match self.kit {
+            Kit::Sky130 => "sky130",
+        }
+    }
+
     pub fn row(&self, name: &str) -> Result<&Row> {
         self.rows.iter().find(|row| row.name == name).with_context(|| format!("the specification has no row {name}"))
     }

@@ -5,6 +5,8 @@ use crate::kit::Corner;
 use crate::netlist::{self, SWITCH};
 use crate::spec::Spec;
 use crate::spice;
+use crate::layout::geom::from_um;
+use crate::layout::switch::split;
 use anyhow::{bail, ensure, Context, Result};
 use serde::Deserialize;
 use std::collections::{HashMap, HashSet};
@@ -14,11 +16,6 @@ use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 pub const GENERATOR: &str = "delrung characterise switch";
-
-pub const NFET_W_UM: [f64; 10] = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0];
-pub const PFET_W_UM: [f64; 12] = [4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 17.5, 20.0, 24.0, 28.0, 32.0];
-/// Nothing below 0.18 um, because shorter devices leak too much from VREFH at ff_hot.
-pub const L_UM: [f64; 4] = [0.18, 0.25, 0.35, 0.5];
 
 /// Load currents of the resistance measurement, the same as the switch bench's.
 pub const LOADS_A: [f64; 2] = [1e-6, 3e-6];
@@ -124,10 +121,6 @@ pub struct Grid {
 }
 
 impl Grid {
-    pub fn standard(cell: Design) -> Grid {
-        Grid { nfet_w_um: NFET_W_UM.to_vec(), pfet_w_um: PFET_W_UM.to_vec(), l_um: L_UM.to_vec(), cell }
-    }
-
     pub fn sizes(&self) -> Vec<SwitchSize> {
         product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um)
     }
@@ -296,6 +289,20 @@ impl Table {
         let _ = writeln!(s, "corners = [{}]", quoted.join(", "));
         let _ = writeln!(s, "load_a = [{}]", LOADS_A.map(|a| format!("{a:e}")).join(", "));
         let _ = writeln!(s, "vth_step_v = {VTH_STEP_V:?}");
+        // one entry a line
+        let _ = writeln!(s, "\nentry = [");
+        for entry in &self.entries {
+            let size = entry.size;
+            let mut fields = vec![
+                format!("corner = \"{}\"", entry.corner),
+                format!("nfet_w_um = {:?}", size.nfet_w_um),
+                format!("pfet_w_um = {:?}", size.pfet_w_um),
+                format!("l_um = {:?}", size.l_um),
+            ];
+            fields.extend(entry.figures.named().iter().map(|(name, value)| format!("{name} = {value:e}")));
+            let _ = writeln!(s, "  {{ {} }},", fields.join(", "));
+        }
+        let _ = writeln!(s, "]");
         let _ = writeln!(s, "\n[grid]");
         let _ = writeln!(s, "nfet_w_um = [{}]", list(&self.nfet_w_um));
         let _ = writeln!(s, "pfet_w_um = [{}]", list(&self.pfet_w_um));
@@ -304,17 +311,6 @@ impl Table {
         let _ = writeln!(s, "nfet_w_um = {:?}", self.driver.nfet_w_um);
         let _ = writeln!(s, "pfet_w_um = {:?}", self.driver.pfet_w_um);
         let _ = writeln!(s, "l_um = {:?}", self.driver.l_um);
-        for entry in &self.entries {
-            let size = entry.size;
-            let _ = writeln!(s, "\n[[entry]]");
-            let _ = writeln!(s, "corner = \"{}\"", entry.corner);
-            let _ = writeln!(s, "nfet_w_um = {:?}", size.nfet_w_um);
-            let _ = writeln!(s, "pfet_w_um = {:?}", size.pfet_w_um);
-            let _ = writeln!(s, "l_um = {:?}", size.l_um);
-            for (name, value) in entry.figures.named() {
-                let _ = writeln!(s, "{name} = {value:e}");
-            }
-        }
         s
     }
 
@@ -521,9 +517,17 @@ pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) 
         // the conducting gate's devices: MN3 and MP3 when high, MN4 and MP4 when low
         writeln!(moved, "let k{k}_rh%P = (v(h1_{k}) - v(h3_{k})) / {span}")?;
         writeln!(moved, "let k{k}_rl%P = (v(l3_{k}) - v(l1_{k})) / {span}")?;
-        for (figure, instance, device, model) in
-            [("vhn", "xh1", "xmn3", kit.nfet()), ("vhp", "xh1", "xmp3", kit.pfet()), ("vln", "xl1", "xmn4", kit.nfet()), ("vlp", "xl1", "xmp4", kit.pfet())]
-        {
+        // the first finger's shift stands for the device's, all fingers being within 5 nm
+        let first = |device: &str, width: f64| {
+            if split(from_um(width)).len() == 1 { device.to_string() } else { format!("{device}_1") }
+        };
+        let (n, p) = (size.nfet_w_um, size.pfet_w_um);
+        for (figure, instance, device, model) in [
+            ("vhn", "xh1", first("xmn3", n), kit.nfet()),
+            ("vhp", "xh1", first("xmp3", p), kit.pfet()),
+            ("vln", "xl1", first("xmn4", n), kit.nfet()),
+            ("vlp", "xl1", first("xmp4", p), kit.pfet()),
+        ] {
             writeln!(moved, "let k{k}_{figure}%P = @m.{instance}_{k}.{device}.m{model}[delvto]")?;
         }
         writeln!(moved, "print k{k}_rh%P k{k}_rl%P k{k}_vhn%P k{k}_vhp%P k{k}_vln%P k{k}_vlp%P")?;

@@ -99,3 +99,26 @@ fn limits_hold_at_both_sides() {
         assert!(message.contains(key), "{key} = {past}: {message}");
     }
 }
+
+#[test]
+fn split_must_be_one_of_the_four() {
+    for (msb, lsb, good) in [(2, 10, true), (5, 7, true), (1, 11, false), (6, 6, false), (4, 7, false), (4, 9, false)] {
+        let text = default_text().replacen("msb = ", "msb = X", 1).replacen("lsb = ", "lsb = Y", 1);
+        let text = text.lines().map(|l| {
+            if l.starts_with("msb = X") { format!("msb = {msb}") } else if l.starts_with("lsb = Y") { format!("lsb = {lsb}") } else { l.to_string() }
+        }).collect::<Vec<_>>().join("\n");
+        let result = Design::parse(&text);
+        assert_eq!(result.is_ok(), good, "{msb}+{lsb}: {result:?}");
+        if !good {
+            assert!(format!("{:#}", result.unwrap_err()).contains(&format!("{msb}+{lsb}")));
+        }
+    }
+}
+
+#[test]
+fn design_file_round_trips() {
+    let design = Design::load(Path::new("design/dac12.toml")).unwrap();
+    let text = design.to_toml(&["header".to_string()]);
+    assert!(text.starts_with("# header\n"));
+    assert_eq!(Design::parse(&text).unwrap(), design);
+}

@@ -14,7 +14,11 @@ fn ports(text: &str) -> Vec<String> {
 
 #[test]
 fn unit_devices_as_magic_extracts_them() {
-    let text = netlist::unit(&design(), "test").unwrap();
+    let mut d = design();
+    d.unit.width_um = 1.41;
+    d.unit.segments = 4;
+    d.unit.segment_length_um = 300.0;
+    let text = netlist::unit(&d, "test").unwrap();
     let devices: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
     assert_eq!(devices.len(), 4);
     for line in devices {
@@ -76,19 +80,24 @@ fn no_multiplier_on_any_instance() {
 fn switch_devices_at_design_sizes() {
     let mut d = design();
     d.switch.nfet_w_um = 4.0;
-    d.switch.pfet_w_um = 16.0;
+    d.switch.pfet_w_um = 17.5;
     d.switch.l_um = 0.18;
     let text = netlist::switch(&d, "t").unwrap();
-    let line = |name: &str| text.lines().find(|l| l.starts_with(name)).unwrap().to_string();
-    assert!(line("XMN3").contains("sky130_fd_pr__nfet_01v8 w=4 l=0.18"));
-    assert!(line("XMP3").contains("sky130_fd_pr__pfet_01v8 w=16 l=0.18"));
-    assert!(line("XMN4").contains("sky130_fd_pr__nfet_01v8 w=4 l=0.18"));
-    assert!(line("XMP4").contains("sky130_fd_pr__pfet_01v8 w=16 l=0.18"));
-    // the VREFH gate conducts with D high: nfet gate on DP, pfet gate on DN
-    assert!(line("XMN3").starts_with("XMN3 OUT DP VREFH VSS"));
-    assert!(line("XMP3").starts_with("XMP3 OUT DN VREFH VDD"));
-    assert!(line("XMN4").starts_with("XMN4 OUT DN VREFL VSS"));
-    assert!(line("XMP4").starts_with("XMP4 OUT DP VREFL VDD"));
+    let lines = |name: &str| -> Vec<String> {
+        text.lines().filter(|l| l.split_whitespace().next().is_some_and(|n| n == name || n.starts_with(&format!("{name}_")))).map(str::to_string).collect()
+    };
+
+    // a 4 um nfet is one finger, a 17.5 um pfet five fingers of 3.5 um, as the tiler draws them
+    for name in ["XMN3", "XMN4"] {
+        assert_eq!(lines(name), vec![format!("{name} {} sky130_fd_pr__nfet_01v8 w=4 l=0.18", if name == "XMN3" { "OUT DP VREFH VSS" } else { "OUT DN VREFL VSS" })]);
+    }
+    for (name, pins) in [("XMP3", "OUT DN VREFH VDD"), ("XMP4", "OUT DP VREFL VDD")] {
+        let fingers = lines(name);
+        assert_eq!(fingers.len(), 5, "{fingers:?}");
+        for (k, line) in fingers.iter().enumerate() {
+            assert_eq!(line, &format!("{name}_{} {pins} sky130_fd_pr__pfet_01v8 w=3.5 l=0.18", k + 1));
+        }
+    }
 }
 
 #[test]

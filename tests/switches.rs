@@ -1,3 +1,5 @@
+use delrung::layout::geom::from_um;
+use delrung::layout::switch::split;
 use delrung::design::Design;
 use delrung::kit::Kit;
 use delrung::netlist;
@@ -104,10 +106,16 @@ fn leakage_matches_the_off_devices() {
     let kit = Kit::Sky130;
     let mut deck = format!("off devices at ff_hot\n{}", header("ff_hot"));
     deck.push_str(&format!(".option gmin=1e-15 reltol=1e-7 vntol=1e-10 abstol={ABSTOL_A:e}\n"));
+    // one device per drawn finger, as the leg switch is netlisted
     for (k, size) in [DESIGN_POINT, HALF].iter().enumerate() {
-        let (n, p, l) = (size.nfet_w_um, size.pfet_w_um, size.l_um);
-        deck.push_str(&format!("VN{k} dn{k} 0 {{vdd}}\nXN{k} dn{k} 0 0 0 {} w={n} l={l}\n", kit.nfet()));
-        deck.push_str(&format!("VP{k} sp{k} 0 {{vdd}}\nVW{k} w{k} 0 {{vdd}}\nXP{k} 0 w{k} sp{k} w{k} {} w={p} l={l}\n", kit.pfet()));
+        let l = size.l_um;
+        deck.push_str(&format!("VN{k} dn{k} 0 {{vdd}}\nVP{k} sp{k} 0 {{vdd}}\nVW{k} w{k} 0 {{vdd}}\n"));
+        for (f, finger) in split(from_um(size.nfet_w_um)).iter().enumerate() {
+            deck.push_str(&format!("XN{k}_{f} dn{k} 0 0 0 {} w={} l={l}\n", kit.nfet(), *finger as f64 / 1000.0));
+        }
+        for (f, finger) in split(from_um(size.pfet_w_um)).iter().enumerate() {
+            deck.push_str(&format!("XP{k}_{f} 0 w{k} sp{k} w{k} {} w={} l={l}\n", kit.pfet(), *finger as f64 / 1000.0));
+        }
     }
     deck.push_str(".control\nset numdgt = 10\nop\n");
     for k in 0..2 {
@@ -126,11 +134,13 @@ fn leakage_matches_the_off_devices() {
         }
     }
 
-    // doubling both widths about doubles the leakage
+    // the kit's devices leak nearly the same whatever their width, so the leg
+    // leaks in proportion to its fingers (six against four here), not its width
     let (full, half) = (table.lookup("ff_hot", DESIGN_POINT).unwrap(), table.lookup("ff_hot", HALF).unwrap());
+    let fingers = values["leak_0"] / values["leak_1"];
     for (state, ratio) in [("high", full.leak_high_a / half.leak_high_a), ("low", full.leak_low_a / half.leak_low_a)] {
-        println!("{state} state: {DESIGN_POINT} leaks {ratio:.3} times {HALF}");
-        assert!((1.6..2.4).contains(&ratio), "{state}: ratio {ratio}");
+        println!("{state} state: {DESIGN_POINT} leaks {ratio:.3} times {HALF}, the off devices {fingers:.3} times");
+        assert!(ratio > 1.3 && (ratio / fingers - 1.0).abs() < 0.1, "{state}: ratio {ratio}, devices {fingers}");
     }
 }
 
@@ -355,7 +365,7 @@ fn misplaced_entries_fail() {
     assert!(message.contains("appear twice"), "{message}");
     let message = parse_error(&good.replacen("corner = \"ss_cold\"", "corner = \"ff_hot\"", 1));
     assert!(message.contains("ff_hot is not in the table's corners"), "{message}");
-    let message = parse_error(&good.replacen("l_um = 0.18\nr_high", "l_um = 0.25\nr_high", 1));
+    let message = parse_error(&good.replacen("l_um = 0.18, r_high", "l_um = 0.25, r_high", 1));
     assert!(message.contains("not on the table's grid"), "{message}");
     let message = parse_error(&good.replacen("vth_step_v = 0.005", "vth_step_v = 0.01", 1));
     assert!(message.contains("vth_step_v"), "{message}");
@@ -440,8 +450,10 @@ fn bad_run_output_fails() {
 #[test]
 fn bad_grids_fail() {
     let grid = |n: Vec<f64>, p: Vec<f64>, l: Vec<f64>| Grid { nfet_w_um: n, pfet_w_um: p, l_um: l, cell: cell() };
-    Grid::standard(cell()).check().unwrap();
-    assert_eq!(Grid::standard(cell()).sizes().len(), 480);
+    let input = delrung::sizing::Input::load(Path::new("design/sizing.toml")).unwrap();
+    let sizing = Grid { nfet_w_um: input.switch.nfet_w_um, pfet_w_um: input.switch.pfet_w_um, l_um: input.switch.l_um, cell: cell() };
+    sizing.check().unwrap();
+    assert_eq!(sizing.sizes().len(), 99);
     for (bad, what) in [
         (grid(vec![4.0], vec![17.5], vec![0.175]), "l_um"),
         (grid(vec![4.0], vec![17.502], vec![0.18]), "grid"),
@@ -460,11 +472,11 @@ fn bad_grids_fail() {
 #[test]
 fn command_fails_without_its_specification() {
     let output = std::process::Command::new(env!("CARGO_BIN_EXE_delrung"))
-        .args(["characterise", "switch", "--spec", "signoff/absent.toml", "--out"])
+        .args(["characterise", "switch", "--input", "design/absent.toml", "--out"])
         .arg(folder("command").join("table.toml"))
         .output()
         .unwrap();
     assert!(!output.status.success());
     let message = String::from_utf8_lossy(&output.stderr);
-    assert!(message.contains("signoff/absent.toml"), "{message}");
+    assert!(message.contains("design/absent.toml"), "{message}");
 }

@@ -1,6 +1,10 @@
 # an unclosed table header
 kit = "sky130"
 
+[split]
+msb = 4
+lsb = 8
+
 [unit]
 width_um = 1.41
 segments = 4

@@ -1,6 +1,10 @@
 # a kit that does not exist
 kit = "nokit"
 
+[split]
+msb = 4
+lsb = 8
+
 [unit]
 width_um = 1.41
 segments = 4

@@ -25,6 +25,18 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 
 `doc/prediction.md` derives the closed form and gives the predictions and the superposition study, and `doc/thesis.md` gives the thesis study. `tests/ngspice.rs` sweeps the netlister's resistor-only deck of drawn ladders in ngspice and holds the solve to it at every code.
 
+## Sizing
+
+`delrung size` chooses the split, the unit resistor and the leg switch against the specification and writes the design point `design/dac12.toml` and its report `doc/sizing.md`. It reads the kit's resistor and MOS numbers from the model files under `$PDK_ROOT` at run time, the switch figures from a table of ngspice runs, and its margins, budgets and search grid from `design/sizing.toml`. The current design point is 5+7 with units of 3 stripes of 285 um (197.9 kΩ at tt) and a 7/32/0.18 um leg switch.
+
+| command | result |
+|---|---|
+| `make size` | `delrung size`, from the committed switch table |
+| `make switch-table` | `delrung characterise switch`: the leg switch at every size of the grid and every corner, into `tests/fixtures/switch_table.toml` (266 s on seven threads) |
+| `delrung kit` | the kit's sheet resistance, head, body, capacitance and mismatch of one segment at every corner |
+
+`doc/sizing.md` explains the method, `doc/switch_table.md` the switch table, and `src/settle.rs` holds the settling model. `make test` reruns the sizing into `build/sizing/` and fails when it does not give the committed design point and report.
+
 ## Tools
 
 | tool | used for |
@@ -40,7 +52,8 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 ## Use
 
     make          # every netlist and layout of the default design, in build/
-    make test     # unit tests and model checks against ngspice, signoff run signoff/dac12.toml, hand checks
+    make size     # the design point and its report, from design/sizing.toml
+    make test     # unit tests and model checks against ngspice, the sizing rerun, signoff run signoff/dac12.toml, hand checks
 
 `delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
 

@@ -4,7 +4,7 @@ The DAC repeats two cells. Every leg is two unit resistors in series ended by on
 
 ## unit_res
 
-One unit resistor of sky130_fd_pr__res_high_po, 1.41 um wide, drawn as 4 stripes of 300 um in series. The stripes sit at a 1.89 um pitch and are joined by metal1 straps at alternate ends. A closed p+ tap ring on VSS (diffusion, local interconnect and metal1, each closed) surrounds them 1 um from the heads.
+One unit resistor of sky130_fd_pr__res_high_po, 1.41 um wide, drawn as 3 stripes of 285 um in series (the design point that `delrung size` chose, doc/sizing.md). The stripes sit at a 1.89 um pitch and are joined by metal1 straps at alternate ends. A closed p+ tap ring on VSS (diffusion, local interconnect and metal1, each closed) surrounds them 1 um from the heads.
 
 | port | description |
 |---|---|
@@ -31,26 +31,26 @@ A single-pole double-throw switch. Two transmission gates join OUT to VREFH (D h
 |---|---|---|
 | MN1, MP1 | D to DN | 1 / 0.15, 2 / 0.15 |
 | MN2, MP2 | DN to DP | 1 / 0.15, 2 / 0.15 |
-| MN3, MP3 | VREFH gate | 4 / 0.18, 17.5 / 0.18 |
-| MN4, MP4 | VREFL gate | 4 / 0.18, 17.5 / 0.18 |
+| MN3, MP3 | VREFH gate | 7 / 0.18, 32 / 0.18 |
+| MN4, MP4 | VREFL gate | 7 / 0.18, 32 / 0.18 |
 
-All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. The pfet is 17.5 um so that the difference between the two states is about the same at ss_cold, where the pfet is weakest, and at ff_hot, where the nfet is weakest. Wide devices are split into equal fingers of at most 4 um.
+All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. `delrung size` chose the widths as the pair with the least bow over the corners (doc/sizing.md). Wide devices are split into equal fingers of at most 4 um (two of 3.5 um for the nfet, eight of 4 um for the pfet), and the netlist has one device per finger.
 
-The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each state and takes the resistance from the difference, so the off gate's leakage cancels. The rows in `signoff/dac12.toml` hold each state under 560 Ω (0.1 % of 2R) and their difference under 109 Ω, the difference that bows the curve by 0.2 LSB at R = 280 kΩ.
+The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each state and takes the resistance from the difference, so the off gate's leakage cancels. The rows in `signoff/dac12.toml` hold each state under 396 Ω (0.1 % of 2R) and their difference under 77 Ω, the difference that bows the curve by 0.2 LSB at R = 197.9 kΩ.
 
 | corner | high state (Ω) | low state (Ω) | difference (Ω) |
 |---|---|---|---|
-| tt | 286.6 | 281.2 | 5.4 |
-| ss_hot | 348.0 | 416.5 | 68.5 |
-| ff_cold | 238.6 | 201.9 | 36.7 |
-| ss_cold | 348.1 | 268.9 | 79.2 |
-| ff_hot | 301.8 | 373.8 | 72.0 |
-| sf | 305.9 | 273.3 | 32.7 |
-| fs | 270.8 | 289.9 | 19.0 |
+| tt | 156.9 | 191.4 | 34.5 |
+| ss_hot | 190.4 | 267.5 | 77.1 |
+| ff_cold | 130.5 | 146.1 | 15.6 |
+| ss_cold | 189.8 | 185.4 | 4.3 |
+| ff_hot | 166.0 | 241.6 | 75.6 |
+| sf | 167.2 | 186.5 | 19.3 |
+| fs | 148.4 | 196.7 | 48.2 |
 
-These figures are from `signoff run signoff/dac12.toml` on 2026-12-23, on the extracted "rc" netlist of the design point committed with this page. About 34 Ω of the low state and 39 Ω of the high state is diffusion contact resistance, from 185 Ω per n+ cut and 585 Ω per p+ cut in the kit's extraction rules. The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus that contact resistance, and agrees within 15 %.
+These figures are from `signoff run signoff/dac12.toml` on 2026-12-24, on the extracted "rc" netlist of the design point committed with this page. The difference at ss_hot is 0.14 Ω over its row, which stands in `signoff/pending`. The extracted cell is 34 Ω (high) and 63 Ω (low) above the schematic at tt (doc/switch_table.md), while the contacts account for about 24 Ω and 28 Ω. The rest is wiring in the cell that no hand figure covers yet, and it moves the balance of the two states that the sizing struck on schematic figures (design review, K3). The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus that contact resistance. It agreed within 15 % for the earlier 4/17.5 um switch, but for this one the low state is 25 % (tt) and 37 % (ss_cold) above it, which stands in `signoff/pending` as a listed miss.
 
 | cell | size (um) | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
-| unit_res | 10.33 × 307.57 | 3177.2 | 5.15 |
-| leg_switch | 7.56 × 12.03 | 90.9 | 27.8 |
+| unit_res | 8.44 × 292.57 | 2469.3 | 3.99 |
+| leg_switch | 9.45 × 12.03 | 113.6 | 39.2 |
