@@ -70,6 +70,17 @@ fn a_2p85_by_600_um_unit_is_refused_for_current() {
     assert!((outcome.figures.current_ua - hand).abs() < 0.02 * hand, "{} {hand}", outcome.figures.current_ua);
     let code = outcome.current_at.1;
     assert!(code.abs_diff(0x7AB) <= 2 || code.abs_diff(0xFFF - 0x7AB) <= 2, "0x{code:03X}");
+
+    // review R6: every switch's larger off-state leakage at ff_hot, the worst
+    // corner for it, is added with the bias budget
+    let figures = table().lookup("ff_hot", SWITCH).unwrap();
+    let switches = 15.0 + 8.0 + 1.0;
+    let leakage = switches * figures.leak_high_a.max(figures.leak_low_a) * 1e6;
+    println!("leakage {:.3} uA, by hand {leakage:.3} uA", outcome.figures.leakage_ua);
+    assert!((outcome.figures.leakage_ua - leakage).abs() < 1e-9);
+    assert!(leakage > 0.1, "{leakage}");
+    let supply = outcome.figures.current_ua + leakage + input().budget.bias_ua;
+    assert!((outcome.figures.supply_ua - supply).abs() < 1e-9);
 }
 
 #[test]

@@ -418,7 +418,7 @@ impl<'a> Sizer<'a> {
     /// Every figure of a candidate whose switch is already chosen.
     pub fn evaluate(&self, candidate: &Candidate, switch_fits: bool) -> Result<Outcome> {
         let length = self.spec.kit.res_extracted_length_um(candidate.segment_length_um);
-        let tt = &self.spec.corners[0];
+        let tt = self.spec.corner("tt")?;
         let unit_sigma = self.models.segment_sigma(candidate.poly, candidate.width_um, length, tt)? / (candidate.segments as f64).sqrt();
         let networks = self.networks(candidate, &self.segments(candidate)?)?;
 
