@@ -36,12 +36,23 @@ pub fn design_text(design: &Design) -> String {
     ])
 }
 
-fn row(o: &Outcome) -> String {
+/// What is left of each upper bound, in percent of it.
+fn margins(f: &super::judge::Figures, bounds: &super::judge::Bounds) -> String {
+    let left = |value: f64, bound: f64| 100.0 * (bound - value) / bound;
+    format!(
+        "{:.0}/{:.0}/{:.0}",
+        left(f.supply_ua, bounds.supply_ua),
+        left(f.settle_us, bounds.settle_us),
+        left(f.area_um2, bounds.area_um2)
+    )
+}
+
+fn row(o: &Outcome, bounds: &super::judge::Bounds) -> String {
     let c = &o.candidate;
     let f = &o.figures;
     let tt = &o.networks[0];
     format!(
-        "| {}+{} | {} | {} | {} x {} | {:.1} | {:.4} | {}/{}/{} | {:.3} | {:.3} | {} | {:.3} | {} | {} | {:.1} | {:.2} | {:.1} | {:.2} | {:.0} | {} |",
+        "| {}+{} | {} | {} | {} x {} | {:.1} | {:.4} | {}/{}/{} | {:.3} | {:.3} | {} | {:.3} | {} | {} | {:.1} | {:.2} | {:.1} | {:.2} | {:.0} | {} | {} |",
         c.msb,
         c.lsb(),
         c.poly.name().trim_start_matches("sky130_fd_pr__"),
@@ -64,11 +75,12 @@ fn row(o: &Outcome) -> String {
         f.supply_ua,
         f.settle_us,
         f.area_um2,
+        margins(f, bounds),
         refusals(&o.refusals),
     )
 }
 
-const HEADER: &str = "| split | resistor | W (um) | segments x L (um) | R at tt (kohm) | sigma (%) | switch n/p/L (um) | DNL, no mismatch | DNL, worst of 40 | P(dnl_mc) | INL, worst of 40 | P(inl_mc) | P(inl_stretch) | VREFH (uA) | leakage (uA) | supply (uA) | settle (us) | area (um2) | refused |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+const HEADER: &str = "| split | resistor | W (um) | segments x L (um) | R at tt (kohm) | sigma (%) | switch n/p/L (um) | DNL, no mismatch | DNL, worst of 40 | P(dnl_mc) | INL, worst of 40 | P(inl_mc) | P(inl_stretch) | VREFH (uA) | leakage (uA) | supply (uA) | settle (us) | area (um2) | margin, supply/settle/area (%) | refused |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
 
 /// Index of each split's preferred candidate, refused or not.
 fn best_of_split(sizing: &Sizing, msb: u32) -> Option<usize> {
@@ -104,11 +116,13 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
             let o = &sizing.outcomes[i];
             let c = &o.candidate;
             let f = &o.figures;
+            let limited = if f.area_um2 / bounds.area_um2 > f.settle_us / bounds.settle_us { "area goal" } else { "settle row" };
             let _ = writeln!(
                 s,
                 "The design point is the {}+{} split with a unit of {} at {} um wide, drawn as {} segments of {} um ({:.1} kohm at tt), and a leg switch of {} um nfet and {} um pfet at L = {} um. \
-                 It was preferred because every sample of 40 meets the INL stretch row with a chance of {}, the best of the candidates that meet every binding row with margin and that the tiler can draw. \
-                 Its worst predicted figures over the corners are a DNL of {:.3} LSB and an INL of {:.3} LSB (median of the worst of 40 samples), {:.1} uA from VREFH with the bias budget, \
+                 Among the candidates that meet every binding row with margin and that the tiler can draw, it has the best chance that all 40 samples meet the INL stretch row at their worst corner, {}. \
+                 Its unit is the longest that keeps the {} within its bound. \
+                 Its worst predicted figures over the corners are a DNL of {:.3} LSB and an INL of {:.3} LSB (median of the worst of 40 samples), a supply current of {:.1} uA (VREFH, the switches' leakage and the bias block's budget), \
                  {:.2} us of settling at {} and {:.0} um2 with the bias block's budget.\n",
                 c.msb,
                 c.lsb(),
@@ -121,6 +135,7 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
                 c.switch.pfet_w_um,
                 c.switch.l_um,
                 chance(f.meets_stretch),
+                limited,
                 f.dnl,
                 f.inl,
                 f.supply_ua,
@@ -143,7 +158,7 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
     s.push_str(HEADER);
     for &msb in &input.splits {
         if let Some(i) = best_of_split(sizing, msb) {
-            let _ = writeln!(s, "{}", row(&sizing.outcomes[i]));
+            let _ = writeln!(s, "{}", row(&sizing.outcomes[i], bounds));
         }
     }
 
@@ -190,7 +205,7 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
     let _ = writeln!(s, "Each row is the longest unit of its split, resistor and width that settles and fits the area with margin.\n");
     s.push_str(HEADER);
     for o in &sizing.outcomes {
-        let _ = writeln!(s, "{}", row(o));
+        let _ = writeln!(s, "{}", row(o, bounds));
     }
 
     s.push_str(&kit_numbers(sizing, context)?);
