@@ -141,7 +141,7 @@ impl Grid {
 }
 
 /// Every size, by length, then nfet width, then pfet width.
-fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], l_um: &[f64]) -> Vec<SwitchSize> {
+pub fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], l_um: &[f64]) -> Vec<SwitchSize> {
     let mut sizes = Vec::new();
     for &l in l_um {
         for &n in nfet_w_um {

@@ -21,7 +21,7 @@ use crate::layout::switch::split;
 use crate::models::{Device, Models, Poly, Segment};
 use crate::settle;
 use crate::spec::Spec;
-use crate::switches::{SwitchSize, Table};
+use crate::switches::{self, SwitchSize, Table};
 use anyhow::{ensure, Context, Result};
 use area::Allowance;
 use judge::{Bounds, Figures, Refusal};
@@ -88,14 +88,7 @@ pub struct Grid {
 impl Grid {
     /// Every size, smallest gate area first.
     pub fn sizes(&self) -> Vec<SwitchSize> {
-        let mut sizes = Vec::new();
-        for &l_um in &self.l_um {
-            for &nfet_w_um in &self.nfet_w_um {
-                for &pfet_w_um in &self.pfet_w_um {
-                    sizes.push(SwitchSize { nfet_w_um, pfet_w_um, l_um });
-                }
-            }
-        }
+        let mut sizes = switches::product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um);
         let key = |s: &SwitchSize| (s.nfet_w_um + s.pfet_w_um) * s.l_um;
         sizes.sort_by(|a, b| {
             key(a).total_cmp(&key(b)).then(a.l_um.total_cmp(&b.l_um)).then(a.nfet_w_um.total_cmp(&b.nfet_w_um))
