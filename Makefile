@@ -4,12 +4,13 @@ DESIGN ?= design/dac12.toml
 CARGO ?= cargo
 PYTHON ?= python3
 DELRUNG := target/release/delrung
+LAYOUT_DIR ?= build/layout
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 SWITCH_TABLE := tests/fixtures/switch_table.toml
 SIZE := $(DELRUNG) size --input design/sizing.toml --switch-table $(SWITCH_TABLE) --threads 4
 
-.PHONY: all netlist layout size size-check switch-table test unit-test signoff hand clean
+.PHONY: all netlist layout guard-ring size size-check switch-table test unit-test signoff hand clean
 
 all: netlist layout
 
@@ -20,7 +21,15 @@ netlist: $(DELRUNG)
 	$(DELRUNG) netlist --design $(DESIGN)
 
 layout: $(DELRUNG)
-	$(DELRUNG) tile --design $(DESIGN)
+	$(DELRUNG) tile --design $(DESIGN) --out $(LAYOUT_DIR)
+
+# cells whose outermost tap ring must enclose every resistor body
+RING_CELLS := unit_res
+
+guard-ring: layout
+	@status=0; for cell in $(RING_CELLS); do \
+	  echo "$$cell:"; $(PYTHON) checks/guard_ring.py $(LAYOUT_DIR)/$$cell.gds --top $$cell || status=1; \
+	done; exit $$status
 
 # the design point and its report
 size: $(DELRUNG)
@@ -36,10 +45,12 @@ size-check: $(DELRUNG)
 switch-table: $(DELRUNG)
 	$(DELRUNG) characterise switch --out $(SWITCH_TABLE) --threads 6
 
-unit-test:
+# the guard-ring tests mutate this design's layouts
+unit-test: layout
 	$(CARGO) test --release --locked
 	$(CARGO) bench --no-run --locked
 	$(PYTHON) -m unittest discover -s tests/hand -p 'test_*.py'
+	LAYOUT_DIR=$(LAYOUT_DIR) DESIGN=$(DESIGN) $(PYTHON) -m unittest discover -s tests/guard_ring -p 'test_*.py'
 
 # sign-off first, so that the hand checks read this run's figures
 signoff: all
