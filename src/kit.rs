@@ -114,6 +114,15 @@ impl Kit {
         Ok(path)
     }
 
+    /// Magic's technology file, with the sheet and contact resistances of its extract section.
+    pub fn magic_tech(&self) -> Result<PathBuf> {
+        let path = Kit::root()?.join("libs.tech/magic/sky130A.tech");
+        if !path.is_file() {
+            bail!("no Magic technology file at {}", path.display());
+        }
+        Ok(path)
+    }
+
     /// The kit's combined ngspice model set, whose continuous parameter files
     /// let the MOS, resistor and capacitor corners be chosen apart.
     pub fn models_dir(&self) -> Result<PathBuf> {

@@ -9,9 +9,11 @@ use std::fmt::Write;
 
 pub const UNIT: &str = "unit_res";
 pub const SWITCH: &str = "leg_switch";
+pub const LEG: &str = "leg";
 
 pub const UNIT_PORTS: [&str; 3] = ["A", "B", "VSS"];
 pub const SWITCH_PORTS: [&str; 6] = ["D", "VREFH", "VREFL", "OUT", "VDD", "VSS"];
+pub const LEG_PORTS: [&str; 6] = ["D", "VREFH", "VREFL", "TOP", "VDD", "VSS"];
 
 /// A number as SPICE reads it, without trailing zeros.
 pub fn number(value: f64) -> String {
@@ -68,9 +70,22 @@ pub fn switch(design: &Design, source: &str) -> Result<String> {
     Ok(s)
 }
 
+/// Two units from TOP down to the switch, which holds OUT at VREFH or VREFL.
+pub fn leg(design: &Design, source: &str) -> Result<String> {
+    design.check()?;
+    let mut s = String::new();
+    writeln!(s, "* {LEG}, written by delrung netlist from {source}")?;
+    writeln!(s, ".subckt {LEG} {}", LEG_PORTS.join(" "))?;
+    writeln!(s, "XU1 TOP MID VSS {UNIT}")?;
+    writeln!(s, "XU2 MID OUT VSS {UNIT}")?;
+    writeln!(s, "XS D VREFH VREFL OUT VDD VSS {SWITCH}")?;
+    writeln!(s, ".ends {LEG}")?;
+    Ok(s)
+}
+
 /// Every cell's name and netlist.
 pub fn all(design: &Design, source: &str) -> Result<Vec<(&'static str, String)>> {
-    Ok(vec![(UNIT, unit(design, source)?), (SWITCH, switch(design, source)?)])
+    Ok(vec![(UNIT, unit(design, source)?), (SWITCH, switch(design, source)?), (LEG, leg(design, source)?)])
 }
 
 /// A value with every digit that makes it round-trip.

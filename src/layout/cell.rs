@@ -54,6 +54,15 @@ impl Cell {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }
 
+    /// Paints another cell's shapes here, mirrored about the x axis first when
+    /// `mirror` is set, then moved by (dx, dy). Its port labels are left out.
+    pub fn absorb(&mut self, other: &Cell, mirror: bool, dx: i64, dy: i64) {
+        for shape in &other.shapes {
+            let rect = if mirror { shape.rect.mirror_y() } else { shape.rect };
+            self.shapes.push(Shape { layer: shape.layer, rect: rect.shift(dx, dy) });
+        }
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
     }

@@ -66,6 +66,11 @@ impl Rect {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
 
+    /// Mirror image about the x axis.
+    pub fn mirror_y(&self) -> Rect {
+        Rect::new(self.x0, -self.y1, self.x1, -self.y0)
+    }
+
     pub fn center(&self) -> (i64, i64) {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }

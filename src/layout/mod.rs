@@ -1,9 +1,11 @@
 pub mod cell;
 pub mod check;
 pub mod geom;
+pub mod leg;
 pub mod rules;
 pub mod switch;
 pub mod unit;
+pub mod wires;
 
 pub use cell::{Cell, Port, Shape};
 pub use geom::Rect;
@@ -17,5 +19,6 @@ pub fn all(design: &Design) -> Result<Vec<Cell>> {
     Ok(vec![
         unit::build(crate::netlist::UNIT, &design.unit),
         switch::build(crate::netlist::SWITCH, design),
+        leg::build(crate::netlist::LEG, design),
     ])
 }

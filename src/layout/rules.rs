@@ -28,3 +28,10 @@ pub const M2_SPACING: i64 = 140;
 pub const RING_DIFF: i64 = 500;
 pub const RING_LI: i64 = 330;
 pub const RING_M1: i64 = 290;
+// ring contacts start this far from the inner corner
+pub const RING_CORNER: i64 = 300;
+pub const RING_CONTACT_PITCH: i64 = 10_000;
+
+// vias, as Magic draws a single cut
+pub const VIA: i64 = 260;
+pub const VIA_ENCLOSE: i64 = 30;

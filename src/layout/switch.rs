@@ -1,7 +1,7 @@
 //! Leg switch: the local inverter pair and the VREFH and VREFL transmission gates.
 
 use super::geom::{from_um, Rect};
-use super::rules::{CONTACT, LI_ENCLOSE, M1_SPACING};
+use super::rules::{CONTACT, LI_ENCLOSE, M1_SPACING, VIA, VIA_ENCLOSE};
 use super::Cell;
 use crate::design::Design;
 
@@ -22,8 +22,6 @@ const STEP_TO_POLY: i64 = 80;
 const GATE_CONTACT_GAP: i64 = 250;
 
 // metal
-const VIA: i64 = 260;
-const VIA_ENCLOSE: i64 = 30;
 const COLUMN: i64 = 260;
 const TRACK: i64 = 260;
 const TRACK_PITCH: i64 = 400;
