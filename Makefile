@@ -24,7 +24,7 @@ layout: $(DELRUNG)
 	$(DELRUNG) tile --design $(DESIGN) --out $(LAYOUT_DIR)
 
 # cells whose outermost tap ring must enclose every resistor body
-RING_CELLS := unit_res
+RING_CELLS := unit_res leg
 
 guard-ring: layout
 	@status=0; for cell in $(RING_CELLS); do \

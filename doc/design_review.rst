@@ -269,3 +269,99 @@ more cases.
      - Sizing takes the largest current over every code.
      - ``tests/sizing.rs`` accepts either code and holds the current to
        2.885·VREFH/R within 2 %.
+
+Review of the whole-DAC stages
+------------------------------
+
+A review of the whole-DAC stages, before the array was planned in detail,
+found four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - high
+     - Magic's resistance extraction crashed (exit 139) on a flat cell of a
+       unit and a switch that kept both cells' port labels, so two labels
+       of different names sat on one net. With one label per net it
+       finished, but gave 13,041 resistors, 12,714 of them on the VSS ring.
+       An extracted DAC with one such mesh per leg would take about 29
+       minutes for a 4096-code sweep.
+     - Every top cell carries one label per net. The array's cells are
+       tiled from a ringless core inside one outer ring whose contacts
+       stand at most 10 um apart, and each extraction's resistor count is
+       written down.
+     - The leg's "rc" extraction in every CI run, with its count in
+       ``doc/cells.md`` (435 resistors, 124 on VSS). ``tests/tile_leg.rs``
+       checks one label per net in every top cell for every segment count
+       at both widths. The sweep time of the extracted DAC waits for the
+       array (``delrung:review:T1``).
+   * - T2
+     - high
+     - The VREFH and VREFL rails and the VOUT bus carry the summed current
+       of the legs, and the part that carries it moves with the code. In a
+       nodal model of 4+8, 56 Ω of rail shifts INL by up to 0.54 LSB and
+       56 Ω of bus by 0.44 LSB, while each wire meets the rule for wires in
+       series with one leg.
+     - Shared wires stay under 2 Ω end to end, on thick metal with the pins
+       near the centre or with an equal branch to each leg, and the solve
+       takes them as branches.
+     - The tiler's wire report, which now covers the leg's series wires and
+       is held against Magic's extraction for the wire from the lower unit
+       to the switch (``tests/hand/leg_wire.py``). The shared rails and bus
+       belong to the array (``delrung:review:T2``).
+   * - T3
+     - high
+     - In a row of unit_res cells that each carry a closed ring, every
+       stripe is still inside a closed ring when the outer ring is dropped,
+       so a check for "a closed ring around every resistor body" misses the
+       named fault.
+     - The array is tiled from a ringless core inside one ring. The
+       guard-ring check needs one closed p+ tap ring, with closed li1 and
+       metal1 over it and contacts on every side at most 25 um apart, that
+       holds every res_high_po body in one hole.
+     - ``checks/guard_ring.py`` and its tests on the tiler's GDS, among
+       them two unit_res cells side by side, apart and sharing a side, each
+       with its own ring and none around both. The dropped-ring fault waits
+       for the array (``delrung:fault:dropped_guard_ring``).
+   * - T4
+     - medium
+     - One row of 87 ringed units for 5+7 is 0.287 mm² before the decoder,
+       ring, routing and bias block, while an area model built from the
+       stripe pitch would give about 0.185 mm² and accept it.
+     - The ringless core brings the unit pitch to the stripe pitch, and the
+       sizing takes its area from the tiler's own cells and the routing.
+     - The sizing report's area column (``doc/sizing.md``). The area goal
+       on the drawn DAC and bias block waits (``dac12:goals:area_um2``).
+
+Found by the leg
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - low
+     - Magic's "rc" extraction puts 11.5 Ω on each strap at the lower heads
+       and 21.2 Ω on each strap at the upper heads of the leg, while the
+       tiler's figure for the same metal and mcon is 0.89 Ω. We take the
+       difference to be the poly contacts (152 Ω a cut in the technology
+       file), which the kit's resistor model already holds in its 221 Ω
+       head, so the extracted leg would carry about 86 Ω (about 220 ppm of
+       2R at tt) that the silicon does not. Neither this nor the cause of
+       the difference between upper and lower heads has been confirmed.
+     - Not fixed. The leg rows are taken on the extracted leg as it is, so
+       they include this part.
+     - ``delrung:review:L1``.

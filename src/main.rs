@@ -9,6 +9,7 @@ use delrung::spec::Spec;
 use delrung::{sizing, switches};
 use delrung::study::{superposition, thesis};
 use delrung::{design::Design, layout, netlist};
+use delrung::layout::wires::{self, Tech};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -166,6 +167,14 @@ fn tile(design_path: &Path, out: &Path, script_only: bool) -> Result<()> {
     let cells = layout::all(&design)?;
     let rc = if script_only { None } else { Some(kit.magicrc()?) };
     std::fs::create_dir_all(out)?;
+
+    // series wires of the leg, which fail the tile when one is over its limit
+    let tech = Tech::load(&kit)?;
+    let limit = wires::limit_ohm(&design)?;
+    let leg = layout::leg::draw(netlist::LEG, &design);
+    let (report, _) = wires::report(&tech, &leg.wires, limit, netlist::LEG)?;
+    write(&out.join(format!("{}.wires", netlist::LEG)), &report)?;
+    print!("{report}");
     let dir = std::fs::canonicalize(out)?.display().to_string();
     for cell in cells {
         let mag = out.join(format!("{}.mag", cell.name));

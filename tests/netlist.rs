@@ -67,6 +67,18 @@ fn every_port_present() {
 }
 
 #[test]
+fn leg_is_two_units_and_the_switch() {
+    let text = netlist::leg(&design(), "t").unwrap();
+    assert_eq!(ports(&text), netlist::LEG_PORTS);
+    let instances: Vec<Vec<&str>> =
+        text.lines().filter(|l| l.starts_with('X')).map(|l| l.split_whitespace().collect()).collect();
+    assert_eq!(instances.len(), 3);
+    assert_eq!(instances[0], ["XU1", "TOP", "MID", "VSS", netlist::UNIT]);
+    assert_eq!(instances[1], ["XU2", "MID", "OUT", "VSS", netlist::UNIT]);
+    assert_eq!(instances[2], ["XS", "D", "VREFH", "VREFL", "OUT", "VDD", "VSS", netlist::SWITCH]);
+}
+
+#[test]
 fn no_multiplier_on_any_instance() {
     for (_, text) in netlist::all(&design(), "t").unwrap() {
         for line in text.lines().filter(|l| l.starts_with('X')) {

@@ -4,7 +4,7 @@ use super::{Cell, Rect};
 use anyhow::{bail, Result};
 use std::collections::{BTreeSet, VecDeque};
 
-pub const TAP_LAYERS: [&str; 4] = ["psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont"];
+pub const TAP_CONTACTS: [&str; 2] = ["psubdiffcont", "nsubdiffcont"];
 
 /// Planes on which a layer conducts, for net tracing above the diffusion.
 fn planes(layer: &str) -> &'static [&'static str] {
@@ -117,14 +117,13 @@ pub fn net(cell: &Cell, port: &str) -> Result<Vec<usize>> {
     Ok(found)
 }
 
-/// Fails where a port's net touches any tap shape.
+/// Fails where a port's net reaches a tap through a tap contact. A wire that
+/// only crosses a tap on a metal above it does not count.
 pub fn clear_of_taps(cell: &Cell, port: &str) -> Result<()> {
     for i in net(cell, port)? {
         let shape = &cell.shapes[i];
-        for tap in cell.shapes.iter().filter(|s| TAP_LAYERS.contains(&s.layer)) {
-            if tap.rect.touches(&shape.rect) {
-                bail!("{port} of {} reaches the tap {} at {} through {} at {}", cell.name, tap.layer, tap.rect, shape.layer, shape.rect);
-            }
+        if TAP_CONTACTS.contains(&shape.layer) {
+            bail!("{port} of {} reaches the tap contact {} at {}", cell.name, shape.layer, shape.rect);
         }
     }
     Ok(())
@@ -164,6 +163,37 @@ pub fn ring_closed(cell: &Cell, layers: &[&str]) -> Result<()> {
         for body in &bodies {
             if !encloses(&ring, body) {
                 bail!("no closed {layer} ring around the resistor body at {body} in {}", cell.name);
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Fails unless one closed ring on each layer surrounds all resistor bodies
+/// together, so that rings around single units do not pass.
+pub fn one_ring_around_all(cell: &Cell, layers: &[&str]) -> Result<()> {
+    let Some(all) = cell.on("ppolyres").copied().reduce(|a, b| a.union(&b)) else {
+        bail!("{} has no resistor body", cell.name);
+    };
+    for layer in layers {
+        let ring: Vec<Rect> = cell.on(layer).copied().collect();
+        if !encloses(&ring, &all) {
+            bail!("no closed {layer} ring around all resistor bodies ({all}) in {}", cell.name);
+        }
+    }
+    Ok(())
+}
+
+/// Fails where two port labels sit on one net, which crashes Magic's
+/// resistance extraction.
+pub fn labels_apart(cell: &Cell) -> Result<()> {
+    let nets: Vec<(String, Vec<usize>)> =
+        cell.ports.iter().map(|p| Ok((p.name.clone(), net(cell, &p.name)?))).collect::<Result<_>>()?;
+    for (i, (a, net_a)) in nets.iter().enumerate() {
+        for (b, net_b) in &nets[i + 1..] {
+            if let Some(shared) = net_a.iter().find(|k| net_b.contains(k)) {
+                let shape = &cell.shapes[*shared];
+                bail!("labels {a} and {b} of {} sit on one net ({} at {})", cell.name, shape.layer, shape.rect);
             }
         }
     }

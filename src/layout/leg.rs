@@ -28,6 +28,12 @@ pub fn build(name: &str, design: &Design) -> Cell {
     draw(name, design).cell
 }
 
+/// Centre of a rectangle on the 5 nm grid.
+fn centre(rect: &Rect) -> (i64, i64) {
+    let (x, y) = rect.center();
+    (x.div_euclid(5) * 5, y.div_euclid(5) * 5)
+}
+
 fn via(center: (i64, i64)) -> Rect {
     Rect::new(center.0 - VIA / 2, center.1 - VIA / 2, center.0 + VIA / 2, center.1 + VIA / 2)
 }
@@ -65,7 +71,7 @@ pub fn draw(name: &str, design: &Design) -> Drawn {
     let outer = inner.grow(RING_DIFF);
 
     // TOP leaves the first stripe's lower head on metal2, down past the ring
-    let top_head = first.a.center();
+    let top_head = centre(&first.a);
     let top_wire = Rect::new(top_head.0 - WIRE / 2, outer.y0 - TOP_TAIL, top_head.0 + WIRE / 2, top_head.1 + WIRE / 2);
     cell.paint("via1", via(top_head));
     cell.paint("metal2", top_wire);
@@ -87,9 +93,9 @@ pub fn draw(name: &str, design: &Design) -> Drawn {
 
     // the lower unit's end to the switch's OUT riser, jogging over the ring's lower side
     let (_, riser) = port("OUT");
-    let low_head = second_b.center();
+    let low_head = centre(&second_b);
     let jog = outer.y0 + RING_DIFF / 2;
-    let riser_x = riser.center().0;
+    let riser_x = centre(&riser).0;
     let riser_top = riser.y1 - VIA / 2;
     cell.paint("via1", via(low_head));
     cell.paint("metal2", Rect::new(low_head.0 - WIRE / 2, jog - WIRE / 2, low_head.0 + WIRE / 2, low_head.1 + WIRE / 2));

@@ -160,6 +160,22 @@ fn squares(cif: &[String], layer: &str) -> Result<Squares> {
     bail!("no cut rule for {layer} in the cifoutput section")
 }
 
+/// Largest resistance of a wire in series with one leg: 0.005 % of the leg's
+/// 2R at tt, from the kit's resistor model.
+pub const LIMIT_OF_2R: f64 = 5e-5;
+
+pub fn limit_ohm(design: &crate::design::Design) -> Result<f64> {
+    use crate::kit::{Corner, Level, Process};
+    use crate::models::{Models, Poly};
+    let kit = design.kit()?;
+    let models = Models::load(kit)?;
+    let tt = Corner { name: "tt".to_string(), process: Process::Tt, vdd: 1.8, temp: 27.0, res: Level::Nominal, cap: Level::Nominal };
+    let unit = &design.unit;
+    let length = kit.res_extracted_length_um(unit.segment_length_um);
+    let segment = models.segment(Poly::High, unit.width_um, length, &tt)?;
+    Ok(LIMIT_OF_2R * 2.0 * unit.segments as f64 * segment.ohm())
+}
+
 /// Resistance of every wire, and an error naming each one over `limit_ohm`.
 pub fn report(tech: &Tech, wires: &[Wire], limit_ohm: f64, cell: &str) -> Result<(String, Vec<(String, f64)>)> {
     ensure!(!wires.is_empty(), "{cell} reports no wire");

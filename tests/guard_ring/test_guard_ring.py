@@ -16,7 +16,7 @@ LAYOUT_DIR = ROOT / os.environ.get("LAYOUT_DIR", "build/layout")
 DESIGN = ROOT / os.environ.get("DESIGN", "design/dac12.toml")
 
 # cells drawn by the tiler that must pass, each with its ring outermost
-CELLS = ["unit_res"]
+CELLS = ["unit_res", "leg"]
 
 spec = importlib.util.spec_from_file_location("guard_ring", CHECK)
 check = importlib.util.module_from_spec(spec)
@@ -267,7 +267,14 @@ class GuardRing(unittest.TestCase):
                     outer, hole = outer_ring(layout, top)
                     dropped = ring_cuts(layout, top, strip(outer, hole, side))
                     replace(layout, top, check.LICON, shapes(layout, top, check.LICON) - dropped)
-                    self.fails(save(layout, self.folder.name, cell), f"no ring contact on the {side} side")
+                    status, line = run(save(layout, self.folder.name, cell))
+                    self.assertNotEqual(status, 0, line)
+                    # a side longer than the gap limit may fail on the gap first
+                    reasons = [f"no ring contact on the {side} side"]
+                    span = hole.height() if side in ("left", "right") else hole.width()
+                    if span * layout.dbu > check.MAX_GAP_UM:
+                        reasons.append("between ring contacts")
+                    self.assertTrue(any(r in line for r in reasons), line)
 
     def test_gap_along_a_side_past_the_default_fails(self):
         for cell in CELLS:

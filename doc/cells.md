@@ -1,10 +1,10 @@
 # Central cells of dac12
 
-The DAC repeats two cells. Every leg is two unit resistors in series ended by one leg switch, and the ladder rungs are single units with no switch. Both cells are drawn by `delrung tile` from `design/dac12.toml` and netlisted by `delrung netlist`.
+The DAC repeats two cells. Every leg is two unit resistors in series ended by one leg switch, and the ladder rungs are single units with no switch. Both cells, and the leg that joins them, are drawn by `delrung tile` from `design/dac12.toml` and netlisted by `delrung netlist`.
 
 ## unit_res
 
-One unit resistor of sky130_fd_pr__res_high_po, 1.41 um wide, drawn as 3 stripes of 285 um in series (the design point that `delrung size` chose, doc/sizing.md). The stripes sit at a 1.89 um pitch and are joined by metal1 straps at alternate ends. A closed p+ tap ring on VSS (diffusion, local interconnect and metal1, each closed) surrounds them 1 um from the heads.
+One unit resistor of sky130_fd_pr__res_high_po, 1.41 um wide, drawn as 3 stripes of 285 um in series (the design point that `delrung size` chose, doc/sizing.md). The stripes sit at a 1.89 um pitch and are joined by metal1 straps at alternate ends. This is the unit core that the leg and the array tile. The unit_res cell adds a closed p+ tap ring on VSS (diffusion, local interconnect and metal1, each closed) 1 um from the heads, with its contacts at most 10 um apart.
 
 | port | description |
 |---|---|
@@ -12,7 +12,7 @@ One unit resistor of sky130_fd_pr__res_high_po, 1.41 um wide, drawn as 3 stripes
 | B | last stripe's far head |
 | VSS | tap ring, also the resistors' substrate terminal |
 
-Magic extracts each stripe as sky130_fd_pr__res_high_po_1p41 with l = 300.16 um, 0.16 um longer than the drawn body, so the netlist writes that length. The cell is extracted with capacitance only, because Magic's resistance extraction crashes on a cell with no MOS. The nominal unit is about 280 kΩ.
+Magic extracts each stripe as sky130_fd_pr__res_high_po_1p41 with l = 285.16 um, 0.16 um longer than the drawn body, so the netlist writes that length. The cell is extracted with capacitance only, because Magic's resistance extraction crashes on a cell with no MOS. The nominal unit is 197.9 kΩ at tt.
 
 ## leg_switch
 
@@ -51,6 +51,49 @@ The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each stat
 These figures are from `signoff run signoff/dac12.toml` on 2026-12-24, on the extracted "rc" netlist of the design point committed with this page. The difference at ss_hot is 0.14 Ω over its row, which stands in `signoff/pending`. The extracted cell is 34 Ω (high) and 63 Ω (low) above the schematic at tt (doc/switch_table.md), while the contacts account for about 24 Ω and 28 Ω. The rest is wiring in the cell that no hand figure covers yet, and it moves the balance of the two states that the sizing struck on schematic figures (design review, K3). The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus that contact resistance. It agreed within 15 % for the earlier 4/17.5 um switch, but for this one the low state is 25 % (tt) and 37 % (ss_cold) above it, which stands in `signoff/pending` as a listed miss.
 
 | cell | size (um) | area (um²) | wiring capacitance (fF) |
-|---|---|---|---|
-| unit_res | 8.44 × 292.57 | 2469.3 | 3.99 |
-| leg_switch | 9.45 × 12.03 | 113.6 | 39.2 |
+| --- | --- | --- | --- |
+PLACEHOLDER
+
+## leg
+
+Two unit cores in series and the leg switch. The cores stand side by side, so the six stripes form one chain with straps at alternate ends, and one closed p+ tap ring on VSS encloses all of them. There is no ring around either unit alone, so the guard-ring check sees a dropped ring (design review, T3). The switch sits below the ring, mirrored so that its VSS tap meets the ring's lower side, where a metal1 bridge joins the two. TOP and the wire from the lower unit to the switch's OUT leave the ring on metal2, which crosses the ring's metal1.
+
+| port | description |
+|---|---|
+| D | code bit, 1.8 V CMOS |
+| VREFH | reference top, at VDD |
+| VREFL | reference bottom, never on a tap |
+| TOP | top of the leg, the first stripe's lower head |
+| VDD | inverter supply and n-well |
+| VSS | guard ring, switch tap and substrate |
+
+Each net carries one label in the cell, because Magic's resistance extraction crashes when two labels of different names sit on one net (design review, T1). The leg is extracted with "rc". Its ring contacts stand at most 10 um apart, and the extracted netlist holds 435 resistors, 124 of them on VSS. With continuous contact rows, as unit_res had them before, it held 677, 366 of them on VSS. Both counts are from `signoff extract signoff/dac12.toml leg` on 2026-12-24, and 435 is also what `signoff run` reported for the same layout. The 179 resistors on VDD come from the switch's continuous n-tap contact row.
+
+### Series wires
+
+`delrung tile` writes `build/layout/leg.wires` with the resistance of every wire in series with the leg, from the drawn geometry and the sheet, contact and cut-array rules of the kit's Magic technology file. The tile fails on a wire over 0.005 % of the leg's 2R at tt (19.79 Ω here, from the kit's resistor model).
+
+| wire | from, to | Ω |
+|---|---|---|
+| top | first stripe's head to the TOP label, mcon, via1 and metal2 | 6.26 |
+| strap 1-2, 2-3, 4-5, 5-6 | head to head within a unit, mcon and metal1 | 0.89 each |
+| units | last stripe of the upper unit to the first of the lower one | 0.89 |
+| switch | last stripe's head to the switch's OUT riser, mcon, via1 and metal2 | 6.54 |
+
+The switch wire is checked against Magic's "rc" extraction of the same layout: the extracted chain from the resistor's terminal on OUT to the first branch is 6.80 Ω, 4 % above the tiler's figure (`tests/hand/leg_wire.py` on the CI run's netlist). The straps do not compare this way, because the extraction adds 11.5 Ω (lower heads) and 21.2 Ω (upper heads) that the tiler does not count (design review, L1).
+
+### Leg bench
+
+The leg bench (`benches/leg.sp`) loads TOP with 1 uA and 3 uA in each state, like the switch bench, and runs two unit_res cells in series beside it as the leg's 2R at the same corner. The rows hold the rest of the leg, in ppm of that 2R, at most 1000 ppm in each state and 159 ppm between the states. In the nodal solve of the 5+7 design point these bounds keep the switch part within the 0.1 LSB of DNL and 0.2 LSB of INL that review R1 allows with no mismatch, and the derivation stands beside the rows in `signoff/dac12.toml`.
+
+| corner | 2R (Ω) | high state (Ω) | low state (Ω) | high (ppm) | low (ppm) | difference (ppm) |
+|---|---|---|---|---|---|---|
+| tt | 395,713 | 395,982 | 396,012 | 679.6 | 754.7 | 75.1 |
+| ss_hot | 474,382 | 474,684 | 474,757 | 637.5 | 790.1 | 152.6 |
+| ff_cold | 330,292 | 330,535 | 330,546 | 734.4 | 767.2 | 32.8 |
+| ss_cold | 325,177 | 325,479 | 325,470 | 928.2 | 900.1 | 28.0 |
+| ff_hot | 481,845 | 482,123 | 482,194 | 577.1 | 724.1 | 147.1 |
+| sf | 395,713 | 395,993 | 396,007 | 705.8 | 742.4 | 36.6 |
+| fs | 395,713 | 395,974 | 396,017 | 658.2 | 768.1 | 109.9 |
+
+These figures are from `signoff run signoff/dac12.toml` on 2026-12-24, on the extracted "rc" netlist of the leg. About 86 Ω of each state, roughly 220 ppm at tt, is the poly-contact resistance that the extraction adds at the straps (review L1). The closest rows are the difference at ss_hot (152.6 against 159 ppm) and the high state at ss_cold (928 against 1000 ppm).
