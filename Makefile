@@ -56,13 +56,21 @@ unit-test: layout
 signoff: all
 	signoff run signoff/dac12.toml
 
+HAND_SWITCH := $(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spec/switch
+HAND_LEG := $(PYTHON) tests/hand/leg_resistance.py build/signoff/dac12/spec/leg
+
+# every hand check runs, and any that fails fails the target
 hand:
-	$(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spec/switch
+	@status=0; \
+	$(HAND_SWITCH) || status=1; \
+	$(HAND_LEG) || status=1; \
+	exit $$status
 
 # a hand check that fails must stand in signoff/pending as a listed miss
 test: unit-test size-check
 	$(MAKE) signoff; status=$$?; \
-	$(MAKE) hand || { grep -q '^delrung:check:switch_hand ' signoff/pending && echo "hand check: a listed miss"; } || exit 1; \
+	$(HAND_SWITCH) || { grep -q '^delrung:check:switch_hand ' signoff/pending && echo "hand check: a listed miss"; } || exit 1; \
+	$(HAND_LEG) || exit 1; \
 	exit $$status
 
 clean:
