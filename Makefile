@@ -23,12 +23,14 @@ netlist: $(DELRUNG)
 layout: $(DELRUNG)
 	$(DELRUNG) tile --design $(DESIGN) --out $(LAYOUT_DIR)
 
-# cells whose outermost tap ring must enclose every resistor body
+# cells whose outermost tap ring must enclose every resistor body; the
+# tiler spaces ring contacts at most 10 um apart, so one missing shows
 RING_CELLS := unit_res leg
+RING_GAP_UM := 10.5
 
 guard-ring: layout
 	@status=0; for cell in $(RING_CELLS); do \
-	  echo "$$cell:"; $(PYTHON) checks/guard_ring.py $(LAYOUT_DIR)/$$cell.gds --top $$cell || status=1; \
+	  echo "$$cell:"; $(PYTHON) checks/guard_ring.py $(LAYOUT_DIR)/$$cell.gds --top $$cell --max-gap $(RING_GAP_UM) || status=1; \
 	done; exit $$status
 
 # the design point and its report
@@ -58,19 +60,22 @@ signoff: all
 
 HAND_SWITCH := $(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spec/switch
 HAND_LEG := $(PYTHON) tests/hand/leg_resistance.py build/signoff/dac12/spec/leg
+HAND_WIRE := $(PYTHON) tests/hand/leg_wire.py $(LAYOUT_DIR)/leg.wires build/signoff/dac12/netlists/leg.spice
 
 # every hand check runs, and any that fails fails the target
 hand:
 	@status=0; \
 	$(HAND_SWITCH) || status=1; \
 	$(HAND_LEG) || status=1; \
+	$(HAND_WIRE) || status=1; \
 	exit $$status
 
 # a hand check that fails must stand in signoff/pending as a listed miss
-test: unit-test size-check
+test: unit-test size-check guard-ring
 	$(MAKE) signoff; status=$$?; \
 	$(HAND_SWITCH) || { grep -q '^delrung:check:switch_hand ' signoff/pending && echo "hand check: a listed miss"; } || exit 1; \
 	$(HAND_LEG) || exit 1; \
+	$(HAND_WIRE) || exit 1; \
 	exit $$status
 
 clean:

@@ -25,8 +25,11 @@ row of ``signoff/pending`` that stands for it is named instead.
      - Rungs are plain poly. Only the legs carry switches, which conduct at
        a rail. The switch starts at 4 um NMOS and 16 um PMOS, and the model
        keeps separate high-state and low-state resistances per corner.
-     - The switch bench prints both resistances at every corner. The dnl and
-       inl rows wait for dac12 (``delrung:review:R1``).
+     - The switch bench prints both resistances at every corner, and the
+       leg rows hold the extracted leg's switch part to R1's budget of
+       0.1 LSB of DNL and 0.2 LSB of INL with no mismatch at every corner
+       (``tests/leg_budget.rs`` derives them). The dnl and inl rows wait
+       for dac12 (``delrung:review:R1``).
    * - R2
      - high
      - Magic extracts a 1.41 um stripe as sky130_fd_pr__res_high_po_1p41
@@ -36,8 +39,9 @@ row of ``signoff/pending`` that stands for it is named instead.
      - The netlister writes the width-suffixed name and Magic's length.
        The unit resistor is extracted with capacitance only, and the leg
        switch with resistance and capacitance.
-     - DRC, LVS and extraction of unit_res and leg_switch in every CI run,
-       and the netlister's test of device names and lengths.
+     - DRC, LVS and extraction of unit_res, leg_switch and leg in every CI
+       run, the leg with resistance, and the netlister's test of device
+       names and lengths.
    * - R3
      - medium
      - At ss_cold a 4/16 um switch passing VREFH measures 105 kΩ at 0.9 V,

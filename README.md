@@ -8,8 +8,19 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 |---|---|---|
 | unit_res | one unit resistor, res_high_po 1.41 um wide, as equal stripes in series inside a p+ tap ring | A, B, VSS |
 | leg_switch | two transmission gates, to VREFH and to VREFL, driven by a local inverter pair | D, VREFH, VREFL, OUT, VDD, VSS |
+| leg | two ringless unit cores in series inside one p+ tap ring, and the leg switch | D, VREFH, VREFL, TOP, VDD, VSS |
 
-`doc/cells.md` describes both cells with their figures. The leg, the full DAC and the bias block are not built yet. `signoff/pending` lists what is open.
+`doc/cells.md` describes the cells with their figures. The full DAC and the bias block are not built yet. `signoff/pending` lists what is open.
+
+## Own checks
+
+| check | what it holds |
+|---|---|
+| `checks/guard_ring.py GDS` | one closed p+ tap ring, with closed li1 and metal1 and contacts over it, that holds every res_high_po body in one hole (KLayout, on the GDS that Magic writes) |
+| `build/layout/leg.wires` | every wire in series with a leg under 0.005 % of 2R, written by `delrung tile`, which fails over it |
+| `tests/hand/leg_wire.py` | the tiler's wire from the lower unit to the switch against Magic's "rc" extraction, within 25 % |
+| `tests/hand/leg_resistance.py` | the leg bench's 2R and both states at tt against 2R from the kit's sheet and head resistance, within 1 % |
+| `tests/hand/switch_resistance.py` | the switch bench at tt and ss_cold against kit operating points of the single devices and their contacts, within 15 % |
 
 ## Ladder model
 
@@ -48,12 +59,13 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 | ngspice | benches and the hand checks |
 | sky130A PDK | under `$PDK_ROOT` |
 | make, python3 | the build and the hand checks |
+| KLayout's Python module (klayout.db) | the guard-ring check |
 
 ## Use
 
     make          # every netlist and layout of the default design, in build/
     make size     # the design point and its report, from design/sizing.toml
-    make test     # unit tests and model checks against ngspice, the sizing rerun, signoff run signoff/dac12.toml, hand checks
+    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks
 
 `delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
 

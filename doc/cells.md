@@ -51,8 +51,10 @@ The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each stat
 These figures are from `signoff run signoff/dac12.toml` on 2026-12-24, on the extracted "rc" netlist of the design point committed with this page. The difference at ss_hot is 0.14 Ω over its row, which stands in `signoff/pending`. The extracted cell is 34 Ω (high) and 63 Ω (low) above the schematic at tt (doc/switch_table.md), while the contacts account for about 24 Ω and 28 Ω. The rest is wiring in the cell that no hand figure covers yet, and it moves the balance of the two states that the sizing struck on schematic figures (design review, K3). The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus that contact resistance. It agreed within 15 % for the earlier 4/17.5 um switch, but for this one the low state is 25 % (tt) and 37 % (ss_cold) above it, which stands in `signoff/pending` as a listed miss.
 
 | cell | size (um) | area (um²) | wiring capacitance (fF) |
-| --- | --- | --- | --- |
-PLACEHOLDER
+|---|---|---|---|
+| unit_res | 8.44 × 292.57 | 2469.3 | 4.09 |
+| leg_switch | 9.45 × 12.03 | 113.6 | 39.2 |
+| leg | 14.11 × 304.35 | 4294.3 | 47.7 |
 
 ## leg
 
