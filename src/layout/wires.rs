@@ -6,7 +6,6 @@ use crate::kit::Kit;
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::Path;
 
 /// A straight run of metal or a contact array, as the current crosses it.
 #[derive(Clone, Debug, PartialEq)]
@@ -55,11 +54,6 @@ impl Tech {
         let path = kit.magic_tech()?;
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
         Tech::parse(&text).with_context(|| format!("bad technology file {}", path.display()))
-    }
-
-    pub fn load_file(path: &Path) -> Result<Tech> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-        Tech::parse(&text)
     }
 
     /// Reads the first extract style's nominal values, which is what Magic's

@@ -75,4 +75,4 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone, with an empty HOME, took 105 s on an 8-core machine of this project (`make test` including a cold release build, the model checks against ngspice, the sizing rerun and `signoff run`, with cargo's crate cache already filled). The tools and the kit were already installed. The switch table is committed rather than built in CI, because its 693 entries (99 sizes at 7 corners) take 266 s of ngspice runs on seven threads.
+On 2026-12-24 a run of `.ci/run` in a fresh clone, with an empty HOME, took 121 s on an 8-core machine of this project (`make test` including a cold release build, the model checks against ngspice, the sizing rerun, the guard-ring check and `signoff run` with the leg, with cargo's crate cache already filled). The tools and the kit were already installed. The switch table is committed rather than built in CI, because its 693 entries (99 sizes at 7 corners) take 266 s of ngspice runs on seven threads.
