@@ -73,7 +73,7 @@ Each net carries one label in the cell, because Magic's resistance extraction cr
 
 ### Series wires
 
-`delrung tile` writes `build/layout/leg.wires` with the resistance of every wire in series with the leg, from the drawn geometry and the sheet, contact and cut-array rules of the kit's Magic technology file. The tile fails on a wire over 0.005 % of the leg's 2R at tt (19.79 Ω here, from the kit's resistor model).
+`delrung tile` writes `build/layout/leg.wires` with the resistance of every wire in series with the leg, from the drawn geometry and the sheet, contact and cut-array rules of the kit's Magic technology file. The tile fails on a wire over 0.005 % of the leg's 2R at tt (19.79 Ω here, from the kit's resistor model). The figures below are from `delrung tile --design design/dac12.toml` on 2026-12-24.
 
 | wire | from, to | Ω |
 |---|---|---|
