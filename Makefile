@@ -62,12 +62,17 @@ HAND_SWITCH := $(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spe
 HAND_LEG := $(PYTHON) tests/hand/leg_resistance.py build/signoff/dac12/spec/leg
 HAND_WIRE := $(PYTHON) tests/hand/leg_wire.py $(LAYOUT_DIR)/leg.wires build/signoff/dac12/netlists/leg.spice
 
+# the linearity bench's tt curve read back by delrung, against what the bench printed
+LINEARITY_TT := build/signoff/dac12/spec/linearity/tt
+SECOND_LINEARITY := $(DELRUNG) linearity $(LINEARITY_TT)/curve.txt --limits signoff/dac12.limits.toml --against $(LINEARITY_TT)/run.log
+
 # every hand check runs, and any that fails fails the target
 hand:
 	@status=0; \
 	$(HAND_SWITCH) || status=1; \
 	$(HAND_LEG) || status=1; \
 	$(HAND_WIRE) || status=1; \
+	$(SECOND_LINEARITY) || status=1; \
 	exit $$status
 
 # a hand check that fails must stand in signoff/pending as a listed miss
@@ -76,6 +81,7 @@ test: unit-test size-check guard-ring
 	$(HAND_SWITCH) || { grep -q '^delrung:check:switch_hand ' signoff/pending && echo "hand check: a listed miss"; } || exit 1; \
 	$(HAND_LEG) || exit 1; \
 	$(HAND_WIRE) || exit 1; \
+	$(SECOND_LINEARITY) || exit 1; \
 	exit $$status
 
 clean:

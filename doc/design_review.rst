@@ -28,8 +28,10 @@ row of ``signoff/pending`` that stands for it is named instead.
      - The switch bench prints both resistances at every corner, and the
        leg rows hold the extracted leg's switch part to R1's budget of
        0.1 LSB of DNL and 0.2 LSB of INL with no mismatch at every corner
-       (``tests/leg_budget.rs`` derives them). The dnl and inl rows wait
-       for dac12 (``delrung:review:R1``).
+       (``tests/leg_budget.rs`` derives them). The dnl and inl rows on the
+       dac12 schematic measure at most 0.040 LSB of DNL and 0.122 LSB of
+       INL over the corners (``doc/dac12.md``). The same rows on the
+       extracted DAC wait for its layout (``delrung:review:R1``).
    * - R2
      - high
      - Magic extracts a 1.41 um stripe as sky130_fd_pr__res_high_po_1p41
@@ -96,8 +98,11 @@ row of ``signoff/pending`` that stands for it is named instead.
        bits against the swept code and fails the run on any mismatch.
      - The resistor-only model deck decodes at half-integer thresholds,
        and its tests feed it the integer form and see the run fail
-       (``tests/ngspice.rs``). The linearity bench's own self-check waits
-       (``delrung:review:R7``).
+       (``tests/ngspice.rs``). The linearity bench counts the thermometer
+       steps at half-integer thresholds and the row ``linearity_fixture``
+       holds its re-encoded code to the swept one at every run. A copy with
+       ``>= 15`` in place of ``> 14.5`` misses 128 codes
+       (``tests/linearity_bench.rs``).
    * - R8
      - medium
      - A 4096-code sweep takes 21 s on two cores, and eight at once gain
@@ -162,7 +167,11 @@ shortest run that shows it, and both held.
        100 Ω difference by 0.183 LSB while the per-code solve agrees with
        the full nodal solve at every code. ``tests/ngspice.rs`` holds the
        solve against an ngspice sweep of a 4+8 netlist whose legs have
-       unequal, drawn switch states, within 1e-6 of full scale.
+       unequal, drawn switch states, within 1e-6 of full scale. The
+       linearity bench sweeps every code of dac12 with its transistor
+       switches, at every corner and for every mismatch sample, so no row
+       rests on superposition. The short bench that rebuilds codes through
+       the solve is not built yet.
    * - S2
      - medium
      - IBN is two mirror stages from the resistor current, the core PMOS
@@ -226,10 +235,12 @@ more cases.
        leaks about 5 nA per device at ff_hot almost whatever its width, so
        the drawn 17.5 um pfet leaked 1.95 times what the schematic showed,
        and its resistance was 2 to 5 % higher.
-     - The netlister writes one device per drawn finger, and the switch
+     - The netlister writes every drawn finger, equal fingers as one kit
+       device with ``m`` and ``mult`` set to their count, and the switch
        table is taken on that netlist.
      - ``tests/netlist.rs`` checks the fingers, and ``tests/switches.rs``
        holds the table's leakage to the off devices of the same fingers.
+       LVS compares the count with ``m``.
    * - K2
      - low
      - Moving the gate voltage understates a device's threshold
@@ -302,7 +313,7 @@ found four more cases.
        stand at most 10 um apart, and each extraction's resistor count is
        written down.
      - The leg's "rc" extraction in every CI run, with its count in
-       ``doc/cells.md`` (435 resistors, 124 on VSS). ``tests/tile_leg.rs``
+       ``doc/cells.md`` (483 resistors with the 0.18 um driver, 175 of them on VSS). ``tests/tile_leg.rs``
        checks one label per net in every top cell for every segment count
        at both widths. The sweep time of the extracted DAC waits for the
        array (``delrung:review:T1``).
@@ -369,3 +380,34 @@ Found by the leg
      - Not fixed. The leg rows are taken on the extracted leg as it is, so
        they include this part.
      - ``delrung:review:L1``.
+
+Found by the whole DAC
+----------------------
+
+The first sweeps of the dac12 schematic under signoff turned up one more
+case. ``doc/dac12.md`` gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - N1
+     - high
+     - signoff runs ngspice in its HSPICE mode, where every point of a DC
+       sweep starts from a fresh operating point. A point of the DAC took
+       about 30 Newton iterations, and eight sweeps at once took 9 to 11
+       minutes each with one device per switch finger. At ff_cold the leg
+       switch's two 1/2 um inverters at 0.15 um do not converge from the
+       junction start, so every point fell back to gmin stepping, and a
+       256-code window took 221 s. The rows need 47 sweeps and the
+       shifted-leg fault 7 more.
+     - The netlist writes equal switch fingers as one kit device with
+       ``m`` and ``mult``, and the driver and decoder gates are 0.18 um
+       long. Eight sweeps at once now take 3 to 4 minutes at every corner.
+     - The CI time in the README, and ``tests/netlist.rs`` for the
+       fingers.

@@ -14,6 +14,7 @@ pub struct Design {
     pub unit: Unit,
     pub switch: Switch,
     pub driver: Driver,
+    pub decoder: Decoder,
 }
 
 /// Thermometer bits and R-2R bits.
@@ -45,6 +46,15 @@ pub struct Switch {
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Driver {
+    pub nfet_w_um: f64,
+    pub pfet_w_um: f64,
+    pub l_um: f64,
+}
+
+/// Every gate of the thermometer decoder: inverter, NAND2 and NOR2 alike.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Decoder {
     pub nfet_w_um: f64,
     pub pfet_w_um: f64,
     pub l_um: f64,
@@ -112,7 +122,8 @@ impl Design {
             bail!("split {}+{} is not one of 2+10 to 5+7", split.msb, split.lsb);
         }
         check_switch(self.switch.nfet_w_um, self.switch.pfet_w_um, self.switch.l_um)?;
-        check_driver(&self.driver)
+        check_driver(&self.driver)?;
+        check_decoder(&self.decoder)
     }
 
     /// The design file's text under `header`, one comment line per entry.
@@ -121,14 +132,15 @@ impl Design {
         for line in header {
             text.push_str(&format!("# {line}\n"));
         }
-        let (u, s, d) = (&self.unit, &self.switch, &self.driver);
+        let (u, s, d, g) = (&self.unit, &self.switch, &self.driver, &self.decoder);
         text.push_str(&format!("kit = \"{}\"\n\n[split]\nmsb = {}\nlsb = {}\n\n", self.kit, self.split.msb, self.split.lsb));
         text.push_str(&format!(
             "[unit]\nwidth_um = {:?}\nsegments = {}\nsegment_length_um = {:?}\n\n",
             u.width_um, u.segments, u.segment_length_um
         ));
         text.push_str(&format!("[switch]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n\n", s.nfet_w_um, s.pfet_w_um, s.l_um));
-        text.push_str(&format!("[driver]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n", d.nfet_w_um, d.pfet_w_um, d.l_um));
+        text.push_str(&format!("[driver]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n\n", d.nfet_w_um, d.pfet_w_um, d.l_um));
+        text.push_str(&format!("[decoder]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n", g.nfet_w_um, g.pfet_w_um, g.l_um));
         text
     }
 }
@@ -150,6 +162,18 @@ pub fn check_driver(driver: &Driver) -> Result<()> {
         ("driver.nfet_w_um", driver.nfet_w_um, DRIVER_W_UM),
         ("driver.pfet_w_um", driver.pfet_w_um, DRIVER_W_UM),
         ("driver.l_um", driver.l_um, DRIVER_L_UM),
+    ] {
+        within(key, value, range)?;
+        on_grid(key, value)?;
+    }
+    Ok(())
+}
+
+pub fn check_decoder(decoder: &Decoder) -> Result<()> {
+    for (key, value, range) in [
+        ("decoder.nfet_w_um", decoder.nfet_w_um, DRIVER_W_UM),
+        ("decoder.pfet_w_um", decoder.pfet_w_um, DRIVER_W_UM),
+        ("decoder.l_um", decoder.l_um, DRIVER_L_UM),
     ] {
         within(key, value, range)?;
         on_grid(key, value)?;

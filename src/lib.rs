@@ -1,4 +1,6 @@
 pub mod analytic;
+pub mod dac;
+pub mod decoder;
 pub mod design;
 pub mod kit;
 pub mod ladder;

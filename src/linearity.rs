@@ -5,7 +5,7 @@
 //! form takes the least-squares line and its slope as the LSB (the thesis,
 //! section 1.2).
 
-use anyhow::{bail, ensure, Result};
+use anyhow::{bail, ensure, Context, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Line {
@@ -148,4 +148,64 @@ pub fn read_curve(text: &str, codes: usize) -> Result<Vec<f64>> {
     ensure!(!curve.is_empty(), "the file holds no codes");
     ensure!(curve.len() == codes, "the file holds {} codes, expected {codes}", curve.len());
     Ok(curve)
+}
+
+/// What the linearity bench printed: largest |DNL| and |INL| in LSB against the
+/// endpoint line, and the codes where they occur.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Printed {
+    pub dnl: Extreme,
+    pub inl: Extreme,
+}
+
+/// Read the bench's "name = value" lines. Each of dnl_lsb, dnl_code, inl_lsb
+/// and inl_code must appear exactly once.
+pub fn read_printed(text: &str) -> Result<Printed> {
+    let names = ["dnl_lsb", "dnl_code", "inl_lsb", "inl_code"];
+    let mut values = [None; 4];
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let Some(slot) = names.iter().position(|n| *n == name.trim()) else { continue };
+        ensure!(values[slot].is_none(), "{} is printed twice", names[slot]);
+        let number: f64 = match value.trim().parse() {
+            Ok(v) if f64::is_finite(v) => v,
+            _ => bail!("{} = '{}' is not a number", names[slot], value.trim()),
+        };
+        values[slot] = Some(number);
+    }
+    let mut got = [0.0; 4];
+    for (slot, value) in values.iter().enumerate() {
+        got[slot] = value.with_context(|| format!("the bench printed no {}", names[slot]))?;
+    }
+    let code = |slot: usize| -> Result<usize> {
+        let value = got[slot];
+        ensure!(value >= 0.0 && value.fract() == 0.0, "{} = {value} is not a code", names[slot]);
+        Ok(value as usize)
+    };
+    for slot in [0, 2] {
+        ensure!(got[slot] >= 0.0, "{} = {} is negative, but it is a magnitude", names[slot], got[slot]);
+    }
+    Ok(Printed { dnl: Extreme { code: code(1)?, value: got[0] }, inl: Extreme { code: code(3)?, value: got[2] } })
+}
+
+/// The curve's own worst DNL and INL against what the bench printed: the
+/// magnitudes within `tolerance` LSB and the codes equal.
+pub fn agree(figures: &Linearity, printed: &Printed, tolerance: f64) -> Result<()> {
+    ensure!(figures.line == Line::Endpoint, "the bench prints endpoint figures");
+    for (name, ours, theirs) in [("DNL", figures.worst_dnl(), printed.dnl), ("INL", figures.worst_inl(), printed.inl)] {
+        let difference = (ours.value.abs() - theirs.value).abs();
+        ensure!(
+            difference <= tolerance,
+            "worst |{name}| is {:.6} LSB from the curve and {:.6} LSB from the bench, {difference:.2e} apart",
+            ours.value.abs(),
+            theirs.value
+        );
+        ensure!(
+            ours.code == theirs.code,
+            "worst |{name}| is at code {:#x} from the curve and at {:#x} from the bench",
+            ours.code,
+            theirs.code
+        );
+    }
+    Ok(())
 }

@@ -2,7 +2,7 @@ use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use delrung::ladder::Switch;
 use delrung::kit::{Corner, Level};
-use delrung::linearity::{read_curve, Extreme, Line, Linearity};
+use delrung::linearity::{agree, read_curve, read_printed, Extreme, Line, Linearity};
 use delrung::models::{Device, Models, Poly};
 use delrung::predict::{self, Bounds, Options, Prediction, Quantiles, SPLITS};
 use delrung::spec::Spec;
@@ -45,6 +45,12 @@ enum Action {
         /// Resolution of the curve; the file must hold 2^bits codes
         #[arg(long, default_value_t = 12)]
         bits: u32,
+        /// Fail when the endpoint DNL or INL is over the dnl or inl row of this specification
+        #[arg(long)]
+        limits: Option<PathBuf>,
+        /// Fail unless the linearity bench's log printed the same endpoint figures and codes
+        #[arg(long)]
+        against: Option<PathBuf>,
     },
     /// Recompute the reference documents' cases
     Study {
@@ -205,10 +211,27 @@ fn tile(design_path: &Path, out: &Path, script_only: bool) -> Result<()> {
     Ok(())
 }
 
-fn linearity(path: &Path, bits: u32) -> Result<()> {
+/// Agreement of the curve's worst DNL and INL with the bench's own figures.
+const BENCH_TOLERANCE_LSB: f64 = 1e-3;
+
+fn linearity(path: &Path, bits: u32, limits: Option<&Path>, against: Option<&Path>) -> Result<()> {
     anyhow::ensure!((1..=24).contains(&bits), "--bits {bits} is outside 1 to 24");
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let curve = read_curve(&text, 1 << bits).with_context(|| format!("bad transfer curve {}", path.display()))?;
+    let printed = match against {
+        Some(log) => {
+            let text = std::fs::read_to_string(log).with_context(|| format!("cannot read bench log {}", log.display()))?;
+            Some(read_printed(&text).with_context(|| format!("bad bench log {}", log.display()))?)
+        }
+        None => None,
+    };
+    let bounds = match limits {
+        Some(file) => {
+            let spec = Spec::load(file)?;
+            Some((spec.max("dnl")?, spec.max("inl")?))
+        }
+        None => None,
+    };
     println!("{:<9} {:>12} {:>10} {:>8} {:>10} {:>8}", "line", "LSB", "DNL (LSB)", "code", "INL (LSB)", "code");
     for line in [Line::Endpoint, Line::BestFit] {
         let figures = Linearity::of(&curve, line)?;
@@ -222,6 +245,18 @@ fn linearity(path: &Path, bits: u32) -> Result<()> {
             inl.value,
             inl.code
         );
+    }
+
+    let endpoint = Linearity::of(&curve, Line::Endpoint)?;
+    let (dnl, inl) = (endpoint.worst_dnl(), endpoint.worst_inl());
+    if let (Some(printed), Some(log)) = (printed, against) {
+        agree(&endpoint, &printed, BENCH_TOLERANCE_LSB).with_context(|| format!("{} disagrees with {}", path.display(), log.display()))?;
+        println!("bench: agrees within {BENCH_TOLERANCE_LSB} LSB and at the same codes ({})", log.display());
+    }
+    if let Some((dnl_max, inl_max)) = bounds {
+        anyhow::ensure!(dnl.value.abs() <= dnl_max, "|DNL| {:.4} LSB at {:#x} is over the dnl row's {dnl_max} LSB", dnl.value.abs(), dnl.code);
+        anyhow::ensure!(inl.value.abs() <= inl_max, "|INL| {:.4} LSB at {:#x} is over the inl row's {inl_max} LSB", inl.value.abs(), inl.code);
+        println!("limits: |DNL| within {dnl_max} LSB and |INL| within {inl_max} LSB");
     }
     Ok(())
 }
@@ -426,7 +461,7 @@ fn main() {
     let result = match cli.command {
         Action::Netlist { design, out } => netlist(&design, &out),
         Action::Tile { design, out, script_only } => tile(&design, &out, script_only),
-        Action::Linearity { file, bits } => linearity(&file, bits),
+        Action::Linearity { file, bits, limits, against } => linearity(&file, bits, limits.as_deref(), against.as_deref()),
         Action::Study { study: Study::Thesis { reference, batches, seed, threads, plots } } => {
             thesis_study(&reference, thesis::Options { batches, seed, threads }, plots.as_deref())
         }

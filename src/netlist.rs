@@ -1,5 +1,7 @@
 //! SPICE subcircuits of the cells, with devices named as Magic extracts them.
 
+use crate::dac::{self, Dac};
+use crate::decoder::{Decoder, Kind};
 use crate::design::Design;
 use crate::layout::geom::from_um;
 use crate::layout::switch::split;
@@ -10,6 +12,8 @@ use std::fmt::Write;
 pub const UNIT: &str = "unit_res";
 pub const SWITCH: &str = "leg_switch";
 pub const LEG: &str = "leg";
+pub const DECODER: &str = "decoder";
+pub const DAC: &str = "dac12";
 
 pub const UNIT_PORTS: [&str; 3] = ["A", "B", "VSS"];
 pub const SWITCH_PORTS: [&str; 6] = ["D", "VREFH", "VREFL", "OUT", "VDD", "VSS"];
@@ -51,12 +55,15 @@ pub fn switch(design: &Design, source: &str) -> Result<String> {
     writeln!(s, "XMP1 DN D VDD VDD {pfet} w={} l={}", number(drv.pfet_w_um), number(drv.l_um))?;
     writeln!(s, "XMN2 DP DN VSS VSS {nfet} w={} l={}", number(drv.nfet_w_um), number(drv.l_um))?;
     writeln!(s, "XMP2 DP DN VDD VDD {pfet} w={} l={}", number(drv.pfet_w_um), number(drv.l_um))?;
-    // one device per drawn finger, as the layout is extracted
+    // every drawn finger, equal fingers as one kit device with m and mult: m
+    // multiplies the device, and mult narrows its mismatch to that of the
+    // fingers together, as the kit's own netlists write it
     let fingered = |s: &mut String, name: &str, pins: &str, model: &str, width: f64| -> Result<()> {
-        let fingers = split(from_um(width));
-        for (k, finger) in fingers.iter().enumerate() {
-            let suffix = if fingers.len() == 1 { String::new() } else { format!("_{}", k + 1) };
-            writeln!(s, "{name}{suffix} {pins} {model} w={} l={}", number(*finger as f64 / 1000.0), number(sw.l_um))?;
+        let groups = finger_groups(width);
+        for (k, (finger, count)) in groups.iter().enumerate() {
+            let device = finger_device(name, groups.len(), k);
+            let multiple = if *count == 1 { String::new() } else { format!(" m={count} mult={count}") };
+            writeln!(s, "{device} {pins} {model} w={} l={}{multiple}", number(*finger), number(sw.l_um))?;
         }
         Ok(())
     };
@@ -68,6 +75,24 @@ pub fn switch(design: &Design, source: &str) -> Result<String> {
     fingered(&mut s, "XMP4", "OUT DP VREFL VDD", pfet, sw.pfet_w_um)?;
     writeln!(s, ".ends {SWITCH}")?;
     Ok(s)
+}
+
+/// The tiler's fingers of a switch device, as (width in um, count), widest first.
+pub fn finger_groups(width_um: f64) -> Vec<(f64, usize)> {
+    let mut groups: Vec<(f64, usize)> = Vec::new();
+    for finger in split(from_um(width_um)) {
+        let width = finger as f64 / 1000.0;
+        match groups.last_mut() {
+            Some((w, count)) if *w == width => *count += 1,
+            _ => groups.push((width, 1)),
+        }
+    }
+    groups
+}
+
+/// Instance name of group `index` of a device drawn as `groups` finger groups.
+pub fn finger_device(name: &str, groups: usize, index: usize) -> String {
+    if groups == 1 { name.to_string() } else { format!("{name}_{}", index + 1) }
 }
 
 /// Two units from TOP down to the switch, which holds OUT at VREFH or VREFL.
@@ -83,9 +108,105 @@ pub fn leg(design: &Design, source: &str) -> Result<String> {
     Ok(s)
 }
 
+/// Ports of dac12, the code bus from its MSB down.
+pub fn dac_ports() -> Vec<String> {
+    let mut ports: Vec<String> = (0..crate::design::BITS).rev().map(dac::code_bit).collect();
+    ports.extend(["VREFH", "VREFL", "VOUT", "VDD", "VSS"].map(String::from));
+    ports
+}
+
+/// The decoder's three gates, each device at the design's decoder size.
+pub fn gates(design: &Design) -> Result<String> {
+    let kit = design.kit()?;
+    let (n, p) = (kit.nfet(), kit.pfet());
+    let g = &design.decoder;
+    let (wn, wp, l) = (number(g.nfet_w_um), number(g.pfet_w_um), number(g.l_um));
+    let mut s = String::new();
+    writeln!(s, ".subckt {} A Y VDD VSS", Kind::Inv.cell())?;
+    writeln!(s, "XMN Y A VSS VSS {n} w={wn} l={l}")?;
+    writeln!(s, "XMP Y A VDD VDD {p} w={wp} l={l}")?;
+    writeln!(s, ".ends {}", Kind::Inv.cell())?;
+    writeln!(s, ".subckt {} A B Y VDD VSS", Kind::Nand2.cell())?;
+    writeln!(s, "XMNA Y A X VSS {n} w={wn} l={l}")?;
+    writeln!(s, "XMNB X B VSS VSS {n} w={wn} l={l}")?;
+    writeln!(s, "XMPA Y A VDD VDD {p} w={wp} l={l}")?;
+    writeln!(s, "XMPB Y B VDD VDD {p} w={wp} l={l}")?;
+    writeln!(s, ".ends {}", Kind::Nand2.cell())?;
+    writeln!(s, ".subckt {} A B Y VDD VSS", Kind::Nor2.cell())?;
+    writeln!(s, "XMNA Y A VSS VSS {n} w={wn} l={l}")?;
+    writeln!(s, "XMNB Y B VSS VSS {n} w={wn} l={l}")?;
+    writeln!(s, "XMPA X A VDD VDD {p} w={wp} l={l}")?;
+    writeln!(s, "XMPB Y B X VDD {p} w={wp} l={l}")?;
+    writeln!(s, ".ends {}", Kind::Nor2.cell())?;
+    Ok(s)
+}
+
+/// The thermometer decoder of `bits` inputs, A0 (LSB) up, and outputs T1 up.
+pub fn decoder(decoder: &Decoder) -> Result<String> {
+    let mut ports = decoder.inputs();
+    ports.extend(decoder.outputs());
+    let mut s = String::new();
+    writeln!(s, ".subckt {DECODER} {} VDD VSS", ports.join(" "))?;
+    for (index, gate) in decoder.gates.iter().enumerate() {
+        writeln!(s, "XG{} {} {} VDD VSS {}", index + 1, gate.inputs.join(" "), gate.output, gate.kind.cell())?;
+    }
+    writeln!(s, ".ends {DECODER}")?;
+    Ok(s)
+}
+
+/// The top cell: every unit, a leg switch for every leg, and the decoder. Units
+/// of the design's length are unit_res cells; any other is written out as its
+/// own segments.
+pub fn dac12(design: &Design, source: &str) -> Result<String> {
+    dac12_of(design, &Dac::of(design)?, source)
+}
+
+/// The top cell of a given unit list.
+pub fn dac12_of(design: &Design, dac: &Dac, source: &str) -> Result<String> {
+    let kit = design.kit()?;
+    let logic = Decoder::new(dac.msb)?;
+    let mut s = String::new();
+    writeln!(s, "* {DAC} {}+{}, written by delrung netlist from {source}", dac.msb, dac.lsb)?;
+    s.push_str(&gates(design)?);
+    s.push_str(&decoder(&logic)?);
+    writeln!(s, ".subckt {DAC} {}", dac_ports().join(" "))?;
+
+    writeln!(s, "* units")?;
+    let device = kit.res_high_po(design.unit.width_um);
+    for u in &dac.units {
+        if u.segment_length_um == design.unit.segment_length_um {
+            writeln!(s, "XU{} {} {} VSS {UNIT}", u.name, u.a, u.b)?;
+            continue;
+        }
+        let length = number(kit.res_extracted_length_um(u.segment_length_um));
+        for i in 1..=design.unit.segments {
+            let a = if i == 1 { u.a.clone() } else { format!("u{}_{}", u.name.to_lowercase(), i - 1) };
+            let b = if i == design.unit.segments { u.b.clone() } else { format!("u{}_{i}", u.name.to_lowercase()) };
+            writeln!(s, "XU{}_{i} {a} {b} VSS {device} l={length}", u.name)?;
+        }
+    }
+
+    writeln!(s, "* leg switches")?;
+    for sw in &dac.switches {
+        writeln!(s, "X{} {} VREFH VREFL {} VDD VSS {SWITCH}", sw.name, sw.d, sw.out)?;
+    }
+
+    writeln!(s, "* decoder of D[11:{}]", dac.lsb)?;
+    let inputs: Vec<String> = (dac.lsb..crate::design::BITS).map(dac::code_bit).collect();
+    let outputs: Vec<String> = (1..1usize << dac.msb).map(dac::step).collect();
+    writeln!(s, "XDEC {} {} VDD VSS {DECODER}", inputs.join(" "), outputs.join(" "))?;
+    writeln!(s, ".ends {DAC}")?;
+    Ok(s)
+}
+
 /// Every cell's name and netlist.
 pub fn all(design: &Design, source: &str) -> Result<Vec<(&'static str, String)>> {
-    Ok(vec![(UNIT, unit(design, source)?), (SWITCH, switch(design, source)?), (LEG, leg(design, source)?)])
+    Ok(vec![
+        (UNIT, unit(design, source)?),
+        (SWITCH, switch(design, source)?),
+        (LEG, leg(design, source)?),
+        (DAC, dac12(design, source)?),
+    ])
 }
 
 /// A value with every digit that makes it round-trip.

@@ -5,8 +5,6 @@ use crate::kit::Corner;
 use crate::netlist::{self, SWITCH};
 use crate::spec::Spec;
 use crate::spice;
-use crate::layout::geom::from_um;
-use crate::layout::switch::split;
 use anyhow::{bail, ensure, Context, Result};
 use serde::Deserialize;
 use std::collections::{HashMap, HashSet};
@@ -517,10 +515,8 @@ pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) 
         // the conducting gate's devices: MN3 and MP3 when high, MN4 and MP4 when low
         writeln!(moved, "let k{k}_rh%P = (v(h1_{k}) - v(h3_{k})) / {span}")?;
         writeln!(moved, "let k{k}_rl%P = (v(l3_{k}) - v(l1_{k})) / {span}")?;
-        // the first finger's shift stands for the device's, all fingers being within 5 nm
-        let first = |device: &str, width: f64| {
-            if split(from_um(width)).len() == 1 { device.to_string() } else { format!("{device}_1") }
-        };
+        // the first finger group's shift stands for the device's, all fingers being within 5 nm
+        let first = |device: &str, width: f64| netlist::finger_device(device, netlist::finger_groups(width).len(), 0);
         let (n, p) = (size.nfet_w_um, size.pfet_w_um);
         for (figure, instance, device, model) in [
             ("vhn", "xh1", first("xmn3", n), kit.nfet()),

@@ -78,12 +78,23 @@ fn leg_is_two_units_and_the_switch() {
     assert_eq!(instances[2], ["XS", "D", "VREFH", "VREFL", "OUT", "VDD", "VSS", netlist::SWITCH]);
 }
 
+/// Subcircuits of our own, on which ngspice can drop an m=.
+const OWN: [&str; 8] = ["unit_res", "leg_switch", "leg", "decoder", "dac12", "inv", "nand2", "nor2"];
+
 #[test]
-fn no_multiplier_on_any_instance() {
-    for (_, text) in netlist::all(&design(), "t").unwrap() {
+fn no_multiplier_on_own_subcircuits() {
+    for (cell, text) in netlist::all(&design(), "t").unwrap() {
         for line in text.lines().filter(|l| l.starts_with('X')) {
             let words: Vec<&str> = line.split_whitespace().collect();
-            assert!(!words.iter().any(|w| w.to_lowercase().starts_with("m=")), "{line}");
+            let model = words.iter().rev().find(|w| !w.contains('=')).unwrap();
+            let multiplier = words.iter().find(|w| w.to_lowercase().starts_with("m="));
+            if OWN.contains(model) {
+                assert!(multiplier.is_none(), "{cell}: {line}");
+            } else if let Some(m) = multiplier {
+                // a kit device's m comes with the same mult, which sets its mismatch
+                let mult = words.iter().find(|w| w.starts_with("mult=")).unwrap_or_else(|| panic!("{cell}: {line}"));
+                assert_eq!(m[2..], mult[5..], "{cell}: {line}");
+            }
         }
     }
 }
@@ -104,11 +115,23 @@ fn switch_devices_at_design_sizes() {
         assert_eq!(lines(name), vec![format!("{name} {} sky130_fd_pr__nfet_01v8 w=4 l=0.18", if name == "XMN3" { "OUT DP VREFH VSS" } else { "OUT DN VREFL VSS" })]);
     }
     for (name, pins) in [("XMP3", "OUT DN VREFH VDD"), ("XMP4", "OUT DP VREFL VDD")] {
-        let fingers = lines(name);
-        assert_eq!(fingers.len(), 5, "{fingers:?}");
-        for (k, line) in fingers.iter().enumerate() {
-            assert_eq!(line, &format!("{name}_{} {pins} sky130_fd_pr__pfet_01v8 w=3.5 l=0.18", k + 1));
-        }
+        assert_eq!(lines(name), vec![format!("{name} {pins} sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 m=5 mult=5")]);
+    }
+
+    // 4.005 um is two fingers that differ by one grid step, so two instances
+    d.switch.pfet_w_um = 4.005;
+    let text = netlist::switch(&d, "t").unwrap();
+    let fingers: Vec<&str> = text.lines().filter(|l| l.starts_with("XMP3")).collect();
+    assert_eq!(fingers, ["XMP3_1 OUT DN VREFH VDD sky130_fd_pr__pfet_01v8 w=2.005 l=0.18", "XMP3_2 OUT DN VREFH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18"]);
+}
+
+#[test]
+fn finger_groups_add_up_to_the_width() {
+    for width in [0.42, 3.5, 4.0, 4.005, 7.0, 17.5, 31.995, 32.0] {
+        let groups = netlist::finger_groups(width);
+        let total: f64 = groups.iter().map(|(w, n)| w * *n as f64).sum();
+        assert!((total - width).abs() < 1e-9, "{width}: {groups:?}");
+        assert!(groups.len() <= 2 && groups.iter().all(|(w, _)| *w <= 4.0), "{width}: {groups:?}");
     }
 }
 

@@ -475,7 +475,8 @@ mod tests {
         let text = format!(
             "kit = \"sky130\"\n[split]\nmsb = 4\nlsb = 8\n[unit]\nwidth_um = 1.41\nsegments = 4\nsegment_length_um = 300.0\n\
              [switch]\nnfet_w_um = {}\npfet_w_um = {}\nl_um = {}\n\
-             [driver]\nnfet_w_um = {}\npfet_w_um = {}\nl_um = {}\n",
+             [driver]\nnfet_w_um = {}\npfet_w_um = {}\nl_um = {}\n\
+             [decoder]\nnfet_w_um = 1.0\npfet_w_um = 2.0\nl_um = 0.15\n",
             switch.0, switch.1, switch.2, driver.0, driver.1, driver.2
         );
         Design::parse(&text).unwrap()

@@ -12,7 +12,7 @@ pub mod judge;
 pub mod report;
 pub mod yields;
 
-use crate::design::{self, Design, Driver, Unit};
+use crate::design::{self, Decoder, Design, Driver, Unit};
 use crate::kit::Corner;
 use crate::ladder::{Drive, Ladder, Mode, Switch};
 use crate::linearity::{Line, Linearity};
@@ -44,6 +44,7 @@ pub struct Input {
     pub search: Search,
     pub switch: Grid,
     pub driver: Driver,
+    pub decoder: Decoder,
 }
 
 #[derive(Clone, Copy, Debug, Deserialize)]
@@ -156,6 +157,7 @@ impl Input {
             design::check_switch(size.nfet_w_um, size.pfet_w_um, size.l_um).context("switch grid")?;
         }
         design::check_driver(&self.driver).context("driver")?;
+        design::check_decoder(&self.decoder).context("decoder")?;
         Ok(())
     }
 }
@@ -169,6 +171,7 @@ pub fn switch_cell(spec: &Spec, driver: &Driver) -> Design {
         unit: Unit { width_um: design::UNIT_WIDTHS_UM[0], segments: 1, segment_length_um: design::SEGMENT_LENGTH_UM.0 },
         switch: design::Switch { nfet_w_um: 1.0, pfet_w_um: 1.0, l_um: design::SWITCH_L_UM.0 },
         driver: driver.clone(),
+        decoder: Decoder { nfet_w_um: driver.nfet_w_um, pfet_w_um: driver.pfet_w_um, l_um: driver.l_um },
     }
 }
 
@@ -220,7 +223,7 @@ impl Candidate {
         self.poly == Poly::High && design::UNIT_WIDTHS_UM.iter().any(|w| (w - self.width_um).abs() < 1e-9)
     }
 
-    pub fn design(&self, kit: &str, driver: &Driver) -> Design {
+    pub fn design(&self, kit: &str, driver: &Driver, decoder: &Decoder) -> Design {
         Design {
             kit: kit.to_string(),
             split: design::Split { msb: self.msb, lsb: self.lsb() },
@@ -231,6 +234,7 @@ impl Candidate {
                 l_um: self.switch.l_um,
             },
             driver: driver.clone(),
+            decoder: decoder.clone(),
         }
     }
 }
@@ -404,7 +408,7 @@ impl<'a> Sizer<'a> {
     }
 
     fn area(&self, candidate: &Candidate) -> Result<area::Area> {
-        let design = candidate.design(self.spec.kit_name(), &self.input.driver);
+        let design = candidate.design(self.spec.kit_name(), &self.input.driver, &self.input.decoder);
         area::dac(candidate.msb, candidate.lsb(), &design, &self.allowance())
     }
 

@@ -26,7 +26,7 @@ fn chance(p: f64) -> String {
 }
 
 pub fn design(sizing: &Sizing, input: &Input, kit: &str) -> Option<Design> {
-    sizing.pick.map(|i| sizing.outcomes[i].candidate.design(kit, &input.driver))
+    sizing.pick.map(|i| sizing.outcomes[i].candidate.design(kit, &input.driver, &input.decoder))
 }
 
 pub fn design_text(design: &Design) -> String {

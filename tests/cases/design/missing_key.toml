@@ -18,3 +18,8 @@ pfet_w_um = 16.0
 nfet_w_um = 1.0
 pfet_w_um = 2.0
 l_um = 0.15
+
+[decoder]
+nfet_w_um = 1.0
+pfet_w_um = 2.0
+l_um = 0.15

@@ -20,3 +20,8 @@ corner = "tt"
 nfet_w_um = 1.0
 pfet_w_um = 2.0
 l_um = 0.15
+
+[decoder]
+nfet_w_um = 1.0
+pfet_w_um = 2.0
+l_um = 0.15

@@ -19,3 +19,8 @@ l_um = 0.18
 nfet_w_um = 1.0
 pfet_w_um = 2.0
 l_um = 0.15
+
+[decoder]
+nfet_w_um = 1.0
+pfet_w_um = 2.0
+l_um = 0.15

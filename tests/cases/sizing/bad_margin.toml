@@ -51,3 +51,8 @@ l_um = [0.18, 0.25, 0.35, 0.5]
 nfet_w_um = 1.0
 pfet_w_um = 2.0
 l_um = 0.15
+
+[decoder]
+nfet_w_um = 1.0
+pfet_w_um = 2.0
+l_um = 0.15

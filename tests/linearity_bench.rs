@@ -1,0 +1,80 @@
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// A stand-in for dac12 that is exactly linear: each code bit drives VOUT
+/// through a conductance of its own weight.
+const STAND_IN: &str = "
+.subckt dac12 D[11] D[10] D[9] D[8] D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] VREFH VREFL VOUT VDD VSS
+R11 D[11] VOUT 1k
+R10 D[10] VOUT 2k
+R9 D[9] VOUT 4k
+R8 D[8] VOUT 8k
+R7 D[7] VOUT 16k
+R6 D[6] VOUT 32k
+R5 D[5] VOUT 64k
+R4 D[4] VOUT 128k
+R3 D[3] VOUT 256k
+R2 D[2] VOUT 512k
+R1 D[1] VOUT 1024k
+R0 D[0] VOUT 2048k
+.ends dac12
+";
+
+fn bench() -> String {
+    std::fs::read_to_string("benches/linearity.sp").unwrap()
+}
+
+/// Run a copy of the bench on the stand-in and return what it printed.
+fn run(deck: &str, name: &str) -> (bool, HashMap<String, f64>, String) {
+    let folder: PathBuf = Path::new(env!("CARGO_TARGET_TMPDIR")).join("linearity_bench").join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    let (title, rest) = deck.split_once('\n').unwrap();
+    let text = format!("{title}\n.param vdd=1.8\n{STAND_IN}\n{rest}");
+    std::fs::write(folder.join("deck.sp"), text).unwrap();
+    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).env("OMP_NUM_THREADS", "1").output().unwrap();
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    let values = log
+        .lines()
+        .filter_map(|l| l.split_once(" = "))
+        .filter_map(|(name, value)| Some((name.trim().to_string(), value.trim().parse().ok()?)))
+        .collect();
+    (output.status.success(), values, log)
+}
+
+#[test]
+fn fixture_gives_back_every_code() {
+    let (ok, values, log) = run(&bench(), "half_integer");
+    assert!(ok, "{log}");
+    assert_eq!(values.get("codes"), Some(&4096.0), "{log}");
+    assert_eq!(values.get("code_error"), Some(&0.0), "{log}");
+    // the stand-in is linear to rounding, so DNL and INL stay near zero
+    assert!(values["dnl_lsb"] < 1e-6 && values["inl_lsb"] < 1e-6, "{log}");
+    let curve = std::fs::read_to_string(Path::new(env!("CARGO_TARGET_TMPDIR")).join("linearity_bench/half_integer/curve.txt")).unwrap();
+    assert_eq!(curve.lines().count(), 4096);
+}
+
+#[test]
+fn integer_thresholds_fail_the_code_check() {
+    // review R7: with "v(step) >= 15" the literal reads one ulp high, and the
+    // count skips step 15 (and 29 to 31) when the code sits on it
+    let good = bench();
+    let mut bad = good.clone();
+    for k in 1..32 {
+        let half = format!("(v(step) > {}.5 ? 1 : 0)", k - 1);
+        assert!(good.contains(&half), "no threshold {half}");
+        bad = bad.replace(&half, &format!("(v(step) >= {k} ? 1 : 0)"));
+    }
+    let (ok, values, log) = run(&bad, "integer");
+    assert!(ok, "{log}");
+    assert_eq!(values.get("code_error"), Some(&128.0), "{log}");
+}
+
+#[test]
+fn a_short_sweep_prints_no_figures() {
+    let short = bench().replace("dc VCODE 0 4095 1", "dc VCODE 0 4094 1");
+    let (ok, values, log) = run(&short, "short");
+    assert!(!ok, "{log}");
+    assert!(log.contains("linearity: the sweep gave 4095 codes, not 4096"), "{log}");
+    assert!(!values.contains_key("dnl_lsb") && !values.contains_key("code_error"), "{log}");
+}

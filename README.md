@@ -9,8 +9,9 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | unit_res | one unit resistor, res_high_po 1.41 um wide, as equal stripes in series inside a p+ tap ring | A, B, VSS |
 | leg_switch | two transmission gates, to VREFH and to VREFL, driven by a local inverter pair | D, VREFH, VREFL, OUT, VDD, VSS |
 | leg | two ringless unit cores in series inside one p+ tap ring, and the leg switch | D, VREFH, VREFL, TOP, VDD, VSS |
+| dac12 | the whole DAC: thermometer legs, R-2R ladder, termination, dummies, leg switches and a static CMOS thermometer decoder (netlist only) | D[11:0], VREFH, VREFL, VOUT, VDD, VSS |
 
-`doc/cells.md` describes the cells with their figures. The full DAC and the bias block are not built yet. `signoff/pending` lists what is open.
+`doc/cells.md` describes the cells with their figures, and `doc/dac12.md` the whole DAC, its decoder and its linearity bench. dac12 is not drawn yet, so its rows hold its schematic, and the bias block is not built. `signoff/pending` lists what is open.
 
 ## Own checks
 
@@ -21,6 +22,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | `tests/hand/leg_wire.py` | the tiler's wire from the lower unit to the switch against Magic's "rc" extraction, within 25 % |
 | `tests/hand/leg_resistance.py` | the leg bench's 2R and both states at tt against 2R from the kit's sheet and head resistance, within 1 % |
 | `tests/hand/switch_resistance.py` | the switch bench at tt and ss_cold against kit operating points of the single devices and their contacts, within 15 % |
+| `delrung linearity CURVE --limits FILE --against LOG` | the linearity bench's tt curve read back: the same worst DNL and INL within 1e-3 LSB, at the same codes, as the bench printed, and within the dnl and inl rows |
 
 ## Ladder model
 
@@ -32,18 +34,19 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 | `delrung study superposition` | the nonlinearity paper's single-deviation DNL cases by formula and by nodal solve |
 | `delrung study thesis` | the thesis's Table 1 recomputed from 1000 batches of 100 draws, with each of its figures placed in our distribution |
 | `delrung linearity FILE` | DNL and INL of a transfer curve written by ngspice's wrdata, against the endpoint and the best-fit line |
+| `delrung netlist` | every cell's netlist, dac12 with its decoder for any split from 2+10 to 5+7 |
 | `cargo bench --bench speed` | the 10,200-draw Monte Carlo of 4+8 against one ngspice sweep of the same ladder |
 
 `doc/prediction.md` derives the closed form and gives the predictions and the superposition study, and `doc/thesis.md` gives the thesis study. `tests/ngspice.rs` sweeps the netlister's resistor-only deck of drawn ladders in ngspice and holds the solve to it at every code.
 
 ## Sizing
 
-`delrung size` chooses the split, the unit resistor and the leg switch against the specification and writes the design point `design/dac12.toml` and its report `doc/sizing.md`. It reads the kit's resistor and MOS numbers from the model files under `$PDK_ROOT` at run time, the switch figures from a table of ngspice runs, and its margins, budgets and search grid from `design/sizing.toml`. The current design point is 5+7 with units of 3 stripes of 285 um (197.9 kΩ at tt) and a 7/32/0.18 um leg switch.
+`delrung size` chooses the split, the unit resistor and the leg switch against the specification and writes the design point `design/dac12.toml` and its report `doc/sizing.md`. It reads the kit's resistor and MOS numbers from the model files under `$PDK_ROOT` at run time, the switch figures from a table of ngspice runs, and its margins, budgets and search grid from `design/sizing.toml`. The current design point is 5+7 with units of 3 stripes of 285 um (197.9 kΩ at tt), a 7/32/0.18 um leg switch, and its driver and the decoder's gates at 1/2/0.18 um.
 
 | command | result |
 |---|---|
 | `make size` | `delrung size`, from the committed switch table |
-| `make switch-table` | `delrung characterise switch`: the leg switch at every size of the grid and every corner, into `tests/fixtures/switch_table.toml` (266 s on seven threads) |
+| `make switch-table` | `delrung characterise switch`: the leg switch at every size of the grid and every corner, into `tests/fixtures/switch_table.toml` (147 s on six threads on 2026-12-24) |
 | `delrung kit` | the kit's sheet resistance, head, body, capacitance and mismatch of one segment at every corner |
 
 `doc/sizing.md` explains the method, `doc/switch_table.md` the switch table, and `src/settle.rs` holds the settling model. `make test` reruns the sizing into `build/sizing/` and fails when it does not give the committed design point and report.

@@ -29,12 +29,12 @@ A single-pole double-throw switch. Two transmission gates join OUT to VREFH (D h
 
 | device | role | W / L (um) |
 |---|---|---|
-| MN1, MP1 | D to DN | 1 / 0.15, 2 / 0.15 |
-| MN2, MP2 | DN to DP | 1 / 0.15, 2 / 0.15 |
+| MN1, MP1 | D to DN | 1 / 0.18, 2 / 0.18 |
+| MN2, MP2 | DN to DP | 1 / 0.18, 2 / 0.18 |
 | MN3, MP3 | VREFH gate | 7 / 0.18, 32 / 0.18 |
 | MN4, MP4 | VREFL gate | 7 / 0.18, 32 / 0.18 |
 
-All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. `delrung size` chose the widths as the pair with the least bow over the corners (doc/sizing.md). Wide devices are split into equal fingers of at most 4 um (two of 3.5 um for the nfet, eight of 4 um for the pfet), and the netlist has one device per finger.
+All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. The inverter pair is 0.18 um long too, because at 0.15 um it does not converge in ngspice at ff_cold without gmin stepping at every point of a sweep (design review, N1). `delrung size` chose the widths as the pair with the least bow over the corners (doc/sizing.md). Wide devices are split into equal fingers of at most 4 um (two of 3.5 um for the nfet, eight of 4 um for the pfet). The netlist writes the equal fingers of a device as one kit device with `m` and the kit's `mult` parameter both set to their count. `m` multiplies the device, and `mult` narrows its threshold mismatch to that of the fingers together. LVS merges the drawn fingers and compares their count with `m` (a count of 7 for the 8 pfet fingers fails it), and at tt a 256-code sweep of the whole DAC gave the same DNL and INL, to six digits, as with one device per finger. With about a third of the MOS instances, a sweep of the whole DAC runs about twice as fast (doc/dac12.md).
 
 The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each state and takes the resistance from the difference, so the off gate's leakage cancels. The rows in `signoff/dac12.toml` hold each state under 396 Ω (0.1 % of 2R) and their difference under 77 Ω, the difference that bows the curve by 0.2 LSB at R = 197.9 kΩ.
 
@@ -53,8 +53,8 @@ These figures are from `signoff run signoff/dac12.toml` on 2026-12-24, on the ex
 | cell | size (um) | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
 | unit_res | 8.44 × 292.57 | 2469.3 | 4.09 |
-| leg_switch | 9.45 × 12.03 | 113.6 | 39.2 |
-| leg | 14.11 × 304.35 | 4294.3 | 47.7 |
+| leg_switch | 9.45 × 12.03 | 113.6 | 39.1 |
+| leg | 14.11 × 304.35 | 4294.3 | 47.6 |
 
 ## leg
 
@@ -69,7 +69,7 @@ Two unit cores in series and the leg switch. The cores stand side by side, so th
 | VDD | inverter supply and n-well |
 | VSS | guard ring, switch tap and substrate |
 
-Each net carries one label in the cell, because Magic's resistance extraction crashes when two labels of different names sit on one net (design review, T1). The leg is extracted with "rc". Its ring contacts stand at most 10 um apart, and the extracted netlist holds 435 resistors, 124 of them on VSS. With continuous contact rows, as unit_res had them before, it held 677, 366 of them on VSS. Both counts are from `signoff extract signoff/dac12.toml leg` on 2026-12-24, and 435 is also what `signoff run` reported for the same layout. The 179 resistors on VDD come from the switch's continuous n-tap contact row.
+Each net carries one label in the cell, because Magic's resistance extraction crashes when two labels of different names sit on one net (design review, T1). The leg is extracted with "rc". Its ring contacts stand at most 10 um apart. With the inverter pair at 0.15 um the extracted netlist held 435 resistors, 124 of them on VSS, and with continuous contact rows, as unit_res had them before, 677, 366 of them on VSS (`signoff extract signoff/dac12.toml leg` on 2026-12-24). With the pair at 0.18 um `signoff run` reported 483 resistors on 2026-12-24, 175 of them between pieces of VSS and 176 between pieces of VDD. The resistors on VDD come from the switch's continuous n-tap contact row. We have not traced which of the 48 added resistors the longer gates brought in.
 
 ### Series wires
 
@@ -80,9 +80,9 @@ Each net carries one label in the cell, because Magic's resistance extraction cr
 | top | first stripe's head to the TOP label, mcon, via1 and metal2 | 6.26 |
 | strap 1-2, 2-3, 4-5, 5-6 | head to head within a unit, mcon and metal1 | 0.89 each |
 | units | last stripe of the upper unit to the first of the lower one | 0.89 |
-| switch | last stripe's head to the switch's OUT riser, mcon, via1 and metal2 | 6.54 |
+| switch | last stripe's head to the switch's OUT riser, mcon, via1 and metal2 | 6.53 |
 
-The switch wire is checked against Magic's "rc" extraction of the same layout: the extracted chain from the resistor's terminal on OUT to the first branch is 6.80 Ω, 4 % above the tiler's figure (`tests/hand/leg_wire.py` on the CI run's netlist). The straps do not compare this way, because the extraction adds 11.5 Ω (lower heads) and 21.2 Ω (upper heads) that the tiler does not count (design review, L1).
+The switch wire is checked against Magic's "rc" extraction of the same layout: the extracted chain from the resistor's terminal on OUT to the first branch is 6.78 Ω, 4 % above the tiler's figure (`tests/hand/leg_wire.py` on the CI run's netlist). The straps do not compare this way, because the extraction adds 11.5 Ω (lower heads) and 21.2 Ω (upper heads) that the tiler does not count (design review, L1).
 
 ### Leg bench
 
