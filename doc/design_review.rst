@@ -110,8 +110,11 @@ row of ``signoff/pending`` that stands for it is named instead.
        sweeps, about 13 minutes before extraction.
      - CI is planned on two effective cores. Past 40 minutes the mismatch
        samples move to the short form of the linearity bench.
-     - The CI run time in the README (``delrung:review:R8`` until the full
-       benches exist).
+     - The CI run time in the README: 29 minutes on 2026-12-24 with the
+       full sweep at every corner and in 40 samples on the dac12
+       schematic, and the shifted-leg fault. signoff's HSPICE mode, not
+       the core count, set the sweep time (review N1). The extracted DAC's
+       time waits for its layout (``delrung:review:T1``).
    * - R9
      - medium
      - One mirror stage at the planned areas gives about 1.9 % 3σ error and
@@ -313,9 +316,9 @@ found four more cases.
        stand at most 10 um apart, and each extraction's resistor count is
        written down.
      - The leg's "rc" extraction in every CI run, with its count in
-       ``doc/cells.md`` (483 resistors with the 0.18 um driver, 175 of them on VSS). ``tests/tile_leg.rs``
-       checks one label per net in every top cell for every segment count
-       at both widths. The sweep time of the extracted DAC waits for the
+       ``doc/cells.md`` (483 resistors with the 0.18 um driver, 175 of
+       them on VSS). ``tests/tile_leg.rs`` checks one label per net in
+       every top cell for every segment count at both widths. The sweep time of the extracted DAC waits for the
        array (``delrung:review:T1``).
    * - T2
      - high

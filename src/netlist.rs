@@ -55,9 +55,8 @@ pub fn switch(design: &Design, source: &str) -> Result<String> {
     writeln!(s, "XMP1 DN D VDD VDD {pfet} w={} l={}", number(drv.pfet_w_um), number(drv.l_um))?;
     writeln!(s, "XMN2 DP DN VSS VSS {nfet} w={} l={}", number(drv.nfet_w_um), number(drv.l_um))?;
     writeln!(s, "XMP2 DP DN VDD VDD {pfet} w={} l={}", number(drv.pfet_w_um), number(drv.l_um))?;
-    // every drawn finger, equal fingers as one kit device with m and mult: m
-    // multiplies the device, and mult narrows its mismatch to that of the
-    // fingers together, as the kit's own netlists write it
+    // equal fingers as one kit device: m multiplies the device, and the kit's
+    // mult narrows its mismatch to that of the fingers together
     let fingered = |s: &mut String, name: &str, pins: &str, model: &str, width: f64| -> Result<()> {
         let groups = finger_groups(width);
         for (k, (finger, count)) in groups.iter().enumerate() {

@@ -78,3 +78,45 @@ fn a_short_sweep_prints_no_figures() {
     assert!(log.contains("linearity: the sweep gave 4095 codes, not 4096"), "{log}");
     assert!(!values.contains_key("dnl_lsb") && !values.contains_key("code_error"), "{log}");
 }
+
+/// A stand-in whose output is the code in LSB of VDD/4096 plus `first` LSB
+/// from code 0x100 up and `second` LSB from 0xe00 up.
+fn stepped_stand_in(first: f64, second: f64) -> String {
+    let ports: Vec<String> = (0..12).rev().map(|b| format!("d{b}")).collect();
+    let code: Vec<String> = (0..12).map(|b| format!("{} * (v(d{b}) > v(vdd) / 2 ? 1 : 0)", 1 << b)).collect();
+    format!(
+        "\n.subckt dac12 {} vrefh vrefl vout vdd vss\nBC c 0 V = {}\nBOUT vout 0 V = v(vdd) / 4096 * (v(c) + {first} * (v(c) > 255.5 ? 1 : 0) + {second} * (v(c) > 3583.5 ? 1 : 0))\n.ends dac12\n",
+        ports.join(" "),
+        code.join(" + ")
+    )
+}
+
+#[test]
+fn bench_finds_the_worst_step_first_and_last() {
+    // the larger step first, then last; each step's DNL is its height over
+    // the endpoint LSB of (4095 + first + second) / 4095
+    for (name, first, second, code) in [("first", 0.6, 0.3, 256.0), ("last", 0.3, 0.6, 3584.0)] {
+        let deck = bench();
+        let (title, rest) = deck.split_once('\n').unwrap();
+        let folder: PathBuf = Path::new(env!("CARGO_TARGET_TMPDIR")).join("linearity_bench").join(name);
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("deck.sp"), format!("{title}\n.param vdd=1.8\n{}\n{rest}", stepped_stand_in(first, second))).unwrap();
+        let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().unwrap();
+        let log = String::from_utf8_lossy(&output.stdout).to_string();
+        let value = |n: &str| -> f64 {
+            let line = log.lines().find(|l| l.starts_with(&format!("{n} = "))).unwrap_or_else(|| panic!("{name}: no {n}\n{log}"));
+            line[n.len() + 3..].trim().parse().unwrap()
+        };
+        let lsb = (4095.0 + 0.9) / 4095.0;
+        assert_eq!(value("code_error"), 0.0, "{name}");
+        assert_eq!(value("dnl_code"), code, "{name}\n{log}");
+        assert!((value("dnl_signed") - (1.6 / lsb - 1.0)).abs() < 1e-4, "{name}\n{log}");
+        assert!((value("dnl_lsb") - (1.6 / lsb - 1.0)).abs() < 1e-4, "{name}\n{log}");
+
+        // the INL of every code from the same heights, the first of the largest kept
+        let inl = |c: f64| (c + if c >= 256.0 { first } else { 0.0 } + if c >= 3584.0 { second } else { 0.0 }) / lsb - c;
+        let worst = (0..4096).map(f64::from).fold(0.0, |w: f64, c| if inl(c).abs() > inl(w).abs() { c } else { w });
+        assert_eq!(value("inl_code"), worst, "{name}\n{log}");
+        assert!((value("inl_signed") - inl(worst)).abs() < 1e-4, "{name}\n{log}");
+    }
+}

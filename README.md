@@ -78,4 +78,4 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone, with an empty HOME, took 121 s on an 8-core machine of this project (`make test` including a cold release build, the model checks against ngspice, the sizing rerun, the guard-ring check and `signoff run` with the leg, with cargo's crate cache already filled). The tools and the kit were already installed. The switch table is committed rather than built in CI, because its 693 entries (99 sizes at 7 corners) take 266 s of ngspice runs on seven threads.
+On 2026-12-24 a run of `.ci/run` in a fresh clone of e65bdec, with an empty HOME, took 29 min 11 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. `make test` took 1752 s. Of that, signoff's spec check took 1376 s, mostly the 47 linearity sweeps of the dac12 schematic (seven corners and 40 mismatch samples, eight at a time, 3 to 4 minutes each), and the shifted-leg fault 254 s for its seven sweeps. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 sizes at 7 corners) take 147 s of ngspice runs on six threads.

@@ -46,7 +46,7 @@ Every gate uses the design file's decoder size, 1 um nfet and 2 um pfet at 0.18 
 
 `benches/linearity.sp` sweeps one code source from 0 to 4095 in a single DC analysis, with VREFH at the corner's VDD, VREFL at 0 V and VOUT unloaded. The fixture counts the thermometer steps of 128 codes that the code has passed, each at a threshold halfway between two counts, because ngspice 45 reads some integer literals, such as 15 and 31, one ulp high (review R7). D[11:7] are the bits of that count and D[6:0] those of the rest. The bits are added back up, and `code_error`, the largest difference from the swept code, is held at zero by the project row `linearity_fixture`. A copy of the bench with the integer comparison `>= 15` in place of `> 14.5` gives a `code_error` of 128 (`tests/linearity_bench.rs`).
 
-The bench prints the largest |DNL| and |INL| against the endpoint line, their signed values and the codes where they occur, and writes the transfer curve to `curve.txt` in its run folder. A DNL belongs to the code that its step goes into. `make test` reads the tt curve back with `delrung linearity --against` and fails unless it gives the same figures within 1e-3 LSB and the same codes, and with `--limits` unless they meet the dnl and inl rows.
+The bench prints the largest |DNL| and |INL| against the endpoint line, their signed values and the codes where they occur, and writes the transfer curve to `curve.txt` in its run folder. A DNL belongs to the code that its step goes into. `tests/linearity_bench.rs` runs the bench on a stand-in for dac12 with two planted steps, the larger one first and then last, and holds the printed worst DNL and INL and their codes to a hand calculation. `make test` reads the tt curve back with `delrung linearity --against` and fails unless it gives the same figures within 1e-3 LSB and the same codes, and with `--limits` unless they meet the dnl and inl rows.
 
 ### Results
 
