@@ -158,25 +158,22 @@ pub fn check_switch(nfet_w_um: f64, pfet_w_um: f64, l_um: f64) -> Result<()> {
 }
 
 pub fn check_driver(driver: &Driver) -> Result<()> {
-    for (key, value, range) in [
-        ("driver.nfet_w_um", driver.nfet_w_um, DRIVER_W_UM),
-        ("driver.pfet_w_um", driver.pfet_w_um, DRIVER_W_UM),
-        ("driver.l_um", driver.l_um, DRIVER_L_UM),
-    ] {
-        within(key, value, range)?;
-        on_grid(key, value)?;
-    }
-    Ok(())
+    check_gates("driver", driver.nfet_w_um, driver.pfet_w_um, driver.l_um)
 }
 
 pub fn check_decoder(decoder: &Decoder) -> Result<()> {
+    check_gates("decoder", decoder.nfet_w_um, decoder.pfet_w_um, decoder.l_um)
+}
+
+fn check_gates(table: &str, nfet_w_um: f64, pfet_w_um: f64, l_um: f64) -> Result<()> {
     for (key, value, range) in [
-        ("decoder.nfet_w_um", decoder.nfet_w_um, DRIVER_W_UM),
-        ("decoder.pfet_w_um", decoder.pfet_w_um, DRIVER_W_UM),
-        ("decoder.l_um", decoder.l_um, DRIVER_L_UM),
+        ("nfet_w_um", nfet_w_um, DRIVER_W_UM),
+        ("pfet_w_um", pfet_w_um, DRIVER_W_UM),
+        ("l_um", l_um, DRIVER_L_UM),
     ] {
-        within(key, value, range)?;
-        on_grid(key, value)?;
+        let key = format!("{table}.{key}");
+        within(&key, value, range)?;
+        on_grid(&key, value)?;
     }
     Ok(())
 }

@@ -72,7 +72,7 @@ fn missing_file_fails() {
 }
 
 // each limit: (key, just inside, just past)
-const LIMITS: [(&str, &str, &str); 16] = [
+const LIMITS: [(&str, &str, &str); 21] = [
     ("unit.width_um", "2.85", "1.4"),
     ("unit.segments", "1", "0"),
     ("unit.segments", "8", "9"),
@@ -87,6 +87,11 @@ const LIMITS: [(&str, &str, &str); 16] = [
     ("driver.l_um", "1.0", "1.005"),
     ("driver.nfet_w_um", "0.42", "0.415"),
     ("driver.pfet_w_um", "8.0", "8.005"),
+    ("decoder.l_um", "0.15", "0.145"),
+    ("decoder.l_um", "1.0", "1.005"),
+    ("decoder.nfet_w_um", "0.42", "0.415"),
+    ("decoder.pfet_w_um", "8.0", "8.005"),
+    ("decoder.nfet_w_um", "1.0", "1.001"),
     ("unit.segment_length_um", "300.005", "300.001"),
     ("switch.pfet_w_um", "0.42", "-16.0"),
 ];
@@ -121,4 +126,12 @@ fn design_file_round_trips() {
     let text = design.to_toml(&["header".to_string()]);
     assert!(text.starts_with("# header\n"));
     assert_eq!(Design::parse(&text).unwrap(), design);
+}
+
+#[test]
+fn missing_decoder_table_is_named() {
+    let text = default_text();
+    let cut = &text[..text.find("[decoder]").unwrap()];
+    let message = format!("{:#}", Design::parse(cut).unwrap_err());
+    assert!(message.contains("decoder"), "{message}");
 }

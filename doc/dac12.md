@@ -60,7 +60,7 @@ The bench prints the largest |DNL| and |INL| against the endpoint line, their si
 | sf | 439.45 | -0.028 | 0x080 | -0.040 | 0xa00 |
 | fs | 439.45 | -0.028 | 0xf80 | +0.061 | 0x6ff |
 
-These are from `signoff run signoff/dac12.toml` on 2026-12-24, on the schematic. Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL follows the difference between the two switch states, which is largest at the hot corners and at ss_cold.
+These are from `signoff run signoff/dac12.toml` on 2026-12-24, on the schematic, and the CI run of e65bdec on the same day gave the same figures and the mismatch figures below. Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL follows the difference between the two switch states, which is largest at the hot corners and at ss_cold.
 
 The mismatch rows run the same bench at tt for 40 samples with fixed seeds, each sample drawing every unit and every switch device anew.
 
@@ -73,11 +73,11 @@ Every sample meets the dnl_mc and inl_mc rows and the 0.5 LSB stretch row, and t
 
 ## Shifted-leg fault
 
-The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 285 to 293.55 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches gives -1.89 LSB of DNL there. In the CI run the dnl row on the patched schematic failed at every corner with -1.905 to -1.917 LSB at 0x800, against its 0.9 LSB limit.
+The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 285 to 293.55 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches gives -1.89 LSB of DNL there. In the CI run of e65bdec the dnl row on the patched schematic failed at every corner with -1.905 to -1.917 LSB at 0x800, against its 0.9 LSB limit.
 
 ## Simulation time
 
-signoff starts ngspice in its HSPICE mode, and in that mode ngspice solves every point of a DC sweep from a fresh operating point instead of the previous point's solution. A point of the DAC then takes about 30 Newton iterations rather than 10, and a full sweep of the schematic took 3 to 4 minutes with eight sweeps at once on the 8-core machine of the CI run below. Two changes to the first netlist made this affordable.
+signoff starts ngspice in its HSPICE mode, and in that mode ngspice solves every point of a DC sweep from a fresh operating point instead of the previous point's solution. A point of the DAC then takes about 30 Newton iterations rather than 10, and a full sweep of the schematic took 3 to 4 minutes with eight sweeps at once on the 8-core machine of the CI run that the README gives. Two changes to the first netlist made this affordable.
 
 | netlist | 256 codes at tt | 256 codes at ff_cold |
 |---|---|---|
@@ -85,4 +85,4 @@ signoff starts ngspice in its HSPICE mode, and in that mode ngspice solves every
 | equal fingers as one device with `m` and `mult`, driver at 0.15 um | 9.9 s | 221 s |
 | the same, driver and decoder at 0.18 um | not run | 19 s |
 
-The figures are the analysis time that ngspice reports for codes 0 to 255 of the bench in signoff's mode, without mismatch, each run beside one to four others. At ff_cold two 1/2 um inverters in series at 0.15 um, the leg switch's driver, do not converge from ngspice's junction start, so every point fell back to gmin stepping at about 400 iterations. At 0.18 um the same pair converges directly, and the sizing kept its pick with the driver and decoder at that length.
+The figures are the analysis time that ngspice reported on 2026-12-24 for codes 0 to 255 of a copy of the bench in signoff's mode, without mismatch, each run beside one to four others. At ff_cold two 1/2 um inverters in series at 0.15 um, the leg switch's driver, do not converge from ngspice's junction start, so every point fell back to gmin stepping at about 400 iterations. At 0.18 um the same pair converges directly, and the sizing kept its pick with the driver and decoder at that length.
