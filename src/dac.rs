@@ -1,6 +1,6 @@
 //! The whole DAC as unit resistors, leg switches and decoder outputs, with
-//! the nets that join them. The netlister writes dac12 from this list and the
-//! tiler places the same units, so a unit's length is set here and only here.
+//! the nets that join them. The netlister writes dac12 from this list, and the
+//! array tiler is to place the same units, so a unit's length is set here only.
 
 use crate::design::Design;
 use anyhow::Result;

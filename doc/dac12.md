@@ -27,7 +27,7 @@ That is 3N + 2^(M+1) = 85 units that carry current, and 87 with the dummies that
 
 The units come from one list in `src/dac.rs`, which gives each unit its role, its two nets and its length. The netlister writes dac12 from it, and the tiler will place the array from the same list. A unit of the design's length is a unit_res instance. A unit of any other length is written out as its own segments, which is how the shifted-leg fault below reaches both views.
 
-The leg switch is the cell of `doc/cells.md`. Its equal fingers are written as one kit device each with `m` and `mult`, so the DAC holds 522 MOS instances rather than 1,146.
+The leg switch is the cell of `doc/cells.md`. Its equal fingers are written as one kit device each with `m` and `mult`, so the DAC holds 530 MOS instances rather than 1,154.
 
 ## Decoder
 
@@ -60,7 +60,7 @@ The bench prints the largest |DNL| and |INL| against the endpoint line, their si
 | sf | 439.45 | -0.028 | 0x080 | -0.040 | 0xa00 |
 | fs | 439.45 | -0.028 | 0xf80 | +0.061 | 0x6ff |
 
-These are from `signoff run signoff/dac12.toml` on 2026-12-24, on the schematic, and the CI run of e65bdec on the same day gave the same figures and the mismatch figures below. Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL follows the difference between the two switch states, which is largest at the hot corners and at ss_cold.
+These are from `signoff run signoff/dac12.toml` on 2026-12-24, on the schematic, and the CI run of e65bdec on the same day gave the same figures and the mismatch figures below. Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL is largest at ss_cold, ss_hot and ff_hot, the three corners at 1.62 V, where the switches are weakest.
 
 The mismatch rows run the same bench at tt for 40 samples with fixed seeds, each sample drawing every unit and every switch device anew.
 
