@@ -25,7 +25,7 @@ dac12 is the whole 12-bit DAC as `delrung netlist` writes it from `design/dac12.
 
 That is 3N + 2^(M+1) = 85 units that carry current, and 87 with the dummies that the array will hold at its ends. The netlister writes the same structure for every split from 2+10 to 5+7, and its tests check the unit count, the ports and the decoder's wiring for each one.
 
-The units come from one list in `src/dac.rs`, which gives each unit its role, its two nets and its length. The netlister writes dac12 from it, and the tiler will place the array from the same list. A unit of the design's length is a unit_res instance. A unit of any other length is written out as its own segments, which is how the shifted-leg fault below reaches both views.
+The units come from one list in `src/dac.rs`, which gives each unit its role, its two nets and its length. The netlister writes dac12 from it, and the tiler will place the array from the same list. A unit of the design's length is a unit_res instance. A unit of any other length is written out as its own segments, which is how the shifted-leg fault below reaches the netlist, and how it will reach the layout.
 
 The leg switch is the cell of `doc/cells.md`. Its equal fingers are written as one kit device each with `m` and `mult`, so the DAC holds 530 MOS instances rather than 1,154.
 
