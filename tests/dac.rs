@@ -201,3 +201,31 @@ fn decoder_in_ngspice_at_five_codes() {
         }
     }
 }
+
+#[test]
+fn shifted_leg_patch_states_the_ladder_model_figure() {
+    use delrung::ladder::{Drive, Ladder, Mode, Switch};
+    use delrung::linearity::{Line, Linearity};
+    use delrung::models::{Models, Poly};
+    use delrung::spec::Spec;
+
+    let patch = std::fs::read_to_string("tests/faults/shifted_msb_leg.patch").unwrap();
+    assert!(patch.starts_with("Deliberate test bug"), "{}", patch.lines().next().unwrap());
+    assert!(patch.contains("from 285 to 293.55 um") && patch.contains("-1.88 LSB"));
+
+    // one unit of thermometer leg 16 at the patched length, as netlisted (+0.16 um)
+    let spec = Spec::load(Path::new("signoff/dac12.limits.toml")).unwrap();
+    let models = Models::load(spec.kit).unwrap();
+    let tt = spec.corner("tt").unwrap();
+    let nominal = models.segment(Poly::High, 1.41, 285.16, tt).unwrap().ohm();
+    let long = models.segment(Poly::High, 1.41, 293.71, tt).unwrap().ohm();
+    assert!((long / nominal - 1.0299).abs() < 1e-4, "{}", long / nominal);
+
+    let mut ladder = Ladder::nominal(5, 7, 3.0 * nominal, Switch::IDEAL, Mode::Voltage).unwrap();
+    ladder.thermometer[15].units[0] *= long / nominal;
+    let figures = Linearity::of(&ladder.transfer(Drive::UNIT), Line::Endpoint).unwrap();
+    let worst = figures.worst_dnl();
+    println!("DNL {:.4} LSB at {:#x}", worst.value, worst.code);
+    assert_eq!(worst.code, 0x800);
+    assert!((worst.value + 1.88).abs() < 0.005, "{}", worst.value);
+}
