@@ -6,12 +6,14 @@ Linearity of dac12 over every code in one DC sweep
 * bits of that count and D[6:0] those of the rest. The bits are added back up,
 * and code_error is the largest difference from the swept code. DNL and INL are
 * taken against the endpoint line, and the curve is written to curve.txt in
-* the run folder.
+* the run folder. VREFH follows VDD unless the parameter vrefh is given, as
+* the characterisation below VDD does (review R3).
 
+.param vrefh = {vdd}
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 VDD vdd 0 {vdd}
-VREFH vrefh 0 {vdd}
+VREFH vrefh 0 {vrefh}
 VREFL vrefl 0 0
 VCODE code 0 0
 
@@ -101,12 +103,14 @@ let hit = abs(inl) ge inl_lsb
 let inl_code = vecmin(hit * v(code) + (1 - hit) * 1e9)
 let inl_signed = inl[inl_code]
 let lsb_uv = lsb * 1e6
+let vrefh_v = v(vrefh)[0]
 
 set numdgt = 16
 set wr_singlescale
 wrdata curve.txt v(vout)
 echo "codes = $&codes"
 echo "code_error = $&code_error"
+echo "vrefh_v = $&vrefh_v"
 echo "lsb_uv = $&lsb_uv"
 echo "dnl_lsb = $&dnl_lsb"
 echo "dnl_signed = $&dnl_signed"
