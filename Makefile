@@ -10,7 +10,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 SWITCH_TABLE := tests/fixtures/switch_table.toml
 SIZE := $(DELRUNG) size --input design/sizing.toml --switch-table $(SWITCH_TABLE) --threads 4
 
-.PHONY: all netlist layout guard-ring size size-check switch-table test unit-test signoff hand clean
+.PHONY: all netlist layout guard-ring size size-check switch-table test unit-test signoff hand predictions characterise-vrefh clean
 
 all: netlist layout
 
@@ -66,6 +66,37 @@ HAND_WIRE := $(PYTHON) tests/hand/leg_wire.py $(LAYOUT_DIR)/leg.wires build/sign
 LINEARITY_TT := build/signoff/dac12/spec/linearity/tt
 SECOND_LINEARITY := $(DELRUNG) linearity $(LINEARITY_TT)/curve.txt --limits signoff/dac12.limits.toml --against $(LINEARITY_TT)/run.log
 
+# delrung's predictions against this run's ngspice figures. The dac12
+# schematic holds the schematic leg switch, so the switch bench is run again
+# on that.
+SPEC_RUNS := build/signoff/dac12/spec
+SCHEMATIC_SWITCH := build/signoff/dac12.sim.switch/spec/switch
+PREDICT_CURVE = $(DELRUNG) predict curve --corner $(1) --switch $(SCHEMATIC_SWITCH)/$(1)/run.log --against $(SPEC_RUNS)/linearity/$(1)/curve.txt
+PREDICT_SAMPLE := $(DELRUNG) predict sample $(SPEC_RUNS)/linearity/tt_sample_1 --corner tt --init build/signoff/dac12/spice
+PREDICT_CURRENT := $(DELRUNG) predict current --corner ff_cold --switch $(SCHEMATIC_SWITCH)/ff_cold/run.log \
+	--against $(SPEC_RUNS)/supply/ff_cold/run.log --currents $(SPEC_RUNS)/supply/ff_cold/current.txt
+
+predictions:
+	signoff sim signoff/dac12.toml switch --schematic
+	@status=0; \
+	$(call PREDICT_CURVE,tt) || status=1; \
+	$(call PREDICT_CURVE,ss_cold) || status=1; \
+	$(PREDICT_SAMPLE) || status=1; \
+	$(PREDICT_CURRENT) || status=1; \
+	exit $$status
+
+# the linearity bench with VREFH below VDD, as characterisation outside CI
+# (review R3). The rows hold at VREFH = VDD only, and the inl row misses at
+# ss_cold and 1.2 V, so the target does not take signoff's status but checks
+# that every run printed its figures at its own VREFH.
+VREFH_RUNS := build/signoff/dac12.sim.linearity/spec/linearity
+characterise-vrefh: netlist
+	-signoff sim signoff/dac12.toml linearity --schematic --samples 0 --corner tt,ss_cold --at vrefh=1.2,1.5
+	@for run in tt_vrefh_1.2 tt_vrefh_1.5 ss_cold_vrefh_1.2 ss_cold_vrefh_1.5; do \
+	  grep -qx "vrefh_v = $${run##*_}" $(VREFH_RUNS)/$$run/run.log && grep -q '^inl_lsb = ' $(VREFH_RUNS)/$$run/run.log \
+	    || { echo "characterise-vrefh: $$run printed no figures at VREFH = $${run##*_} V"; exit 1; }; \
+	done
+
 # every hand check runs, and any that fails fails the target
 hand:
 	@status=0; \
@@ -73,6 +104,7 @@ hand:
 	$(HAND_LEG) || status=1; \
 	$(HAND_WIRE) || status=1; \
 	$(SECOND_LINEARITY) || status=1; \
+	$(MAKE) predictions || status=1; \
 	exit $$status
 
 # a hand check that fails must stand in signoff/pending as a listed miss
@@ -82,6 +114,7 @@ test: unit-test size-check guard-ring
 	$(HAND_LEG) || exit 1; \
 	$(HAND_WIRE) || exit 1; \
 	$(SECOND_LINEARITY) || exit 1; \
+	$(MAKE) predictions || exit 1; \
 	exit $$status
 
 clean:

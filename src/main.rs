@@ -1,4 +1,4 @@
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use clap::{Parser, Subcommand};
 use delrung::ladder::Switch;
 use delrung::kit::{Corner, Level};
@@ -8,7 +8,7 @@ use delrung::predict::{self, Bounds, Options, Prediction, Quantiles, SPLITS};
 use delrung::spec::Spec;
 use delrung::{sizing, switches};
 use delrung::study::{superposition, thesis};
-use delrung::{design::Design, layout, netlist};
+use delrung::{compare, dac::Dac, design::Design, layout, netlist};
 use delrung::layout::wires::{self, Tech};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -57,8 +57,11 @@ enum Action {
         #[command(subcommand)]
         study: Study,
     },
-    /// DNL, INL and VREFH current of every split from 2+10 to 5+7
+    /// DNL, INL and VREFH current of every split from 2+10 to 5+7, or dac12's predictions against ngspice
+    #[command(args_conflicts_with_subcommands = true)]
     Predict {
+        #[command(subcommand)]
+        against: Option<Against>,
         /// Relative standard deviation of one unit, in percent
         #[arg(long, default_value_t = 0.05)]
         sigma_pct: f64,
@@ -109,6 +112,63 @@ enum Action {
     Characterise {
         #[command(subcommand)]
         cell: Characterise,
+    },
+}
+
+#[derive(Subcommand)]
+enum Against {
+    /// dac12's nominal INL at a corner against the linearity bench's, code by code
+    Curve {
+        #[arg(long)]
+        corner: String,
+        /// Log of the switch bench at that corner, on the schematic
+        #[arg(long)]
+        switch: PathBuf,
+        /// curve.txt of the linearity bench at that corner
+        #[arg(long)]
+        against: PathBuf,
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "signoff/dac12.limits.toml")]
+        spec: PathBuf,
+        /// Fail over this INL difference, in LSB
+        #[arg(long, default_value_t = compare::NOMINAL_TOLERANCE_LSB)]
+        tolerance: f64,
+    },
+    /// One mismatch sample of the linearity bench, rebuilt from its ngspice operating points, against its sweep
+    Sample {
+        /// Run folder of the sample, with run.sp, cells.spice and curve.txt
+        run: PathBuf,
+        #[arg(long)]
+        corner: String,
+        /// Folder of the .spiceinit that the sample ran with
+        #[arg(long)]
+        init: PathBuf,
+        /// Folder of the op run
+        #[arg(long, default_value = "build/predict/sample")]
+        folder: PathBuf,
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "signoff/dac12.limits.toml")]
+        spec: PathBuf,
+    },
+    /// dac12's largest VREFH current at a corner against the supply bench's
+    Current {
+        #[arg(long)]
+        corner: String,
+        /// Log of the switch bench at that corner, on the schematic
+        #[arg(long)]
+        switch: PathBuf,
+        /// Log of the supply bench at that corner
+        #[arg(long)]
+        against: PathBuf,
+        /// current.txt of the same run
+        #[arg(long)]
+        currents: PathBuf,
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "signoff/dac12.limits.toml")]
+        spec: PathBuf,
     },
 }
 
@@ -338,6 +398,110 @@ fn predict_all(options: &Options) -> Result<()> {
     Ok(())
 }
 
+fn read(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
+}
+
+fn read_codes(path: &Path, codes: usize) -> Result<Vec<f64>> {
+    read_curve(&read(path)?, codes).with_context(|| format!("bad curve {}", path.display()))
+}
+
+/// Design, corner and kit models of a comparison.
+fn setting(design: &Path, spec: &Path, corner: &str) -> Result<(Design, delrung::kit::Corner, Models)> {
+    let design = Design::load(design)?;
+    let spec = Spec::load(spec)?;
+    let corner = spec.corner(corner)?.clone();
+    let models = Models::load(spec.kit)?;
+    Ok((design, corner, models))
+}
+
+fn nominal_ladder(design: &Design, corner: &delrung::kit::Corner, models: &Models, switch_log: &Path) -> Result<delrung::ladder::Ladder> {
+    let switch = compare::read_switch(&read(switch_log)?).with_context(|| format!("bad switch bench log {}", switch_log.display()))?;
+    let unit = compare::unit_ohm(design, models, corner)?;
+    println!(
+        "{} at {}: unit {:.2} ohm from the kit, switch {} ohm high and {} ohm low from {}",
+        netlist::DAC,
+        corner.name,
+        unit,
+        switch.high,
+        switch.low,
+        switch_log.display()
+    );
+    compare::nominal(design, unit, switch)
+}
+
+fn compare_with_ngspice(against: &Against) -> Result<()> {
+    match against {
+        Against::Curve { corner, switch, against, design, spec, tolerance } => {
+            let (design, corner, models) = setting(design, spec, corner)?;
+            let ladder = nominal_ladder(&design, &corner, &models, switch)?;
+            let tool = ladder.transfer(compare::drive(&corner));
+            let ngspice = read_codes(against, ladder.codes())?;
+            let ours = Linearity::of(&tool, Line::Endpoint)?;
+            let theirs = Linearity::of(&ngspice, Line::Endpoint)?;
+            for (name, figures) in [("delrung", &ours), ("ngspice", &theirs)] {
+                let (dnl, inl) = (figures.worst_dnl(), figures.worst_inl());
+                println!("{name}: DNL {:+.5} LSB at {:#05x}, INL {:+.5} LSB at {:#05x}", dnl.value, dnl.code, inl.value, inl.code);
+            }
+            let agreement = compare::inl_agreement(&tool, &ngspice)?;
+            println!("largest INL difference {:.2e} LSB at {:#05x} (tolerance {tolerance})", agreement.difference(), agreement.code);
+            agreement.within(*tolerance, &format!("INL at {}", corner.name))
+        }
+        Against::Sample { run, corner, init, folder, design, spec } => {
+            let (design, corner, _) = setting(design, spec, corner)?;
+            let dac = Dac::of(&design)?;
+            let deck = read(&run.join("run.sp"))?;
+            let ngspice = read_codes(&run.join(delrung::spice::CURVE_FILE), 1 << (dac.msb + dac.lsb))?;
+            let codes = compare::op_codes(dac.msb, dac.lsb);
+            let text = compare::op_deck(&deck, &design, &dac, &codes)?;
+            std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+            std::fs::copy(run.join("cells.spice"), folder.join("cells.spice")).with_context(|| format!("no cells.spice in {}", run.display()))?;
+            let init = std::fs::canonicalize(init).with_context(|| format!("no folder {}", init.display()))?;
+            ensure!(init.join(".spiceinit").is_file(), "no .spiceinit in {}", init.display());
+            let output = delrung::spice::run_with(&text, folder, "ops: done", &[("SPICE_USERINIT_DIR", init.as_os_str())])?;
+            let measured = compare::read_ops(&output, &dac)?;
+            let drawn = compare::same_draw(&measured, &ngspice)?;
+            println!("{} op runs at {} codes; VOUT within {drawn:.1e} LSB of the sample's sweep at those codes", netlist::DAC, codes.len());
+            let ladder = compare::sample_ladder(&dac, &measured)?;
+            let least = measured.units.values().chain(measured.high.values()).chain(measured.low.values()).map(|r| r.amp.abs()).fold(f64::INFINITY, f64::min);
+            println!("{} units and {} switch states read, the least at {:.3e} A", measured.units.len(), measured.high.len() + measured.low.len(), least);
+            let tool = ladder.transfer(compare::drive(&corner));
+            let agreement = compare::curve_agreement(&tool, &ngspice)?;
+            let ours = Linearity::of(&tool, Line::Endpoint)?;
+            let theirs = Linearity::of(&ngspice, Line::Endpoint)?;
+            for (name, figures) in [("delrung", &ours), ("ngspice", &theirs)] {
+                let (dnl, inl) = (figures.worst_dnl(), figures.worst_inl());
+                println!("{name}: DNL {:+.5} LSB at {:#05x}, INL {:+.5} LSB at {:#05x}", dnl.value, dnl.code, inl.value, inl.code);
+            }
+            println!(
+                "largest output difference {:.2e} LSB at {:#05x} (tolerance {})",
+                agreement.difference(),
+                agreement.code,
+                compare::SAMPLE_TOLERANCE_LSB
+            );
+            agreement.within(compare::SAMPLE_TOLERANCE_LSB, &format!("VOUT of the sample in {}", run.display()))
+        }
+        Against::Current { corner, switch, against, currents, design, spec } => {
+            let (design, corner, models) = setting(design, spec, corner)?;
+            let ladder = nominal_ladder(&design, &corner, &models, switch)?;
+            let tool = ladder.reference_currents(compare::drive(&corner));
+            let bench = compare::read_supply(&read(against)?).with_context(|| format!("bad supply bench log {}", against.display()))?;
+            let bench_currents = read_codes(currents, ladder.codes())?;
+            let agreement = compare::current_agreement(&tool, bench, &bench_currents)?;
+            println!(
+                "delrung {:.4} uA at {:#05x}, the bench {:.4} uA at {:#05x}, {:.3} % apart; the bench draws {:.4} uA at delrung's code",
+                agreement.tool.amp * 1e6,
+                agreement.tool.code,
+                bench.amp * 1e6,
+                bench.code,
+                100.0 * agreement.relative(),
+                agreement.bench_at_tool_code * 1e6
+            );
+            Ok(())
+        }
+    }
+}
+
 fn segment_table(models: &Models, poly: Poly, corners: &[Corner], width: f64, length: f64) -> Result<()> {
     println!("{}, one segment {width} x {length} um", poly.name());
     println!(
@@ -469,7 +633,8 @@ fn main() {
             print!("{}", superposition::report(&cases));
             superposition::check(&cases)
         }),
-        Action::Predict { sigma_pct, unit_ohm, switch_high_ohm, switch_low_ohm, draws, seed, threads } => {
+        Action::Predict { against: Some(against), .. } => compare_with_ngspice(&against),
+        Action::Predict { against: None, sigma_pct, unit_ohm, switch_high_ohm, switch_low_ohm, draws, seed, threads } => {
             let options = Options {
                 sigma: sigma_pct / 100.0,
                 unit_ohm,

@@ -18,6 +18,15 @@ pub fn run(deck: &str, folder: &Path, pass_line: &str) -> Result<String> {
 
 /// `run` with another simulator binary of the same command line.
 pub fn run_program(program: &str, deck: &str, folder: &Path, pass_line: &str) -> Result<String> {
+    run_in(program, deck, folder, pass_line, &[])
+}
+
+/// `run` with more environment, such as SPICE_USERINIT_DIR for another .spiceinit.
+pub fn run_with(deck: &str, folder: &Path, pass_line: &str, env: &[(&str, &std::ffi::OsStr)]) -> Result<String> {
+    run_in("ngspice", deck, folder, pass_line, env)
+}
+
+fn run_in(program: &str, deck: &str, folder: &Path, pass_line: &str, env: &[(&str, &std::ffi::OsStr)]) -> Result<String> {
     std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let deck_path = folder.join("deck.sp");
     std::fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
@@ -26,6 +35,7 @@ pub fn run_program(program: &str, deck: &str, folder: &Path, pass_line: &str) ->
         .arg("deck.sp")
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
+        .envs(env.iter().copied())
         .stdin(Stdio::null())
         .output()
         .with_context(|| format!("cannot run {program}"))?;

@@ -1,0 +1,418 @@
+//! delrung's dac12 predictions against ngspice runs of the same schematic:
+//! the nominal INL curve, one mismatch sample rebuilt from its operating
+//! points, and the worst VREFH current.
+
+use crate::dac::{Dac, Role};
+use crate::design::Design;
+use crate::kit::Corner;
+use crate::ladder::{Drive, Ladder, Leg, Mode, Switch};
+use crate::linearity::{Line, Linearity};
+use crate::models::{Models, Poly};
+use anyhow::{bail, ensure, Context, Result};
+use std::collections::HashMap;
+use std::fmt::Write;
+
+/// Nominal curves: the largest INL difference allowed at any code.
+pub const NOMINAL_TOLERANCE_LSB: f64 = 0.002;
+
+/// A mismatch sample rebuilt from its operating points: the largest output
+/// difference allowed at any code (review S1).
+pub const SAMPLE_TOLERANCE_LSB: f64 = 0.02;
+
+/// The op runs must reproduce the sample's own sweep at their codes to this,
+/// or they drew another sample.
+pub const SAME_DRAW_LSB: f64 = 0.005;
+
+/// Worst VREFH current: relative difference allowed, and how close to the
+/// bench's worst the bench's current at the tool's code must be when the
+/// two codes differ.
+pub const CURRENT_TOLERANCE: f64 = 0.01;
+pub const CURRENT_NEAR: f64 = 0.001;
+
+/// Values of `names` from "name = value" lines, each printed exactly once.
+pub fn figures(text: &str, names: &[&str]) -> Result<Vec<f64>> {
+    let mut values = vec![None; names.len()];
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let Some(slot) = names.iter().position(|n| *n == name.trim()) else { continue };
+        ensure!(values[slot].is_none(), "{} is printed twice", names[slot]);
+        match value.trim().parse::<f64>() {
+            Ok(v) if v.is_finite() => values[slot] = Some(v),
+            _ => bail!("{} = '{}' is not a number", names[slot], value.trim()),
+        }
+    }
+    names
+        .iter()
+        .zip(values)
+        .map(|(name, value)| value.with_context(|| format!("no line '{name} = number'")))
+        .collect()
+}
+
+/// Both states' resistances from the switch bench's log.
+pub fn read_switch(text: &str) -> Result<Switch> {
+    let values = figures(text, &["r_high_ohm", "r_low_ohm"])?;
+    for (name, value) in [("r_high_ohm", values[0]), ("r_low_ohm", values[1])] {
+        ensure!(value > 0.0, "{name} = {value} is not a resistance");
+    }
+    Ok(Switch { high: values[0], low: values[1] })
+}
+
+/// One unit of the design at a corner, from the kit's model files.
+pub fn unit_ohm(design: &Design, models: &Models, corner: &Corner) -> Result<f64> {
+    let kit = design.kit()?;
+    let length = kit.res_extracted_length_um(design.unit.segment_length_um);
+    let segment = models.segment(Poly::High, design.unit.width_um, length, corner)?;
+    Ok(f64::from(design.unit.segments) * segment.ohm())
+}
+
+pub fn nominal(design: &Design, unit_ohm: f64, switch: Switch) -> Result<Ladder> {
+    Ladder::nominal(design.split.msb, design.split.lsb, unit_ohm, switch, Mode::Voltage)
+}
+
+/// The worst difference of two curves at one code.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Agreement {
+    pub code: usize,
+    pub tool: f64,
+    pub ngspice: f64,
+}
+
+impl Agreement {
+    pub fn difference(&self) -> f64 {
+        (self.tool - self.ngspice).abs()
+    }
+
+    pub fn within(&self, tolerance: f64, what: &str) -> Result<()> {
+        ensure!(
+            self.difference() <= tolerance,
+            "{what}: {:+.5} LSB from delrung against {:+.5} LSB from ngspice at {:#05x}, {:.5} apart, over {tolerance}",
+            self.tool,
+            self.ngspice,
+            self.code,
+            self.difference()
+        );
+        Ok(())
+    }
+}
+
+fn worst(tool: &[f64], ngspice: &[f64]) -> Result<Agreement> {
+    ensure!(tool.len() == ngspice.len(), "{} codes from delrung against {} from ngspice", tool.len(), ngspice.len());
+    ensure!(!tool.is_empty(), "no codes to compare");
+    let mut worst = Agreement { code: 0, tool: tool[0], ngspice: ngspice[0] };
+    for (code, (&t, &n)) in tool.iter().zip(ngspice).enumerate() {
+        ensure!(t.is_finite() && n.is_finite(), "code {code:#x} is {t} from delrung and {n} from ngspice");
+        if (t - n).abs() > worst.difference() {
+            worst = Agreement { code, tool: t, ngspice: n };
+        }
+    }
+    Ok(worst)
+}
+
+/// INL of both curves, each against its own endpoint line, code by code.
+pub fn inl_agreement(tool: &[f64], ngspice: &[f64]) -> Result<Agreement> {
+    let ours = Linearity::of(tool, Line::Endpoint)?;
+    let theirs = Linearity::of(ngspice, Line::Endpoint)?;
+    worst(&ours.inl, &theirs.inl)
+}
+
+/// Both curves in LSB of the ngspice curve's endpoint line, code by code.
+pub fn curve_agreement(tool: &[f64], ngspice: &[f64]) -> Result<Agreement> {
+    let lsb = Linearity::of(ngspice, Line::Endpoint)?.lsb;
+    let scale = |curve: &[f64]| curve.iter().map(|v| v / lsb).collect::<Vec<f64>>();
+    worst(&scale(tool), &scale(ngspice))
+}
+
+/// Codes of the op runs: every thermometer leg low and every ladder leg
+/// high, the two sides of the MSB step, and every thermometer leg high with
+/// every ladder leg low. Each leg is seen in both states, and each reading
+/// is kept from the code where its element carries the most current.
+///
+/// Four codes keep the run to seconds, because every control line of the
+/// deck costs ngspice milliseconds and one code reads 124 elements. The least
+/// current is then about 34 nA (ladder bit 0 low), which is enough: the op
+/// runs reproduce the sample's sweep to about 1e-9 LSB.
+pub fn op_codes(msb: u32, lsb: u32) -> Vec<usize> {
+    let lower = (1usize << lsb) - 1;
+    let top = ((1usize << msb) - 1) << lsb;
+    let middle = 1usize << (msb + lsb - 1);
+    vec![lower, middle - 1, middle, top]
+}
+
+/// A net of dac12 as ngspice names it in the bench, where the DAC is XDAC.
+fn net(name: &str) -> String {
+    match name {
+        "VOUT" => "v(vout)".into(),
+        "VREFH" => "v(vrefh)".into(),
+        "VREFL" => "v(vrefl)".into(),
+        "VSS" => "0".into(),
+        other => format!("v(xdac.{})", other.to_lowercase()),
+    }
+}
+
+/// Current from a to b of a unit, through the body of its first segment.
+fn unit_current(unit: &str, design: &Design, dac_unit: &crate::dac::Unit) -> String {
+    let name = unit.to_lowercase();
+    if dac_unit.segment_length_um == design.unit.segment_length_um {
+        format!("@r.xdac.xu{name}.xr1.x0.rbody[i]")
+    } else {
+        format!("@r.xdac.xu{name}_1.x0.rbody[i]")
+    }
+}
+
+/// The linearity bench's deck of one sample with its analysis replaced by
+/// operating points at `codes`. The circuit lines are kept as they are, so
+/// that ngspice draws the same mismatch from the same seed.
+pub fn op_deck(run_deck: &str, design: &Design, dac: &Dac, codes: &[usize]) -> Result<String> {
+    let start = run_deck.lines().position(|l| l.trim().eq_ignore_ascii_case(".control")).context("the deck has no .control line")?;
+    ensure!(run_deck.lines().any(|l| l.trim_start().to_uppercase().starts_with("XDAC ")), "the deck has no XDAC instance");
+    let mut s = String::new();
+    for line in run_deck.lines().take(start) {
+        writeln!(s, "{line}")?;
+    }
+    writeln!(s, ".control\nset numdgt=12")?;
+    for &code in codes {
+        writeln!(s, "alter vcode dc = {code}\nop\necho \"op {code}\"\nlet dv = v(vout)\nprint dv")?;
+        for unit in dac.units.iter().filter(|u| !matches!(u.role, Role::Dummy { .. })) {
+            writeln!(s, "echo \"unit {}\"", unit.name)?;
+            writeln!(s, "let dv = {} - {}", net(&unit.a), net(&unit.b))?;
+            writeln!(s, "let amp = {}\nprint dv amp", unit_current(&unit.name, design, unit))?;
+        }
+        for switch in &dac.switches {
+            let lower = dac
+                .units
+                .iter()
+                .find(|u| u.b == switch.out)
+                .with_context(|| format!("no unit ends at switch {} output {}", switch.name, switch.out))?;
+            writeln!(s, "echo \"switch {}\"", switch.name)?;
+            writeln!(s, "let high = v(vrefh) - {}\nlet low = {} - v(vrefl)", net(&switch.out), net(&switch.out))?;
+            writeln!(s, "let amp = -{}\nprint high low amp", unit_current(&lower.name, design, lower))?;
+        }
+    }
+    writeln!(s, "echo \"ops: done\"\n.endc\n.end")?;
+    Ok(s)
+}
+
+/// A resistance and the current it was taken at.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Reading {
+    pub ohm: f64,
+    pub amp: f64,
+    pub code: usize,
+}
+
+/// What the op runs give: every unit, both states of every switch, and VOUT
+/// at each code.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Measured {
+    pub units: HashMap<String, Reading>,
+    pub high: HashMap<String, Reading>,
+    pub low: HashMap<String, Reading>,
+    pub vout: Vec<(usize, f64)>,
+}
+
+/// Whether switch `name` of the DAC is high at `code`.
+fn switch_high(dac: &Dac, name: &str, code: usize) -> Result<bool> {
+    let upper = code >> dac.lsb;
+    if name == "SE" {
+        return Ok(false);
+    }
+    if let Some(k) = name.strip_prefix("ST") {
+        let k: usize = k.parse().with_context(|| format!("switch {name}"))?;
+        return Ok(upper >= k);
+    }
+    if let Some(bit) = name.strip_prefix("SB") {
+        let bit: usize = bit.parse().with_context(|| format!("switch {name}"))?;
+        return Ok((code >> bit) & 1 == 1);
+    }
+    bail!("switch {name} is not a leg of dac12")
+}
+
+fn keep(map: &mut HashMap<String, Reading>, name: &str, reading: Reading) {
+    let better = map.get(name).is_none_or(|old| reading.amp.abs() > old.amp.abs());
+    if better {
+        map.insert(name.to_string(), reading);
+    }
+}
+
+/// Read the op deck's output, keeping each element's reading at its largest current.
+pub fn read_ops(text: &str, dac: &Dac) -> Result<Measured> {
+    let mut measured = Measured::default();
+    let mut code = None;
+    let mut element: Option<(bool, String)> = None;
+    let mut values: HashMap<&str, f64> = HashMap::new();
+    let mut done = false;
+
+    let finish = |element: &mut Option<(bool, String)>, values: &mut HashMap<&str, f64>, code: Option<usize>, measured: &mut Measured| -> Result<()> {
+        let Some((is_unit, name)) = element.take() else { return Ok(()) };
+        let code = code.context("an element before any op")?;
+        let get = |values: &HashMap<&str, f64>, key: &str| values.get(key).copied().with_context(|| format!("{name} at code {code}: no {key}"));
+        let amp = get(values, "amp")?;
+        if is_unit {
+            let dv = get(values, "dv")?;
+            keep(&mut measured.units, &name, Reading { ohm: dv / amp, amp, code });
+        } else {
+            let high = switch_high(dac, &name, code)?;
+            let dv = if high { get(values, "high")? } else { -get(values, "low")? };
+            let map = if high { &mut measured.high } else { &mut measured.low };
+            keep(map, &name, Reading { ohm: dv / amp, amp, code });
+        }
+        values.clear();
+        Ok(())
+    };
+
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        let at = || format!("line {}", number + 1);
+        if let Some(rest) = line.strip_prefix("op ") {
+            finish(&mut element, &mut values, code, &mut measured)?;
+            code = Some(rest.trim().parse().with_context(|| format!("{}: op code '{rest}'", at()))?);
+            values.clear();
+        } else if let Some(name) = line.strip_prefix("unit ") {
+            finish(&mut element, &mut values, code, &mut measured)?;
+            element = Some((true, name.trim().to_string()));
+        } else if let Some(name) = line.strip_prefix("switch ") {
+            finish(&mut element, &mut values, code, &mut measured)?;
+            element = Some((false, name.trim().to_string()));
+        } else if line == "ops: done" {
+            finish(&mut element, &mut values, code, &mut measured)?;
+            done = true;
+        } else if let Some((name, value)) = line.split_once(" = ") {
+            let key = match name.trim() {
+                "dv" => "dv",
+                "amp" => "amp",
+                "high" => "high",
+                "low" => "low",
+                _ => continue,
+            };
+            let value: f64 = match value.trim().parse() {
+                Ok(v) if f64::is_finite(v) => v,
+                _ => bail!("{}: {key} = '{}' is not a number", at(), value.trim()),
+            };
+            if element.is_none() && key == "dv" {
+                let code = code.with_context(|| format!("{}: VOUT before any op", at()))?;
+                measured.vout.push((code, value));
+            } else {
+                ensure!(element.is_some(), "{}: {key} outside an element", at());
+                ensure!(values.insert(key, value).is_none(), "{}: {key} printed twice", at());
+            }
+        }
+    }
+    ensure!(done, "the op run did not finish (no 'ops: done' line)");
+    Ok(measured)
+}
+
+/// The nodal network of the measured sample.
+pub fn sample_ladder(dac: &Dac, measured: &Measured) -> Result<Ladder> {
+    let unit = |name: &str| -> Result<f64> {
+        let reading = measured.units.get(name).with_context(|| format!("unit {name} was not measured"))?;
+        ensure!(reading.ohm > 0.0 && reading.amp != 0.0, "unit {name} reads {} ohm at {} A", reading.ohm, reading.amp);
+        Ok(reading.ohm)
+    };
+    let state = |map: &HashMap<String, Reading>, name: &str, which: &str| -> Result<f64> {
+        let reading = map.get(name).with_context(|| format!("switch {name} was not measured {which}"))?;
+        ensure!(reading.ohm > 0.0 && reading.amp != 0.0, "switch {name} reads {} ohm {which} at {} A", reading.ohm, reading.amp);
+        Ok(reading.ohm)
+    };
+    let leg = |prefix: &str, both: bool| -> Result<Leg> {
+        let name = format!("S{prefix}");
+        let low = state(&measured.low, &name, "low")?;
+        let high = if both { state(&measured.high, &name, "high")? } else { low };
+        Ok(Leg { units: [unit(&format!("{prefix}A"))?, unit(&format!("{prefix}B"))?], switch: Switch { high, low } })
+    };
+
+    let (msb, lsb) = (dac.msb, dac.lsb);
+    let thermometer = (1..1usize << msb).map(|k| leg(&format!("T{k}"), true)).collect::<Result<Vec<_>>>()?;
+    let bits = (0..lsb).map(|i| leg(&format!("B{i}"), true)).collect::<Result<Vec<_>>>()?;
+    let mut rungs = (0..lsb - 1).map(|i| unit(&format!("R{i}"))).collect::<Result<Vec<_>>>()?;
+    rungs.push(unit("J")?);
+    let termination = leg("E", false)?;
+    Ok(Ladder { msb, lsb, mode: Mode::Voltage, thermometer, bits, rungs, termination })
+}
+
+/// VOUT of the op runs against the sample's own sweep, in LSB of that sweep.
+pub fn same_draw(measured: &Measured, ngspice: &[f64]) -> Result<f64> {
+    ensure!(!measured.vout.is_empty(), "the op runs printed no VOUT");
+    let lsb = Linearity::of(ngspice, Line::Endpoint)?.lsb;
+    let mut largest: f64 = 0.0;
+    for &(code, vout) in &measured.vout {
+        let swept = *ngspice.get(code).with_context(|| format!("code {code} is outside the sweep"))?;
+        largest = largest.max((vout - swept).abs() / lsb);
+    }
+    ensure!(
+        largest <= SAME_DRAW_LSB,
+        "VOUT of the op runs is up to {largest:.4} LSB from the sample's sweep, so they drew another sample"
+    );
+    Ok(largest)
+}
+
+/// The supply bench's largest VREFH current, in amperes, and its code.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Supply {
+    pub amp: f64,
+    pub code: usize,
+}
+
+pub fn read_supply(text: &str) -> Result<Supply> {
+    let values = figures(text, &["vrefh_ua", "vrefh_code"])?;
+    ensure!(values[0] > 0.0, "vrefh_ua = {} is not a current drawn from VREFH", values[0]);
+    ensure!(values[1] >= 0.0 && values[1].fract() == 0.0, "vrefh_code = {} is not a code", values[1]);
+    Ok(Supply { amp: values[0] * 1e-6, code: values[1] as usize })
+}
+
+/// The tool's worst current against the bench's.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CurrentAgreement {
+    pub tool: Supply,
+    pub bench: Supply,
+    /// The bench's current at the tool's worst code.
+    pub bench_at_tool_code: f64,
+}
+
+impl CurrentAgreement {
+    pub fn relative(&self) -> f64 {
+        (self.tool.amp - self.bench.amp).abs() / self.bench.amp
+    }
+}
+
+pub fn current_agreement(tool: &[f64], bench: Supply, bench_currents: &[f64]) -> Result<CurrentAgreement> {
+    ensure!(tool.len() == bench_currents.len(), "{} codes from delrung against {} from the bench", tool.len(), bench_currents.len());
+    let mut code = 0;
+    for (c, &amp) in tool.iter().enumerate() {
+        ensure!(amp.is_finite(), "delrung's current at code {c:#x} is {amp}");
+        if amp > tool[code] {
+            code = c;
+        }
+    }
+    let largest = bench_currents.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    ensure!(bench.code < bench_currents.len(), "the bench's worst code {} is outside its sweep", bench.code);
+    ensure!(
+        (largest - bench.amp).abs() <= 1e-6 * bench.amp && bench_currents[bench.code] == largest,
+        "the bench printed {:.6} uA at {:#05x}, but its current file's largest is {:.6} uA",
+        bench.amp * 1e6,
+        bench.code,
+        largest * 1e6
+    );
+    let agreement = CurrentAgreement { tool: Supply { amp: tool[code], code }, bench, bench_at_tool_code: bench_currents[code] };
+    ensure!(
+        agreement.relative() <= CURRENT_TOLERANCE,
+        "worst VREFH current {:.4} uA from delrung against {:.4} uA from the bench, {:.2} % apart, over {} %",
+        agreement.tool.amp * 1e6,
+        bench.amp * 1e6,
+        100.0 * agreement.relative(),
+        100.0 * CURRENT_TOLERANCE
+    );
+    ensure!(
+        code == bench.code || agreement.bench_at_tool_code >= (1.0 - CURRENT_NEAR) * bench.amp,
+        "delrung's worst code {code:#05x} draws {:.4} uA in the bench, more than {} % under the bench's worst {:.4} uA at {:#05x}",
+        agreement.bench_at_tool_code * 1e6,
+        100.0 * CURRENT_NEAR,
+        bench.amp * 1e6,
+        bench.code
+    );
+    Ok(agreement)
+}
+
+/// The drive of a corner: VREFH at VDD and VREFL at 0 V.
+pub fn drive(corner: &Corner) -> Drive {
+    Drive { high: corner.vdd, low: 0.0 }
+}
