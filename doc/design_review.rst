@@ -30,8 +30,11 @@ row of ``signoff/pending`` that stands for it is named instead.
        0.1 LSB of DNL and 0.2 LSB of INL with no mismatch at every corner
        (``tests/leg_budget.rs`` derives them). The dnl and inl rows on the
        dac12 schematic measure at most 0.040 LSB of DNL and 0.122 LSB of
-       INL over the corners (``doc/dac12.md``). The same rows on the
-       extracted DAC wait for its layout (``delrung:review:R1``).
+       INL over the corners (``doc/dac12.md``), and the nodal solve with
+       the switch bench's two states gives the INL curve of the tt and
+       ss_cold sweeps within 0.002 LSB at every code
+       (``doc/prediction.md``). The same rows on the extracted DAC wait
+       for its layout (``delrung:review:R1``).
    * - R2
      - high
      - Magic extracts a 1.41 um stripe as sky130_fd_pr__res_high_po_1p41
@@ -51,8 +54,9 @@ row of ``signoff/pending`` that stands for it is named instead.
        No bench sees it, because every bench ties VREFH to VDD.
      - VREFH is specified at VDD only. Lower values may appear in the
        datasheet as characterisation with the run that made them.
-     - A linearity run at VREFH of 1.2 V and 1.5 V at tt and ss_cold,
-       outside CI (``delrung:review:R3``).
+     - ``make characterise-vrefh`` runs the linearity bench on the dac12
+       schematic at VREFH of 1.2 V and 1.5 V at tt and ss_cold, outside
+       CI, and ``doc/dac12.md`` gives its figures as characterisation.
    * - R4
      - medium
      - The poly's capacitance to substrate (about 0.106 fF/um²) gives
@@ -65,7 +69,10 @@ row of ``signoff/pending`` that stands for it is named instead.
      - ``tests/settle.rs`` holds the model to an ngspice transient of the
        4+8 array at ss_hot within 3e-5 in both directions.
        ``tests/sizing.rs`` refuses a 1.41 by 1400 um unit (2.07 us at
-       ff_hot). The settle row on dac12 waits (``delrung:review:R4``).
+       ff_hot). The settle bench measures the MSB step of the dac12
+       schematic into 1 pF at every corner, 0.674 us at most (ff_hot)
+       against the sizing model's 0.67 us. The same row on the extracted
+       DAC waits for its layout (``delrung:review:R4``).
    * - R5
      - medium
      - For 4+8 the largest VREFH current is 2.885·VREFH/R at code 0x7AB,
@@ -76,8 +83,12 @@ row of ``signoff/pending`` that stands for it is named instead.
      - The model's test of the 2.885·VREFH/R figure and its code
        (``tests/ladder.rs``). ``tests/sizing.rs`` refuses a 2.85 by 600 um
        unit for supply (99.9 uA at ff_cold, at 0x855, the mirror code of
-       0x7AB, with the switches' unequal states). The supply row waits for
-       dac12 and ibias (``delrung:review:R5``).
+       0x7AB, with the switches' unequal states). The supply bench sweeps
+       every code of the dac12 schematic at every corner, 57.25 uA at
+       most (ff_cold, 0x82B), and ``delrung predict current`` holds the
+       nodal solve to it at ff_cold within 1 % (0.001 % apart, at the
+       same code). The project row supply_dac holds the current to
+       85 uA. The supply row waits for ibias (``delrung:review:R5``).
    * - R6
      - medium
      - A pfet_01v8 at L = 0.15 um leaks about 115 nA/um at ff_hot. With
@@ -87,8 +98,10 @@ row of ``signoff/pending`` that stands for it is named instead.
        corner (1.6 uA for the design point at ff_hot).
      - The design file refuses a switch length under 0.18 um (tested), and
        ``tests/switches.rs`` holds the table's leakage to the off devices at
-       ff_hot. The supply row at ff_hot waits for dac12
-       (``delrung:review:R6``).
+       ff_hot. The supply bench's VREFH current holds every off gate's
+       leakage, 1.02 uA at code 0 at ff_hot, where every leg is low,
+       against the sizing's count of 1.60 uA. The supply row at ff_hot
+       waits for ibias (``delrung:review:R6``).
    * - R7
      - medium
      - In ngspice 45 a B-source test floor(v(code)/256) >= 15 is false at
@@ -173,8 +186,12 @@ shortest run that shows it, and both held.
        unequal, drawn switch states, within 1e-6 of full scale. The
        linearity bench sweeps every code of dac12 with its transistor
        switches, at every corner and for every mismatch sample, so no row
-       rests on superposition. The short bench that rebuilds codes through
-       the solve is not built yet.
+       rests on superposition. ``delrung predict sample`` reads every
+       unit and both states of every switch of a tt mismatch sample from
+       its ngspice operating points, and the solve gives that sample's
+       swept curve within 0.02 LSB at every code (4.7e-5 LSB in the run of
+       ``doc/prediction.md``). The short bench that rebuilds codes through
+       the solve is not built.
    * - S2
      - medium
      - IBN is two mirror stages from the resistor current, the core PMOS

@@ -11,7 +11,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | leg | two ringless unit cores in series inside one p+ tap ring, and the leg switch | D, VREFH, VREFL, TOP, VDD, VSS |
 | dac12 | the whole DAC: thermometer legs, R-2R ladder, termination, dummies, leg switches and a static CMOS thermometer decoder (netlist only) | D[11:0], VREFH, VREFL, VOUT, VDD, VSS |
 
-`doc/cells.md` describes the cells with their figures, and `doc/dac12.md` the whole DAC, its decoder and its linearity bench. dac12 is not drawn yet, so its rows hold its schematic, and the bias block is not built. `signoff/pending` lists what is open.
+`doc/cells.md` describes the cells with their figures, and `doc/dac12.md` the whole DAC, its decoder and its linearity, settle and supply benches. dac12 is not drawn yet, so its rows hold its schematic, and the bias block is not built. `signoff/pending` lists what is open.
 
 ## Own checks
 
@@ -23,6 +23,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | `tests/hand/leg_resistance.py` | the leg bench's 2R and both states at tt against 2R from the kit's sheet and head resistance, within 1 % |
 | `tests/hand/switch_resistance.py` | the switch bench at tt and ss_cold against kit operating points of the single devices and their contacts, within 15 % |
 | `delrung linearity CURVE --limits FILE --against LOG` | the linearity bench's tt curve read back: the same worst DNL and INL within 1e-3 LSB, at the same codes, as the bench printed, and within the dnl and inl rows |
+| `make predictions` | the nodal solve against the linearity bench's curves at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply bench's worst current at ff_cold (1 %) |
 
 ## Ladder model
 
@@ -31,6 +32,7 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 | command | result |
 |---|---|
 | `delrung predict` | worst DNL and INL of every split from 2+10 to 5+7 by closed form, nodal solve and Monte Carlo, and the worst VREFH current with its code |
+| `delrung predict curve`, `sample`, `current` | dac12's nominal INL curve, one mismatch sample and its worst VREFH current at a corner, against the ngspice runs of the same schematic |
 | `delrung study superposition` | the nonlinearity paper's single-deviation DNL cases by formula and by nodal solve |
 | `delrung study thesis` | the thesis's Table 1 recomputed from 1000 batches of 100 draws, with each of its figures placed in our distribution |
 | `delrung linearity FILE` | DNL and INL of a transfer curve written by ngspice's wrdata, against the endpoint and the best-fit line |

@@ -71,6 +71,57 @@ The mismatch rows run the same bench at tt for 40 samples with fixed seeds, each
 
 Every sample meets the dnl_mc and inl_mc rows and the 0.5 LSB stretch row, and two samples lie over 0.4 LSB of INL. The sizing predicted a median worst of 0.26 LSB of DNL and 0.54 LSB of INL over all corners for the schematic switch (`doc/sizing.md`). signoff draws its samples at tt only, so the hot corners, where the sizing expects the stretch row to be hardest, are not sampled. The fixture gave back every code at every corner and in every sample.
 
+## Settle bench
+
+`benches/settle.sp` loads VOUT with 1 pF and steps the code from 0x7FF to 0x800 at 100 ns and back at 5.1 us, through the linearity bench's code fixture. This is the largest internal change of the DAC, every ladder leg and one thermometer leg switching at once, for an output step of one LSB. The fixture's bits reach the DAC through 1 kΩ and 20 fF each (20 ps). Without them the transient stopped at the first inverter with a time step of 1e-21 s, because a B-source that jumps between two time points gives ngspice no breakpoint to step to.
+
+Each phase's final value is VOUT at the phase's end, 5 us after its step. The bench prints, for each step, the time from the code edge (the code at 2047.5, where the fixture switches) to VOUT's last exit from 0.5 LSB (VREFH/8192) of that final value, interpolated to the band's edge, and `msb_us`, the later of the two. The time step is at most 1 ns, under 0.2 % of the settling time, and reltol is 1e-6. A step that has not settled within half of its phase fails the run, because its end value would then not be final, and so does a step that never leaves the band.
+
+`tests/settle_bench.rs` runs the bench on a stand-in whose VOUT follows the code through one resistor into the bench's 1 pF. A 100 LSB step and a 1 LSB step give tau·ln(step / 0.5 LSB) within 2 % rising and falling (the runs agree to 1e-5). With a different resistor for each direction, the later step is printed in both orders, and steps that settle in 2.45 us and 2.55 us pass and fail the half-phase limit.
+
+| corner | rising (us) | falling (us) | step (LSB) |
+|---|---|---|---|
+| tt | 0.473 | 0.473 | 0.974 |
+| ss_hot | 0.674 | 0.673 | 0.968 |
+| ff_cold | 0.323 | 0.322 | 0.977 |
+| ss_cold | 0.323 | 0.322 | 0.965 |
+| ff_hot | 0.674 | 0.674 | 0.973 |
+| sf | 0.473 | 0.473 | 0.973 |
+| fs | 0.473 | 0.473 | 0.974 |
+
+The figures of this table and the next are from `signoff run signoff/dac12.toml` on 2026-12-24 with the benches and netlist of this page, on the schematic. The worst is 0.674 us at ff_hot, against the settle row's 2 us and the sizing model's 0.67 us (`doc/sizing.md`). Settling follows the unit's resistance and capacitance, so the two hot corners, where the unit is largest, are the slowest, and the MOS corner hardly matters. The step is short of one LSB by the carry error of the dnl row at 0x800. A run takes about a minute alone.
+
+## Supply bench
+
+`benches/supply.sp` sweeps every code through the same fixture, with VOUT unloaded, and prints the largest VREFH current with the first code that draws it. VREFH's current holds the leakage of every off VREFH gate (review R6). At code 0 every leg is low, so the current there is leakage alone, and the bench prints it as `leak_na`. It writes the current of every code to `current.txt` and fails when the fixture loses a code.
+
+The supply row adds the current of ibias, which is not built, so the bench does not print that row's figure and the row stays open. Until then the project row supply_dac holds the largest VREFH current to 85 uA, the supply row's 100 uA less the 15 uA that the sizing budgets for ibias at its worst corner (`design/sizing.toml`). `tests/supply_bench.rs` plants two unequal current peaks on a stand-in, the larger first and then last, and at codes 0 and 4095, and sees the bench print the larger one at its code. A short sweep and a lost code fail the run.
+
+| corner | largest VREFH current (uA) | at | current at code 0 (nA) |
+|---|---|---|---|
+| tt | 43.44 | 0x7d5 | 0.43 |
+| ss_hot | 32.68 | 0x7d5 | 76.0 |
+| ff_cold | 57.25 | 0x82b | 0.16 |
+| ss_cold | 47.57 | 0x82b | 0.13 |
+| ff_hot | 33.12 | 0x7d5 | 1015.7 |
+| sf | 43.44 | 0x82b | 0.29 |
+| fs | 43.44 | 0x7d5 | 2.29 |
+
+The worst is 57.25 uA at ff_cold, at 0x82B, as the sizing predicted (review R5), where VDD is 1.98 V and the unit is 165 kΩ. The worst code is not the middle one because the ladder draws its own current, and the current is nearly symmetric about the middle, so the worst sits at 0x7D5 or at its mirror 0x82B as the switches' two states differ. At ff_hot the off gates leak 1.02 uA, against the 1.60 uA that the sizing counts for each leg's larger off-state leakage. `delrung predict current` gives the ff_cold figure from the nodal solve within 0.001 % (`doc/prediction.md`).
+
+## VREFH below VDD
+
+VREFH is specified at VDD only, because the pfet of the VREFH gate loses its drive as VREFH falls (review R3). The linearity bench takes VREFH from the parameter vrefh, which follows VDD unless it is given, and prints the VREFH it ran at. `make characterise-vrefh` runs it on the schematic at 1.2 V and 1.5 V at tt and ss_cold, without mismatch. These figures are characterisation and no row holds them.
+
+| corner | VREFH (V) | LSB (uV) | DNL (LSB) | at | INL (LSB) | at |
+|---|---|---|---|---|---|---|
+| tt | 1.2 | 292.97 | -0.084 | 0x080 | -0.741 | 0x800 |
+| tt | 1.5 | 366.21 | -0.037 | 0x080 | -0.145 | 0x880 |
+| ss_cold | 1.2 | 292.97 | -0.182 | 0x080 | -1.924 | 0x800 |
+| ss_cold | 1.5 | 366.21 | -0.049 | 0x080 | -0.246 | 0x880 |
+
+The run was made on 2026-12-24 with the netlist of this page. At 1.5 V the DAC stays within 0.25 LSB of INL at both corners. At 1.2 V the high state's resistance grows, so the bow of the unequal states dominates: the INL peaks at the middle code, and at ss_cold it is 1.92 LSB, over the inl row's 1.5 LSB that holds at VREFH = VDD. The fixture gave back every code in all four runs.
+
 ## Shifted-leg fault
 
 The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 285 to 293.55 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches and the kit's segment values at tt gives -1.88 LSB of DNL there (`tests/dac.rs`). In the CI run of e65bdec the dnl row on the patched schematic failed at every corner with -1.905 to -1.917 LSB at 0x800, against its 0.9 LSB limit. The nominal carry error at 0x800, about -0.03 LSB, makes up most of the difference from the model.

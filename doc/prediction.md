@@ -147,3 +147,30 @@ With the ss_cold switch, `delrung predict --draws 10000 --threads 2 --switch-hig
 | 5+7 | -0.051 | 0x80 | -0.165 | 0x880 | 0.140 | 0.241 | 0.269 | 0.520 | 30.687 | 0x82B |
 
 The analytic columns are the same as in the first run, because the closed form takes ideal switches. The switch adds its carry error and its bow to the mismatch, so the DNL Monte Carlo percentiles now lie above the analytic bounds.
+
+## dac12 against ngspice
+
+`delrung predict` has three subcommands that hold the nodal solve to ngspice runs of the dac12 schematic. Each builds the 5+7 network of the design point and compares it with what a signoff bench wrote. `make predictions` runs all three after `signoff run` in `make test`, on that run's figures, and fails when any of them fails. The dac12 schematic holds the schematic leg switch, not the drawn one, so `make predictions` first runs the switch bench again on the schematic (`signoff sim signoff/dac12.toml switch --schematic`) and the comparisons read those logs.
+
+| command | delrung's side | ngspice's side | bound |
+|---|---|---|---|
+| `predict curve --corner C` | every unit at the kit's value at C (`delrung kit`), every switch at the switch bench's two states at C | the linearity bench's curve at C | INL within 0.002 LSB at every code |
+| `predict sample RUN` | every unit and both states of every switch as read from the sample's own operating points | the linearity bench's curve of that sample | VOUT within 0.02 LSB at every code |
+| `predict current --corner C` | the largest VREFH current of the nominal network at C | the supply bench's largest current and its current file | 1 %, at the same code or at one whose current in the bench is within 0.1 % of the worst |
+
+The INL of both curves is taken against each curve's own endpoint line. The 0.002 LSB bound is ten times the largest difference seen at any corner (1.4e-4 LSB at ss_hot), and it leaves out what the nodal solve does not model: the switch's small change of resistance between the bench's 1 to 3 uA and the currents in the DAC, and the off gates' leakage. It is still well under what a wrong switch figure does. At tt, where the two states differ by only 5 Ω, swapping them moves the INL by 0.026 LSB and doubling either state by 0.32 to 0.33 LSB. At ss_cold the swap moves it by 0.21 LSB and a doubled state by 0.39 to 0.49 LSB (`tests/compare.rs`, which holds each above four times the bound).
+
+For the mismatch sample, `predict sample` takes the deck that signoff ran for that sample, keeps every circuit line, so that ngspice draws the same mismatch from the same seed and .spiceinit, and replaces the sweep by operating points at 0x07F, 0x7FF, 0x800 and 0xF80. Each unit's resistance is its voltage over the current in its first segment's body, and each switch state's resistance is the voltage from its rail to the leg's end over the leg's current. Each is read at the code where that element carries the most current, at least 34 nA. Before it compares, the command checks that VOUT of the op runs equals the sample's sweep at those codes within 0.005 LSB, because a different draw would differ by about 0.1 LSB there. A unit 0.1 % long in one thermometer leg moves the curve by about 0.06 LSB, which the 0.02 LSB bound catches.
+
+### Figures
+
+From `make predictions` on the figures of `signoff run signoff/dac12.toml` on 2026-12-24, the run of the settle and supply tables in `doc/dac12.md`:
+
+| comparison | delrung | ngspice | largest difference |
+|---|---|---|---|
+| curve at tt | INL +0.02932 LSB at 0x3ff | +0.02926 LSB at 0x3ff | 6.1e-5 LSB of INL at 0x3bf |
+| curve at ss_cold | INL -0.12178 LSB at 0x880 | -0.12173 LSB at 0x880 | 1.2e-4 LSB of INL at 0xc60 |
+| sample 1 at tt | INL +0.24495 LSB at 0xd7f, DNL -0.14001 LSB at 0xe80 | +0.24499 LSB at 0xd7f, -0.14002 LSB at 0xe80 | 4.7e-5 LSB of VOUT at 0x3a2 |
+| current at ff_cold | 57.2478 uA at 0x82b | 57.2481 uA at 0x82b | 0.001 % |
+
+The op runs of sample 1 gave VOUT within 6e-10 LSB of its sweep. The curve comparison at the other five corners, run by hand on the same run's curves, gave at most 1.4e-4 LSB (ss_hot). The units of the kit at each corner are those of the sizing report, 197.86 kΩ at tt and 162.59 kΩ at ss_cold.
