@@ -123,8 +123,9 @@ row of ``signoff/pending`` that stands for it is named instead.
        sweeps, about 13 minutes before extraction.
      - CI is planned on two effective cores. Past 40 minutes the mismatch
        samples move to the short form of the linearity bench.
-     - The CI run time in the README: 29 minutes on 2026-12-24 with the
-       full sweep at every corner and in 40 samples on the dac12
+     - The CI run time in the README: 33 minutes on 2026-12-24 with the
+       full linearity sweep at every corner and in 40 samples, the supply
+       sweep and the settle transient at every corner on the dac12
        schematic, and the shifted-leg fault. signoff's HSPICE mode, not
        the core count, set the sweep time (review N1). The extracted DAC's
        time waits for its layout (``delrung:review:T1``).

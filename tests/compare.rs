@@ -117,10 +117,12 @@ fn one_unit_shifted_fails_the_sample_comparison() {
     let ngspice = sample.transfer(drive);
     assert!(compare::curve_agreement(&sample.transfer(drive), &ngspice).unwrap().within(compare::SAMPLE_TOLERANCE_LSB, "same").is_ok());
 
-    // 0.1 % on one unit of thermometer leg 16: its 2R moves 0.05 %, or 0.064 LSB of its 128
+    // 0.1 % on one unit of thermometer leg 16: its 2R moves 0.05 %, which
+    // moves VOUT by about 0.03 LSB from 0x800 up
     let mut shifted = sample.clone();
     shifted.thermometer[15].units[0] *= 1.001;
     let agreement = compare::curve_agreement(&shifted.transfer(drive), &ngspice).unwrap();
+    eprintln!("one unit 0.1 % long: {:.4} LSB at {:#05x}", agreement.difference(), agreement.code);
     assert!(agreement.within(compare::SAMPLE_TOLERANCE_LSB, "shifted").is_err(), "{:.3e}", agreement.difference());
     assert!(agreement.code >= 16 << 7, "{:#x}", agreement.code);
 

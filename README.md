@@ -80,4 +80,4 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone of e65bdec, with an empty HOME, took 29 min 11 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. `make test` took 1752 s. Of that, signoff's spec check took 1376 s, mostly the 47 linearity sweeps of the dac12 schematic (seven corners and 40 mismatch samples, eight at a time, 3 to 4 minutes each), and the shifted-leg fault 254 s for its seven sweeps. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 sizes at 7 corners) take 147 s of ngspice runs on six threads.
+On 2026-12-24 a run of `.ci/run` in a fresh clone of d2c6c84, with an empty HOME, took 32 min 54 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. Nearly all of it was `make test`. Of that, signoff's spec check took 1556 s, mostly the 54 DC sweeps of the dac12 schematic (the linearity bench at seven corners and 40 mismatch samples, and the supply bench at seven corners, eight at a time, 175 to 263 s each) and the settle bench's seven transients of 55 to 59 s each. The shifted-leg fault took 281 s for its seven sweeps. `make predictions` took 4.9 s when run again afterwards on the same build. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 sizes at 7 corners) take 147 s of ngspice runs on six threads.

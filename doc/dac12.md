@@ -89,7 +89,7 @@ Each phase's final value is VOUT at the phase's end, 5 us after its step. The be
 | sf | 0.473 | 0.473 | 0.973 |
 | fs | 0.473 | 0.473 | 0.974 |
 
-The figures of this table and the next are from `signoff run signoff/dac12.toml` on 2026-12-24 with the benches and netlist of this page, on the schematic. The worst is 0.674 us at ff_hot, against the settle row's 2 us and the sizing model's 0.67 us (`doc/sizing.md`). Settling follows the unit's resistance and capacitance, so the two hot corners, where the unit is largest, are the slowest, and the MOS corner hardly matters. The step is short of one LSB by the carry error of the dnl row at 0x800. A run takes about a minute alone.
+The figures of this table and the next are from the CI run of d2c6c84 on 2026-12-24, on the schematic. The worst is 0.674 us at ff_hot, against the settle row's 2 us and the sizing model's 0.67 us (`doc/sizing.md`). Settling follows the unit's resistance and capacitance, so the two hot corners, where the unit is largest, are the slowest, and the MOS corner hardly matters. The step is short of one LSB by the carry error of the dnl row at 0x800. Each run took 55 to 59 s in that CI run.
 
 ## Supply bench
 
@@ -120,7 +120,7 @@ VREFH is specified at VDD only, because the pfet of the VREFH gate loses its dri
 | ss_cold | 1.2 | 292.97 | -0.182 | 0x080 | -1.924 | 0x800 |
 | ss_cold | 1.5 | 366.21 | -0.049 | 0x080 | -0.246 | 0x880 |
 
-The run was made on 2026-12-24 with the netlist of this page. At 1.5 V the DAC stays within 0.25 LSB of INL at both corners. At 1.2 V the high state's resistance grows, so the bow of the unequal states dominates: the INL peaks at the middle code, and at ss_cold it is 1.92 LSB, over the inl row's 1.5 LSB that holds at VREFH = VDD. The fixture gave back every code in all four runs.
+The run was made on 2026-12-24 with the netlist of this page. At 1.5 V the DAC stays within 0.25 LSB of INL at both corners. At 1.2 V the pfet of the VREFH gate has 0.6 V less gate drive. The INL then peaks at the middle code, the shape of a high state much weaker than the low one, and at ss_cold it reaches 1.92 LSB, over the inl row's 1.5 LSB that holds at VREFH = VDD. The fixture gave back every code in all four runs.
 
 ## Shifted-leg fault
 
