@@ -2,7 +2,7 @@
 //! the nominal INL curve, one mismatch sample rebuilt from its operating
 //! points, and the worst VREFH current.
 
-use crate::dac::{Dac, Role};
+use crate::dac::{self, Dac, Role};
 use crate::design::Design;
 use crate::kit::Corner;
 use crate::ladder::{Drive, Ladder, Leg, Mode, Switch};
@@ -141,18 +141,18 @@ pub fn op_codes(msb: u32, lsb: u32) -> Vec<usize> {
 /// A net of dac12 as ngspice names it in the bench, where the DAC is XDAC.
 fn net(name: &str) -> String {
     match name {
-        "VOUT" => "v(vout)".into(),
-        "VREFH" => "v(vrefh)".into(),
-        "VREFL" => "v(vrefl)".into(),
-        "VSS" => "0".into(),
+        dac::VOUT | "VREFH" | "VREFL" => format!("v({})", name.to_lowercase()),
+        dac::VSS => "0".into(),
         other => format!("v(xdac.{})", other.to_lowercase()),
     }
 }
 
-/// Current from a to b of a unit, through the body of its first segment.
-fn unit_current(unit: &str, design: &Design, dac_unit: &crate::dac::Unit) -> String {
-    let name = unit.to_lowercase();
-    if dac_unit.segment_length_um == design.unit.segment_length_um {
+/// Current from a to b of a unit, through the body of its first segment. A
+/// unit of the design's length is a unit_res instance, any other is written
+/// out as kit segments (`netlist::dac12_of`).
+fn unit_current(unit: &dac::Unit, design: &Design) -> String {
+    let name = unit.name.to_lowercase();
+    if unit.segment_length_um == design.unit.segment_length_um {
         format!("@r.xdac.xu{name}.xr1.x0.rbody[i]")
     } else {
         format!("@r.xdac.xu{name}_1.x0.rbody[i]")
@@ -175,7 +175,7 @@ pub fn op_deck(run_deck: &str, design: &Design, dac: &Dac, codes: &[usize]) -> R
         for unit in dac.units.iter().filter(|u| !matches!(u.role, Role::Dummy { .. })) {
             writeln!(s, "echo \"unit {}\"", unit.name)?;
             writeln!(s, "let dv = {} - {}", net(&unit.a), net(&unit.b))?;
-            writeln!(s, "let amp = {}\nprint dv amp", unit_current(&unit.name, design, unit))?;
+            writeln!(s, "let amp = {}\nprint dv amp", unit_current(unit, design))?;
         }
         for switch in &dac.switches {
             let lower = dac
@@ -185,7 +185,7 @@ pub fn op_deck(run_deck: &str, design: &Design, dac: &Dac, codes: &[usize]) -> R
                 .with_context(|| format!("no unit ends at switch {} output {}", switch.name, switch.out))?;
             writeln!(s, "echo \"switch {}\"", switch.name)?;
             writeln!(s, "let high = v(vrefh) - {}\nlet low = {} - v(vrefl)", net(&switch.out), net(&switch.out))?;
-            writeln!(s, "let amp = -{}\nprint high low amp", unit_current(&lower.name, design, lower))?;
+            writeln!(s, "let amp = -{}\nprint high low amp", unit_current(lower, design))?;
         }
     }
     writeln!(s, "echo \"ops: done\"\n.endc\n.end")?;
@@ -210,21 +210,35 @@ pub struct Measured {
     pub vout: Vec<(usize, f64)>,
 }
 
+/// Which leg a switch serves, from the net that selects its state.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Slot {
+    Thermometer(usize),
+    Bit(usize),
+    Termination,
+}
+
+fn slot(dac: &Dac, switch: &crate::dac::Switch) -> Result<Slot> {
+    if switch.d == dac::VSS {
+        return Ok(Slot::Termination);
+    }
+    if let Some(k) = (1..1usize << dac.msb).find(|&k| dac::step(k) == switch.d) {
+        return Ok(Slot::Thermometer(k));
+    }
+    if let Some(bit) = (0..dac.lsb).find(|&bit| dac::code_bit(bit) == switch.d) {
+        return Ok(Slot::Bit(bit as usize));
+    }
+    bail!("switch {} is selected by {}, which is no leg of dac12", switch.name, switch.d)
+}
+
 /// Whether switch `name` of the DAC is high at `code`.
 fn switch_high(dac: &Dac, name: &str, code: usize) -> Result<bool> {
-    let upper = code >> dac.lsb;
-    if name == "SE" {
-        return Ok(false);
-    }
-    if let Some(k) = name.strip_prefix("ST") {
-        let k: usize = k.parse().with_context(|| format!("switch {name}"))?;
-        return Ok(upper >= k);
-    }
-    if let Some(bit) = name.strip_prefix("SB") {
-        let bit: usize = bit.parse().with_context(|| format!("switch {name}"))?;
-        return Ok((code >> bit) & 1 == 1);
-    }
-    bail!("switch {name} is not a leg of dac12")
+    let switch = dac.switches.iter().find(|s| s.name == name).with_context(|| format!("switch {name} is not in dac12"))?;
+    Ok(match slot(dac, switch)? {
+        Slot::Thermometer(k) => code >> dac.lsb >= k,
+        Slot::Bit(bit) => (code >> bit) & 1 == 1,
+        Slot::Termination => false,
+    })
 }
 
 fn keep(map: &mut HashMap<String, Reading>, name: &str, reading: Reading) {
@@ -301,32 +315,37 @@ pub fn read_ops(text: &str, dac: &Dac) -> Result<Measured> {
     Ok(measured)
 }
 
-/// The nodal network of the measured sample.
+/// The nodal network of the measured sample, every unit placed by its role
+/// and every switch by the net that selects it.
 pub fn sample_ladder(dac: &Dac, measured: &Measured) -> Result<Ladder> {
-    let unit = |name: &str| -> Result<f64> {
-        let reading = measured.units.get(name).with_context(|| format!("unit {name} was not measured"))?;
-        ensure!(reading.ohm > 0.0 && reading.amp != 0.0, "unit {name} reads {} ohm at {} A", reading.ohm, reading.amp);
-        Ok(reading.ohm)
+    let reading = |map: &HashMap<String, Reading>, name: &str, what: &str| -> Result<f64> {
+        let r = map.get(name).with_context(|| format!("{what} {name} was not measured"))?;
+        ensure!(r.ohm > 0.0 && r.amp != 0.0, "{what} {name} reads {} ohm at {} A", r.ohm, r.amp);
+        Ok(r.ohm)
     };
-    let state = |map: &HashMap<String, Reading>, name: &str, which: &str| -> Result<f64> {
-        let reading = map.get(name).with_context(|| format!("switch {name} was not measured {which}"))?;
-        ensure!(reading.ohm > 0.0 && reading.amp != 0.0, "switch {name} reads {} ohm {which} at {} A", reading.ohm, reading.amp);
-        Ok(reading.ohm)
-    };
-    let leg = |prefix: &str, both: bool| -> Result<Leg> {
-        let name = format!("S{prefix}");
-        let low = state(&measured.low, &name, "low")?;
-        let high = if both { state(&measured.high, &name, "high")? } else { low };
-        Ok(Leg { units: [unit(&format!("{prefix}A"))?, unit(&format!("{prefix}B"))?], switch: Switch { high, low } })
-    };
-
-    let (msb, lsb) = (dac.msb, dac.lsb);
-    let thermometer = (1..1usize << msb).map(|k| leg(&format!("T{k}"), true)).collect::<Result<Vec<_>>>()?;
-    let bits = (0..lsb).map(|i| leg(&format!("B{i}"), true)).collect::<Result<Vec<_>>>()?;
-    let mut rungs = (0..lsb - 1).map(|i| unit(&format!("R{i}"))).collect::<Result<Vec<_>>>()?;
-    rungs.push(unit("J")?);
-    let termination = leg("E", false)?;
-    Ok(Ladder { msb, lsb, mode: Mode::Voltage, thermometer, bits, rungs, termination })
+    let mut ladder = Ladder::nominal(dac.msb, dac.lsb, 1.0, Switch::IDEAL, Mode::Voltage)?;
+    let lsb = dac.lsb as usize;
+    for unit in &dac.units {
+        let place = match unit.role {
+            Role::Thermometer { leg, half } => &mut ladder.thermometer[leg - 1].units[half],
+            Role::Bit { bit, half } => &mut ladder.bits[bit].units[half],
+            Role::Termination { half } => &mut ladder.termination.units[half],
+            Role::Rung { node } => &mut ladder.rungs[node],
+            Role::Join => &mut ladder.rungs[lsb - 1],
+            Role::Dummy { .. } => continue,
+        };
+        *place = reading(&measured.units, &unit.name, "unit")?;
+    }
+    for switch in &dac.switches {
+        let low = reading(&measured.low, &switch.name, "the low state of switch")?;
+        let (leg, high): (&mut Leg, f64) = match slot(dac, switch)? {
+            Slot::Thermometer(k) => (&mut ladder.thermometer[k - 1], reading(&measured.high, &switch.name, "the high state of switch")?),
+            Slot::Bit(bit) => (&mut ladder.bits[bit], reading(&measured.high, &switch.name, "the high state of switch")?),
+            Slot::Termination => (&mut ladder.termination, low),
+        };
+        leg.switch = Switch { high, low };
+    }
+    Ok(ladder)
 }
 
 /// VOUT of the op runs against the sample's own sweep, in LSB of that sweep.

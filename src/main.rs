@@ -119,43 +119,32 @@ enum Action {
 enum Against {
     /// dac12's nominal INL at a corner against the linearity bench's, code by code
     Curve {
-        #[arg(long)]
-        corner: String,
+        #[command(flatten)]
+        setting: Setting,
         /// Log of the switch bench at that corner, on the schematic
         #[arg(long)]
         switch: PathBuf,
         /// curve.txt of the linearity bench at that corner
         #[arg(long)]
         against: PathBuf,
-        #[arg(long, default_value = "design/dac12.toml")]
-        design: PathBuf,
-        #[arg(long, default_value = "signoff/dac12.limits.toml")]
-        spec: PathBuf,
-        /// Fail over this INL difference, in LSB
-        #[arg(long, default_value_t = compare::NOMINAL_TOLERANCE_LSB)]
-        tolerance: f64,
     },
     /// One mismatch sample of the linearity bench, rebuilt from its ngspice operating points, against its sweep
     Sample {
         /// Run folder of the sample, with run.sp, cells.spice and curve.txt
         run: PathBuf,
-        #[arg(long)]
-        corner: String,
+        #[command(flatten)]
+        setting: Setting,
         /// Folder of the .spiceinit that the sample ran with
         #[arg(long)]
         init: PathBuf,
         /// Folder of the op run
         #[arg(long, default_value = "build/predict/sample")]
         folder: PathBuf,
-        #[arg(long, default_value = "design/dac12.toml")]
-        design: PathBuf,
-        #[arg(long, default_value = "signoff/dac12.limits.toml")]
-        spec: PathBuf,
     },
     /// dac12's largest VREFH current at a corner against the supply bench's
     Current {
-        #[arg(long)]
-        corner: String,
+        #[command(flatten)]
+        setting: Setting,
         /// Log of the switch bench at that corner, on the schematic
         #[arg(long)]
         switch: PathBuf,
@@ -165,11 +154,18 @@ enum Against {
         /// current.txt of the same run
         #[arg(long)]
         currents: PathBuf,
-        #[arg(long, default_value = "design/dac12.toml")]
-        design: PathBuf,
-        #[arg(long, default_value = "signoff/dac12.limits.toml")]
-        spec: PathBuf,
     },
+}
+
+/// Corner, design point and specification of a comparison.
+#[derive(clap::Args)]
+struct Setting {
+    #[arg(long)]
+    corner: String,
+    #[arg(long, default_value = "design/dac12.toml")]
+    design: PathBuf,
+    #[arg(long, default_value = "signoff/dac12.limits.toml")]
+    spec: PathBuf,
 }
 
 #[derive(Subcommand)]
@@ -406,16 +402,27 @@ fn read_codes(path: &Path, codes: usize) -> Result<Vec<f64>> {
     read_curve(&read(path)?, codes).with_context(|| format!("bad curve {}", path.display()))
 }
 
-/// Design, corner and kit models of a comparison.
-fn setting(design: &Path, spec: &Path, corner: &str) -> Result<(Design, delrung::kit::Corner, Models)> {
-    let design = Design::load(design)?;
-    let spec = Spec::load(spec)?;
-    let corner = spec.corner(corner)?.clone();
-    let models = Models::load(spec.kit)?;
-    Ok((design, corner, models))
+impl Setting {
+    /// Design, corner and kit models.
+    fn load(&self) -> Result<(Design, Corner, Models)> {
+        let design = Design::load(&self.design)?;
+        let spec = Spec::load(&self.spec)?;
+        let corner = spec.corner(&self.corner)?.clone();
+        let models = Models::load(spec.kit)?;
+        Ok((design, corner, models))
+    }
 }
 
-fn nominal_ladder(design: &Design, corner: &delrung::kit::Corner, models: &Models, switch_log: &Path) -> Result<delrung::ladder::Ladder> {
+fn print_worst(tool: &[f64], ngspice: &[f64]) -> Result<()> {
+    for (name, curve) in [("delrung", tool), ("ngspice", ngspice)] {
+        let figures = Linearity::of(curve, Line::Endpoint)?;
+        let (dnl, inl) = (figures.worst_dnl(), figures.worst_inl());
+        println!("{name}: DNL {:+.5} LSB at {:#05x}, INL {:+.5} LSB at {:#05x}", dnl.value, dnl.code, inl.value, inl.code);
+    }
+    Ok(())
+}
+
+fn nominal_ladder(design: &Design, corner: &Corner, models: &Models, switch_log: &Path) -> Result<delrung::ladder::Ladder> {
     let switch = compare::read_switch(&read(switch_log)?).with_context(|| format!("bad switch bench log {}", switch_log.display()))?;
     let unit = compare::unit_ohm(design, models, corner)?;
     println!(
@@ -432,23 +439,19 @@ fn nominal_ladder(design: &Design, corner: &delrung::kit::Corner, models: &Model
 
 fn compare_with_ngspice(against: &Against) -> Result<()> {
     match against {
-        Against::Curve { corner, switch, against, design, spec, tolerance } => {
-            let (design, corner, models) = setting(design, spec, corner)?;
+        Against::Curve { setting, switch, against } => {
+            let (design, corner, models) = setting.load()?;
             let ladder = nominal_ladder(&design, &corner, &models, switch)?;
             let tool = ladder.transfer(compare::drive(&corner));
             let ngspice = read_codes(against, ladder.codes())?;
-            let ours = Linearity::of(&tool, Line::Endpoint)?;
-            let theirs = Linearity::of(&ngspice, Line::Endpoint)?;
-            for (name, figures) in [("delrung", &ours), ("ngspice", &theirs)] {
-                let (dnl, inl) = (figures.worst_dnl(), figures.worst_inl());
-                println!("{name}: DNL {:+.5} LSB at {:#05x}, INL {:+.5} LSB at {:#05x}", dnl.value, dnl.code, inl.value, inl.code);
-            }
+            print_worst(&tool, &ngspice)?;
             let agreement = compare::inl_agreement(&tool, &ngspice)?;
+            let tolerance = compare::NOMINAL_TOLERANCE_LSB;
             println!("largest INL difference {:.2e} LSB at {:#05x} (tolerance {tolerance})", agreement.difference(), agreement.code);
-            agreement.within(*tolerance, &format!("INL at {}", corner.name))
+            agreement.within(tolerance, &format!("INL at {}", corner.name))
         }
-        Against::Sample { run, corner, init, folder, design, spec } => {
-            let (design, corner, _) = setting(design, spec, corner)?;
+        Against::Sample { run, setting, init, folder } => {
+            let (design, corner, _) = setting.load()?;
             let dac = Dac::of(&design)?;
             let deck = read(&run.join("run.sp"))?;
             let ngspice = read_codes(&run.join(delrung::spice::CURVE_FILE), 1 << (dac.msb + dac.lsb))?;
@@ -467,12 +470,7 @@ fn compare_with_ngspice(against: &Against) -> Result<()> {
             println!("{} units and {} switch states read, the least at {:.3e} A", measured.units.len(), measured.high.len() + measured.low.len(), least);
             let tool = ladder.transfer(compare::drive(&corner));
             let agreement = compare::curve_agreement(&tool, &ngspice)?;
-            let ours = Linearity::of(&tool, Line::Endpoint)?;
-            let theirs = Linearity::of(&ngspice, Line::Endpoint)?;
-            for (name, figures) in [("delrung", &ours), ("ngspice", &theirs)] {
-                let (dnl, inl) = (figures.worst_dnl(), figures.worst_inl());
-                println!("{name}: DNL {:+.5} LSB at {:#05x}, INL {:+.5} LSB at {:#05x}", dnl.value, dnl.code, inl.value, inl.code);
-            }
+            print_worst(&tool, &ngspice)?;
             println!(
                 "largest output difference {:.2e} LSB at {:#05x} (tolerance {})",
                 agreement.difference(),
@@ -481,8 +479,8 @@ fn compare_with_ngspice(against: &Against) -> Result<()> {
             );
             agreement.within(compare::SAMPLE_TOLERANCE_LSB, &format!("VOUT of the sample in {}", run.display()))
         }
-        Against::Current { corner, switch, against, currents, design, spec } => {
-            let (design, corner, models) = setting(design, spec, corner)?;
+        Against::Current { setting, switch, against, currents } => {
+            let (design, corner, models) = setting.load()?;
             let ladder = nominal_ladder(&design, &corner, &models, switch)?;
             let tool = ladder.reference_currents(compare::drive(&corner));
             let bench = compare::read_supply(&read(against)?).with_context(|| format!("bad supply bench log {}", against.display()))?;

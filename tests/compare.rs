@@ -346,7 +346,7 @@ fn garbled_or_short_op_output_fails() {
     let low_only = op_text(&dac, &[0x07f], 2e5, TT);
     let measured = compare::read_ops(&low_only, &dac).unwrap();
     let error = compare::sample_ladder(&dac, &measured).unwrap_err().to_string();
-    assert!(error.contains("was not measured high"), "{error}");
+    assert!(error.contains("the high state of switch") && error.contains("was not measured"), "{error}");
 
     // a unit left out
     let mut measured: Measured = compare::read_ops(&good, &dac).unwrap();

@@ -1,6 +1,7 @@
+mod bench;
+
 use std::collections::HashMap;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 
 /// A stand-in for dac12 that is exactly linear: each code bit drives VOUT
 /// through a conductance of its own weight.
@@ -25,26 +26,15 @@ fn bench() -> String {
     std::fs::read_to_string("benches/linearity.sp").unwrap()
 }
 
-/// Run a copy of the bench on the stand-in and return what it printed.
-fn run(deck: &str, name: &str) -> (bool, HashMap<String, f64>, String) {
-    let folder: PathBuf = Path::new(env!("CARGO_TARGET_TMPDIR")).join("linearity_bench").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    let (title, rest) = deck.split_once('\n').unwrap();
-    let text = format!("{title}\n.param vdd=1.8\n{STAND_IN}\n{rest}");
-    std::fs::write(folder.join("deck.sp"), text).unwrap();
-    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).env("OMP_NUM_THREADS", "1").output().unwrap();
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    let values = log
-        .lines()
-        .filter_map(|l| l.split_once(" = "))
-        .filter_map(|(name, value)| Some((name.trim().to_string(), value.trim().parse().ok()?)))
-        .collect();
-    (output.status.success(), values, log)
+/// Run a copy of the bench on a stand-in and return what it printed.
+fn run(deck: &str, dac: &str, name: &str) -> (bool, HashMap<String, f64>, String) {
+    let run = bench::run(deck, dac, "linearity_bench", name);
+    (run.ok, run.values, run.log)
 }
 
 #[test]
 fn fixture_gives_back_every_code() {
-    let (ok, values, log) = run(&bench(), "half_integer");
+    let (ok, values, log) = run(&bench(), STAND_IN, "half_integer");
     assert!(ok, "{log}");
     assert_eq!(values.get("codes"), Some(&4096.0), "{log}");
     assert_eq!(values.get("code_error"), Some(&0.0), "{log}");
@@ -65,7 +55,7 @@ fn integer_thresholds_fail_the_code_check() {
         assert!(good.contains(&half), "no threshold {half}");
         bad = bad.replace(&half, &format!("(v(step) >= {k} ? 1 : 0)"));
     }
-    let (ok, values, log) = run(&bad, "integer");
+    let (ok, values, log) = run(&bad, STAND_IN, "integer");
     assert!(ok, "{log}");
     assert_eq!(values.get("code_error"), Some(&128.0), "{log}");
 }
@@ -73,7 +63,7 @@ fn integer_thresholds_fail_the_code_check() {
 #[test]
 fn a_short_sweep_prints_no_figures() {
     let short = bench().replace("dc VCODE 0 4095 1", "dc VCODE 0 4094 1");
-    let (ok, values, log) = run(&short, "short");
+    let (ok, values, log) = run(&short, STAND_IN, "short");
     assert!(!ok, "{log}");
     assert!(log.contains("linearity: the sweep gave 4095 codes, not 4096"), "{log}");
     assert!(!values.contains_key("dnl_lsb") && !values.contains_key("code_error"), "{log}");
@@ -82,12 +72,10 @@ fn a_short_sweep_prints_no_figures() {
 /// A stand-in whose output is the code in LSB of VDD/4096 plus `first` LSB
 /// from code 0x100 up and `second` LSB from 0xe00 up.
 fn stepped_stand_in(first: f64, second: f64) -> String {
-    let ports: Vec<String> = (0..12).rev().map(|b| format!("d{b}")).collect();
-    let code: Vec<String> = (0..12).map(|b| format!("{} * (v(d{b}) > v(vdd) / 2 ? 1 : 0)", 1 << b)).collect();
     format!(
-        "\n.subckt dac12 {} vrefh vrefl vout vdd vss\nBC c 0 V = {}\nBOUT vout 0 V = v(vdd) / 4096 * (v(c) + {first} * (v(c) > 255.5 ? 1 : 0) + {second} * (v(c) > 3583.5 ? 1 : 0))\n.ends dac12\n",
-        ports.join(" "),
-        code.join(" + ")
+        "\n.subckt dac12 {}\nBC c 0 V = {}\nBOUT vout 0 V = v(vdd) / 4096 * (v(c) + {first} * (v(c) > 255.5 ? 1 : 0) + {second} * (v(c) > 3583.5 ? 1 : 0))\n.ends dac12\n",
+        bench::ports(),
+        bench::code()
     )
 }
 
@@ -96,17 +84,9 @@ fn bench_finds_the_worst_step_first_and_last() {
     // the larger step first, then last; each step's DNL is its height over
     // the endpoint LSB of (4095 + first + second) / 4095
     for (name, first, second, code) in [("first", 0.6, 0.3, 256.0), ("last", 0.3, 0.6, 3584.0)] {
-        let deck = bench();
-        let (title, rest) = deck.split_once('\n').unwrap();
-        let folder: PathBuf = Path::new(env!("CARGO_TARGET_TMPDIR")).join("linearity_bench").join(name);
-        std::fs::create_dir_all(&folder).unwrap();
-        std::fs::write(folder.join("deck.sp"), format!("{title}\n.param vdd=1.8\n{}\n{rest}", stepped_stand_in(first, second))).unwrap();
-        let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().unwrap();
-        let log = String::from_utf8_lossy(&output.stdout).to_string();
-        let value = |n: &str| -> f64 {
-            let line = log.lines().find(|l| l.starts_with(&format!("{n} = "))).unwrap_or_else(|| panic!("{name}: no {n}\n{log}"));
-            line[n.len() + 3..].trim().parse().unwrap()
-        };
+        let (ok, values, log) = run(&bench(), &stepped_stand_in(first, second), name);
+        assert!(ok, "{name}\n{log}");
+        let value = |n: &str| -> f64 { *values.get(n).unwrap_or_else(|| panic!("{name}: no {n}\n{log}")) };
         let lsb = (4095.0 + 0.9) / 4095.0;
         assert_eq!(value("code_error"), 0.0, "{name}");
         assert_eq!(value("dnl_code"), code, "{name}\n{log}");

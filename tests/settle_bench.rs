@@ -1,22 +1,20 @@
+mod bench;
+
 use std::collections::HashMap;
-use std::path::{Path, PathBuf};
-use std::process::Command;
 
 /// A stand-in for dac12 whose VOUT follows the code through one resistor into
 /// the bench's 1 pF. Its target is the code in LSB of VREFH/4096 plus `extra`
 /// LSB while D[11] is high, so the MSB step is 1 + `extra` LSB. The resistor
 /// is `rise` ohm while D[11] is high and `fall` ohm while it is low.
 fn stand_in(extra: f64, rise: f64, fall: f64) -> String {
-    let ports: Vec<String> = (0..12).rev().map(|b| format!("d{b}")).collect();
-    let code: Vec<String> = (0..12).map(|b| format!("{} * (v(d{b}) > v(vdd) / 2 ? 1 : 0)", 1 << b)).collect();
     format!(
-        "\n.subckt dac12 {} vrefh vrefl vout vdd vss\n\
+        "\n.subckt dac12 {}\n\
          BC c 0 V = {}\n\
          BT target 0 V = v(vrefh) / 4096 * (v(c) + {extra} * (v(d11) > v(vdd) / 2 ? 1 : 0))\n\
          BI target vout I = (v(target) - v(vout)) / (v(d11) > v(vdd) / 2 ? {rise} : {fall})\n\
          .ends dac12\n",
-        ports.join(" "),
-        code.join(" + ")
+        bench::ports(),
+        bench::code()
     )
 }
 
@@ -26,18 +24,8 @@ fn bench() -> String {
 
 /// Run a copy of the bench on `dac` and return its exit status, figures and output.
 fn run(deck: &str, dac: &str, name: &str) -> (bool, HashMap<String, f64>, String) {
-    let folder: PathBuf = Path::new(env!("CARGO_TARGET_TMPDIR")).join("settle_bench").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    let (title, rest) = deck.split_once('\n').unwrap();
-    std::fs::write(folder.join("deck.sp"), format!("{title}\n.param vdd=1.8\n{dac}\n{rest}")).unwrap();
-    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).env("OMP_NUM_THREADS", "1").output().unwrap();
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    let values = log
-        .lines()
-        .filter_map(|l| l.split_once(" = "))
-        .filter_map(|(name, value)| Some((name.trim().to_string(), value.trim().parse().ok()?)))
-        .collect();
-    (output.status.success(), values, log)
+    let run = bench::run(deck, dac, "settle_bench", name);
+    (run.ok, run.values, run.log)
 }
 
 /// Time for a first-order step of `lsb` LSB to come within 0.5 LSB.

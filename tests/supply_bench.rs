@@ -1,20 +1,18 @@
+mod bench;
+
 use std::collections::HashMap;
-use std::path::{Path, PathBuf};
-use std::process::Command;
 
 /// A stand-in for dac12 that draws `base` uA from VREFH at every code, plus
 /// `first` uA more at code `at_first` and `second` uA more at `at_second`.
 fn stand_in(base: f64, first: (f64, usize), second: (f64, usize)) -> String {
-    let ports: Vec<String> = (0..12).rev().map(|b| format!("d{b}")).collect();
-    let code: Vec<String> = (0..12).map(|b| format!("{} * (v(d{b}) > v(vdd) / 2 ? 1 : 0)", 1 << b)).collect();
     let at = |c: usize| format!("(v(c) > {}.5 ? 1 : 0) * (v(c) < {}.5 ? 1 : 0)", c as i64 - 1, c);
     format!(
-        "\n.subckt dac12 {} vrefh vrefl vout vdd vss\n\
+        "\n.subckt dac12 {}\n\
          BC c 0 V = {}\n\
          BI vrefh 0 I = 1e-6 * ({base} + {} * {} + {} * {})\n\
          .ends dac12\n",
-        ports.join(" "),
-        code.join(" + "),
+        bench::ports(),
+        bench::code(),
         first.0,
         at(first.1),
         second.0,
@@ -27,18 +25,8 @@ fn bench() -> String {
 }
 
 fn run(deck: &str, dac: &str, name: &str) -> (bool, HashMap<String, f64>, String) {
-    let folder: PathBuf = Path::new(env!("CARGO_TARGET_TMPDIR")).join("supply_bench").join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    let (title, rest) = deck.split_once('\n').unwrap();
-    std::fs::write(folder.join("deck.sp"), format!("{title}\n.param vdd=1.8\n{dac}\n{rest}")).unwrap();
-    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).env("OMP_NUM_THREADS", "1").output().unwrap();
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    let values = log
-        .lines()
-        .filter_map(|l| l.split_once(" = "))
-        .filter_map(|(name, value)| Some((name.trim().to_string(), value.trim().parse().ok()?)))
-        .collect();
-    (output.status.success(), values, log)
+    let run = bench::run(deck, dac, "supply_bench", name);
+    (run.ok, run.values, run.log)
 }
 
 #[test]
@@ -50,13 +38,13 @@ fn largest_current_first_and_last() {
         ("at_code_0", (5.0, 0), (3.0, 0xabc), 15.0, 0),
         ("at_code_4095", (3.0, 0x123), (5.0, 4095), 15.0, 4095),
     ] {
-        let (ok, values, log) = run(&bench(), &stand_in(10.0, first, second), name);
+        let bench::Run { ok, values, log, folder } = bench::run(&bench(), &stand_in(10.0, first, second), "supply_bench", name);
         assert!(ok, "{name}\n{log}");
         assert!((values["vrefh_ua"] - worst).abs() < 1e-6, "{name}\n{log}");
         assert_eq!(values["vrefh_code"], code as f64, "{name}\n{log}");
         let leak = if first.1 == 0 { 15.0e3 } else { 10.0e3 };
         assert!((values["leak_na"] - leak).abs() < 1e-3, "{name}\n{log}");
-        let currents = std::fs::read_to_string(Path::new(env!("CARGO_TARGET_TMPDIR")).join("supply_bench").join(name).join("current.txt")).unwrap();
+        let currents = std::fs::read_to_string(folder.join("current.txt")).unwrap();
         let rows: Vec<f64> = currents.lines().map(|l| l.split_whitespace().nth(1).unwrap().parse().unwrap()).collect();
         assert_eq!(rows.len(), 4096);
         assert!((rows[code] - worst * 1e-6).abs() < 1e-12, "{name}");
