@@ -1,8 +1,9 @@
 //! Leg switch figures over switch sizes and corners, from ngspice operating points.
 
 use crate::design::{Design, Driver, Switch};
-use crate::kit::Corner;
-use crate::netlist::{self, SWITCH};
+use crate::kit::{Corner, Kit};
+use crate::layout::{self, extract::Extracted};
+use crate::netlist::{self, SWITCH, SWITCH_PORTS};
 use crate::spec::Spec;
 use crate::spice;
 use anyhow::{bail, ensure, Context, Result};
@@ -22,28 +23,57 @@ pub const LOADS_A: [f64; 2] = [1e-6, 3e-6];
 /// scales it by a factor of the device size, which the runs read back.
 pub const VTH_STEP_V: f64 = 0.005;
 
-/// Current tolerance of the runs. A leakage below minus ten times this is
-/// not rounding and fails.
+/// Current tolerance of the runs.
 pub const ABSTOL_A: f64 = 1e-15;
+
+/// Most current that may flow back into VREFH. The extracted cell returns
+/// about 0.1 pA at ff_cold in the high state through its junctions, which
+/// the schematic, with no junction areas, does not show. More than this is
+/// no leakage and fails.
+pub const BACKFLOW_A: f64 = 1e-12;
 
 const PASS_LINE: &str = "switch characterisation: pass";
 
-/// Device sizes of both transmission gates.
+/// Device sizes of both transmission gates: the VREFL gate's nfet and the
+/// VREFH gate's pfet, which conduct with the references at the rails, and
+/// the width of their two partners.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct SwitchSize {
     pub nfet_w_um: f64,
     pub pfet_w_um: f64,
+    pub partner_w_um: f64,
     pub l_um: f64,
 }
 
 impl SwitchSize {
-    pub fn new(nfet_w_um: f64, pfet_w_um: f64, l_um: f64) -> SwitchSize {
-        SwitchSize { nfet_w_um, pfet_w_um, l_um }
+    pub fn new(nfet_w_um: f64, pfet_w_um: f64, partner_w_um: f64, l_um: f64) -> SwitchSize {
+        SwitchSize { nfet_w_um, pfet_w_um, partner_w_um, l_um }
     }
 
     /// Sizes in nanometres, so that lookups need no float comparison.
-    fn key(&self) -> [i64; 3] {
-        [self.nfet_w_um, self.pfet_w_um, self.l_um].map(|um| (um * 1000.0).round() as i64)
+    fn key(&self) -> [i64; 4] {
+        [self.nfet_w_um, self.pfet_w_um, self.partner_w_um, self.l_um].map(|um| (um * 1000.0).round() as i64)
+    }
+
+    pub fn switch(&self) -> Switch {
+        Switch {
+            vrefh_pfet_w_um: self.pfet_w_um,
+            vrefh_nfet_w_um: self.partner_w_um,
+            vrefl_nfet_w_um: self.nfet_w_um,
+            vrefl_pfet_w_um: self.partner_w_um,
+            l_um: self.l_um,
+        }
+    }
+
+    /// The size of a design's switch, whose two partners must be equal.
+    pub fn of(switch: &Switch) -> Result<SwitchSize> {
+        ensure!(
+            (switch.vrefh_nfet_w_um - switch.vrefl_pfet_w_um).abs() < 1e-9,
+            "the switch's partners differ ({} and {} um), and the table holds equal ones",
+            switch.vrefh_nfet_w_um,
+            switch.vrefl_pfet_w_um
+        );
+        Ok(SwitchSize::new(switch.vrefl_nfet_w_um, switch.vrefh_pfet_w_um, switch.vrefh_nfet_w_um, switch.l_um))
     }
 }
 
@@ -51,9 +81,10 @@ impl fmt::Display for SwitchSize {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         write!(
             f,
-            "{}/{}/{} um",
+            "{}/{}/{}/{} um",
             netlist::number(self.nfet_w_um),
             netlist::number(self.pfet_w_um),
+            netlist::number(self.partner_w_um),
             netlist::number(self.l_um)
         )
     }
@@ -72,6 +103,8 @@ impl fmt::Display for SwitchSize {
 pub struct Figures {
     pub r_high_ohm: f64,
     pub r_low_ohm: f64,
+    /// The high state with VREFH at the table's floor instead of VDD.
+    pub r_high_floor_ohm: f64,
     pub leak_high_a: f64,
     pub leak_low_a: f64,
     pub dr_high_dvth_n: f64,
@@ -81,10 +114,11 @@ pub struct Figures {
 }
 
 impl Figures {
-    fn named(&self) -> [(&'static str, f64); 8] {
+    fn named(&self) -> [(&'static str, f64); 9] {
         [
             ("r_high_ohm", self.r_high_ohm),
             ("r_low_ohm", self.r_low_ohm),
+            ("r_high_floor_ohm", self.r_high_floor_ohm),
             ("leak_high_a", self.leak_high_a),
             ("leak_low_a", self.leak_low_a),
             ("dr_high_dvth_n", self.dr_high_dvth_n),
@@ -98,11 +132,11 @@ impl Figures {
         for (name, value) in self.named() {
             ensure!(value.is_finite(), "{name} = {value} is not finite");
         }
-        for (name, value) in [("r_high_ohm", self.r_high_ohm), ("r_low_ohm", self.r_low_ohm)] {
+        for (name, value) in [("r_high_ohm", self.r_high_ohm), ("r_low_ohm", self.r_low_ohm), ("r_high_floor_ohm", self.r_high_floor_ohm)] {
             ensure!(value > 0.0, "{name} = {value} is not positive");
         }
         for (name, value) in [("leak_high_a", self.leak_high_a), ("leak_low_a", self.leak_low_a)] {
-            ensure!(value >= -10.0 * ABSTOL_A, "{name} = {value} flows into VREFH");
+            ensure!(value >= -BACKFLOW_A, "{name} = {value} flows into VREFH");
         }
         Ok(())
     }
@@ -114,17 +148,24 @@ impl Figures {
 pub struct Grid {
     pub nfet_w_um: Vec<f64>,
     pub pfet_w_um: Vec<f64>,
+    pub partner_w_um: Vec<f64>,
     pub l_um: Vec<f64>,
+    pub vrefh_floor_v: f64,
     pub cell: Design,
 }
 
 impl Grid {
     pub fn sizes(&self) -> Vec<SwitchSize> {
-        product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um)
+        product(&self.nfet_w_um, &self.pfet_w_um, &self.partner_w_um, &self.l_um)
     }
 
     pub fn check(&self) -> Result<()> {
-        for (name, axis) in [("nfet_w_um", &self.nfet_w_um), ("pfet_w_um", &self.pfet_w_um), ("l_um", &self.l_um)] {
+        for (name, axis) in [
+            ("nfet_w_um", &self.nfet_w_um),
+            ("pfet_w_um", &self.pfet_w_um),
+            ("partner_w_um", &self.partner_w_um),
+            ("l_um", &self.l_um),
+        ] {
             ensure!(!axis.is_empty(), "the grid has no {name}");
             let mut seen = HashSet::new();
             for &value in axis.iter() {
@@ -138,13 +179,15 @@ impl Grid {
     }
 }
 
-/// Every size, by length, then nfet width, then pfet width.
-pub fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], l_um: &[f64]) -> Vec<SwitchSize> {
+/// Every size, by length, then partner width, then nfet width, then pfet width.
+pub fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], partner_w_um: &[f64], l_um: &[f64]) -> Vec<SwitchSize> {
     let mut sizes = Vec::new();
     for &l in l_um {
-        for &n in nfet_w_um {
-            for &p in pfet_w_um {
-                sizes.push(SwitchSize::new(n, p, l));
+        for &partner in partner_w_um {
+            for &n in nfet_w_um {
+                for &p in pfet_w_um {
+                    sizes.push(SwitchSize::new(n, p, partner, l));
+                }
             }
         }
     }
@@ -152,9 +195,9 @@ pub fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], l_um: &[f64]) -> Vec<Switch
 }
 
 /// The cell with its switch at `size`.
-fn with_size(cell: &Design, size: SwitchSize) -> Design {
+pub fn with_size(cell: &Design, size: SwitchSize) -> Design {
     let mut design = cell.clone();
-    design.switch = Switch { nfet_w_um: size.nfet_w_um, pfet_w_um: size.pfet_w_um, l_um: size.l_um };
+    design.switch = size.switch();
     design
 }
 
@@ -171,12 +214,15 @@ pub struct Table {
     /// Specification whose corners were run.
     pub spec: String,
     pub corners: Vec<String>,
+    /// VREFH of the r_high_floor_ohm figures.
+    pub vrefh_floor_v: f64,
     pub nfet_w_um: Vec<f64>,
     pub pfet_w_um: Vec<f64>,
+    pub partner_w_um: Vec<f64>,
     pub l_um: Vec<f64>,
     pub driver: Driver,
     pub entries: Vec<Entry>,
-    index: HashMap<(String, [i64; 3]), usize>,
+    index: HashMap<(String, [i64; 4]), usize>,
 }
 
 // file layout
@@ -188,6 +234,7 @@ struct File {
     corners: Vec<String>,
     load_a: Vec<f64>,
     vth_step_v: f64,
+    vrefh_floor_v: f64,
     grid: FileGrid,
     driver: Driver,
     #[serde(default)]
@@ -199,6 +246,7 @@ struct File {
 struct FileGrid {
     nfet_w_um: Vec<f64>,
     pfet_w_um: Vec<f64>,
+    partner_w_um: Vec<f64>,
     l_um: Vec<f64>,
 }
 
@@ -208,9 +256,11 @@ struct FileEntry {
     corner: String,
     nfet_w_um: f64,
     pfet_w_um: f64,
+    partner_w_um: f64,
     l_um: f64,
     r_high_ohm: f64,
     r_low_ohm: f64,
+    r_high_floor_ohm: f64,
     leak_high_a: f64,
     leak_low_a: f64,
     dr_high_dvth_n: f64,
@@ -228,18 +278,34 @@ impl Table {
     pub fn new(
         spec: &str,
         corners: Vec<String>,
-        axes: [Vec<f64>; 3],
+        vrefh_floor_v: f64,
+        axes: [Vec<f64>; 4],
         driver: Driver,
         entries: Vec<Entry>,
     ) -> Result<Table> {
-        let [nfet_w_um, pfet_w_um, l_um] = axes;
+        let [nfet_w_um, pfet_w_um, partner_w_um, l_um] = axes;
         ensure!(!corners.is_empty(), "the table names no corner");
+        ensure!(
+            vrefh_floor_v.is_finite() && vrefh_floor_v > 0.0,
+            "vrefh_floor_v = {vrefh_floor_v} is not a positive voltage"
+        );
         ensure!(
             corners.iter().collect::<HashSet<_>>().len() == corners.len(),
             "the table names a corner twice"
         );
-        let mut table = Table { spec: spec.to_string(), corners, nfet_w_um, pfet_w_um, l_um, driver, entries, index: HashMap::new() };
-        let grid: HashSet<[i64; 3]> = table.sizes().iter().map(SwitchSize::key).collect();
+        let mut table = Table {
+            spec: spec.to_string(),
+            corners,
+            vrefh_floor_v,
+            nfet_w_um,
+            pfet_w_um,
+            partner_w_um,
+            l_um,
+            driver,
+            entries,
+            index: HashMap::new(),
+        };
+        let grid: HashSet<[i64; 4]> = table.sizes().iter().map(SwitchSize::key).collect();
         ensure!(!grid.is_empty(), "the table's grid is empty");
 
         for (number, entry) in table.entries.iter().enumerate() {
@@ -264,7 +330,7 @@ impl Table {
     }
 
     pub fn sizes(&self) -> Vec<SwitchSize> {
-        product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um)
+        product(&self.nfet_w_um, &self.pfet_w_um, &self.partner_w_um, &self.l_um)
     }
 
     pub fn lookup(&self, corner: &str, size: SwitchSize) -> Result<&Figures> {
@@ -281,12 +347,13 @@ impl Table {
         let mut s = String::new();
         let quoted: Vec<String> = self.corners.iter().map(|c| format!("\"{c}\"")).collect();
         let _ = writeln!(s, "# Leg switch figures, written by {GENERATOR} from {}.", self.spec);
-        let _ = writeln!(s, "# ngspice operating points of the schematic leg_switch at every corner and size.");
+        let _ = writeln!(s, "# ngspice operating points of the leg_switch as tiled and extracted by Magic, at every corner and size.");
         let _ = writeln!(s, "generator = \"{GENERATOR}\"");
         let _ = writeln!(s, "spec = \"{}\"", self.spec);
         let _ = writeln!(s, "corners = [{}]", quoted.join(", "));
         let _ = writeln!(s, "load_a = [{}]", LOADS_A.map(|a| format!("{a:e}")).join(", "));
         let _ = writeln!(s, "vth_step_v = {VTH_STEP_V:?}");
+        let _ = writeln!(s, "vrefh_floor_v = {:?}", self.vrefh_floor_v);
         // one entry a line
         let _ = writeln!(s, "\nentry = [");
         for entry in &self.entries {
@@ -295,6 +362,7 @@ impl Table {
                 format!("corner = \"{}\"", entry.corner),
                 format!("nfet_w_um = {:?}", size.nfet_w_um),
                 format!("pfet_w_um = {:?}", size.pfet_w_um),
+                format!("partner_w_um = {:?}", size.partner_w_um),
                 format!("l_um = {:?}", size.l_um),
             ];
             fields.extend(entry.figures.named().iter().map(|(name, value)| format!("{name} = {value:e}")));
@@ -304,6 +372,7 @@ impl Table {
         let _ = writeln!(s, "\n[grid]");
         let _ = writeln!(s, "nfet_w_um = [{}]", list(&self.nfet_w_um));
         let _ = writeln!(s, "pfet_w_um = [{}]", list(&self.pfet_w_um));
+        let _ = writeln!(s, "partner_w_um = [{}]", list(&self.partner_w_um));
         let _ = writeln!(s, "l_um = [{}]", list(&self.l_um));
         let _ = writeln!(s, "\n[driver]");
         let _ = writeln!(s, "nfet_w_um = {:?}", self.driver.nfet_w_um);
@@ -338,10 +407,11 @@ impl Table {
             .into_iter()
             .map(|e| Entry {
                 corner: e.corner,
-                size: SwitchSize::new(e.nfet_w_um, e.pfet_w_um, e.l_um),
+                size: SwitchSize::new(e.nfet_w_um, e.pfet_w_um, e.partner_w_um, e.l_um),
                 figures: Figures {
                     r_high_ohm: e.r_high_ohm,
                     r_low_ohm: e.r_low_ohm,
+                    r_high_floor_ohm: e.r_high_floor_ohm,
                     leak_high_a: e.leak_high_a,
                     leak_low_a: e.leak_low_a,
                     dr_high_dvth_n: e.dr_high_dvth_n,
@@ -352,7 +422,14 @@ impl Table {
             })
             .collect();
         let grid = file.grid;
-        Table::new(&file.spec, file.corners, [grid.nfet_w_um, grid.pfet_w_um, grid.l_um], file.driver, entries)
+        Table::new(
+            &file.spec,
+            file.corners,
+            file.vrefh_floor_v,
+            [grid.nfet_w_um, grid.pfet_w_um, grid.partner_w_um, grid.l_um],
+            file.driver,
+            entries,
+        )
     }
 
     pub fn read(path: &Path) -> Result<Table> {
@@ -361,9 +438,10 @@ impl Table {
     }
 }
 
-/// Characterise every grid size at every corner of `spec`, with each
-/// ngspice run in its own folder under `folder`. `source` names the
-/// specification in the table.
+/// Characterise every grid size at every corner of `spec`. Each size is
+/// tiled and extracted by Magic in its own folder under `folder`/cells, and
+/// each ngspice run has its own folder. `source` names the specification in
+/// the table.
 pub fn characterise(spec: &Spec, source: &str, grid: &Grid, threads: usize, folder: &Path) -> Result<Table> {
     ensure!(threads >= 1, "at least one thread is needed");
     grid.check()?;
@@ -375,32 +453,54 @@ pub fn characterise(spec: &Spec, source: &str, grid: &Grid, threads: usize, fold
     );
 
     let sizes = grid.sizes();
+    let cells = spread(&sizes.iter().enumerate().collect::<Vec<_>>(), threads, |&(index, size)| {
+        extract(&grid.cell, *size, &folder.join("cells").join(format!("{index:03}")))
+    })?;
+    let sized: Vec<(SwitchSize, Extracted)> = sizes.iter().copied().zip(cells).collect();
+
     let mut jobs = Vec::new();
     for corner in &spec.corners {
-        for (index, chunk) in sizes.chunks(SIZES_PER_RUN).enumerate() {
+        for (index, chunk) in sized.chunks(SIZES_PER_RUN).enumerate() {
             jobs.push((corner, index, chunk));
         }
     }
     let results = spread(&jobs, threads, |&(corner, index, chunk)| {
         let run = folder.join(format!("{}_{index:03}", corner.name));
-        run_sizes(spec, corner, &grid.cell, chunk, &run)
+        run_sizes(spec, corner, grid.vrefh_floor_v, chunk, &run)
     })?;
 
     let mut entries = Vec::new();
     for ((corner, _, chunk), figures) in jobs.iter().zip(results) {
-        for (size, figures) in chunk.iter().zip(figures) {
+        for ((size, _), figures) in chunk.iter().zip(figures) {
             entries.push(Entry { corner: corner.name.clone(), size: *size, figures });
         }
     }
     let corners = spec.corners.iter().map(|c| c.name.clone()).collect();
-    let axes = [grid.nfet_w_um.clone(), grid.pfet_w_um.clone(), grid.l_um.clone()];
-    Table::new(source, corners, axes, grid.cell.driver.clone(), entries)
+    let axes = [grid.nfet_w_um.clone(), grid.pfet_w_um.clone(), grid.partner_w_um.clone(), grid.l_um.clone()];
+    Table::new(source, corners, grid.vrefh_floor_v, axes, grid.cell.driver.clone(), entries)
+}
+
+/// The leg switch of `cell` at `size`, tiled and extracted in `folder`.
+pub fn extract(cell: &Design, size: SwitchSize, folder: &Path) -> Result<Extracted> {
+    let design = with_size(cell, size);
+    design.check().with_context(|| format!("switch size {size}"))?;
+    let kit = design.kit()?;
+    let drawn = layout::switch::build(SWITCH, &design);
+    let text = layout::extract::rc(&kit, &drawn, folder).with_context(|| format!("extracting {size}"))?;
+    let extracted = Extracted::parse(&text, &[kit.nfet(), kit.pfet()]).with_context(|| format!("extracted {size} in {}", folder.display()))?;
+    ensure!(
+        extracted.name == SWITCH,
+        "the extracted cell in {} is {}, not {SWITCH}",
+        folder.display(),
+        extracted.name
+    );
+    Ok(extracted)
 }
 
 /// Sizes in one ngspice run. Every kit MOS costs ngspice about 1 MB and the
-/// set-up time grows faster than the device count, so a run holds 288
-/// devices, about 320 MB.
-pub const SIZES_PER_RUN: usize = 6;
+/// set-up time grows faster than the device count, so a run of extracted
+/// cells, each finger its own device, holds two sizes.
+pub const SIZES_PER_RUN: usize = 2;
 
 /// Run `work` on every job over `threads` threads, results in job order.
 /// No new job starts after one has failed, and the first failure is returned.
@@ -448,33 +548,21 @@ const POINTS: [(&str, &str, f64); 5] =
 /// Figures printed after each operating point.
 fn printed(point: &str) -> Vec<String> {
     match point {
-        "o" => ["rh", "rl", "lh", "ll"].map(String::from).to_vec(),
+        "o" => ["rh", "rl", "lh", "ll", "rhf"].map(String::from).to_vec(),
         _ => ["rh", "rl", "vhn", "vhp", "vln", "vlp"].iter().map(|f| format!("{f}{point}")).collect(),
     }
 }
 
-fn renamed_switch(design: &Design, name: &str) -> Result<String> {
-    let text = netlist::switch(design, GENERATOR)?;
-    let head = format!(".subckt {SWITCH} ");
-    let tail = format!(".ends {SWITCH}");
-    ensure!(
-        text.matches(&head).count() == 1 && text.matches(&tail).count() == 1,
-        "the {SWITCH} netlist does not hold exactly one .subckt and .ends line"
-    );
-    Ok(text.replace(&head, &format!(".subckt {name} ")).replace(&tail, &format!(".ends {name}")))
-}
-
-/// Deck of several sizes at one corner. Each size has the switch bench's four
-/// loaded legs and two unloaded legs for the VREFH leakage.
-pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) -> Result<String> {
-    let kit = cell.kit()?;
+/// Deck of several extracted sizes at one corner. Each size has the switch
+/// bench's four loaded legs and two unloaded legs for the VREFH leakage.
+pub fn deck(header: &str, corner: &Corner, sizes: &[(SwitchSize, Extracted)], vrefh_floor_v: f64, kit: Kit) -> Result<String> {
     let [low_load, high_load] = LOADS_A.map(|a| format!("{a:e}"));
     let span = format!("({high_load} - {low_load})");
 
     let mut s = String::new();
-    let names: Vec<String> = sizes.iter().map(|size| size.to_string()).collect();
+    let names: Vec<String> = sizes.iter().map(|(size, _)| size.to_string()).collect();
     writeln!(s, "delrung leg switch at {}: {}", corner.name, names.join(", "))?;
-    writeln!(s, "* written by {GENERATOR}")?;
+    writeln!(s, "* written by {GENERATOR}, on the cells as extracted by Magic")?;
     s.push_str(header);
     // The default gmin across every junction would swamp the leakage at cold
     // corners, and the default tolerances leave resistances 0.03 % off, which
@@ -488,42 +576,47 @@ pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) 
     writeln!(s, "VLOW dlow 0 0")?;
 
     let mut nominal = String::new();
+    let mut floor = String::new();
     let mut moved = String::new();
-    for (k, size) in sizes.iter().enumerate() {
+    for (k, (size, cell)) in sizes.iter().enumerate() {
         let name = format!("{SWITCH}_{k}");
-        writeln!(s, "\n* size {k}: {size}")?;
-        s.push_str(&renamed_switch(&with_size(cell, *size), &name)?);
-        writeln!(s, "XH1_{k} dhigh vrefh vrefl h1_{k} vdd 0 {name}")?;
-        writeln!(s, "XH3_{k} dhigh vrefh vrefl h3_{k} vdd 0 {name}")?;
+        writeln!(s, "\n* size {k}: {size}, {} resistors", cell.resistors)?;
+        s.push_str(&cell.subckt(&name, &SWITCH_PORTS)?);
+        let pins = |d: &str, vrefh: &str, out: &str| -> Result<String> {
+            cell.pins(&[("D", d), ("VREFH", vrefh), ("VREFL", "vrefl"), ("OUT", out), ("VDD", "vdd"), ("VSS", "0")])
+        };
+        writeln!(s, "XH1_{k} {} {name}", pins("dhigh", "vrefh", &format!("h1_{k}"))?)?;
+        writeln!(s, "XH3_{k} {} {name}", pins("dhigh", "vrefh", &format!("h3_{k}"))?)?;
         writeln!(s, "IH1_{k} h1_{k} 0 {low_load}")?;
         writeln!(s, "IH3_{k} h3_{k} 0 {high_load}")?;
-        writeln!(s, "XL1_{k} dlow vrefh vrefl l1_{k} vdd 0 {name}")?;
-        writeln!(s, "XL3_{k} dlow vrefh vrefl l3_{k} vdd 0 {name}")?;
+        writeln!(s, "XL1_{k} {} {name}", pins("dlow", "vrefh", &format!("l1_{k}"))?)?;
+        writeln!(s, "XL3_{k} {} {name}", pins("dlow", "vrefh", &format!("l3_{k}"))?)?;
         writeln!(s, "IL1_{k} 0 l1_{k} {low_load}")?;
         writeln!(s, "IL3_{k} 0 l3_{k} {high_load}")?;
         writeln!(s, "VSH_{k} vrefh sh_{k} 0")?;
-        writeln!(s, "XSH_{k} dhigh sh_{k} vrefl oh_{k} vdd 0 {name}")?;
+        writeln!(s, "XSH_{k} {} {name}", pins("dhigh", &format!("sh_{k}"), &format!("oh_{k}"))?)?;
         writeln!(s, "VSL_{k} vrefh sl_{k} 0")?;
-        writeln!(s, "XSL_{k} dlow sl_{k} vrefl ol_{k} vdd 0 {name}")?;
+        writeln!(s, "XSL_{k} {} {name}", pins("dlow", &format!("sl_{k}"), &format!("ol_{k}"))?)?;
 
         writeln!(nominal, "let k{k}_rh = (v(h1_{k}) - v(h3_{k})) / {span}")?;
         writeln!(nominal, "let k{k}_rl = (v(l3_{k}) - v(l1_{k})) / {span}")?;
         writeln!(nominal, "let k{k}_lh = i(VSH_{k})")?;
         writeln!(nominal, "let k{k}_ll = i(VSL_{k})")?;
         writeln!(nominal, "print k{k}_rh k{k}_rl k{k}_lh k{k}_ll")?;
+        writeln!(floor, "let k{k}_rhf = (v(h1_{k}) - v(h3_{k})) / {span}")?;
+        writeln!(floor, "print k{k}_rhf")?;
 
-        // the conducting gate's devices: MN3 and MP3 when high, MN4 and MP4 when low
+        // one finger of each gate's devices stands for the device, every finger
+        // being within 5 nm of the others
         writeln!(moved, "let k{k}_rh%P = (v(h1_{k}) - v(h3_{k})) / {span}")?;
         writeln!(moved, "let k{k}_rl%P = (v(l3_{k}) - v(l1_{k})) / {span}")?;
-        // the first finger group's shift stands for the device's, all fingers being within 5 nm
-        let first = |device: &str, width: f64| netlist::finger_device(device, netlist::finger_groups(width).len(), 0);
-        let (n, p) = (size.nfet_w_um, size.pfet_w_um);
-        for (figure, instance, device, model) in [
-            ("vhn", "xh1", first("xmn3", n), kit.nfet()),
-            ("vhp", "xh1", first("xmp3", p), kit.pfet()),
-            ("vln", "xl1", first("xmn4", n), kit.nfet()),
-            ("vlp", "xl1", first("xmp4", p), kit.pfet()),
+        for (figure, instance, model, net) in [
+            ("vhn", "xh1", kit.nfet(), "VREFH"),
+            ("vhp", "xh1", kit.pfet(), "VREFH"),
+            ("vln", "xl1", kit.nfet(), "VREFL"),
+            ("vlp", "xl1", kit.pfet(), "VREFL"),
         ] {
+            let device = cell.device_on(model, net)?.name.to_lowercase();
             writeln!(moved, "let k{k}_{figure}%P = @m.{instance}_{k}.{device}.m{model}[delvto]")?;
         }
         writeln!(moved, "print k{k}_rh%P k{k}_rl%P k{k}_vhn%P k{k}_vhp%P k{k}_vln%P k{k}_vlp%P")?;
@@ -541,7 +634,13 @@ pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) 
         }
         writeln!(s, "op")?;
         match point {
-            "o" => s.push_str(&nominal),
+            "o" => {
+                s.push_str(&nominal);
+                writeln!(s, "alter VREFH dc = {vrefh_floor_v:?}")?;
+                writeln!(s, "op")?;
+                s.push_str(&floor);
+                writeln!(s, "alter VREFH dc = {:?}", corner.vdd)?;
+            }
             _ => s.push_str(&moved.replace("%P", point)),
         }
     }
@@ -605,6 +704,7 @@ pub fn figures(values: &HashMap<String, f64>) -> Result<Figures> {
     let figures = Figures {
         r_high_ohm: get("rh")?,
         r_low_ohm: get("rl")?,
+        r_high_floor_ohm: get("rhf")?,
         leak_high_a: get("lh")?,
         leak_low_a: get("ll")?,
         dr_high_dvth_n: sensitivity("h", "n")?,
@@ -616,14 +716,14 @@ pub fn figures(values: &HashMap<String, f64>) -> Result<Figures> {
     Ok(figures)
 }
 
-fn run_sizes(spec: &Spec, corner: &Corner, cell: &Design, sizes: &[SwitchSize], folder: &Path) -> Result<Vec<Figures>> {
+fn run_sizes(spec: &Spec, corner: &Corner, vrefh_floor_v: f64, sizes: &[(SwitchSize, Extracted)], folder: &Path) -> Result<Vec<Figures>> {
     let header = spec.kit.spice_header(corner)?;
-    let text = deck(&header, corner, cell, sizes)?;
+    let text = deck(&header, corner, sizes, vrefh_floor_v, spec.kit)?;
     let place = || format!("leg switch at {} in {}", corner.name, folder.display());
     let output = spice::run(&text, folder, PASS_LINE).with_context(place)?;
     let values = parse_output(&output, sizes.len()).with_context(place)?;
     let mut rows = Vec::new();
-    for (size, values) in sizes.iter().zip(values) {
+    for ((size, _), values) in sizes.iter().zip(values) {
         rows.push(figures(&values).with_context(|| format!("{size} at {} in {}", corner.name, folder.display()))?);
     }
     Ok(rows)

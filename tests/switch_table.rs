@@ -25,8 +25,15 @@ fn design_point_switch_reproduces() {
     let input = Input::load(Path::new("design/sizing.toml")).unwrap();
     let spec = Spec::load(&input.spec).unwrap();
     let design = Design::load(Path::new("design/dac12.toml")).unwrap();
-    let size = SwitchSize { nfet_w_um: design.switch.nfet_w_um, pfet_w_um: design.switch.pfet_w_um, l_um: design.switch.l_um };
-    let grid = Grid { nfet_w_um: vec![size.nfet_w_um], pfet_w_um: vec![size.pfet_w_um], l_um: vec![size.l_um], cell: sizing::switch_cell(&spec, &input.driver) };
+    let size = SwitchSize::of(&design.switch).unwrap();
+    let grid = Grid {
+        nfet_w_um: vec![size.nfet_w_um],
+        pfet_w_um: vec![size.pfet_w_um],
+        partner_w_um: vec![size.partner_w_um],
+        l_um: vec![size.l_um],
+        vrefh_floor_v: input.switch.vrefh_floor_v,
+        cell: sizing::switch_cell(&spec, &input.driver),
+    };
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("switch_table_check");
     let fresh = switches::characterise(&spec, "signoff/dac12.limits.toml", &grid, 4, &folder).unwrap();
     let table = Table::read(Path::new(TABLE)).unwrap();
@@ -36,6 +43,7 @@ fn design_point_switch_reproduces() {
         let pairs = [
             ("r_high_ohm", a.r_high_ohm, b.r_high_ohm, 1e-3),
             ("r_low_ohm", a.r_low_ohm, b.r_low_ohm, 1e-3),
+            ("r_high_floor_ohm", a.r_high_floor_ohm, b.r_high_floor_ohm, 1e-3),
             // leakage to the runs' abstol, 1e-15 A
             ("leak_high_a", a.leak_high_a, b.leak_high_a, 1e-15),
             ("leak_low_a", a.leak_low_a, b.leak_low_a, 1e-15),

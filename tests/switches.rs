@@ -2,11 +2,10 @@ use delrung::layout::geom::from_um;
 use delrung::layout::switch::split;
 use delrung::design::Design;
 use delrung::kit::Kit;
-use delrung::netlist;
 use delrung::spec::Spec;
 use delrung::spice;
 use delrung::switches::{
-    characterise, figures, parse_output, slope, Entry, Figures, Grid, SwitchSize, Table, ABSTOL_A, VTH_STEP_V,
+    characterise, figures, parse_output, slope, Entry, Figures, Grid, SwitchSize, Table, ABSTOL_A, BACKFLOW_A, VTH_STEP_V,
 };
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
@@ -17,8 +16,9 @@ static NGSPICE: Mutex<()> = Mutex::new(());
 static TABLE: OnceLock<Table> = OnceLock::new();
 
 const CORNERS: [&str; 3] = ["tt", "ss_cold", "ff_hot"];
-const DESIGN_POINT: SwitchSize = SwitchSize { nfet_w_um: 4.0, pfet_w_um: 17.5, l_um: 0.18 };
-const HALF: SwitchSize = SwitchSize { nfet_w_um: 2.0, pfet_w_um: 8.75, l_um: 0.18 };
+const DESIGN_POINT: SwitchSize = SwitchSize { nfet_w_um: 4.0, pfet_w_um: 17.5, partner_w_um: 0.42, l_um: 0.18 };
+const HALF: SwitchSize = SwitchSize { nfet_w_um: 2.0, pfet_w_um: 8.75, partner_w_um: 0.42, l_um: 0.18 };
+const FLOOR_V: f64 = 1.5;
 
 fn folder(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("switches").join(name)
@@ -39,7 +39,14 @@ fn cell() -> Design {
 fn table() -> &'static Table {
     TABLE.get_or_init(|| {
         let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
-        let grid = Grid { nfet_w_um: vec![2.0, 4.0], pfet_w_um: vec![8.75, 17.5], l_um: vec![0.18], cell: cell() };
+        let grid = Grid {
+            nfet_w_um: vec![2.0, 4.0],
+            pfet_w_um: vec![8.75, 17.5],
+            partner_w_um: vec![0.42],
+            l_um: vec![0.18],
+            vrefh_floor_v: FLOOR_V,
+            cell: cell(),
+        };
         let table = characterise(&spec(), "signoff/dac12.limits.toml", &grid, 2, &folder("table")).unwrap_or_else(|e| panic!("{e:#}"));
         for entry in &table.entries {
             println!("{} {}: {:?}", entry.corner, entry.size, entry.figures);
@@ -76,11 +83,10 @@ fn table_matches_the_switch_bench() {
     let table = table();
     let bench = std::fs::read_to_string("benches/switch.sp").unwrap();
     let (title, rest) = bench.split_once('\n').unwrap();
-    let mut design = cell();
-    design.switch.nfet_w_um = DESIGN_POINT.nfet_w_um;
-    design.switch.pfet_w_um = DESIGN_POINT.pfet_w_um;
-    design.switch.l_um = DESIGN_POINT.l_um;
-    let cell_text = netlist::switch(&design, "design/dac12.toml").unwrap();
+    // the cell as the characterisation extracted it, under its own name
+    let index = table.sizes().iter().position(|s| *s == DESIGN_POINT).unwrap();
+    let extracted = folder("table").join("cells").join(format!("{index:03}")).join("leg_switch.rc.spice");
+    let cell_text = std::fs::read_to_string(&extracted).unwrap_or_else(|e| panic!("{}: {e}", extracted.display()));
 
     for corner in ["tt", "ss_cold"] {
         let deck = format!("{title}\n{}{cell_text}{rest}", header(corner));
@@ -106,42 +112,50 @@ fn leakage_matches_the_off_devices() {
     let kit = Kit::Sky130;
     let mut deck = format!("off devices at ff_hot\n{}", header("ff_hot"));
     deck.push_str(&format!(".option gmin=1e-15 reltol=1e-7 vntol=1e-10 abstol={ABSTOL_A:e}\n"));
-    // one device per drawn finger, as the leg switch is netlisted
+    // one device per drawn finger, as the leg switch is extracted. In the
+    // high state the off VREFL gate (its nfet and the partner pfet) leaks,
+    // in the low state the off VREFH gate (its pfet and the partner nfet).
+    let gates = |size: &SwitchSize| [("high", size.nfet_w_um, size.partner_w_um), ("low", size.partner_w_um, size.pfet_w_um)];
     for (k, size) in [DESIGN_POINT, HALF].iter().enumerate() {
         let l = size.l_um;
-        deck.push_str(&format!("VN{k} dn{k} 0 {{vdd}}\nVP{k} sp{k} 0 {{vdd}}\nVW{k} w{k} 0 {{vdd}}\n"));
-        for (f, finger) in split(from_um(size.nfet_w_um)).iter().enumerate() {
-            deck.push_str(&format!("XN{k}_{f} dn{k} 0 0 0 {} w={} l={l}\n", kit.nfet(), *finger as f64 / 1000.0));
-        }
-        for (f, finger) in split(from_um(size.pfet_w_um)).iter().enumerate() {
-            deck.push_str(&format!("XP{k}_{f} 0 w{k} sp{k} w{k} {} w={} l={l}\n", kit.pfet(), *finger as f64 / 1000.0));
+        for (state, n, p) in gates(size) {
+            let tag = format!("{k}{state}");
+            deck.push_str(&format!("VN{tag} dn{tag} 0 {{vdd}}\nVP{tag} sp{tag} 0 {{vdd}}\nVW{tag} w{tag} 0 {{vdd}}\n"));
+            for (f, finger) in split(from_um(n)).iter().enumerate() {
+                deck.push_str(&format!("XN{tag}_{f} dn{tag} 0 0 0 {} w={} l={l}\n", kit.nfet(), *finger as f64 / 1000.0));
+            }
+            for (f, finger) in split(from_um(p)).iter().enumerate() {
+                deck.push_str(&format!("XP{tag}_{f} 0 w{tag} sp{tag} w{tag} {} w={} l={l}\n", kit.pfet(), *finger as f64 / 1000.0));
+            }
         }
     }
     deck.push_str(".control\nset numdgt = 10\nop\n");
     for k in 0..2 {
-        deck.push_str(&format!("let leak_{k} = -i(VN{k}) - i(VP{k})\nprint leak_{k}\n"));
+        for state in ["high", "low"] {
+            deck.push_str(&format!("let leak_{k}{state} = -i(VN{k}{state}) - i(VP{k}{state})\nprint leak_{k}{state}\n"));
+        }
     }
     deck.push_str("echo \"off devices: done\"\n.endc\n.end\n");
     let values = printed(&run_deck(&deck, "off_devices", "off devices: done"));
 
     for (k, size) in [DESIGN_POINT, HALF].iter().enumerate() {
-        let sum = values[&format!("leak_{k}")];
         let figures = table.lookup("ff_hot", *size).unwrap();
         for (state, leak) in [("high", figures.leak_high_a), ("low", figures.leak_low_a)] {
+            let sum = values[&format!("leak_{k}{state}")];
             println!("{size} {state}: leg {leak:.4e} A, off devices {sum:.4e} A");
             assert!(sum > 1e-10, "the off devices leak only {sum:e} A at ff_hot");
             assert!((leak / sum - 1.0).abs() < 0.2, "{size} {state}: leg {leak:e} A against {sum:e} A");
         }
     }
 
-    // the kit's devices leak nearly the same whatever their width, so the leg
-    // leaks in proportion to its fingers (six against four here), not its width
+    // the kit's devices leak nearly the same whatever their width, so the
+    // low state, whose off gate is the pfet's fingers, leaks in proportion to
+    // their count (six against three with the partner), not to the width
     let (full, half) = (table.lookup("ff_hot", DESIGN_POINT).unwrap(), table.lookup("ff_hot", HALF).unwrap());
-    let fingers = values["leak_0"] / values["leak_1"];
-    for (state, ratio) in [("high", full.leak_high_a / half.leak_high_a), ("low", full.leak_low_a / half.leak_low_a)] {
-        println!("{state} state: {DESIGN_POINT} leaks {ratio:.3} times {HALF}, the off devices {fingers:.3} times");
-        assert!(ratio > 1.3 && (ratio / fingers - 1.0).abs() < 0.1, "{state}: ratio {ratio}, devices {fingers}");
-    }
+    let fingers = values["leak_0low"] / values["leak_1low"];
+    let ratio = full.leak_low_a / half.leak_low_a;
+    println!("low state: {DESIGN_POINT} leaks {ratio:.3} times {HALF}, the off devices {fingers:.3} times");
+    assert!(ratio > 1.3 && (ratio / fingers - 1.0).abs() < 0.1, "ratio {ratio}, devices {fingers}");
 }
 
 /// The kit's MOS subcircuit under another name, with its threshold moved by
@@ -175,6 +189,7 @@ fn sensitivity_matches_an_explicit_threshold_shift() {
     let table = table();
     let kit = Kit::Sky130;
     let (n, p, l) = (DESIGN_POINT.nfet_w_um, DESIGN_POINT.pfet_w_um, DESIGN_POINT.l_um);
+    let partner = DESIGN_POINT.partner_w_um;
     let step = 0.004;
     let mut deck = format!("explicit threshold shift at tt\n{}", header("tt"));
     deck.push_str(&format!(".option gmin=1e-15 reltol=1e-7 vntol=1e-10 abstol={ABSTOL_A:e}\n"));
@@ -187,18 +202,18 @@ fn sensitivity_matches_an_explicit_threshold_shift() {
             // low state: nfet conducts to VREFL, load pushed in
             let node = format!("l{tag}{load}");
             deck.push_str(&format!("XN{node} {node} vdd 0 0 nfet_shifted w={n} l={l} shift={shift}\n"));
-            deck.push_str(&format!("XP{node} {node} 0 0 vdd {} w={p} l={l}\n", kit.pfet()));
+            deck.push_str(&format!("XP{node} {node} 0 0 vdd {} w={partner} l={l}\n", kit.pfet()));
             deck.push_str(&format!("I{node} 0 {node} {current}\n"));
             // high state: pfet conducts from VREFH, load drawn out
             let node = format!("h{tag}{load}");
-            deck.push_str(&format!("XN{node} {node} vdd vdd 0 {} w={n} l={l}\n", kit.nfet()));
+            deck.push_str(&format!("XN{node} {node} vdd vdd 0 {} w={partner} l={l}\n", kit.nfet()));
             deck.push_str(&format!("XP{node} {node} 0 vdd vdd pfet_shifted w={p} l={l} shift={shift}\n"));
             deck.push_str(&format!("I{node} {node} 0 {current}\n"));
         }
     }
     // nominal pair at 2 uA for the gate-voltage estimate
-    deck.push_str(&format!("XNL gl vdd 0 0 {} w={n} l={l}\nXPL gl 0 0 vdd {} w={p} l={l}\nIGL 0 gl 2e-6\n", kit.nfet(), kit.pfet()));
-    deck.push_str(&format!("XNH gh vdd vdd 0 {} w={n} l={l}\nXPH gh 0 vdd vdd {} w={p} l={l}\nIGH gh 0 2e-6\n", kit.nfet(), kit.pfet()));
+    deck.push_str(&format!("XNL gl vdd 0 0 {} w={n} l={l}\nXPL gl 0 0 vdd {} w={partner} l={l}\nIGL 0 gl 2e-6\n", kit.nfet(), kit.pfet()));
+    deck.push_str(&format!("XNH gh vdd vdd 0 {} w={partner} l={l}\nXPH gh 0 vdd vdd {} w={p} l={l}\nIGH gh 0 2e-6\n", kit.nfet(), kit.pfet()));
     deck.push_str(&format!(
         ".control\nset numdgt = 10\nop\n\
          let low_n = ((v(lw3) - v(lw1)) - (v(ls3) - v(ls1))) / 2e-6 / {}\n\
@@ -244,8 +259,8 @@ fn table_holds_every_corner_and_size() {
     // unequal widths in both orders must find different entries
     let (narrow, wide) = (table.lookup("tt", HALF).unwrap(), table.lookup("tt", DESIGN_POINT).unwrap());
     assert!(narrow.r_high_ohm > 1.5 * wide.r_high_ohm, "{narrow:?} {wide:?}");
-    let mixed = table.lookup("tt", SwitchSize::new(2.0, 17.5, 0.18)).unwrap();
-    let other = table.lookup("tt", SwitchSize::new(4.0, 8.75, 0.18)).unwrap();
+    let mixed = table.lookup("tt", SwitchSize::new(2.0, 17.5, 0.42, 0.18)).unwrap();
+    let other = table.lookup("tt", SwitchSize::new(4.0, 8.75, 0.42, 0.18)).unwrap();
     assert!(mixed.r_low_ohm > other.r_low_ohm && mixed.r_high_ohm < other.r_high_ohm, "{mixed:?} {other:?}");
 }
 
@@ -253,7 +268,7 @@ fn table_holds_every_corner_and_size() {
 
 /// Two corners of four sizes, with unequal widths in both orders.
 fn synthetic() -> Table {
-    let axes = [vec![4.0, 8.0], vec![8.0, 4.0], vec![0.18]];
+    let axes = [vec![4.0, 8.0], vec![8.0, 4.0], vec![0.42], vec![0.18]];
     let mut entries = Vec::new();
     for (c, corner) in ["tt", "ss_cold"].iter().enumerate() {
         let mut index = 0;
@@ -262,10 +277,11 @@ fn synthetic() -> Table {
                 let base = 100.0 * (1 + c) as f64 + 10.0 * index as f64;
                 entries.push(Entry {
                     corner: corner.to_string(),
-                    size: SwitchSize::new(n, p, 0.18),
+                    size: SwitchSize::new(n, p, 0.42, 0.18),
                     figures: Figures {
                         r_high_ohm: base + 0.123456789012,
                         r_low_ohm: base + 1.5,
+                        r_high_floor_ohm: base + 50.25,
                         leak_high_a: 1.25e-9 * (1 + index) as f64,
                         leak_low_a: -3e-15,
                         dr_high_dvth_n: 1.0 / 3.0,
@@ -278,7 +294,7 @@ fn synthetic() -> Table {
             }
         }
     }
-    Table::new("signoff/dac12.limits.toml", vec!["tt".into(), "ss_cold".into()], axes, cell().driver, entries).unwrap()
+    Table::new("signoff/dac12.limits.toml", vec!["tt".into(), "ss_cold".into()], FLOOR_V, axes, cell().driver, entries).unwrap()
 }
 
 #[test]
@@ -292,8 +308,8 @@ fn table_round_trips() {
     assert_eq!(back.entries, table.entries);
     assert_eq!(back.corners, table.corners);
     assert_eq!(back.text(), text);
-    let a = back.lookup("ss_cold", SwitchSize::new(8.0, 4.0, 0.18)).unwrap();
-    let b = back.lookup("ss_cold", SwitchSize::new(4.0, 8.0, 0.18)).unwrap();
+    let a = back.lookup("ss_cold", SwitchSize::new(8.0, 4.0, 0.42, 0.18)).unwrap();
+    let b = back.lookup("ss_cold", SwitchSize::new(4.0, 8.0, 0.42, 0.18)).unwrap();
     assert_eq!((a.r_high_ohm, b.r_high_ohm), (230.123456789012, 200.123456789012));
 }
 
@@ -313,7 +329,7 @@ fn read_error(name: &str) -> String {
 #[test]
 fn garbled_table_fails() {
     let message = read_error("garbled.toml");
-    assert!(message.contains("line 37"), "{message}");
+    assert!(message.contains("line 42"), "{message}");
 }
 
 #[test]
@@ -325,7 +341,7 @@ fn table_with_a_missing_field_fails() {
 #[test]
 fn table_with_a_missing_corner_fails() {
     let message = read_error("missing_corner.toml");
-    assert!(message.contains("no entry for 4/17.5/0.18 um at corner ss_cold"), "{message}");
+    assert!(message.contains("no entry for 4/17.5/0.42/0.18 um at corner ss_cold"), "{message}");
 }
 
 #[test]
@@ -350,11 +366,11 @@ fn bad_values_fail() {
     let message = parse_error(&good.replacen("r_low_ohm = 1.015e2", "r_low_ohm = 0.0", 1));
     assert!(message.contains("r_low_ohm") && message.contains("not positive"), "{message}");
 
-    // a leakage into VREFH just inside and just past ten times the current tolerance
+    // a current into VREFH just inside and just past the backflow bound
     let leak = "leak_low_a = -3e-15";
     assert!(good.contains(leak));
-    Table::parse(&good.replacen(leak, "leak_low_a = -0.99e-14", 1)).unwrap();
-    let message = parse_error(&good.replacen(leak, "leak_low_a = -1.01e-14", 1));
+    Table::parse(&good.replacen(leak, &format!("leak_low_a = {:e}", -0.99 * BACKFLOW_A), 1)).unwrap();
+    let message = parse_error(&good.replacen(leak, &format!("leak_low_a = {:e}", -1.01 * BACKFLOW_A), 1));
     assert!(message.contains("leak_low_a") && message.contains("flows into VREFH"), "{message}");
 }
 
@@ -376,9 +392,11 @@ fn misplaced_entries_fail() {
 #[test]
 fn lookup_outside_the_table_fails() {
     let table = synthetic();
-    let message = format!("{:#}", table.lookup("tt", SwitchSize::new(4.0, 8.0, 0.25)).unwrap_err());
-    assert!(message.contains("no entry for 4/8/0.25 um at corner tt"), "{message}");
-    let message = format!("{:#}", table.lookup("ff_hot", SwitchSize::new(4.0, 8.0, 0.18)).unwrap_err());
+    let message = format!("{:#}", table.lookup("tt", SwitchSize::new(4.0, 8.0, 0.42, 0.25)).unwrap_err());
+    assert!(message.contains("no entry for 4/8/0.42/0.25 um at corner tt"), "{message}");
+    let message = format!("{:#}", table.lookup("tt", SwitchSize::new(4.0, 8.0, 1.0, 0.18)).unwrap_err());
+    assert!(message.contains("no entry for 4/8/1/0.18 um at corner tt"), "{message}");
+    let message = format!("{:#}", table.lookup("ff_hot", SwitchSize::new(4.0, 8.0, 0.42, 0.18)).unwrap_err());
     assert!(message.contains("no corner ff_hot"), "{message}");
 }
 
@@ -403,7 +421,7 @@ fn slope_follows_the_device_type() {
 fn output(count: usize) -> String {
     let mut text = String::from("Circuit: test\n");
     for k in 0..count {
-        text.push_str(&format!("k{k}_rh = 2.2e+02\nk{k}_rl = 2.3e+02\nk{k}_lh = 1e-12\nk{k}_ll = 2e-12\n"));
+        text.push_str(&format!("k{k}_rh = 2.2e+02\nk{k}_rl = 2.3e+02\nk{k}_lh = 1e-12\nk{k}_ll = 2e-12\nk{k}_rhf = 3.1e+02\n"));
         for (point, n, p) in [("nw", 0.0075, 0.0), ("ns", -0.0075, 0.0), ("pw", 0.0, -0.01), ("ps", 0.0, 0.01)] {
             let (rh, rl) = match point {
                 "nw" => (220.0, 231.5),
@@ -423,7 +441,7 @@ fn output(count: usize) -> String {
 fn run_output_gives_the_figures() {
     let values = parse_output(&output(2), 2).unwrap();
     let f = figures(&values[1]).unwrap();
-    assert_eq!((f.r_high_ohm, f.r_low_ohm, f.leak_high_a, f.leak_low_a), (220.0, 230.0, 1e-12, 2e-12));
+    assert_eq!((f.r_high_ohm, f.r_low_ohm, f.leak_high_a, f.leak_low_a, f.r_high_floor_ohm), (220.0, 230.0, 1e-12, 2e-12, 310.0));
     assert!((f.dr_low_dvth_n - 200.0).abs() < 1e-9, "{f:?}");
     assert!((f.dr_high_dvth_p - 100.0).abs() < 1e-9, "{f:?}");
     assert!(f.dr_high_dvth_n.abs() < 1e-9 && f.dr_low_dvth_p.abs() < 1e-9, "{f:?}");
@@ -449,9 +467,23 @@ fn bad_run_output_fails() {
 
 #[test]
 fn bad_grids_fail() {
-    let grid = |n: Vec<f64>, p: Vec<f64>, l: Vec<f64>| Grid { nfet_w_um: n, pfet_w_um: p, l_um: l, cell: cell() };
+    let grid = |n: Vec<f64>, p: Vec<f64>, l: Vec<f64>| Grid {
+        nfet_w_um: n,
+        pfet_w_um: p,
+        partner_w_um: vec![0.42],
+        l_um: l,
+        vrefh_floor_v: FLOOR_V,
+        cell: cell(),
+    };
     let input = delrung::sizing::Input::load(Path::new("design/sizing.toml")).unwrap();
-    let sizing = Grid { nfet_w_um: input.switch.nfet_w_um, pfet_w_um: input.switch.pfet_w_um, l_um: input.switch.l_um, cell: cell() };
+    let sizing = Grid {
+        nfet_w_um: input.switch.nfet_w_um,
+        pfet_w_um: input.switch.pfet_w_um,
+        partner_w_um: input.switch.partner_w_um,
+        l_um: input.switch.l_um,
+        vrefh_floor_v: input.switch.vrefh_floor_v,
+        cell: cell(),
+    };
     sizing.check().unwrap();
     assert_eq!(sizing.sizes().len(), 99);
     for (bad, what) in [

@@ -1,5 +1,6 @@
 pub mod cell;
 pub mod check;
+pub mod extract;
 pub mod geom;
 pub mod leg;
 pub mod rules;

@@ -46,7 +46,14 @@ pub struct Tech {
 }
 
 /// Tiler types against the names in the technology file's extract and cifoutput sections.
-const METALS: [(&str, &str); 4] = [("locali", "(allli)/locali"), ("metal1", "(allm1)/metal1"), ("metal2", "(allm2)/metal2"), ("metal3", "(allm3)/metal3")];
+const METALS: [(&str, &str); 6] = [
+    ("locali", "(allli)/locali"),
+    ("metal1", "(allm1)/metal1"),
+    ("metal2", "(allm2)/metal2"),
+    ("metal3", "(allm3)/metal3"),
+    ("metal4", "(allm4)/metal4"),
+    ("metal5", "(allm5)/metal5"),
+];
 const CONTACTS: [(&str, &str, &str); 2] = [("viali", "mcon", "MCON"), ("via1", "m2c", "VIA1")];
 
 impl Tech {

@@ -39,6 +39,8 @@ pub struct Figures {
 pub enum Refusal {
     /// No switch of the grid holds the switch budget at every corner.
     Switch,
+    /// No partner width keeps the dnl and inl rows with VREFH at the floor.
+    Floor,
     Dnl,
     Inl,
     Supply,
@@ -50,6 +52,7 @@ impl Refusal {
     pub fn name(self) -> &'static str {
         match self {
             Refusal::Switch => "switch",
+            Refusal::Floor => "vrefh floor",
             Refusal::Dnl => "dnl_mc",
             Refusal::Inl => "inl_mc",
             Refusal::Supply => "supply",

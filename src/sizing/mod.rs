@@ -18,6 +18,7 @@ use crate::ladder::{Drive, Ladder, Mode, Switch};
 use crate::linearity::{Line, Linearity};
 use crate::layout::geom::from_um;
 use crate::layout::switch::split;
+use crate::layout::wires::Tech;
 use crate::models::{Device, Models, Poly, Segment};
 use crate::settle;
 use crate::spec::Spec;
@@ -63,8 +64,10 @@ pub struct Budget {
     pub bias_area_um2: f64,
     pub switch_dnl_lsb: f64,
     pub switch_inl_lsb: f64,
-    pub decoder_um2_per_leg: f64,
+    pub decoder_gates_per_leg: f64,
+    pub decoder_gate_width_um: f64,
     pub route_pitch_um: f64,
+    pub shared_wire_ohm: f64,
     pub load_pf: f64,
 }
 
@@ -83,13 +86,15 @@ pub struct Search {
 pub struct Grid {
     pub nfet_w_um: Vec<f64>,
     pub pfet_w_um: Vec<f64>,
+    pub partner_w_um: Vec<f64>,
     pub l_um: Vec<f64>,
+    pub vrefh_floor_v: f64,
 }
 
 impl Grid {
     /// Every size, smallest gate area first.
     pub fn sizes(&self) -> Vec<SwitchSize> {
-        let mut sizes = switches::product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um);
+        let mut sizes = switches::product(&self.nfet_w_um, &self.pfet_w_um, &self.partner_w_um, &self.l_um);
         let key = |s: &SwitchSize| (s.nfet_w_um + s.pfet_w_um) * s.l_um;
         sizes.sort_by(|a, b| {
             key(a).total_cmp(&key(b)).then(a.l_um.total_cmp(&b.l_um)).then(a.nfet_w_um.total_cmp(&b.nfet_w_um))
@@ -139,8 +144,10 @@ impl Input {
             ("budget.bias_area_um2", b.bias_area_um2),
             ("budget.switch_dnl_lsb", b.switch_dnl_lsb),
             ("budget.switch_inl_lsb", b.switch_inl_lsb),
-            ("budget.decoder_um2_per_leg", b.decoder_um2_per_leg),
+            ("budget.decoder_gates_per_leg", b.decoder_gates_per_leg),
+            ("budget.decoder_gate_width_um", b.decoder_gate_width_um),
             ("budget.route_pitch_um", b.route_pitch_um),
+            ("budget.shared_wire_ohm", b.shared_wire_ohm),
             ("budget.load_pf", b.load_pf),
             ("search.segment_target_um", self.search.segment_target_um),
             ("search.length_step_um", self.search.length_step_um),
@@ -150,12 +157,16 @@ impl Input {
         }
         ensure!(self.search.draws >= 100, "search.draws = {} is under 100", self.search.draws);
         ensure!(
-            !self.switch.nfet_w_um.is_empty() && !self.switch.pfet_w_um.is_empty() && !self.switch.l_um.is_empty(),
+            !self.switch.nfet_w_um.is_empty()
+                && !self.switch.pfet_w_um.is_empty()
+                && !self.switch.partner_w_um.is_empty()
+                && !self.switch.l_um.is_empty(),
             "the switch grid is empty"
         );
         for size in self.switch.sizes() {
-            design::check_switch(size.nfet_w_um, size.pfet_w_um, size.l_um).context("switch grid")?;
+            design::check_switch(&size.switch()).context("switch grid")?;
         }
+        positive("switch.vrefh_floor_v", self.switch.vrefh_floor_v)?;
         design::check_driver(&self.driver).context("driver")?;
         design::check_decoder(&self.decoder).context("decoder")?;
         Ok(())
@@ -169,7 +180,7 @@ pub fn switch_cell(spec: &Spec, driver: &Driver) -> Design {
         kit: spec.kit_name().to_string(),
         split: design::Split { msb: 4, lsb: 8 },
         unit: Unit { width_um: design::UNIT_WIDTHS_UM[0], segments: 1, segment_length_um: design::SEGMENT_LENGTH_UM.0 },
-        switch: design::Switch { nfet_w_um: 1.0, pfet_w_um: 1.0, l_um: design::SWITCH_L_UM.0 },
+        switch: SwitchSize::new(1.0, 1.0, 1.0, design::SWITCH_L_UM.0).switch(),
         driver: driver.clone(),
         decoder: Decoder { nfet_w_um: driver.nfet_w_um, pfet_w_um: driver.pfet_w_um, l_um: driver.l_um },
     }
@@ -228,11 +239,7 @@ impl Candidate {
             kit: kit.to_string(),
             split: design::Split { msb: self.msb, lsb: self.lsb() },
             unit: Unit { width_um: self.width_um, segments: self.segments, segment_length_um: self.segment_length_um },
-            switch: design::Switch {
-                nfet_w_um: self.switch.nfet_w_um,
-                pfet_w_um: self.switch.pfet_w_um,
-                l_um: self.switch.l_um,
-            },
+            switch: self.switch.switch(),
             driver: driver.clone(),
             decoder: decoder.clone(),
         }
@@ -248,6 +255,8 @@ pub struct CornerNetwork {
     pub unit_ohm: f64,
     pub switch: Switch,
     pub switch_sigma: [f64; 2],
+    /// The switch with VREFH at the grid's floor.
+    pub floor: Switch,
     pub leakage_a: f64,
 }
 
@@ -265,7 +274,21 @@ pub struct Outcome {
     /// Settling of each direction at the slowest corner, in us.
     pub settle_rise_fall_us: (f64, f64),
     pub area: area::Area,
+    /// Worst no-mismatch DNL and INL with VREFH at the floor.
+    pub floor: (f64, f64),
     pub refusals: Vec<Refusal>,
+}
+
+/// The switch picked for a candidate.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Choice {
+    pub size: SwitchSize,
+    /// Within the switch budget at every corner.
+    pub fits: bool,
+    /// Worst no-mismatch DNL and INL with VREFH at the floor, and whether
+    /// they keep the dnl and inl rows.
+    pub floor: (f64, f64),
+    pub floor_fits: bool,
 }
 
 /// What the sizing reads.
@@ -275,12 +298,37 @@ pub struct Sizer<'a> {
     pub models: &'a Models,
     pub table: &'a Table,
     pub rows: Rows,
+    /// The dnl and inl rows, which the DAC must keep with VREFH at the floor.
+    pub floor_rows: (f64, f64),
     pub bounds: Bounds,
     pub threads: usize,
     /// Five times the settle row; a step still outside the band then has not settled.
     pub settle_window_s: f64,
-    /// Threshold sigma of the nfet and pfet of every switch size of the grid.
-    vth: Vec<(SwitchSize, f64, f64)>,
+    /// Threshold sigma of every switch size of the grid.
+    vth: Vec<(SwitchSize, GateSigma)>,
+    /// Sheet resistance of metal4 and metal5, from the kit's Magic technology file.
+    sheets: (f64, f64),
+}
+
+/// Threshold sigma of the two devices of each gate.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct GateSigma {
+    pub high_n: f64,
+    pub high_p: f64,
+    pub low_n: f64,
+    pub low_p: f64,
+}
+
+impl GateSigma {
+    fn of(models: &Models, size: &SwitchSize) -> Result<GateSigma> {
+        let sigma = |device, width| fingered_vth_sigma(models, device, width, size.l_um);
+        Ok(GateSigma {
+            high_n: sigma(Device::Nfet, size.partner_w_um)?,
+            high_p: sigma(Device::Pfet, size.pfet_w_um)?,
+            low_n: sigma(Device::Nfet, size.nfet_w_um)?,
+            low_p: sigma(Device::Pfet, size.partner_w_um)?,
+        })
+    }
 }
 
 impl<'a> Sizer<'a> {
@@ -299,15 +347,31 @@ impl<'a> Sizer<'a> {
         let settle_window_s = 5.0 * spec.max("settle")? * 1e-6;
         let mut vth = Vec::new();
         for size in input.switch.sizes() {
-            let n = fingered_vth_sigma(models, Device::Nfet, size.nfet_w_um, size.l_um)?;
-            let p = fingered_vth_sigma(models, Device::Pfet, size.pfet_w_um, size.l_um)?;
-            vth.push((size, n, p));
+            vth.push((size, GateSigma::of(models, &size)?));
         }
-        Ok(Sizer { input, spec, models, table, rows, bounds, threads, settle_window_s, vth })
+        let floor_rows = (spec.max("dnl")?, spec.max("inl")?);
+        ensure!(
+            (table.vrefh_floor_v - input.switch.vrefh_floor_v).abs() < 1e-9,
+            "the switch table's floor is {} V, the sizing input's {} V",
+            table.vrefh_floor_v,
+            input.switch.vrefh_floor_v
+        );
+        let tech = Tech::load(&spec.kit)?;
+        let sheet = |layer: &str| tech.sheet.get(layer).copied().with_context(|| format!("no sheet resistance of {layer}"));
+        let sheets = (sheet("metal4")?, sheet("metal5")?);
+        Ok(Sizer { input, spec, models, table, rows, floor_rows, bounds, threads, settle_window_s, vth, sheets })
     }
 
     fn allowance(&self) -> Allowance {
-        Allowance { decoder_um2_per_leg: self.input.budget.decoder_um2_per_leg, route_pitch_um: self.input.budget.route_pitch_um }
+        let budget = &self.input.budget;
+        Allowance {
+            decoder_gates_per_leg: budget.decoder_gates_per_leg,
+            decoder_gate_width_um: budget.decoder_gate_width_um,
+            route_pitch_um: budget.route_pitch_um,
+            shared_wire_ohm: budget.shared_wire_ohm,
+            metal4_ohm_sq: self.sheets.0,
+            metal5_ohm_sq: self.sheets.1,
+        }
     }
 
     /// One segment of the unit at every corner of the specification.
@@ -320,14 +384,11 @@ impl<'a> Sizer<'a> {
     fn networks(&self, candidate: &Candidate, segments: &[Segment]) -> Result<Vec<CornerNetwork>> {
         let size = &candidate.switch;
         let legs = ((1usize << candidate.msb) - 1 + candidate.lsb() as usize + 1) as f64;
-        let (sigma_n, sigma_p) = match self.vth.iter().find(|(s, _, _)| s == size) {
-            Some((_, n, p)) => (*n, *p),
-            None => (
-                fingered_vth_sigma(self.models, Device::Nfet, size.nfet_w_um, size.l_um)?,
-                fingered_vth_sigma(self.models, Device::Pfet, size.pfet_w_um, size.l_um)?,
-            ),
+        let sigma = match self.vth.iter().find(|(s, _)| s == size) {
+            Some((_, sigma)) => *sigma,
+            None => GateSigma::of(self.models, size)?,
         };
-        let relative = |dn: f64, dp: f64, ohm: f64| ((dn * sigma_n).powi(2) + (dp * sigma_p).powi(2)).sqrt() / ohm;
+        let relative = |dn: f64, dp: f64, sn: f64, sp: f64, ohm: f64| ((dn * sn).powi(2) + (dp * sp).powi(2)).sqrt() / ohm;
         let mut networks = Vec::new();
         for (corner, segment) in self.spec.corners.iter().zip(segments) {
             let figures = self.table.lookup(&corner.name, *size)?;
@@ -338,9 +399,10 @@ impl<'a> Sizer<'a> {
                 unit_ohm: candidate.segments as f64 * segment.ohm(),
                 switch: Switch { high: figures.r_high_ohm, low: figures.r_low_ohm },
                 switch_sigma: [
-                    relative(figures.dr_high_dvth_n, figures.dr_high_dvth_p, figures.r_high_ohm),
-                    relative(figures.dr_low_dvth_n, figures.dr_low_dvth_p, figures.r_low_ohm),
+                    relative(figures.dr_high_dvth_n, figures.dr_high_dvth_p, sigma.high_n, sigma.high_p, figures.r_high_ohm),
+                    relative(figures.dr_low_dvth_n, figures.dr_low_dvth_p, sigma.low_n, sigma.low_p, figures.r_low_ohm),
                 ],
+                floor: Switch { high: figures.r_high_floor_ohm, low: figures.r_low_ohm },
                 leakage_a: legs * figures.leak_high_a.max(figures.leak_low_a),
             });
         }
@@ -359,30 +421,55 @@ impl<'a> Sizer<'a> {
         Ok(worst)
     }
 
-    /// The switch of the grid whose bow (no-mismatch INL at its worst corner)
-    /// is least among those within the switch budget, the smaller gate on a
-    /// tie; the least bow of all when none is within it. The bow is what
-    /// the switch costs the INL stretch row, and a larger switch costs little
-    /// else.
-    pub fn choose_switch(&self, candidate: &Candidate) -> Result<(SwitchSize, bool)> {
+    /// Worst no-mismatch |DNL| and |INL| over the corners with VREFH at the
+    /// grid's floor, each in LSB of that VREFH.
+    pub fn floor_error(&self, candidate: &Candidate, segments: &[Segment]) -> Result<(f64, f64)> {
+        let mut worst = (0.0f64, 0.0f64);
+        for network in self.networks(candidate, segments)? {
+            let ladder = Ladder::nominal(candidate.msb, candidate.lsb(), network.unit_ohm, network.floor, Mode::Voltage)?;
+            let linearity = Linearity::of(&ladder.transfer(Drive::UNIT), Line::Endpoint)?;
+            worst.0 = worst.0.max(linearity.worst_dnl().value.abs());
+            worst.1 = worst.1.max(linearity.worst_inl().value.abs());
+        }
+        Ok(worst)
+    }
+
+    /// The conducting devices of the grid whose bow (no-mismatch INL at its
+    /// worst corner) is least among those within the switch budget, the
+    /// smaller gate on a tie; the least bow of all when none is within it.
+    /// The bow is what the switch costs the INL stretch row, and a larger
+    /// switch costs little else. The partners take the narrowest width at
+    /// which that pick keeps the dnl and inl rows with VREFH at the floor.
+    pub fn choose_switch(&self, candidate: &Candidate) -> Result<Choice> {
         let budget = self.input.budget;
         let segments = self.segments(candidate)?;
-        let mut best: Option<(bool, f64, SwitchSize)> = None;
-        for size in self.input.switch.sizes() {
-            let trial = Candidate { switch: size, ..candidate.clone() };
-            let (dnl, inl) = self.switch_error(&trial, &segments)?;
-            let fits = dnl <= budget.switch_dnl_lsb && inl <= budget.switch_inl_lsb;
-            // sizes come smallest first, so a later size must be strictly better
-            let better = match &best {
-                None => true,
-                Some((best_fits, best_inl, _)) => (fits && !best_fits) || (fits == *best_fits && inl < *best_inl),
-            };
-            if better {
-                best = Some((fits, inl, size));
+        let mut partners = self.input.switch.partner_w_um.clone();
+        partners.sort_by(f64::total_cmp);
+        let mut last = None;
+        for partner in partners {
+            let mut best: Option<(bool, f64, SwitchSize)> = None;
+            for size in self.input.switch.sizes().into_iter().filter(|s| s.partner_w_um == partner) {
+                let trial = Candidate { switch: size, ..candidate.clone() };
+                let (dnl, inl) = self.switch_error(&trial, &segments)?;
+                let fits = dnl <= budget.switch_dnl_lsb && inl <= budget.switch_inl_lsb;
+                // sizes come smallest first, so a later size must be strictly better
+                let better = match &best {
+                    None => true,
+                    Some((best_fits, best_inl, _)) => (fits && !best_fits) || (fits == *best_fits && inl < *best_inl),
+                };
+                if better {
+                    best = Some((fits, inl, size));
+                }
             }
+            let (fits, _, size) = best.context("the switch grid is empty")?;
+            let floor = self.floor_error(&Candidate { switch: size, ..candidate.clone() }, &segments)?;
+            let choice = Choice { size, fits, floor, floor_fits: floor.0 <= self.floor_rows.0 && floor.1 <= self.floor_rows.1 };
+            if choice.floor_fits {
+                return Ok(choice);
+            }
+            last = Some(choice);
         }
-        let (fits, _, size) = best.context("the switch grid is empty")?;
-        Ok((size, fits))
+        last.context("the switch grid has no partner width")
     }
 
     /// Later of the two MSB steps at each corner, in us.
@@ -413,7 +500,7 @@ impl<'a> Sizer<'a> {
     }
 
     /// Every figure of a candidate whose switch is already chosen.
-    pub fn evaluate(&self, candidate: &Candidate, switch_fits: bool) -> Result<Outcome> {
+    pub fn evaluate(&self, candidate: &Candidate, choice: &Choice) -> Result<Outcome> {
         let length = self.spec.kit.res_extracted_length_um(candidate.segment_length_um);
         let tt = self.spec.corner("tt")?;
         let unit_sigma = self.models.segment_sigma(candidate.poly, candidate.width_um, length, tt)? / (candidate.segments as f64).sqrt();
@@ -459,7 +546,10 @@ impl<'a> Sizer<'a> {
             area_um2: area.um2() + self.input.budget.bias_area_um2,
         };
         let mut refusals = judge::judge(&figures, &self.bounds);
-        if !switch_fits {
+        if !choice.floor_fits {
+            refusals.insert(0, Refusal::Floor);
+        }
+        if !choice.fits {
             refusals.insert(0, Refusal::Switch);
         }
         Ok(Outcome {
@@ -472,6 +562,7 @@ impl<'a> Sizer<'a> {
             settle_at,
             settle_rise_fall_us: (rise, fall),
             area,
+            floor: choice.floor,
             refusals,
         })
     }
@@ -486,12 +577,12 @@ impl<'a> Sizer<'a> {
     }
 
     /// Candidate of a unit shape, its switch chosen.
-    pub fn candidate(&self, msb: u32, poly: Poly, width_um: f64, shape: (u32, f64)) -> Result<(Candidate, bool)> {
+    pub fn candidate(&self, msb: u32, poly: Poly, width_um: f64, shape: (u32, f64)) -> Result<(Candidate, Choice)> {
         let (segments, segment_length_um) = shape;
         let mut candidate = Candidate { msb, poly, width_um, segments, segment_length_um, switch: self.input.switch.sizes()[0] };
-        let (switch, fits) = self.choose_switch(&candidate)?;
-        candidate.switch = switch;
-        Ok((candidate, fits))
+        let choice = self.choose_switch(&candidate)?;
+        candidate.switch = choice.size;
+        Ok((candidate, choice))
     }
 
     /// Whether a candidate settles and fits the area with margin.
@@ -527,7 +618,7 @@ impl<'a> Sizer<'a> {
         // settling and area grow with the length, so bisect for the last that holds
         let first = self.candidate(msb, poly, width_um, shapes[0])?;
         if !self.upper_rows_hold(&first.0)? {
-            return self.evaluate(&first.0, first.1);
+            return self.evaluate(&first.0, &first.1);
         }
         let (mut low, mut high) = (0usize, shapes.len());
         let mut best = first;
@@ -541,7 +632,7 @@ impl<'a> Sizer<'a> {
                 high = middle;
             }
         }
-        self.evaluate(&best.0, best.1)
+        self.evaluate(&best.0, &best.1)
     }
 }
 

@@ -1,6 +1,7 @@
 //! The design file and the sizing report that `delrung size` writes.
 
 use super::judge::Refusal;
+use super::yields::CornerYield;
 use super::{Input, Outcome, Sizer, Sizing};
 use crate::design::Design;
 use crate::models::{Device, Poly};
@@ -52,7 +53,7 @@ fn row(o: &Outcome, bounds: &super::judge::Bounds) -> String {
     let f = &o.figures;
     let tt = &o.networks[0];
     format!(
-        "| {}+{} | {} | {} | {} x {} | {:.1} | {:.4} | {}/{}/{} | {:.3} | {:.3} | {} | {:.3} | {} | {} | {:.1} | {:.2} | {:.1} | {:.2} | {:.0} | {} | {} |",
+        "| {}+{} | {} | {} | {} x {} | {:.1} | {:.4} | {}/{}/{}/{} | {:.3} | {:.3} | {} | {:.3} | {} | {} | {:.1} | {:.2} | {:.1} | {:.2} | {:.0} | {} | {} |",
         c.msb,
         c.lsb(),
         c.poly.name().trim_start_matches("sky130_fd_pr__"),
@@ -63,6 +64,7 @@ fn row(o: &Outcome, bounds: &super::judge::Bounds) -> String {
         100.0 * o.unit_sigma,
         c.switch.nfet_w_um,
         c.switch.pfet_w_um,
+        c.switch.partner_w_um,
         c.switch.l_um,
         f.nominal_dnl,
         f.dnl,
@@ -80,7 +82,7 @@ fn row(o: &Outcome, bounds: &super::judge::Bounds) -> String {
     )
 }
 
-const HEADER: &str = "| split | resistor | W (um) | segments x L (um) | R at tt (kohm) | sigma (%) | switch n/p/L (um) | DNL, no mismatch | DNL, worst of 40 | P(dnl_mc) | INL, worst of 40 | P(inl_mc) | P(inl_stretch) | VREFH (uA) | leakage (uA) | supply (uA) | settle (us) | area (um2) | margin, supply/settle/area (%) | refused |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+const HEADER: &str = "| split | resistor | W (um) | segments x L (um) | R at tt (kohm) | sigma (%) | switch n/p/partners/L (um) | DNL, no mismatch | DNL, worst of 40 | P(dnl_mc) | INL, worst of 40 | P(inl_mc) | P(inl_stretch) | VREFH (uA) | leakage (uA) | supply (uA) | settle (us) | area (um2) | margin, supply/settle/area (%) | refused |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
 
 /// Index of each split's preferred candidate, refused or not.
 fn best_of_split(sizing: &Sizing, msb: u32) -> Option<usize> {
@@ -119,7 +121,7 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
             let limited = if f.area_um2 / bounds.area_um2 > f.settle_us / bounds.settle_us { "area goal" } else { "settle row" };
             let _ = writeln!(
                 s,
-                "The design point is the {}+{} split with a unit of {} at {} um wide, drawn as {} segments of {} um ({:.1} kohm at tt), and a leg switch of {} um nfet and {} um pfet at L = {} um. \
+                "The design point is the {}+{} split with a unit of {} at {} um wide, drawn as {} segments of {} um ({:.1} kohm at tt), and a leg switch whose VREFL gate conducts through a {} um nfet and whose VREFH gate conducts through a {} um pfet, each with a {} um partner, at L = {} um. \
                  Among the candidates that meet every binding row with margin and that the tiler can draw, it has the best chance that all 40 samples meet the INL stretch row at their worst corner, {}. \
                  Its unit is the longest that keeps the {} within its bound. \
                  Its worst predicted figures over the corners are a DNL of {:.3} LSB and an INL of {:.3} LSB (median of the worst of 40 samples), a supply current of {:.1} uA (VREFH, the switches' leakage and the bias block's budget), \
@@ -133,6 +135,7 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
                 o.networks[0].unit_ohm / 1e3,
                 c.switch.nfet_w_um,
                 c.switch.pfet_w_um,
+                c.switch.partner_w_um,
                 c.switch.l_um,
                 chance(f.meets_stretch),
                 limited,
@@ -162,6 +165,8 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
         }
     }
 
+    s.push_str(&stretch_by_corner(sizing, input, context));
+
     let _ = writeln!(s, "\n## Bounds\n");
     let _ = writeln!(s, "| row | bound | margin |\n|---|---|---|");
     let _ = writeln!(s, "| dnl_mc, inl_mc | every one of 40 samples meets the row with a chance of at least {} | |", bounds.probability);
@@ -169,6 +174,11 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
     let _ = writeln!(s, "| settle | {:.2} us, later of 0x7FF to 0x800 and back into {} pF, worst corner | {} |", bounds.settle_us, input.budget.load_pf, input.margin.settle);
     let _ = writeln!(s, "| area goal | {:.0} um2, the DAC's bounding box plus {} um2 for ibias | {} |", bounds.area_um2, input.budget.bias_area_um2, input.margin.area);
     let _ = writeln!(s, "| switch budget | no-mismatch DNL of {} LSB and INL of {} LSB at every corner | |", input.budget.switch_dnl_lsb, input.budget.switch_inl_lsb);
+    let _ = writeln!(
+        s,
+        "| VREFH floor | no-mismatch DNL within {} LSB and INL within {} LSB (the dnl and inl rows) at every corner with VREFH at {} V | |",
+        context.floor_rows.0, context.floor_rows.1, input.switch.vrefh_floor_v
+    );
 
     if let Some(i) = sizing.pick {
         let o = &sizing.outcomes[i];
@@ -196,8 +206,23 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
         );
         let _ = writeln!(
             s,
-            "The area is {:.0} by {:.0} um for the DAC, of which the ringed array is {:.0} um2.",
-            o.area.width_um, o.area.height_um, o.area.array_um2
+            "With VREFH at {} V, the floor of the range that the partners must keep, the worst no-mismatch DNL is {:.3} LSB and INL {:.3} LSB over the corners, with partners of {} um.",
+            input.switch.vrefh_floor_v, o.floor.0, o.floor.1, o.candidate.switch.partner_w_um
+        );
+        let _ = writeln!(
+            s,
+            "The area is {:.0} by {:.0} um for the DAC, of which the ringed array is {:.0} um2. \
+             The VREFH rail ({:.1} um of metal4) and the VREFL rail ({:.1} um of metal5) run over the switch row, and the VOUT bus ({:.1} um of metal4) over the array, each wide enough for {} ohm end to end. \
+             The decoder is {} row(s) of gates, {:.1} um in all.",
+            o.area.width_um,
+            o.area.height_um,
+            o.area.array_um2,
+            o.area.rails_um.0,
+            o.area.rails_um.1,
+            o.area.bus_um,
+            input.budget.shared_wire_ohm,
+            o.area.decoder_rows,
+            o.area.decoder_height_um
         );
     }
 
@@ -211,6 +236,69 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
     s.push_str(&kit_numbers(sizing, context)?);
     s.push_str(METHOD);
     Ok(s)
+}
+
+/// Chance at every corner that 40 samples meet the INL stretch row, for
+/// each split's best candidate, and which other split comes closest.
+fn stretch_by_corner(sizing: &Sizing, input: &Input, context: &Sizer) -> String {
+    let mut s = String::new();
+    let samples = context.rows.samples;
+    let bests: Vec<usize> = input.splits.iter().filter_map(|&msb| best_of_split(sizing, msb)).collect();
+    let Some(&first) = bests.first() else {
+        return s;
+    };
+    let corners: Vec<&str> = sizing.outcomes[first].yields.iter().map(|y| y.name.as_str()).collect();
+    let _ = writeln!(s, "\n## INL stretch row at every corner\n");
+    let _ = writeln!(
+        s,
+        "The chance that all {samples} samples meet the INL stretch row, at every corner, for each split's best candidate, with the switch states of the extracted cell.\n"
+    );
+    let _ = writeln!(s, "| split | {} | worst |", corners.join(" | "));
+    let _ = writeln!(s, "|---|{}---|", "---|".repeat(corners.len()));
+    for &i in &bests {
+        let o = &sizing.outcomes[i];
+        let chances: Vec<String> = o.yields.iter().map(|y| chance(CornerYield::meets(y.fail_stretch, samples))).collect();
+        let _ = writeln!(s, "| {}+{} | {} | {} |", o.candidate.msb, o.candidate.lsb(), chances.join(" | "), chance(o.figures.meets_stretch));
+    }
+    let Some(pick) = sizing.pick else {
+        return s;
+    };
+    let o = &sizing.outcomes[pick];
+    let rival = bests
+        .iter()
+        .copied()
+        .filter(|&i| sizing.outcomes[i].candidate.msb != o.candidate.msb && sizing.outcomes[i].refusals.is_empty())
+        .max_by(|&a, &b| sizing.outcomes[a].figures.meets_stretch.total_cmp(&sizing.outcomes[b].figures.meets_stretch));
+    match rival {
+        Some(r) => {
+            let other = &sizing.outcomes[r];
+            let _ = writeln!(
+                s,
+                "\n{}+{} is picked with a chance of {} at its worst corner ({}). The best other split that meets every binding row is {}+{}, with {} at its worst corner ({}).",
+                o.candidate.msb,
+                o.candidate.lsb(),
+                chance(o.figures.meets_stretch),
+                worst_corner(o, samples),
+                other.candidate.msb,
+                other.candidate.lsb(),
+                chance(other.figures.meets_stretch),
+                worst_corner(other, samples)
+            );
+        }
+        None => {
+            let _ = writeln!(s, "\n{}+{} is picked, and no other split meets every binding row.", o.candidate.msb, o.candidate.lsb());
+        }
+    }
+    s
+}
+
+/// The corner where the stretch row is least likely to be met.
+fn worst_corner(o: &Outcome, samples: usize) -> String {
+    o.yields
+        .iter()
+        .min_by(|a, b| CornerYield::meets(a.fail_stretch, samples).total_cmp(&CornerYield::meets(b.fail_stretch, samples)))
+        .map(|y| y.name.clone())
+        .unwrap_or_default()
 }
 
 /// The kit's numbers behind the design point, as `delrung kit` reads them.
@@ -260,11 +348,12 @@ const METHOD: &str = "
 
 For every split, resistor and kit width, the unit length is searched on the grid of design/sizing.toml, drawn as segments near its target length. \
 Settling and area grow with the length, and every other row improves with it, so the sizing takes the longest unit that settles and fits with margin. \
-At each length the switch is the one of the grid with the least bow, the INL with no mismatch at its worst corner in the nodal solve with the switch's measured high and low states, among those that keep that DNL and INL within the switch budget at every corner. The bow is what the switch costs the INL stretch row, and a larger switch costs little else (its leakage is counted in the supply row and its cell in the area).
+At each length the switch's two conducting devices (the VREFL gate's nfet and the VREFH gate's pfet) are the pair of the grid with the least bow, the INL with no mismatch at its worst corner in the nodal solve with the switch's measured high and low states, among those that keep that DNL and INL within the switch budget at every corner. The bow is what the switch costs the INL stretch row, and a larger switch costs little else (its leakage is counted in the supply row and its cell in the area). \
+The partners (the VREFH gate's nfet and the VREFL gate's pfet) carry no current with VREFH at VDD and VREFL at 0 V. They take the narrowest width of the grid at which the DAC still keeps the dnl and inl rows with no mismatch at every corner with VREFH at the floor of design/sizing.toml, with the high state measured at that VREFH.
 
 The unit's value and capacitance at each corner come from the kit's resistor model. \
 Its sigma adds the body and head mismatch of each segment. \
-The switch states come from ngspice runs of the schematic leg switch at every corner (`delrung characterise switch`), and their sigma from each state's sensitivity to the threshold of its two devices times the kit's threshold sigma.
+The switch states come from ngspice runs of the leg switch as the tiler draws it and Magic extracts it with its full resistance network, at every size and corner (`delrung characterise switch`), and their sigma from each state's sensitivity to the threshold of its two devices times the kit's threshold sigma.
 
 Each candidate is then judged at every corner. \
 The Monte Carlo draws every unit and every switch state through the nodal solve, with the same normal numbers at each corner. \
@@ -273,9 +362,11 @@ The chance that 40 samples all meet a row is one minus that rate, to the 40th po
 The INL stretch row takes the drawn rate alone, because the summed bound is far too loose where failures are common. \
 The VREFH current is the largest over every code and corner from the nodal solve, and the leakage is each leg's larger off-state leakage times the number of switches, at the worst corner. \
 Settling is the exact response of the array's resistor and capacitor network, each segment a pi section as the kit models it, to the MSB step and back, with the switch at that corner's resistances, and the slowest corner is kept. \
-The area is the bounding box of one row of ringless unit cores with two dummies inside one ring, the routing channels, the switch row and the decoder.
+The area is the bounding box of one row of ringless unit cores with two dummies inside one ring, the routing channels, the switch row and the decoder. \
+The VREFH and VREFL rails run on metal4 and metal5 over the switch row and the VOUT bus on metal4 over the array, so they add height only where a rail is wider than the switch row. \
+The decoder is rows of our own gates as wide as the array, each row as tall as the leg switch drawn with the decoder's device widths, holding the budget's gates for every thermometer leg.
 
-What the sizing does not model: wire resistance, the contact and wiring resistance inside the drawn switch cell (design review, K3), the switch's own capacitance and charge injection, decoder skew, and the voltage coefficient of res_xhigh_po (taken at zero bias). \
+What the sizing does not model: wire resistance outside the switch cell, the switch's own capacitance and charge injection, decoder skew, and the voltage coefficient of res_xhigh_po (taken at zero bias). \
 ngspice applies no temperature coefficient to res_xhigh_po's body, and the sizing follows ngspice. \
 The margins in design/sizing.toml stand for these.
 

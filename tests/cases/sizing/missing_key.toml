@@ -22,8 +22,10 @@ bias_ua = 15.0
 bias_area_um2 = 25000.0
 switch_dnl_lsb = 0.1
 switch_inl_lsb = 0.2
-decoder_um2_per_leg = 50.0
+decoder_gates_per_leg = 4.0
+decoder_gate_width_um = 2.0
 route_pitch_um = 2.0
+shared_wire_ohm = 2.0
 load_pf = 1.0
 
 # Units are drawn as segments near 300 um, the length the unit cell is drawn
@@ -40,7 +42,9 @@ seed = 1
 [switch]
 nfet_w_um = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0]
 pfet_w_um = [4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 17.5, 20.0, 24.0, 28.0, 32.0]
+partner_w_um = [0.42]
 l_um = [0.18, 0.25, 0.35, 0.5]
+vrefh_floor_v = 1.5
 
 [driver]
 nfet_w_um = 1.0
