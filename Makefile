@@ -68,11 +68,13 @@ SECOND_LINEARITY := $(DELRUNG) linearity $(LINEARITY_TT)/curve.txt --limits sign
 
 # delrung's predictions against this run's ngspice figures. The dac12
 # schematic holds the schematic leg switch, so the switch bench is run again
-# on that.
+# on that. The switch table, taken on our own extraction of the drawn cell,
+# is held to the switch bench on signoff's extraction.
 SPEC_RUNS := build/signoff/dac12/spec
 SCHEMATIC_SWITCH := build/signoff/dac12.sim.switch/spec/switch
 PREDICT_CURVE = $(DELRUNG) predict curve --corner $(1) --switch $(SCHEMATIC_SWITCH)/$(1)/run.log --against $(SPEC_RUNS)/linearity/$(1)/curve.txt
 PREDICT_SAMPLE := $(DELRUNG) predict sample $(SPEC_RUNS)/linearity/tt_sample_1 --corner tt --init build/signoff/dac12/spice
+PREDICT_SWITCH = $(DELRUNG) predict switch --corner $(1) --against $(SPEC_RUNS)/switch/$(1)/run.log --schematic $(SCHEMATIC_SWITCH)/$(1)/run.log
 PREDICT_CURRENT := $(DELRUNG) predict current --corner ff_cold --switch $(SCHEMATIC_SWITCH)/ff_cold/run.log \
 	--against $(SPEC_RUNS)/supply/ff_cold/run.log --currents $(SPEC_RUNS)/supply/ff_cold/current.txt
 
@@ -83,6 +85,8 @@ predictions:
 	$(call PREDICT_CURVE,ss_cold) || status=1; \
 	$(PREDICT_SAMPLE) || status=1; \
 	$(PREDICT_CURRENT) || status=1; \
+	$(call PREDICT_SWITCH,tt) || status=1; \
+	$(call PREDICT_SWITCH,ss_hot) || status=1; \
 	exit $$status
 
 # the linearity bench with VREFH below VDD, as characterisation outside CI

@@ -29,6 +29,10 @@ pub const SAME_DRAW_LSB: f64 = 0.005;
 pub const CURRENT_TOLERANCE: f64 = 0.01;
 pub const CURRENT_NEAR: f64 = 0.001;
 
+/// The switch table's extracted states against the switch bench on signoff's
+/// extraction: the part above the schematic may differ by this fraction.
+pub const WIRING_TOLERANCE: f64 = 0.1;
+
 /// Values of `names` from "name = value" lines, each printed exactly once.
 pub fn figures(text: &str, names: &[&str]) -> Result<Vec<f64>> {
     let mut values = vec![None; names.len()];
@@ -434,4 +438,43 @@ pub fn current_agreement(tool: &[f64], bench: Supply, bench_currents: &[f64]) ->
 /// The drive of a corner: VREFH at VDD and VREFL at 0 V.
 pub fn drive(corner: &Corner) -> Drive {
     Drive { high: corner.vdd, low: 0.0 }
+}
+
+/// Each state's part above the schematic, in the table and in the bench.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Wiring {
+    pub table: [f64; 2],
+    pub bench: [f64; 2],
+}
+
+impl Wiring {
+    /// The larger difference of the two parts, as a fraction of the bench's.
+    pub fn worst(&self) -> f64 {
+        (0..2).map(|k| (self.table[k] - self.bench[k]).abs() / self.bench[k].abs()).fold(0.0, f64::max)
+    }
+}
+
+/// The wiring part of both states of the table's extracted cell against that
+/// of the switch bench on signoff's extraction, each above the schematic.
+pub fn wiring_agreement(table: Switch, bench: Switch, schematic: Switch) -> Result<Wiring> {
+    let part = |s: Switch| [s.high - schematic.high, s.low - schematic.low];
+    let wiring = Wiring { table: part(table), bench: part(bench) };
+    for (k, state) in ["high", "low"].iter().enumerate() {
+        ensure!(
+            wiring.bench[k] > 0.0,
+            "the bench's {state} state is {:.2} ohm, not above the schematic's {:.2} ohm",
+            [bench.high, bench.low][k],
+            [schematic.high, schematic.low][k]
+        );
+        let off = (wiring.table[k] - wiring.bench[k]).abs();
+        ensure!(
+            off <= WIRING_TOLERANCE * wiring.bench[k],
+            "the table's {state} state has {:.2} ohm of wiring against the bench's {:.2} ohm, {:.1} % apart (tolerance {} %)",
+            wiring.table[k],
+            wiring.bench[k],
+            100.0 * off / wiring.bench[k],
+            100.0 * WIRING_TOLERANCE
+        );
+    }
+    Ok(wiring)
 }

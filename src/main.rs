@@ -141,6 +141,20 @@ enum Against {
         #[arg(long, default_value = "build/predict/sample")]
         folder: PathBuf,
     },
+    /// The switch table's design point against the switch bench on signoff's extracted cell
+    Switch {
+        #[command(flatten)]
+        setting: Setting,
+        /// Switch table
+        #[arg(long, default_value = "tests/fixtures/switch_table.toml")]
+        table: PathBuf,
+        /// Log of the switch bench at that corner, on the extracted cell
+        #[arg(long)]
+        against: PathBuf,
+        /// Log of the switch bench at that corner, on the schematic
+        #[arg(long)]
+        schematic: PathBuf,
+    },
     /// dac12's largest VREFH current at a corner against the supply bench's
     Current {
         #[command(flatten)]
@@ -478,6 +492,29 @@ fn compare_with_ngspice(against: &Against) -> Result<()> {
                 compare::SAMPLE_TOLERANCE_LSB
             );
             agreement.within(compare::SAMPLE_TOLERANCE_LSB, &format!("VOUT of the sample in {}", run.display()))
+        }
+        Against::Switch { setting, table, against, schematic } => {
+            let (design, corner, _) = setting.load()?;
+            let size = delrung::switches::SwitchSize::of(&design.switch)?;
+            let figures = delrung::switches::Table::read(table)?.lookup(&corner.name, size)?.clone();
+            let ours = delrung::ladder::Switch { high: figures.r_high_ohm, low: figures.r_low_ohm };
+            let bench = compare::read_switch(&read(against)?).with_context(|| format!("bad switch bench log {}", against.display()))?;
+            let plain = compare::read_switch(&read(schematic)?).with_context(|| format!("bad switch bench log {}", schematic.display()))?;
+            println!("{size} at {}: high, low (ohm)", corner.name);
+            println!("  table     {:>8.2} {:>8.2}", ours.high, ours.low);
+            println!("  bench     {:>8.2} {:>8.2}", bench.high, bench.low);
+            println!("  schematic {:>8.2} {:>8.2}", plain.high, plain.low);
+            let wiring = compare::wiring_agreement(ours, bench, plain)?;
+            println!(
+                "wiring: table {:.2}, {:.2} ohm, bench {:.2}, {:.2} ohm, {:.1} % apart at most (tolerance {} %)",
+                wiring.table[0],
+                wiring.table[1],
+                wiring.bench[0],
+                wiring.bench[1],
+                100.0 * wiring.worst(),
+                100.0 * compare::WIRING_TOLERANCE
+            );
+            Ok(())
         }
         Against::Current { setting, switch, against, currents } => {
             let (design, corner, models) = setting.load()?;

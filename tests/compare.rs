@@ -435,3 +435,37 @@ fn largest_difference_first_and_last() {
         assert!((out.difference() - 0.003).abs() < 1e-9);
     }
 }
+
+// switch table against the bench on signoff's extraction
+
+#[test]
+fn wiring_parts_agree_within_their_tolerance() {
+    let schematic = Switch { high: 120.0, low: 130.0 };
+    let bench = Switch { high: 150.0, low: 190.0 };
+    // 30 and 60 ohm of wiring; a table 9 % off passes, 11 % off fails, each state and sense
+    let wiring = compare::wiring_agreement(Switch { high: 152.7, low: 185.0 }, bench, schematic).unwrap();
+    assert_eq!(wiring.bench, [30.0, 60.0]);
+    assert!((wiring.worst() - 0.09).abs() < 1e-9, "{wiring:?}");
+    for table in [
+        Switch { high: 153.3, low: 190.0 },
+        Switch { high: 146.7, low: 190.0 },
+        Switch { high: 150.0, low: 196.6 },
+        Switch { high: 150.0, low: 183.4 },
+    ] {
+        assert!(compare::wiring_agreement(table, bench, schematic).is_err(), "{table:?}");
+    }
+}
+
+#[test]
+fn doubled_or_swapped_wiring_fails() {
+    let schematic = Switch { high: 120.0, low: 130.0 };
+    let bench = Switch { high: 150.0, low: 190.0 };
+    let doubled = Switch { high: 180.0, low: 250.0 };
+    let message = format!("{:#}", compare::wiring_agreement(doubled, bench, schematic).unwrap_err());
+    assert!(message.contains("high"), "{message}");
+    let swapped = Switch { high: 190.0, low: 150.0 };
+    assert!(compare::wiring_agreement(swapped, bench, schematic).is_err());
+    // a bench at or below the schematic has no wiring part to compare
+    let message = format!("{:#}", compare::wiring_agreement(bench, schematic, schematic).unwrap_err());
+    assert!(message.contains("not above the schematic"), "{message}");
+}

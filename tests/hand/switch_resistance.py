@@ -48,16 +48,16 @@ def bench_figures(path):
 
 def device_currents(switch, models, process="tt", vdd=1.8, temp=27):
     """Drain currents of each switch device at PROBE_V across it, in both states."""
-    w_n, w_p, length = switch["nfet_w_um"], switch["pfet_w_um"], switch["l_um"]
+    length = switch["l_um"]
     deck = f"""switch devices at kit operating points
 .lib {models} {process}
 .temp {temp}
-* low state: nfet gate high, pfet gate low, both near VREFL = 0
-XNL nl vdd 0 0 sky130_fd_pr__nfet_01v8 w={w_n} l={length}
-XPL pl 0 0 vdd sky130_fd_pr__pfet_01v8 w={w_p} l={length}
-* high state: nfet gate high, pfet gate low, both near VREFH = VDD
-XNH nh vdd vdd 0 sky130_fd_pr__nfet_01v8 w={w_n} l={length}
-XPH ph 0 vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={length}
+* low state: the VREFL gate, nfet gate high, pfet gate low, both near VREFL = 0
+XNL nl vdd 0 0 sky130_fd_pr__nfet_01v8 w={switch["vrefl_nfet_w_um"]} l={length}
+XPL pl 0 0 vdd sky130_fd_pr__pfet_01v8 w={switch["vrefl_pfet_w_um"]} l={length}
+* high state: the VREFH gate, nfet gate high, pfet gate low, both near VREFH = VDD
+XNH nh vdd vdd 0 sky130_fd_pr__nfet_01v8 w={switch["vrefh_nfet_w_um"]} l={length}
+XPH ph 0 vdd vdd sky130_fd_pr__pfet_01v8 w={switch["vrefh_pfet_w_um"]} l={length}
 VDD vdd 0 {vdd}
 VNL nl 0 {PROBE_V}
 VPL pl 0 {PROBE_V}
@@ -112,13 +112,13 @@ def terminal_ohms(width_um, cut_ohms):
 
 def hand_resistances(currents, series=None):
     """Each state's resistance as its two devices in parallel, each R = V / I plus its contacts."""
-    series = series or {"n": 0.0, "p": 0.0}
+    series = series or {"vnl": 0.0, "vpl": 0.0, "vnh": 0.0, "vph": 0.0}
 
-    def branch(current, extra):
-        return PROBE_V / current + extra if current > 0 else math.inf
+    def branch(name):
+        return PROBE_V / currents[name] + series[name] if currents[name] > 0 else math.inf
 
-    low = 1.0 / (1.0 / branch(currents["vnl"], series["n"]) + 1.0 / branch(currents["vpl"], series["p"]))
-    high = 1.0 / (1.0 / branch(currents["vnh"], series["n"]) + 1.0 / branch(currents["vph"], series["p"]))
+    low = 1.0 / (1.0 / branch("vnl") + 1.0 / branch("vpl"))
+    high = 1.0 / (1.0 / branch("vnh") + 1.0 / branch("vph"))
     return {"r_low_ohm": low, "r_high_ohm": high}
 
 
@@ -149,8 +149,10 @@ def main(argv):
         if not os.path.isfile(models):
             raise CheckError(f"no models at {models}")
         cuts = contact_ohms(os.path.join(kit, "libs.tech/magic/sky130A.tech"))
-        series = {"n": terminal_ohms(switch["nfet_w_um"], cuts["n"]),
-                  "p": terminal_ohms(switch["pfet_w_um"], cuts["p"])}
+        series = {"vnl": terminal_ohms(switch["vrefl_nfet_w_um"], cuts["n"]),
+                  "vpl": terminal_ohms(switch["vrefl_pfet_w_um"], cuts["p"]),
+                  "vnh": terminal_ohms(switch["vrefh_nfet_w_um"], cuts["n"]),
+                  "vph": terminal_ohms(switch["vrefh_pfet_w_um"], cuts["p"])}
         for corner, process, vdd, temp in CORNERS:
             bench = bench_figures(os.path.join(argv[1], corner, "run.log"))
             hand = hand_resistances(device_currents(switch, models, process, vdd, temp), series)
@@ -165,7 +167,7 @@ def main(argv):
     if failures:
         return 1
     print(f"hand check: switch resistances agree within {100 * TOLERANCE:.0f} % "
-          f"(contacts nfet {series['n']:.1f} ohm, pfet {series['p']:.1f} ohm)")
+          f"(contacts of the VREFL nfet {series['vnl']:.1f} ohm, the VREFH pfet {series['vph']:.1f} ohm)")
     return 0
 
 

@@ -64,7 +64,7 @@ class BenchLog(unittest.TestCase):
 class HandFormula(unittest.TestCase):
     def test_parallel_devices(self):
         currents = {"vnl": 5e-6, "vpl": 0.0, "vnh": 1e-9, "vph": 4e-6}
-        r = check.hand_resistances(currents, {"n": 20.0, "p": 50.0})
+        r = check.hand_resistances(currents, {"vnl": 20.0, "vpl": 30.0, "vnh": 20.0, "vph": 50.0})
         self.assertAlmostEqual(r["r_low_ohm"], 220.0)
         self.assertAlmostEqual(r["r_high_ohm"], 1.0 / (1.0 / (1e6 + 20.0) + 1.0 / 300.0), places=6)
 
