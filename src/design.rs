@@ -33,13 +33,29 @@ pub struct Unit {
     pub segment_length_um: f64,
 }
 
-/// The two transmission gates of a leg.
+/// The two transmission gates of a leg. With VREFH at VDD and VREFL at 0 V
+/// only the VREFH gate's pfet and the VREFL gate's nfet conduct; their
+/// partners matter only when a reference moves off its rail.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Switch {
-    pub nfet_w_um: f64,
-    pub pfet_w_um: f64,
+    pub vrefh_pfet_w_um: f64,
+    pub vrefh_nfet_w_um: f64,
+    pub vrefl_nfet_w_um: f64,
+    pub vrefl_pfet_w_um: f64,
     pub l_um: f64,
+}
+
+impl Switch {
+    /// (key, width) of the four devices, in the design file's order.
+    pub fn widths(&self) -> [(&'static str, f64); 4] {
+        [
+            ("vrefh_pfet_w_um", self.vrefh_pfet_w_um),
+            ("vrefh_nfet_w_um", self.vrefh_nfet_w_um),
+            ("vrefl_nfet_w_um", self.vrefl_nfet_w_um),
+            ("vrefl_pfet_w_um", self.vrefl_pfet_w_um),
+        ]
+    }
 }
 
 /// The local inverter pair.
@@ -121,7 +137,7 @@ impl Design {
         if split.msb < MSB.0 || split.msb > MSB.1 || split.msb + split.lsb != BITS {
             bail!("split {}+{} is not one of 2+10 to 5+7", split.msb, split.lsb);
         }
-        check_switch(self.switch.nfet_w_um, self.switch.pfet_w_um, self.switch.l_um)?;
+        check_switch(&self.switch)?;
         check_driver(&self.driver)?;
         check_decoder(&self.decoder)
     }
@@ -138,23 +154,25 @@ impl Design {
             "[unit]\nwidth_um = {:?}\nsegments = {}\nsegment_length_um = {:?}\n\n",
             u.width_um, u.segments, u.segment_length_um
         ));
-        text.push_str(&format!("[switch]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n\n", s.nfet_w_um, s.pfet_w_um, s.l_um));
+        text.push_str("[switch]\n");
+        for (key, width) in s.widths() {
+            text.push_str(&format!("{key} = {width:?}\n"));
+        }
+        text.push_str(&format!("l_um = {:?}\n\n", s.l_um));
         text.push_str(&format!("[driver]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n\n", d.nfet_w_um, d.pfet_w_um, d.l_um));
         text.push_str(&format!("[decoder]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n", g.nfet_w_um, g.pfet_w_um, g.l_um));
         text
     }
 }
 
-pub fn check_switch(nfet_w_um: f64, pfet_w_um: f64, l_um: f64) -> Result<()> {
-    for (key, value, range) in [
-        ("switch.nfet_w_um", nfet_w_um, SWITCH_W_UM),
-        ("switch.pfet_w_um", pfet_w_um, SWITCH_W_UM),
-        ("switch.l_um", l_um, SWITCH_L_UM),
-    ] {
-        within(key, value, range)?;
-        on_grid(key, value)?;
+pub fn check_switch(switch: &Switch) -> Result<()> {
+    for (key, width) in switch.widths() {
+        let key = format!("switch.{key}");
+        within(&key, width, SWITCH_W_UM)?;
+        on_grid(&key, width)?;
     }
-    Ok(())
+    within("switch.l_um", switch.l_um, SWITCH_L_UM)?;
+    on_grid("switch.l_um", switch.l_um)
 }
 
 pub fn check_driver(driver: &Driver) -> Result<()> {

@@ -569,7 +569,9 @@ fn switch_grid(input: &sizing::Input, spec: &Spec) -> switches::Grid {
     switches::Grid {
         nfet_w_um: input.switch.nfet_w_um.clone(),
         pfet_w_um: input.switch.pfet_w_um.clone(),
+        partner_w_um: input.switch.partner_w_um.clone(),
         l_um: input.switch.l_um.clone(),
+        vrefh_floor_v: input.switch.vrefh_floor_v,
         cell: sizing::switch_cell(spec, &input.driver),
     }
 }

@@ -67,11 +67,11 @@ pub fn switch(design: &Design, source: &str) -> Result<String> {
         Ok(())
     };
     writeln!(s, "* VREFH gate, on for D high")?;
-    fingered(&mut s, "XMN3", "OUT DP VREFH VSS", nfet, sw.nfet_w_um)?;
-    fingered(&mut s, "XMP3", "OUT DN VREFH VDD", pfet, sw.pfet_w_um)?;
+    fingered(&mut s, "XMN3", "OUT DP VREFH VSS", nfet, sw.vrefh_nfet_w_um)?;
+    fingered(&mut s, "XMP3", "OUT DN VREFH VDD", pfet, sw.vrefh_pfet_w_um)?;
     writeln!(s, "* VREFL gate, on for D low")?;
-    fingered(&mut s, "XMN4", "OUT DN VREFL VSS", nfet, sw.nfet_w_um)?;
-    fingered(&mut s, "XMP4", "OUT DP VREFL VDD", pfet, sw.pfet_w_um)?;
+    fingered(&mut s, "XMN4", "OUT DN VREFL VSS", nfet, sw.vrefl_nfet_w_um)?;
+    fingered(&mut s, "XMP4", "OUT DP VREFL VDD", pfet, sw.vrefl_pfet_w_um)?;
     writeln!(s, ".ends {SWITCH}")?;
     Ok(s)
 }

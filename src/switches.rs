@@ -28,22 +28,46 @@ pub const ABSTOL_A: f64 = 1e-15;
 
 const PASS_LINE: &str = "switch characterisation: pass";
 
-/// Device sizes of both transmission gates.
+/// Device sizes of both transmission gates: the VREFL gate's nfet and the
+/// VREFH gate's pfet, which conduct with the references at the rails, and
+/// the width of their two partners.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct SwitchSize {
     pub nfet_w_um: f64,
     pub pfet_w_um: f64,
+    pub partner_w_um: f64,
     pub l_um: f64,
 }
 
 impl SwitchSize {
-    pub fn new(nfet_w_um: f64, pfet_w_um: f64, l_um: f64) -> SwitchSize {
-        SwitchSize { nfet_w_um, pfet_w_um, l_um }
+    pub fn new(nfet_w_um: f64, pfet_w_um: f64, partner_w_um: f64, l_um: f64) -> SwitchSize {
+        SwitchSize { nfet_w_um, pfet_w_um, partner_w_um, l_um }
     }
 
     /// Sizes in nanometres, so that lookups need no float comparison.
-    fn key(&self) -> [i64; 3] {
-        [self.nfet_w_um, self.pfet_w_um, self.l_um].map(|um| (um * 1000.0).round() as i64)
+    fn key(&self) -> [i64; 4] {
+        [self.nfet_w_um, self.pfet_w_um, self.partner_w_um, self.l_um].map(|um| (um * 1000.0).round() as i64)
+    }
+
+    pub fn switch(&self) -> Switch {
+        Switch {
+            vrefh_pfet_w_um: self.pfet_w_um,
+            vrefh_nfet_w_um: self.partner_w_um,
+            vrefl_nfet_w_um: self.nfet_w_um,
+            vrefl_pfet_w_um: self.partner_w_um,
+            l_um: self.l_um,
+        }
+    }
+
+    /// The size of a design's switch, whose two partners must be equal.
+    pub fn of(switch: &Switch) -> Result<SwitchSize> {
+        ensure!(
+            (switch.vrefh_nfet_w_um - switch.vrefl_pfet_w_um).abs() < 1e-9,
+            "the switch's partners differ ({} and {} um), and the table holds equal ones",
+            switch.vrefh_nfet_w_um,
+            switch.vrefl_pfet_w_um
+        );
+        Ok(SwitchSize::new(switch.vrefl_nfet_w_um, switch.vrefh_pfet_w_um, switch.vrefh_nfet_w_um, switch.l_um))
     }
 }
 
@@ -51,9 +75,10 @@ impl fmt::Display for SwitchSize {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         write!(
             f,
-            "{}/{}/{} um",
+            "{}/{}/{}/{} um",
             netlist::number(self.nfet_w_um),
             netlist::number(self.pfet_w_um),
+            netlist::number(self.partner_w_um),
             netlist::number(self.l_um)
         )
     }
@@ -72,6 +97,8 @@ impl fmt::Display for SwitchSize {
 pub struct Figures {
     pub r_high_ohm: f64,
     pub r_low_ohm: f64,
+    /// The high state with VREFH at the table's floor instead of VDD.
+    pub r_high_floor_ohm: f64,
     pub leak_high_a: f64,
     pub leak_low_a: f64,
     pub dr_high_dvth_n: f64,
@@ -81,10 +108,11 @@ pub struct Figures {
 }
 
 impl Figures {
-    fn named(&self) -> [(&'static str, f64); 8] {
+    fn named(&self) -> [(&'static str, f64); 9] {
         [
             ("r_high_ohm", self.r_high_ohm),
             ("r_low_ohm", self.r_low_ohm),
+            ("r_high_floor_ohm", self.r_high_floor_ohm),
             ("leak_high_a", self.leak_high_a),
             ("leak_low_a", self.leak_low_a),
             ("dr_high_dvth_n", self.dr_high_dvth_n),
@@ -98,7 +126,7 @@ impl Figures {
         for (name, value) in self.named() {
             ensure!(value.is_finite(), "{name} = {value} is not finite");
         }
-        for (name, value) in [("r_high_ohm", self.r_high_ohm), ("r_low_ohm", self.r_low_ohm)] {
+        for (name, value) in [("r_high_ohm", self.r_high_ohm), ("r_low_ohm", self.r_low_ohm), ("r_high_floor_ohm", self.r_high_floor_ohm)] {
             ensure!(value > 0.0, "{name} = {value} is not positive");
         }
         for (name, value) in [("leak_high_a", self.leak_high_a), ("leak_low_a", self.leak_low_a)] {
@@ -114,17 +142,24 @@ impl Figures {
 pub struct Grid {
     pub nfet_w_um: Vec<f64>,
     pub pfet_w_um: Vec<f64>,
+    pub partner_w_um: Vec<f64>,
     pub l_um: Vec<f64>,
+    pub vrefh_floor_v: f64,
     pub cell: Design,
 }
 
 impl Grid {
     pub fn sizes(&self) -> Vec<SwitchSize> {
-        product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um)
+        product(&self.nfet_w_um, &self.pfet_w_um, &self.partner_w_um, &self.l_um)
     }
 
     pub fn check(&self) -> Result<()> {
-        for (name, axis) in [("nfet_w_um", &self.nfet_w_um), ("pfet_w_um", &self.pfet_w_um), ("l_um", &self.l_um)] {
+        for (name, axis) in [
+            ("nfet_w_um", &self.nfet_w_um),
+            ("pfet_w_um", &self.pfet_w_um),
+            ("partner_w_um", &self.partner_w_um),
+            ("l_um", &self.l_um),
+        ] {
             ensure!(!axis.is_empty(), "the grid has no {name}");
             let mut seen = HashSet::new();
             for &value in axis.iter() {
@@ -138,13 +173,15 @@ impl Grid {
     }
 }
 
-/// Every size, by length, then nfet width, then pfet width.
-pub fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], l_um: &[f64]) -> Vec<SwitchSize> {
+/// Every size, by length, then partner width, then nfet width, then pfet width.
+pub fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], partner_w_um: &[f64], l_um: &[f64]) -> Vec<SwitchSize> {
     let mut sizes = Vec::new();
     for &l in l_um {
-        for &n in nfet_w_um {
-            for &p in pfet_w_um {
-                sizes.push(SwitchSize::new(n, p, l));
+        for &partner in partner_w_um {
+            for &n in nfet_w_um {
+                for &p in pfet_w_um {
+                    sizes.push(SwitchSize::new(n, p, partner, l));
+                }
             }
         }
     }
@@ -152,9 +189,9 @@ pub fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], l_um: &[f64]) -> Vec<Switch
 }
 
 /// The cell with its switch at `size`.
-fn with_size(cell: &Design, size: SwitchSize) -> Design {
+pub fn with_size(cell: &Design, size: SwitchSize) -> Design {
     let mut design = cell.clone();
-    design.switch = Switch { nfet_w_um: size.nfet_w_um, pfet_w_um: size.pfet_w_um, l_um: size.l_um };
+    design.switch = size.switch();
     design
 }
 
@@ -171,12 +208,15 @@ pub struct Table {
     /// Specification whose corners were run.
     pub spec: String,
     pub corners: Vec<String>,
+    /// VREFH of the r_high_floor_ohm figures.
+    pub vrefh_floor_v: f64,
     pub nfet_w_um: Vec<f64>,
     pub pfet_w_um: Vec<f64>,
+    pub partner_w_um: Vec<f64>,
     pub l_um: Vec<f64>,
     pub driver: Driver,
     pub entries: Vec<Entry>,
-    index: HashMap<(String, [i64; 3]), usize>,
+    index: HashMap<(String, [i64; 4]), usize>,
 }
 
 // file layout
@@ -188,6 +228,7 @@ struct File {
     corners: Vec<String>,
     load_a: Vec<f64>,
     vth_step_v: f64,
+    vrefh_floor_v: f64,
     grid: FileGrid,
     driver: Driver,
     #[serde(default)]
@@ -199,6 +240,7 @@ struct File {
 struct FileGrid {
     nfet_w_um: Vec<f64>,
     pfet_w_um: Vec<f64>,
+    partner_w_um: Vec<f64>,
     l_um: Vec<f64>,
 }
 
@@ -208,9 +250,11 @@ struct FileEntry {
     corner: String,
     nfet_w_um: f64,
     pfet_w_um: f64,
+    partner_w_um: f64,
     l_um: f64,
     r_high_ohm: f64,
     r_low_ohm: f64,
+    r_high_floor_ohm: f64,
     leak_high_a: f64,
     leak_low_a: f64,
     dr_high_dvth_n: f64,
@@ -228,18 +272,34 @@ impl Table {
     pub fn new(
         spec: &str,
         corners: Vec<String>,
-        axes: [Vec<f64>; 3],
+        vrefh_floor_v: f64,
+        axes: [Vec<f64>; 4],
         driver: Driver,
         entries: Vec<Entry>,
     ) -> Result<Table> {
-        let [nfet_w_um, pfet_w_um, l_um] = axes;
+        let [nfet_w_um, pfet_w_um, partner_w_um, l_um] = axes;
         ensure!(!corners.is_empty(), "the table names no corner");
+        ensure!(
+            vrefh_floor_v.is_finite() && vrefh_floor_v > 0.0,
+            "vrefh_floor_v = {vrefh_floor_v} is not a positive voltage"
+        );
         ensure!(
             corners.iter().collect::<HashSet<_>>().len() == corners.len(),
             "the table names a corner twice"
         );
-        let mut table = Table { spec: spec.to_string(), corners, nfet_w_um, pfet_w_um, l_um, driver, entries, index: HashMap::new() };
-        let grid: HashSet<[i64; 3]> = table.sizes().iter().map(SwitchSize::key).collect();
+        let mut table = Table {
+            spec: spec.to_string(),
+            corners,
+            vrefh_floor_v,
+            nfet_w_um,
+            pfet_w_um,
+            partner_w_um,
+            l_um,
+            driver,
+            entries,
+            index: HashMap::new(),
+        };
+        let grid: HashSet<[i64; 4]> = table.sizes().iter().map(SwitchSize::key).collect();
         ensure!(!grid.is_empty(), "the table's grid is empty");
 
         for (number, entry) in table.entries.iter().enumerate() {
@@ -264,7 +324,7 @@ impl Table {
     }
 
     pub fn sizes(&self) -> Vec<SwitchSize> {
-        product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um)
+        product(&self.nfet_w_um, &self.pfet_w_um, &self.partner_w_um, &self.l_um)
     }
 
     pub fn lookup(&self, corner: &str, size: SwitchSize) -> Result<&Figures> {
@@ -281,12 +341,13 @@ impl Table {
         let mut s = String::new();
         let quoted: Vec<String> = self.corners.iter().map(|c| format!("\"{c}\"")).collect();
         let _ = writeln!(s, "# Leg switch figures, written by {GENERATOR} from {}.", self.spec);
-        let _ = writeln!(s, "# ngspice operating points of the schematic leg_switch at every corner and size.");
+        let _ = writeln!(s, "# ngspice operating points of the leg_switch as tiled and extracted by Magic, at every corner and size.");
         let _ = writeln!(s, "generator = \"{GENERATOR}\"");
         let _ = writeln!(s, "spec = \"{}\"", self.spec);
         let _ = writeln!(s, "corners = [{}]", quoted.join(", "));
         let _ = writeln!(s, "load_a = [{}]", LOADS_A.map(|a| format!("{a:e}")).join(", "));
         let _ = writeln!(s, "vth_step_v = {VTH_STEP_V:?}");
+        let _ = writeln!(s, "vrefh_floor_v = {:?}", self.vrefh_floor_v);
         // one entry a line
         let _ = writeln!(s, "\nentry = [");
         for entry in &self.entries {
@@ -295,6 +356,7 @@ impl Table {
                 format!("corner = \"{}\"", entry.corner),
                 format!("nfet_w_um = {:?}", size.nfet_w_um),
                 format!("pfet_w_um = {:?}", size.pfet_w_um),
+                format!("partner_w_um = {:?}", size.partner_w_um),
                 format!("l_um = {:?}", size.l_um),
             ];
             fields.extend(entry.figures.named().iter().map(|(name, value)| format!("{name} = {value:e}")));
@@ -304,6 +366,7 @@ impl Table {
         let _ = writeln!(s, "\n[grid]");
         let _ = writeln!(s, "nfet_w_um = [{}]", list(&self.nfet_w_um));
         let _ = writeln!(s, "pfet_w_um = [{}]", list(&self.pfet_w_um));
+        let _ = writeln!(s, "partner_w_um = [{}]", list(&self.partner_w_um));
         let _ = writeln!(s, "l_um = [{}]", list(&self.l_um));
         let _ = writeln!(s, "\n[driver]");
         let _ = writeln!(s, "nfet_w_um = {:?}", self.driver.nfet_w_um);
@@ -338,10 +401,11 @@ impl Table {
             .into_iter()
             .map(|e| Entry {
                 corner: e.corner,
-                size: SwitchSize::new(e.nfet_w_um, e.pfet_w_um, e.l_um),
+                size: SwitchSize::new(e.nfet_w_um, e.pfet_w_um, e.partner_w_um, e.l_um),
                 figures: Figures {
                     r_high_ohm: e.r_high_ohm,
                     r_low_ohm: e.r_low_ohm,
+                    r_high_floor_ohm: e.r_high_floor_ohm,
                     leak_high_a: e.leak_high_a,
                     leak_low_a: e.leak_low_a,
                     dr_high_dvth_n: e.dr_high_dvth_n,
@@ -352,7 +416,14 @@ impl Table {
             })
             .collect();
         let grid = file.grid;
-        Table::new(&file.spec, file.corners, [grid.nfet_w_um, grid.pfet_w_um, grid.l_um], file.driver, entries)
+        Table::new(
+            &file.spec,
+            file.corners,
+            file.vrefh_floor_v,
+            [grid.nfet_w_um, grid.pfet_w_um, grid.partner_w_um, grid.l_um],
+            file.driver,
+            entries,
+        )
     }
 
     pub fn read(path: &Path) -> Result<Table> {
@@ -383,7 +454,7 @@ pub fn characterise(spec: &Spec, source: &str, grid: &Grid, threads: usize, fold
     }
     let results = spread(&jobs, threads, |&(corner, index, chunk)| {
         let run = folder.join(format!("{}_{index:03}", corner.name));
-        run_sizes(spec, corner, &grid.cell, chunk, &run)
+        run_sizes(spec, corner, grid, chunk, &run)
     })?;
 
     let mut entries = Vec::new();
@@ -393,8 +464,8 @@ pub fn characterise(spec: &Spec, source: &str, grid: &Grid, threads: usize, fold
         }
     }
     let corners = spec.corners.iter().map(|c| c.name.clone()).collect();
-    let axes = [grid.nfet_w_um.clone(), grid.pfet_w_um.clone(), grid.l_um.clone()];
-    Table::new(source, corners, axes, grid.cell.driver.clone(), entries)
+    let axes = [grid.nfet_w_um.clone(), grid.pfet_w_um.clone(), grid.partner_w_um.clone(), grid.l_um.clone()];
+    Table::new(source, corners, grid.vrefh_floor_v, axes, grid.cell.driver.clone(), entries)
 }
 
 /// Sizes in one ngspice run. Every kit MOS costs ngspice about 1 MB and the
@@ -448,7 +519,7 @@ const POINTS: [(&str, &str, f64); 5] =
 /// Figures printed after each operating point.
 fn printed(point: &str) -> Vec<String> {
     match point {
-        "o" => ["rh", "rl", "lh", "ll"].map(String::from).to_vec(),
+        "o" => ["rh", "rl", "lh", "ll", "rhf"].map(String::from).to_vec(),
         _ => ["rh", "rl", "vhn", "vhp", "vln", "vlp"].iter().map(|f| format!("{f}{point}")).collect(),
     }
 }
@@ -466,7 +537,7 @@ fn renamed_switch(design: &Design, name: &str) -> Result<String> {
 
 /// Deck of several sizes at one corner. Each size has the switch bench's four
 /// loaded legs and two unloaded legs for the VREFH leakage.
-pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) -> Result<String> {
+pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize], vrefh_floor_v: f64) -> Result<String> {
     let kit = cell.kit()?;
     let [low_load, high_load] = LOADS_A.map(|a| format!("{a:e}"));
     let span = format!("({high_load} - {low_load})");
@@ -488,6 +559,7 @@ pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) 
     writeln!(s, "VLOW dlow 0 0")?;
 
     let mut nominal = String::new();
+    let mut floor = String::new();
     let mut moved = String::new();
     for (k, size) in sizes.iter().enumerate() {
         let name = format!("{SWITCH}_{k}");
@@ -511,6 +583,8 @@ pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) 
         writeln!(nominal, "let k{k}_lh = i(VSH_{k})")?;
         writeln!(nominal, "let k{k}_ll = i(VSL_{k})")?;
         writeln!(nominal, "print k{k}_rh k{k}_rl k{k}_lh k{k}_ll")?;
+        writeln!(floor, "let k{k}_rhf = (v(h1_{k}) - v(h3_{k})) / {span}")?;
+        writeln!(floor, "print k{k}_rhf")?;
 
         // the conducting gate's devices: MN3 and MP3 when high, MN4 and MP4 when low
         writeln!(moved, "let k{k}_rh%P = (v(h1_{k}) - v(h3_{k})) / {span}")?;
@@ -541,7 +615,13 @@ pub fn deck(header: &str, corner: &Corner, cell: &Design, sizes: &[SwitchSize]) 
         }
         writeln!(s, "op")?;
         match point {
-            "o" => s.push_str(&nominal),
+            "o" => {
+                s.push_str(&nominal);
+                writeln!(s, "alter VREFH dc = {vrefh_floor_v:?}")?;
+                writeln!(s, "op")?;
+                s.push_str(&floor);
+                writeln!(s, "alter VREFH dc = {:?}", corner.vdd)?;
+            }
             _ => s.push_str(&moved.replace("%P", point)),
         }
     }
@@ -605,6 +685,7 @@ pub fn figures(values: &HashMap<String, f64>) -> Result<Figures> {
     let figures = Figures {
         r_high_ohm: get("rh")?,
         r_low_ohm: get("rl")?,
+        r_high_floor_ohm: get("rhf")?,
         leak_high_a: get("lh")?,
         leak_low_a: get("ll")?,
         dr_high_dvth_n: sensitivity("h", "n")?,
@@ -616,9 +697,9 @@ pub fn figures(values: &HashMap<String, f64>) -> Result<Figures> {
     Ok(figures)
 }
 
-fn run_sizes(spec: &Spec, corner: &Corner, cell: &Design, sizes: &[SwitchSize], folder: &Path) -> Result<Vec<Figures>> {
+fn run_sizes(spec: &Spec, corner: &Corner, grid: &Grid, sizes: &[SwitchSize], folder: &Path) -> Result<Vec<Figures>> {
     let header = spec.kit.spice_header(corner)?;
-    let text = deck(&header, corner, cell, sizes)?;
+    let text = deck(&header, corner, &grid.cell, sizes, grid.vrefh_floor_v)?;
     let place = || format!("leg switch at {} in {}", corner.name, folder.display());
     let output = spice::run(&text, folder, PASS_LINE).with_context(place)?;
     let values = parse_output(&output, sizes.len()).with_context(place)?;

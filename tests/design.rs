@@ -42,6 +42,12 @@ fn missing_key_is_named() {
 }
 
 #[test]
+fn missing_width_is_named() {
+    let message = error("tests/cases/design/missing_width.toml");
+    assert!(message.contains("vrefl_nfet_w_um"), "{message}");
+}
+
+#[test]
 fn wrong_type_is_named() {
     let message = error("tests/cases/design/wrong_type.toml");
     assert!(message.contains("segments") && message.contains("four"), "{message}");
@@ -72,7 +78,7 @@ fn missing_file_fails() {
 }
 
 // each limit: (key, just inside, just past)
-const LIMITS: [(&str, &str, &str); 21] = [
+const LIMITS: [(&str, &str, &str); 27] = [
     ("unit.width_um", "2.85", "1.4"),
     ("unit.segments", "1", "0"),
     ("unit.segments", "8", "9"),
@@ -80,9 +86,15 @@ const LIMITS: [(&str, &str, &str); 21] = [
     ("unit.segment_length_um", "600.0", "600.005"),
     ("switch.l_um", "0.18", "0.175"),
     ("switch.l_um", "1.0", "1.005"),
-    ("switch.nfet_w_um", "0.42", "0.415"),
-    ("switch.pfet_w_um", "32.0", "32.005"),
-    ("switch.nfet_w_um", "4.0", "4.001"),
+    ("switch.vrefh_pfet_w_um", "32.0", "32.005"),
+    ("switch.vrefh_pfet_w_um", "0.42", "0.415"),
+    ("switch.vrefh_nfet_w_um", "0.42", "0.415"),
+    ("switch.vrefh_nfet_w_um", "32.0", "32.005"),
+    ("switch.vrefl_nfet_w_um", "0.42", "0.415"),
+    ("switch.vrefl_nfet_w_um", "32.0", "32.005"),
+    ("switch.vrefl_pfet_w_um", "0.42", "0.415"),
+    ("switch.vrefl_pfet_w_um", "32.0", "32.005"),
+    ("switch.vrefl_nfet_w_um", "4.0", "4.001"),
     ("driver.l_um", "0.15", "0.145"),
     ("driver.l_um", "1.0", "1.005"),
     ("driver.nfet_w_um", "0.42", "0.415"),
@@ -93,7 +105,7 @@ const LIMITS: [(&str, &str, &str); 21] = [
     ("decoder.pfet_w_um", "8.0", "8.005"),
     ("decoder.nfet_w_um", "1.0", "1.001"),
     ("unit.segment_length_um", "300.005", "300.001"),
-    ("switch.pfet_w_um", "0.42", "-16.0"),
+    ("switch.vrefh_nfet_w_um", "0.42", "-16.0"),
 ];
 
 #[test]

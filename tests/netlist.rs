@@ -102,24 +102,25 @@ fn no_multiplier_on_own_subcircuits() {
 #[test]
 fn switch_devices_at_design_sizes() {
     let mut d = design();
-    d.switch.nfet_w_um = 4.0;
-    d.switch.pfet_w_um = 17.5;
+    d.switch.vrefh_pfet_w_um = 17.5;
+    d.switch.vrefh_nfet_w_um = 0.42;
+    d.switch.vrefl_nfet_w_um = 4.0;
+    d.switch.vrefl_pfet_w_um = 0.5;
     d.switch.l_um = 0.18;
     let text = netlist::switch(&d, "t").unwrap();
     let lines = |name: &str| -> Vec<String> {
         text.lines().filter(|l| l.split_whitespace().next().is_some_and(|n| n == name || n.starts_with(&format!("{name}_")))).map(str::to_string).collect()
     };
 
-    // a 4 um nfet is one finger, a 17.5 um pfet five fingers of 3.5 um, as the tiler draws them
-    for name in ["XMN3", "XMN4"] {
-        assert_eq!(lines(name), vec![format!("{name} {} sky130_fd_pr__nfet_01v8 w=4 l=0.18", if name == "XMN3" { "OUT DP VREFH VSS" } else { "OUT DN VREFL VSS" })]);
-    }
-    for (name, pins) in [("XMP3", "OUT DN VREFH VDD"), ("XMP4", "OUT DP VREFL VDD")] {
-        assert_eq!(lines(name), vec![format!("{name} {pins} sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 m=5 mult=5")]);
-    }
+    // each device at its own width: a 4 um nfet is one finger, a 17.5 um pfet
+    // five fingers of 3.5 um, as the tiler draws them
+    assert_eq!(lines("XMN3"), ["XMN3 OUT DP VREFH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18"]);
+    assert_eq!(lines("XMP3"), ["XMP3 OUT DN VREFH VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 m=5 mult=5"]);
+    assert_eq!(lines("XMN4"), ["XMN4 OUT DN VREFL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18"]);
+    assert_eq!(lines("XMP4"), ["XMP4 OUT DP VREFL VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18"]);
 
     // 4.005 um is two fingers that differ by one grid step, so two instances
-    d.switch.pfet_w_um = 4.005;
+    d.switch.vrefh_pfet_w_um = 4.005;
     let text = netlist::switch(&d, "t").unwrap();
     let fingers: Vec<&str> = text.lines().filter(|l| l.starts_with("XMP3")).collect();
     assert_eq!(fingers, ["XMP3_1 OUT DN VREFH VDD sky130_fd_pr__pfet_01v8 w=2.005 l=0.18", "XMP3_2 OUT DN VREFH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18"]);

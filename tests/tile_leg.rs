@@ -108,7 +108,8 @@ fn values_just_past_the_limits_are_refused() {
         Box::new(|d| d.unit.segment_length_um = 49.995),
         Box::new(|d| d.unit.segment_length_um = 600.005),
         Box::new(|d| d.unit.width_um = 1.415),
-        Box::new(|d| d.switch.pfet_w_um = 32.005),
+        Box::new(|d| d.switch.vrefh_pfet_w_um = 32.005),
+        Box::new(|d| d.switch.vrefl_pfet_w_um = 0.415),
         Box::new(|d| d.switch.l_um = 0.175),
         Box::new(|d| d.driver.nfet_w_um = 8.005),
     ];

@@ -297,10 +297,10 @@ pub fn draw(name: &str, design: &Design) -> Drawn {
     let mp1 = device("MP1", Net::D, drv.pfet_w_um, drv.l_um);
     let mn2 = device("MN2", Net::Dn, drv.nfet_w_um, drv.l_um);
     let mp2 = device("MP2", Net::Dn, drv.pfet_w_um, drv.l_um);
-    let mn3 = device("MN3", Net::Dp, sw.nfet_w_um, sw.l_um);
-    let mp3 = device("MP3", Net::Dn, sw.pfet_w_um, sw.l_um);
-    let mn4 = device("MN4", Net::Dn, sw.nfet_w_um, sw.l_um);
-    let mp4 = device("MP4", Net::Dp, sw.pfet_w_um, sw.l_um);
+    let mn3 = device("MN3", Net::Dp, sw.vrefh_nfet_w_um, sw.l_um);
+    let mp3 = device("MP3", Net::Dn, sw.vrefh_pfet_w_um, sw.l_um);
+    let mn4 = device("MN4", Net::Dn, sw.vrefl_nfet_w_um, sw.l_um);
+    let mp4 = device("MP4", Net::Dp, sw.vrefl_pfet_w_um, sw.l_um);
     let devices = vec![mn1.clone(), mp1.clone(), mn2.clone(), mp2.clone(), mn3.clone(), mp3.clone(), mn4.clone(), mp4.clone()];
 
     let n_driver = Pair { left: mn1, right: mn2, left_net: Net::Dn, junction: Net::Vss, right_net: Net::Dp };
@@ -471,25 +471,29 @@ mod tests {
     use crate::layout::cell::METALS;
     use crate::netlist::SWITCH_PORTS;
 
-    fn design(switch: (f64, f64, f64), driver: (f64, f64, f64)) -> Design {
+    /// Switch widths as (VREFH pfet, VREFH nfet, VREFL nfet, VREFL pfet, L).
+    fn design(switch: (f64, f64, f64, f64, f64), driver: (f64, f64, f64)) -> Design {
         let text = format!(
             "kit = \"sky130\"\n[split]\nmsb = 4\nlsb = 8\n[unit]\nwidth_um = 1.41\nsegments = 4\nsegment_length_um = 300.0\n\
-             [switch]\nnfet_w_um = {}\npfet_w_um = {}\nl_um = {}\n\
+             [switch]\nvrefh_pfet_w_um = {}\nvrefh_nfet_w_um = {}\nvrefl_nfet_w_um = {}\nvrefl_pfet_w_um = {}\nl_um = {}\n\
              [driver]\nnfet_w_um = {}\npfet_w_um = {}\nl_um = {}\n\
              [decoder]\nnfet_w_um = 1.0\npfet_w_um = 2.0\nl_um = 0.15\n",
-            switch.0, switch.1, switch.2, driver.0, driver.1, driver.2
+            switch.0, switch.1, switch.2, switch.3, switch.4, driver.0, driver.1, driver.2
         );
         Design::parse(&text).unwrap()
     }
 
     fn corners() -> Vec<Design> {
         vec![
-            design((4.0, 16.0, 0.18), (1.0, 2.0, 0.15)),
-            design((0.42, 0.42, 1.0), (0.42, 0.42, 1.0)),
-            design((32.0, 32.0, 0.18), (8.0, 8.0, 0.15)),
-            design((0.42, 32.0, 0.18), (8.0, 0.42, 0.15)),
-            design((32.0, 0.42, 1.0), (0.42, 8.0, 1.0)),
-            design((4.005, 16.005, 0.185), (1.005, 4.005, 0.155)),
+            design((16.0, 4.0, 4.0, 16.0, 0.18), (1.0, 2.0, 0.15)),
+            design((0.42, 0.42, 0.42, 0.42, 1.0), (0.42, 0.42, 1.0)),
+            design((32.0, 32.0, 32.0, 32.0, 0.18), (8.0, 8.0, 0.15)),
+            design((32.0, 0.42, 0.42, 32.0, 0.18), (8.0, 0.42, 0.15)),
+            design((0.42, 32.0, 32.0, 0.42, 1.0), (0.42, 8.0, 1.0)),
+            design((16.005, 4.005, 4.005, 16.005, 0.185), (1.005, 4.005, 0.155)),
+            design((32.0, 0.42, 7.0, 0.42, 0.18), (1.0, 2.0, 0.18)),
+            design((0.42, 7.0, 0.42, 32.0, 0.18), (1.0, 2.0, 0.18)),
+            design((4.0, 16.0, 0.42, 0.42, 0.18), (1.0, 2.0, 0.18)),
         ]
     }
 
@@ -498,8 +502,10 @@ mod tests {
         from_um(match name {
             "MN1" | "MN2" => drv.nfet_w_um,
             "MP1" | "MP2" => drv.pfet_w_um,
-            "MN3" | "MN4" => sw.nfet_w_um,
-            _ => sw.pfet_w_um,
+            "MN3" => sw.vrefh_nfet_w_um,
+            "MP3" => sw.vrefh_pfet_w_um,
+            "MN4" => sw.vrefl_nfet_w_um,
+            _ => sw.vrefl_pfet_w_um,
         })
     }
 

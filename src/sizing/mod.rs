@@ -83,13 +83,15 @@ pub struct Search {
 pub struct Grid {
     pub nfet_w_um: Vec<f64>,
     pub pfet_w_um: Vec<f64>,
+    pub partner_w_um: Vec<f64>,
     pub l_um: Vec<f64>,
+    pub vrefh_floor_v: f64,
 }
 
 impl Grid {
     /// Every size, smallest gate area first.
     pub fn sizes(&self) -> Vec<SwitchSize> {
-        let mut sizes = switches::product(&self.nfet_w_um, &self.pfet_w_um, &self.l_um);
+        let mut sizes = switches::product(&self.nfet_w_um, &self.pfet_w_um, &self.partner_w_um, &self.l_um);
         let key = |s: &SwitchSize| (s.nfet_w_um + s.pfet_w_um) * s.l_um;
         sizes.sort_by(|a, b| {
             key(a).total_cmp(&key(b)).then(a.l_um.total_cmp(&b.l_um)).then(a.nfet_w_um.total_cmp(&b.nfet_w_um))
@@ -150,12 +152,16 @@ impl Input {
         }
         ensure!(self.search.draws >= 100, "search.draws = {} is under 100", self.search.draws);
         ensure!(
-            !self.switch.nfet_w_um.is_empty() && !self.switch.pfet_w_um.is_empty() && !self.switch.l_um.is_empty(),
+            !self.switch.nfet_w_um.is_empty()
+                && !self.switch.pfet_w_um.is_empty()
+                && !self.switch.partner_w_um.is_empty()
+                && !self.switch.l_um.is_empty(),
             "the switch grid is empty"
         );
         for size in self.switch.sizes() {
-            design::check_switch(size.nfet_w_um, size.pfet_w_um, size.l_um).context("switch grid")?;
+            design::check_switch(&size.switch()).context("switch grid")?;
         }
+        positive("switch.vrefh_floor_v", self.switch.vrefh_floor_v)?;
         design::check_driver(&self.driver).context("driver")?;
         design::check_decoder(&self.decoder).context("decoder")?;
         Ok(())
@@ -169,7 +175,7 @@ pub fn switch_cell(spec: &Spec, driver: &Driver) -> Design {
         kit: spec.kit_name().to_string(),
         split: design::Split { msb: 4, lsb: 8 },
         unit: Unit { width_um: design::UNIT_WIDTHS_UM[0], segments: 1, segment_length_um: design::SEGMENT_LENGTH_UM.0 },
-        switch: design::Switch { nfet_w_um: 1.0, pfet_w_um: 1.0, l_um: design::SWITCH_L_UM.0 },
+        switch: SwitchSize::new(1.0, 1.0, 1.0, design::SWITCH_L_UM.0).switch(),
         driver: driver.clone(),
         decoder: Decoder { nfet_w_um: driver.nfet_w_um, pfet_w_um: driver.pfet_w_um, l_um: driver.l_um },
     }
@@ -228,11 +234,7 @@ impl Candidate {
             kit: kit.to_string(),
             split: design::Split { msb: self.msb, lsb: self.lsb() },
             unit: Unit { width_um: self.width_um, segments: self.segments, segment_length_um: self.segment_length_um },
-            switch: design::Switch {
-                nfet_w_um: self.switch.nfet_w_um,
-                pfet_w_um: self.switch.pfet_w_um,
-                l_um: self.switch.l_um,
-            },
+            switch: self.switch.switch(),
             driver: driver.clone(),
             decoder: decoder.clone(),
         }

@@ -11,8 +11,10 @@ segments = 4
 segment_length_um = 300.0
 
 [switch]
-nfet_w_um = 4.0
-pfet_w_um = 16.0
+vrefh_pfet_w_um = 16.0
+vrefh_nfet_w_um = 0.42
+vrefl_nfet_w_um = 4.0
+vrefl_pfet_w_um = 0.42
 l_um = 0.18
 
 [driver]
