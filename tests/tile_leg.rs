@@ -154,6 +154,22 @@ fn every_wire_in_series_is_reported() {
 }
 
 #[test]
+fn switch_wire_lands_on_out_through_cut_arrays() {
+    let tech = tech();
+    for d in designs() {
+        let drawn = leg::draw(netlist::LEG, &d);
+        let wire = drawn.wires.iter().find(|w| w.name == "switch").unwrap();
+        for piece in &wire.pieces {
+            if let wires::Piece::Cuts { layer: layer @ ("via1" | "via2"), area } = piece {
+                let (_, squares) = tech.contact[layer];
+                assert!(squares.count(area) >= 4, "{layer} at {area}");
+            }
+        }
+        assert!(tech.wire_ohm(wire).unwrap() < 3.0);
+    }
+}
+
+#[test]
 fn wire_limit_is_a_share_of_2r() {
     let limit = wires::limit_ohm(&design()).unwrap();
     // 6 segments of 1.41 by 285.16 um, about 66 kohm each at tt
@@ -164,10 +180,14 @@ fn wire_limit_is_a_share_of_2r() {
 fn a_wire_just_over_the_limit_fails() {
     let tech = tech();
     let drawn = leg::draw(netlist::LEG, &design());
-    let worst = drawn.wires.iter().map(|w| tech.wire_ohm(w).unwrap()).fold(0.0, f64::max);
+    let (name, worst) = drawn
+        .wires
+        .iter()
+        .map(|w| (w.name.clone(), tech.wire_ohm(w).unwrap()))
+        .fold((String::new(), 0.0), |a, b| if b.1 > a.1 { b } else { a });
     assert!(wires::report(&tech, &drawn.wires, worst * 1.0001, "leg").is_ok());
     let message = format!("{:#}", wires::report(&tech, &drawn.wires, worst * 0.9999, "leg").unwrap_err());
-    assert!(message.contains("switch"), "{message}");
+    assert!(message.contains(&format!("{name} is")) && message.matches(" is ").count() == 1, "{message}");
     assert!(wires::report(&tech, &[], 20.0, "leg").is_err());
 }
 

@@ -25,10 +25,10 @@ pub struct Cell {
 
 /// Magic type names the tiler paints. Magic skips a paint command with an unknown
 /// name without an error, and the cell then fails LVS with an open, so paint refuses one.
-pub const LAYERS: [&str; 20] = [
+pub const LAYERS: [&str; 22] = [
     "ndiff", "pdiff", "nfet", "pfet", "poly", "polycont", "ndiffc", "pdiffc", "psubdiff", "psubdiffcont",
-    "nsubdiff", "nsubdiffcont", "nwell", "locali", "viali", "metal1", "via1", "metal2", "ppolyres",
-    "xpolycontact",
+    "nsubdiff", "nsubdiffcont", "nwell", "locali", "viali", "metal1", "via1", "metal2", "via2", "metal3",
+    "ppolyres", "xpolycontact",
 ];
 
 /// Metal layers a port label may sit on.

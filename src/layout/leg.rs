@@ -15,6 +15,12 @@ pub const WIRE: i64 = 400;
 const SWITCH_CLEAR: i64 = 1000;
 /// How far the TOP wire runs below the ring.
 const TOP_TAIL: i64 = 2000;
+/// Width of the pad that lands the switch wire on OUT.
+const LAND: i64 = 2000;
+/// Inset of the via1 array from the unit head's metal1, for the 0.085 um end enclosure.
+const HEAD_VIA_INSET: i64 = 30;
+/// Inset of the via2 array from the landing pad, for the 0.065 um metal3 enclosure.
+const VIA2_INSET: i64 = 70;
 
 pub struct Drawn {
     pub cell: Cell,
@@ -91,16 +97,24 @@ pub fn draw(name: &str, design: &Design) -> Drawn {
     let bridge = Rect::new(rail.x0.max(ring_metal.x0), rail.y0, rail.x1.min(ring_metal.x1), ring_metal.y1);
     cell.paint("metal1", bridge);
 
-    // the lower unit's end to the switch's OUT riser, jogging over the ring's lower side
-    let (_, riser) = port("OUT");
-    let low_head = centre(&second_b);
+    // The lower unit's end runs down on metal2 from a via1 array over its head,
+    // jogs over the ring's lower side where it must, and drops through a via2
+    // array onto the switch's OUT metal3 beside the ring.
+    let head = second_b;
+    let head_vias = head.grow(-HEAD_VIA_INSET);
+    let low_head = centre(&head);
     let jog = outer.y0 + RING_DIFF / 2;
-    let riser_x = centre(&riser).0;
-    let riser_top = riser.y1 - VIA / 2;
-    cell.paint("via1", via(low_head));
+    let landing = drawn.landing.mirror_y().shift(sx, sy);
+    let land_width = LAND.min(landing.width() / 10 * 10);
+    let land_x = (low_head.0.clamp(landing.x0 + land_width / 2, landing.x1 - land_width / 2)).div_euclid(5) * 5;
+    let pad = Rect::new(land_x - land_width / 2, landing.y0, land_x + land_width / 2, jog + WIRE / 2);
+    cell.paint("metal2", head);
+    cell.paint("via1", head_vias);
     cell.paint("metal2", Rect::new(low_head.0 - WIRE / 2, jog - WIRE / 2, low_head.0 + WIRE / 2, low_head.1 + WIRE / 2));
-    cell.paint("metal2", Rect::new(low_head.0.min(riser_x) - WIRE / 2, jog - WIRE / 2, low_head.0.max(riser_x) + WIRE / 2, jog + WIRE / 2));
-    cell.paint("metal2", Rect::new(riser_x - WIRE / 2, riser.y1 - VIA, riser_x + WIRE / 2, jog + WIRE / 2));
+    cell.paint("metal2", Rect::new(low_head.0.min(land_x) - WIRE / 2, jog - WIRE / 2, low_head.0.max(land_x) + WIRE / 2, jog + WIRE / 2));
+    cell.paint("metal2", pad);
+    cell.paint("via2", pad.grow(-VIA2_INSET));
+    cell.paint("metal3", pad);
 
     // ports, one label for each net
     for name in ["D", "VREFH", "VREFL"] {
@@ -142,10 +156,10 @@ pub fn draw(name: &str, design: &Design) -> Drawn {
         name: "switch".to_string(),
         pieces: vec![
             Piece::Cuts { layer: "viali", area: head_cuts(&last, false) },
-            Piece::Cuts { layer: "via1", area: via(low_head) },
+            Piece::Cuts { layer: "via1", area: head_vias },
             run("metal2", low_head.1, jog, WIRE),
-            run("metal2", low_head.0, riser_x, WIRE),
-            run("metal2", jog, riser_top, WIRE),
+            run("metal2", low_head.0, land_x, WIRE),
+            Piece::Cuts { layer: "via2", area: pad.grow(-VIA2_INSET) },
         ],
     });
     Drawn { cell, ring: inner, wires }

@@ -35,3 +35,4 @@ pub const RING_CONTACT_PITCH: i64 = 10_000;
 // vias, as Magic draws a single cut
 pub const VIA: i64 = 260;
 pub const VIA_ENCLOSE: i64 = 30;
+pub const VIA2: i64 = 280;

@@ -1,7 +1,7 @@
 //! Leg switch: the local inverter pair and the VREFH and VREFL transmission gates.
 
 use super::geom::{from_um, Rect};
-use super::rules::{CONTACT, LI_ENCLOSE, M1_SPACING, VIA, VIA_ENCLOSE};
+use super::rules::{CONTACT, LI_ENCLOSE, M1_SPACING, M2_SPACING, VIA, VIA2, VIA_ENCLOSE};
 use super::Cell;
 use crate::design::Design;
 
@@ -14,7 +14,7 @@ const DIFF_END: i64 = 40;
 const POLY_ENDCAP: i64 = 130;
 const POLY_ENCLOSE: i64 = 50;
 const POLY_ENCLOSE_END: i64 = 80;
-const STEP_OVERHANG: i64 = 250;
+const STEP_OVERHANG: i64 = 330;
 const STEP_TO_POLY: i64 = 80;
 
 // The gate contact sits 0.25 um from its diffusion, which covers licon.14 (0.19) on the
@@ -27,6 +27,14 @@ const TRACK: i64 = 260;
 const TRACK_PITCH: i64 = 400;
 const M1_MIN_LENGTH: i64 = 500;
 const ZONE_MIN: i64 = 2 * VIA + 2 * VIA_ENCLOSE + M1_SPACING;
+
+// switch via stacks and straps
+const STRIP: i64 = 300;
+const VIA_INSET: i64 = 30;
+const VIA2_INSET: i64 = 50;
+const M3_ENCLOSE: i64 = 70;
+const M3_OVERHANG: i64 = 100;
+const BRIDGE: i64 = 1000;
 
 // taps and wells
 const TAP: i64 = 410;
@@ -71,6 +79,8 @@ pub struct Finger {
 /// The drawn cell with the facts the tests check.
 pub struct Drawn {
     pub cell: Cell,
+    /// Metal3 of OUT over the VSS tap, clear of the cell's metal2, where the leg lands its wire.
+    pub landing: Rect,
     pub devices: Vec<Device>,
     pub fingers: Vec<Finger>,
 }
@@ -101,8 +111,8 @@ struct Pair {
 
 impl Pair {
     /// Gate-to-gate space at each column. Where two fingers differ in width the column
-    /// grows, so the wider diffusion still runs 0.25 um past its gate (poly.7) and stays
-    /// clear of the narrower finger's poly (poly.4).
+    /// grows, so the wider diffusion runs far enough past its gate to hold a contact
+    /// along its whole width (licon.5a) and stays clear of the narrower finger's poly (poly.4).
     fn column_space(&self, i: usize) -> i64 {
         let widths = self.widths();
         if i == 0 || i == widths.len() || widths[i - 1] == widths[i] {
@@ -185,20 +195,26 @@ impl Row {
     fn inner_track(&self) -> (i64, i64) {
         self.y(self.zone - VIA_ENCLOSE - VIA, self.zone - VIA_ENCLOSE)
     }
+}
 
-    fn outer_track(&self) -> (i64, i64) {
-        self.y(VIA_ENCLOSE, VIA_ENCLOSE + VIA)
-    }
+/// An S/D column: its centre, net and contact span along the finger, from the row's base.
+#[derive(Clone, Copy)]
+struct Column {
+    x: i64,
+    net: Net,
+    span: (i64, i64),
 }
 
 /// Where a pair landed: its S/D columns and the gate contact of each device.
 struct Placed {
-    columns: Vec<(i64, Net)>,
+    columns: Vec<Column>,
     contacts: [(i64, Net, Rect); 2],
     fingers: Vec<Finger>,
 }
 
-fn paint_pair(cell: &mut Cell, pair: &Pair, row: Row, junction: i64, rail: Option<(Net, i64)>) -> Placed {
+/// Paints a pair. Driver columns carry metal1 out to the row's tracks (`to_tracks`),
+/// switch columns keep it over the contacts for the via stacks above.
+fn paint_pair(cell: &mut Cell, pair: &Pair, row: Row, junction: i64, rail: Option<(Net, i64)>, to_tracks: bool) -> Placed {
     let (diff, fet, diffc) = if row.nmos { ("ndiff", "nfet", "ndiffc") } else { ("pdiff", "pfet", "pdiffc") };
     let left = pair.left.fingers.len();
     let widths = pair.widths();
@@ -260,26 +276,43 @@ fn paint_pair(cell: &mut Cell, pair: &Pair, row: Row, junction: i64, rail: Optio
     let mut columns = Vec::new();
     for i in 0..count {
         let net = pair.column_net(i);
-        let narrow = match i {
+        let extent = match i {
             0 => widths[0],
             i if i == count - 1 => widths[i - 1],
-            i => widths[i - 1].min(widths[i]),
+            i => widths[i - 1].max(widths[i]),
         };
         let (c0, c1) = (x(i) - CONTACT / 2, x(i) + CONTACT / 2);
-        cell.paint("locali", row.rect(c0, c1, DIFF_ENCLOSE - LI_ENCLOSE, narrow - DIFF_ENCLOSE + LI_ENCLOSE));
-        let cut = row.rect(c0, c1, DIFF_ENCLOSE, narrow - DIFF_ENCLOSE);
-        cell.paint(diffc, cut);
+        cell.paint("locali", row.rect(c0, c1, DIFF_ENCLOSE - LI_ENCLOSE, extent - DIFF_ENCLOSE + LI_ENCLOSE));
+        let cut = row.rect(c0, c1, DIFF_ENCLOSE, extent - DIFF_ENCLOSE);
+        let trim = if i == 0 || i == count - 1 { end_trim(extent - 2 * DIFF_ENCLOSE) } else { 0 };
+        cell.paint(diffc, row.rect(c0, c1, DIFF_ENCLOSE + trim, extent - DIFF_ENCLOSE - trim));
         cell.paint("viali", cut);
-        let mut metal = row.rect(x(i) - COLUMN / 2, x(i) + COLUMN / 2, 0, row.zone);
+        let reach = if to_tracks { row.zone } else { extent };
+        let mut metal = row.rect(x(i) - COLUMN / 2, x(i) + COLUMN / 2, 0, reach);
         if let Some((rail_net, rail_y)) = rail
             && net == rail_net
         {
             metal = metal.union(&Rect::new(metal.x0, rail_y, metal.x1, rail_y));
         }
         cell.paint("metal1", metal);
-        columns.push((x(i), net));
+        columns.push(Column { x: x(i), net, span: (0, extent) });
     }
     Placed { columns, contacts: [contacts[0], contacts[1]], fingers }
+}
+
+/// How far to pull an end column's diffusion contact in from each end, so that it
+/// holds an odd number of cuts. Magic's resistance extraction ties the finger to an
+/// end column at one point, and with an even count it lands between two cuts and
+/// the current runs along the diffusion to them, about three times the contacts'
+/// own resistance. The trim costs one cut.
+fn end_trim(length: i64) -> i64 {
+    let pitch = 2 * CONTACT;
+    let cuts = (length + CONTACT) / pitch;
+    if cuts % 2 == 1 {
+        return 0;
+    }
+    let odd = (cuts - 1) * pitch - CONTACT;
+    (length - odd) / 2 / GRID * GRID
 }
 
 fn snap(value: i64) -> i64 {
@@ -342,54 +375,80 @@ pub fn draw(name: &str, design: &Design) -> Drawn {
 
     // devices
     let placed = [
-        paint_pair(&mut cell, &n_driver, nrow, driver_junction, Some((Net::Vss, vss_rail.y0))),
-        paint_pair(&mut cell, &n_switch, nrow, switch_junction, None),
-        paint_pair(&mut cell, &p_driver, prow, driver_junction, Some((Net::Vdd, vdd_rail.y1))),
-        paint_pair(&mut cell, &p_switch, prow, switch_junction, None),
+        paint_pair(&mut cell, &n_driver, nrow, driver_junction, Some((Net::Vss, vss_rail.y0)), true),
+        paint_pair(&mut cell, &n_switch, nrow, switch_junction, None, false),
+        paint_pair(&mut cell, &p_driver, prow, driver_junction, Some((Net::Vdd, vdd_rail.y1)), true),
+        paint_pair(&mut cell, &p_switch, prow, switch_junction, None, false),
     ];
     let rows = [nrow, nrow, prow, prow];
+    let drivers = [0, 2];
+    let switches = [1, 3];
 
-    // risers from row to row on metal2, one for each net shared by the rows
+    // driver risers from row to row on metal2
     let xs = |net: Net| -> Vec<i64> {
-        placed.iter().flat_map(|p| p.columns.iter()).filter(|c| c.1 == net).map(|c| c.0).collect()
+        drivers.iter().flat_map(|&k| placed[k].columns.iter()).filter(|c| c.net == net).map(|c| c.x).collect()
     };
-    let risers = [
-        (Net::Dn, *xs(Net::Dn).iter().min().unwrap()),
-        (Net::Dp, *xs(Net::Dp).iter().max().unwrap()),
-        (Net::Vrefh, *xs(Net::Vrefh).iter().min().unwrap()),
-        (Net::Out, switch_junction),
-        (Net::Vrefl, *xs(Net::Vrefl).iter().max().unwrap()),
-    ];
-    let mut riser_rects = Vec::new();
-    for (net, x) in risers {
-        let (y0, y1) = if net == Net::Out {
-            (nrow.outer_track().0, prow.outer_track().1)
-        } else {
-            (nrow.inner_track().0, prow.inner_track().1)
-        };
-        let rect = Rect::new(x - VIA / 2, y0, x + VIA / 2, y1);
-        cell.paint("metal2", rect);
-        riser_rects.push((net, rect));
+    let risers = [(Net::Dn, *xs(Net::Dn).iter().min().unwrap()), (Net::Dp, *xs(Net::Dp).iter().max().unwrap())];
+    for (_, x) in risers {
+        cell.paint("metal2", Rect::new(x - VIA / 2, nrow.inner_track().0, x + VIA / 2, prow.inner_track().1));
     }
 
-    // row tracks: OUT on the outer track, the rest on the inner one
+    // driver tracks
     let reach = VIA / 2 + VIA_ENCLOSE;
-    for (place, row) in placed.iter().zip(rows) {
-        for net in [Net::Dn, Net::Dp, Net::Vrefh, Net::Vrefl, Net::Out] {
-            let mut cols: Vec<i64> = place.columns.iter().filter(|c| c.1 == net).map(|c| c.0).collect();
+    for k in drivers {
+        let row = rows[k];
+        let (y0, y1) = row.inner_track();
+        for (net, riser) in risers {
+            let mut cols: Vec<i64> = placed[k].columns.iter().filter(|c| c.net == net).map(|c| c.x).collect();
             if cols.is_empty() {
                 continue;
             }
-            let (y0, y1) = if net == Net::Out { row.outer_track() } else { row.inner_track() };
             for &x in &cols {
                 cell.paint("via1", Rect::new(x - VIA / 2, y0, x + VIA / 2, y1));
             }
-            cols.push(risers.iter().find(|r| r.0 == net).unwrap().1);
+            cols.push(riser);
             let x0 = cols.iter().min().unwrap() - reach;
             let x1 = cols.iter().max().unwrap() + reach;
             cell.paint("metal2", Rect::new(x0, y0, x1, y1));
         }
     }
+
+    // Every switch column gets a via1 array along its finger under a metal2 strip.
+    // OUT strips go on up through via2 arrays into the metal3 plate over both rows,
+    // and VREFH and VREFL strips run into their own metal2 plates in the gate
+    // channel, so no finger current runs along a thin line.
+    let columns: Vec<(Column, Row)> =
+        switches.iter().flat_map(|&k| placed[k].columns.iter().map(move |c| (*c, rows[k]))).collect();
+    let first = columns.iter().map(|(c, _)| c.x).min().unwrap();
+    let last = columns.iter().map(|(c, _)| c.x).max().unwrap();
+    let plates = (n_base + n_depth + M2_SPACING, p_base - p_depth - M2_SPACING);
+    let middle = (plates.0 + plates.1) / 2;
+    for (column, row) in &columns {
+        let (x, (a, b)) = (column.x, column.span);
+        cell.paint("via1", row.rect(x - VIA / 2, x + VIA / 2, a + VIA_INSET, b - VIA_INSET));
+        let mut strip = row.rect(x - STRIP / 2, x + STRIP / 2, a, b);
+        if column.net == Net::Out {
+            cell.paint("via2", row.rect(x - VIA2 / 2, x + VIA2 / 2, a + VIA2_INSET, b - VIA2_INSET));
+        } else {
+            strip = strip.union(&Rect::new(strip.x0, middle, strip.x1, middle));
+        }
+        cell.paint("metal2", strip);
+    }
+    let vrefh_plate = Rect::new(first - STRIP / 2, plates.0, switch_junction - M2_SPACING / 2, plates.1);
+    let vrefl_plate = Rect::new(switch_junction + M2_SPACING / 2, plates.0, last + STRIP / 2, plates.1);
+    cell.paint("metal2", vrefh_plate);
+    cell.paint("metal2", vrefl_plate);
+
+    // OUT on metal3: a band over each row, joined by a bridge over the junction.
+    // The lower band runs on over the VSS tap, where the leg lands its wire.
+    let band = VIA2 / 2 + M3_ENCLOSE;
+    let n_band = Rect::new(first - band, RAIL_INSET, last + band, n_base + n_depth + M3_OVERHANG);
+    let p_band = Rect::new(first - band, p_base - p_depth - M3_OVERHANG, last + band, p_base + M3_OVERHANG);
+    let bridge = Rect::new(switch_junction - BRIDGE / 2, n_band.y1, switch_junction + BRIDGE / 2, p_band.y0);
+    for rect in [n_band, p_band, bridge] {
+        cell.paint("metal3", rect);
+    }
+    let landing = Rect::new(n_band.x0, n_band.y0, n_band.x1, n_base - M2_SPACING);
 
     // gate channel: the NMOS gates land on the lower tracks, the PMOS gates on the
     // upper ones, and D in the middle is shared by both
@@ -441,16 +500,15 @@ pub fn draw(name: &str, design: &Design) -> Drawn {
     }
 
     // ports
-    let riser = |net: Net| riser_rects.iter().find(|r| r.0 == net).unwrap().1;
     cell.port("D", "metal1", d_track.unwrap());
-    cell.port("VREFH", "metal2", riser(Net::Vrefh));
-    cell.port("VREFL", "metal2", riser(Net::Vrefl));
-    cell.port("OUT", "metal2", riser(Net::Out));
+    cell.port("VREFH", "metal2", vrefh_plate);
+    cell.port("VREFL", "metal2", vrefl_plate);
+    cell.port("OUT", "metal3", bridge);
     cell.port("VDD", "metal1", vdd_rail);
     cell.port("VSS", "metal1", vss_rail);
 
     let fingers = placed.into_iter().flat_map(|p| p.fingers).collect();
-    Drawn { cell, devices, fingers }
+    Drawn { cell, landing, devices, fingers }
 }
 
 /// A tap strip with one contact row, its local interconnect and a metal1 rail across the cell.
@@ -565,6 +623,46 @@ mod tests {
                 assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % GRID == 0), "{} {}", shape.layer, r);
             }
             assert_eq!(cell.bbox().unwrap().width() % STRIPE_PITCH, 0);
+        }
+    }
+
+    #[test]
+    fn table_sizes_fit_six_stripe_pitches() {
+        for vrefh in [4.0, 8.0, 16.0, 24.0, 32.0] {
+            for vrefl in [1.0, 2.0, 4.0, 7.0, 12.0, 16.0] {
+                for partner in [0.42, 1.0] {
+                    let design = design((vrefh, partner, vrefl, partner, 0.18), (1.0, 2.0, 0.18));
+                    let width = build("leg_switch", &design).bbox().unwrap().width();
+                    assert!(width <= 6 * STRIPE_PITCH, "{vrefh}/{partner}/{vrefl}/{partner}: {width} nm");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn end_contacts_hold_an_odd_number_of_cuts() {
+        for length in (300..=3880).step_by(5) {
+            let trimmed = length - 2 * end_trim(length);
+            let cuts = (trimmed + CONTACT) / (2 * CONTACT);
+            assert!(cuts % 2 == 1, "{length} nm gives {cuts} cuts");
+            assert!(cuts + 1 >= (length + CONTACT) / (2 * CONTACT), "{length} nm loses more than one cut");
+        }
+    }
+
+    #[test]
+    fn switch_columns_carry_via_arrays() {
+        for design in corners() {
+            let drawn = draw("leg_switch", &design);
+            for finger in drawn.fingers.iter().filter(|f| ["MN3", "MP3", "MN4", "MP4"].contains(&f.device)) {
+                let (x, _) = finger.channel.center();
+                let beside = |layer: &str| {
+                    drawn.cell.on(layer).any(|r| {
+                        let covers = r.y0 <= finger.channel.y0 + 100 && r.y1 >= finger.channel.y1 - 100;
+                        covers && (r.center().0 - x).abs() < finger.channel.width() / 2 + 500
+                    })
+                };
+                assert!(beside("via1"), "{} at {}", finger.device, finger.channel);
+            }
         }
     }
 }

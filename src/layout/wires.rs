@@ -47,7 +47,7 @@ pub struct Tech {
 
 /// Tiler types against the names in the technology file's extract and cifoutput sections.
 const METALS: [(&str, &str); 4] = [("locali", "(allli)/locali"), ("metal1", "(allm1)/metal1"), ("metal2", "(allm2)/metal2"), ("metal3", "(allm3)/metal3")];
-const CONTACTS: [(&str, &str, &str); 2] = [("viali", "mcon", "MCON"), ("via1", "m2c", "VIA1")];
+const CONTACTS: [(&str, &str, &str); 3] = [("viali", "mcon", "MCON"), ("via1", "m2c", "VIA1"), ("via2", "m3c", "VIA2")];
 
 impl Tech {
     pub fn load(kit: &Kit) -> Result<Tech> {

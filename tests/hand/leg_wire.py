@@ -6,6 +6,7 @@ import re
 import sys
 
 TOLERANCE = 0.25
+LEAK = 0.01
 WIRE = "switch"
 NET = "out"
 
@@ -54,6 +55,14 @@ def value(word, card):
         raise CheckError(f"unreadable resistance in: {card}")
 
 
+def significant(links):
+    """Links that carry at least LEAK of a node's conductance. Magic's mesh reduction
+    leaves kilohm resistors from a wire's nodes to far corners of a plate, which
+    carry nothing and would otherwise end the chain at its first node."""
+    total = sum(1 / max(r[2], 1e-12) for _, r in links)
+    return [(k, r) for k, r in links if 1 / max(r[2], 1e-12) >= LEAK * total]
+
+
 def on_net(node, net):
     node = node.lower()
     return node == net or node.startswith(net + "__")
@@ -92,10 +101,12 @@ def extracted_figure(path, net=NET):
 
     node, total, used = ends[0], 0.0, set()
     while True:
-        links = [(k, r) for k, r in enumerate(resistors) if k not in used and node in r[:2]]
-        degree = len(links) + terminals.get(node, 0) + sum(1 for k in used if node in resistors[k][:2])
-        if len(links) != 1 or degree != 2:
+        links = significant([(k, r) for k, r in enumerate(resistors) if node in r[:2]])
+        fresh = [(k, r) for k, r in links if k not in used]
+        degree = len(links) + terminals.get(node, 0)
+        if len(fresh) != 1 or degree != 2:
             break
+        links = fresh
         k, (a, b, ohm) = links[0]
         used.add(k)
         total += ohm

@@ -53,6 +53,14 @@ class LegWire(unittest.TestCase):
         self.assertAlmostEqual(total, 6.8)
         self.assertEqual((start, end), ("out__a_1t20", "out__a_1n31"))
 
+    def test_kilohm_leaks_do_not_end_the_chain(self):
+        leaky = NETLIST.format(first="4.0", second="2.8").replace(
+            ".ends", "Rw6 out__a_1t20 out__a_1t10 8711.4\nRw7 out__a_1n30 out__a_1t11 46669.9\n.ends")
+        path = self.write("leg.spice", leaky)
+        total, start, end = leg_wire.extracted_figure(path)
+        self.assertAlmostEqual(total, 6.8)
+        self.assertEqual(end, "out__a_1n31")
+
     def test_agreement_passes(self):
         self.assertEqual(self.run_check("6.544"), 0)
 
