@@ -54,7 +54,7 @@ const METALS: [(&str, &str); 6] = [
     ("metal4", "(allm4)/metal4"),
     ("metal5", "(allm5)/metal5"),
 ];
-const CONTACTS: [(&str, &str, &str); 2] = [("viali", "mcon", "MCON"), ("via1", "m2c", "VIA1")];
+const CONTACTS: [(&str, &str, &str); 3] = [("viali", "mcon", "MCON"), ("via1", "m2c", "VIA1"), ("via2", "m3c", "VIA2")];
 
 impl Tech {
     pub fn load(kit: &Kit) -> Result<Tech> {
