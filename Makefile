@@ -45,7 +45,7 @@ size-check: $(DELRUNG)
 
 # ngspice runs of the leg switch over the sizing grid, at every corner
 switch-table: $(DELRUNG)
-	$(DELRUNG) characterise switch --out $(SWITCH_TABLE) --threads 6
+	$(DELRUNG) characterise switch --out $(SWITCH_TABLE) --threads 7
 
 # the guard-ring tests mutate this design's layouts
 unit-test: layout

@@ -257,8 +257,8 @@ more cases.
        the drawn 17.5 um pfet leaked 1.95 times what the schematic showed,
        and its resistance was 2 to 5 % higher.
      - The netlister writes every drawn finger, equal fingers as one kit
-       device with ``m`` and ``mult`` set to their count, and the switch
-       table is taken on that netlist.
+       device with ``m`` and ``mult`` set to their count. The switch table
+       is now taken on the extracted cell, which has every finger (K3).
      - ``tests/netlist.rs`` checks the fingers, and ``tests/switches.rs``
        holds the table's leakage to the off devices of the same fingers.
        LVS compares the count with ``m``.
@@ -278,9 +278,26 @@ more cases.
        so the extracted difference moves from 54 Ω to 77.1 Ω at ss_hot, just
        over its 77 Ω row, and the hand check of the low state is 25 to
        37 % off.
-     - Not fixed. The switch table should be taken on the extracted cell.
-     - ``dac12:spec:switch_r_diff``, ``delrung:check:switch_hand`` and
-       ``delrung:review:K3``.
+     - Explained and redrawn. Each drain and source column reached metal2
+       through a single via1, and the VREFH, VREFL and OUT risers were
+       0.15 um metal2 lines across the cell. Every switch column now has a
+       via1 array along its finger into metal2 plates, and OUT runs on
+       metal3. The switch table is taken on the extracted cell. What is
+       left above the schematic is mostly the diffusion contacts. About
+       15 Ω of the low state at tt (16 Ω at ss_hot) is an extraction fault:
+       on an end column whose contact holds an even number of cuts, Magic
+       ties the finger to one point between two cuts and sends the current
+       along the diffusion (96.8 Ω against 25.9 Ω for a middle column).
+       The 7 um VREFL nfet's 3.5 um fingers hold 10 cuts, and the pfet's
+       4 um fingers 11, so only the low state carries it. Pulling the end
+       contacts in to an odd count removed it in a run on 2026-12-24, but
+       that costs a real cut, so the drawing keeps every cut and the fault
+       stays in the figures.
+     - ``tests/switches.rs`` holds the table to the switch bench on the
+       same extraction, and ``make predictions`` holds the design point's
+       wiring part to the switch bench on signoff's extraction at tt and
+       ss_hot. The fault stands as a 'tool:' row
+       (``delrung:review:K3``).
    * - K4
      - low
      - Settling is slowest at ff_hot, not ss_hot, by about 1 %, because the
@@ -392,15 +409,109 @@ Found by the leg
      - low
      - Magic's "rc" extraction puts 11.5 Ω on each strap at the lower heads
        and 21.2 Ω on each strap at the upper heads of the leg, while the
-       tiler's figure for the same metal and mcon is 0.89 Ω. We take the
-       difference to be the poly contacts (152 Ω a cut in the technology
-       file), which the kit's resistor model already holds in its 221 Ω
-       head, so the extracted leg would carry about 86 Ω (about 220 ppm of
-       2R at tt) that the silicon does not. Neither this nor the cause of
-       the difference between upper and lower heads has been confirmed.
-     - Not fixed. The leg rows are taken on the extracted leg as it is, so
-       they include this part.
-     - ``delrung:review:L1``.
+       tiler's figure for the same metal and mcon is 0.89 Ω. The kit's
+       resistor model already holds the contacts in its 221 Ω head.
+     - Explained, an extraction fault. Magic places each resistor terminal
+       at the middle of the head's body edge and reaches the head through
+       li1 (9.80 Ω, 1.08/1.41 squares of 12.8 Ω), at every top head and
+       at the bottom heads of stripes 1, 3 and 5 but not 2, 4 and 6, while
+       the contact slots run the whole head. With li1 at 1 mΩ/sq in a copy
+       of the technology file the straps fall to 1.65 Ω, and with the poly
+       contact also at 1 mΩ to 0.889 and 0.891 Ω, the tiler's 0.887 Ω. The
+       rest, about 0.38 Ω a head, is how Magic treats the mcon over the
+       poly contact. In all about 82 Ω a leg (207 ppm of 2R at tt) is
+       counted that the silicon does not have. It stays in the leg rows'
+       figures.
+     - ``studies/review/strap_extraction.py`` (run on 2026-12-24), and a
+       'tool:' row (``delrung:review:L1``). The tiler's strap figure
+       stands in.
+
+Review of the landed sizing and leg
+-----------------------------------
+
+A review of the sizing and the leg once both had landed found four cases.
+The second sizing (``doc/sizing.md``) answers W2 to W4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - medium
+     - The switch rows hold each state under 396 Ω and the difference
+       under 77 Ω at the tt unit. They count only the bow of the
+       difference and leave out the carry error of equal resistance in
+       every leg (P1), so a switch of 396 Ω and 319 Ω passes them and gives
+       0.23 LSB of INL at tt, over R1's 0.2 LSB.
+     - The rows stay. ``signoff/dac12.toml`` says beside them what they
+       bound, and R1 cites the leg rows, which hold the whole extracted
+       leg at each corner's own 2R.
+     - The leg rows and ``tests/leg_budget.rs``.
+   * - W2
+     - high
+     - The split was judged on the schematic switch. With the extracted
+       leg the no-mismatch INL of 5+7 at ss_hot rose from 0.13 to about
+       0.18 LSB, and the chance that 40 samples meet the INL stretch row
+       fell from 0.23 to about 0.07, for 5+7 and the best 4+8 alike.
+     - The switch is redrawn (K3), the switch table is taken on the cell as
+       the tiler draws it and Magic extracts it, and the sizing is run
+       again on that table.
+     - ``doc/sizing.md`` gives each split's chance at every corner. W2RESULT
+   * - W3
+     - medium
+     - The area model left out the shared wires. Keeping VOUT and each
+       rail under 2 Ω on metal3 takes about 14,000 um² of channel, which
+       would put the estimate near 283,000 um², over the sizing's bound.
+       The decoder was a 3.1 um strip.
+     - The VREFH and VREFL rails run on metal4 and metal5 over the switch
+       row and the VOUT bus on metal4 over the array. The area model checks
+       that they fit there and adds height only where a rail is wider than
+       the switch row. The decoder is rows of our own gates, each as tall
+       as the leg switch drawn at the decoder's widths.
+     - ``tests/sizing_area.rs`` and the sizing's area column. W3RESULT
+       The drawn DAC's area waits (``dac12:goals:area_um2``).
+   * - W4
+     - medium
+     - With VREFH at VDD and VREFL at 0 V the VREFH gate's nfet and the
+       VREFL gate's pfet never conduct, yet they were as wide as their
+       partners, which costs area, output capacitance and leakage.
+     - The design file gives each of the four devices its own width. The
+       sizing sizes the two that conduct and gives the two partners the
+       narrowest width at which the DAC keeps the dnl and inl rows with
+       no mismatch at every corner with VREFH at 1.5 V, the floor of the
+       range where R3's characterisation met them.
+     - ``tests/design.rs`` (each width just past its limit),
+       ``tests/sizing.rs`` (the choice in both orders, the partner from
+       the floor) and ``make characterise-vrefh``. W4RESULT
+
+Review of the array and bias plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - none
+     - As reported, sky130_fd_pr__res_high_po_1p41 carries a body mismatch
+       of 3.54 %·um, which would make a unit's σ 0.108 %, not 0.060 %, and
+       the stretch row would fail in every set of 40.
+     - No change. That figure is in the file that the older
+       libs.tech/ngspice set includes. signoff's decks and ours include the
+       combined set, where the 1p41 device wraps the generic res_high_po
+       with 2.06 %·um.
+     - ``tests/models.rs``: an ngspice Monte Carlo of 1000 units through
+       the combined set agrees with the kit reader's σ within 10 %.
 
 Found by the whole DAC
 ----------------------

@@ -5,7 +5,7 @@ use delrung::kit::Kit;
 use delrung::spec::Spec;
 use delrung::spice;
 use delrung::switches::{
-    characterise, figures, parse_output, slope, Entry, Figures, Grid, SwitchSize, Table, ABSTOL_A, BACKFLOW_A, VTH_STEP_V,
+    characterise, figures, parse_output, slope, Entry, Figures, Grid, SwitchSize, Table, ABSTOL_A, VTH_STEP_V,
 };
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
@@ -366,11 +366,11 @@ fn bad_values_fail() {
     let message = parse_error(&good.replacen("r_low_ohm = 1.015e2", "r_low_ohm = 0.0", 1));
     assert!(message.contains("r_low_ohm") && message.contains("not positive"), "{message}");
 
-    // a current into VREFH just inside and just past the backflow bound
+    // a leakage into VREFH just inside and just past ten times the current tolerance
     let leak = "leak_low_a = -3e-15";
     assert!(good.contains(leak));
-    Table::parse(&good.replacen(leak, &format!("leak_low_a = {:e}", -0.99 * BACKFLOW_A), 1)).unwrap();
-    let message = parse_error(&good.replacen(leak, &format!("leak_low_a = {:e}", -1.01 * BACKFLOW_A), 1));
+    Table::parse(&good.replacen(leak, &format!("leak_low_a = {:e}", -9.9 * ABSTOL_A), 1)).unwrap();
+    let message = parse_error(&good.replacen(leak, &format!("leak_low_a = {:e}", -10.1 * ABSTOL_A), 1));
     assert!(message.contains("leak_low_a") && message.contains("flows into VREFH"), "{message}");
 }
 

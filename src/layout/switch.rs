@@ -284,8 +284,7 @@ fn paint_pair(cell: &mut Cell, pair: &Pair, row: Row, junction: i64, rail: Optio
         let (c0, c1) = (x(i) - CONTACT / 2, x(i) + CONTACT / 2);
         cell.paint("locali", row.rect(c0, c1, DIFF_ENCLOSE - LI_ENCLOSE, extent - DIFF_ENCLOSE + LI_ENCLOSE));
         let cut = row.rect(c0, c1, DIFF_ENCLOSE, extent - DIFF_ENCLOSE);
-        let trim = if i == 0 || i == count - 1 { end_trim(extent - 2 * DIFF_ENCLOSE) } else { 0 };
-        cell.paint(diffc, row.rect(c0, c1, DIFF_ENCLOSE + trim, extent - DIFF_ENCLOSE - trim));
+        cell.paint(diffc, row.rect(c0, c1, DIFF_ENCLOSE, extent - DIFF_ENCLOSE));
         cell.paint("viali", cut);
         let reach = if to_tracks { row.zone } else { extent };
         let mut metal = row.rect(x(i) - COLUMN / 2, x(i) + COLUMN / 2, 0, reach);
@@ -298,21 +297,6 @@ fn paint_pair(cell: &mut Cell, pair: &Pair, row: Row, junction: i64, rail: Optio
         columns.push(Column { x: x(i), net, span: (0, extent) });
     }
     Placed { columns, contacts: [contacts[0], contacts[1]], fingers }
-}
-
-/// How far to pull an end column's diffusion contact in from each end, so that it
-/// holds an odd number of cuts. Magic's resistance extraction ties the finger to an
-/// end column at one point, and with an even count it lands between two cuts and
-/// the current runs along the diffusion to them, about three times the contacts'
-/// own resistance. The trim costs one cut.
-fn end_trim(length: i64) -> i64 {
-    let pitch = 2 * CONTACT;
-    let cuts = (length + CONTACT) / pitch;
-    if cuts % 2 == 1 {
-        return 0;
-    }
-    let odd = (cuts - 1) * pitch - CONTACT;
-    (length - odd) / 2 / GRID * GRID
 }
 
 fn snap(value: i64) -> i64 {
@@ -636,16 +620,6 @@ mod tests {
                     assert!(width <= 6 * STRIPE_PITCH, "{vrefh}/{partner}/{vrefl}/{partner}: {width} nm");
                 }
             }
-        }
-    }
-
-    #[test]
-    fn end_contacts_hold_an_odd_number_of_cuts() {
-        for length in (300..=3880).step_by(5) {
-            let trimmed = length - 2 * end_trim(length);
-            let cuts = (trimmed + CONTACT) / (2 * CONTACT);
-            assert!(cuts % 2 == 1, "{length} nm gives {cuts} cuts");
-            assert!(cuts + 1 >= (length + CONTACT) / (2 * CONTACT), "{length} nm loses more than one cut");
         }
     }
 

@@ -1,20 +1,23 @@
 # Leg switch table
 
-The sizing step picks the leg switch from a table of ngspice figures rather than from formulas. `delrung characterise switch` simulates the schematic leg_switch, exactly as `delrung netlist` writes it, at every size of the sizing grid and every corner of the specification. The table is committed as a generated file, because the whole grid takes minutes of ngspice time:
+The sizing step picks the leg switch from a table of ngspice figures rather than from formulas. `delrung characterise switch` draws the leg_switch at every size of the sizing grid with the tiler, extracts it with Magic's full resistance network (the settings of an "rc" extraction with every resistor kept), and simulates the extracted cell at every corner of the specification. The table therefore holds the drawn cell's wiring, as signoff will simulate it. It is committed as a generated file, because the whole grid takes minutes of Magic and ngspice time:
 
-    make switch-table     # delrung characterise switch --out tests/fixtures/switch_table.toml --threads 6
+    make switch-table     # delrung characterise switch --out tests/fixtures/switch_table.toml --threads 7
 
-The grid and the driver come from design/sizing.toml and the corners from the specification it names. Each ngspice run holds six sizes at one corner in its own folder under build/sizing/switch. `tests/switch_table.rs` checks in every CI run that the table covers the grid, that it reads back exactly as its writer writes it, and that a fresh characterisation of the design point's switch at every corner gives the same figures.
+The grid and the driver come from design/sizing.toml and the corners from the specification it names. Each size is drawn and extracted in its own folder under build/sizing/switch/cells, and each ngspice run holds two sizes at one corner in its own folder under build/sizing/switch. `tests/switch_table.rs` checks in every CI run that the table covers the grid, that it reads back exactly as its writer writes it, and that a fresh characterisation of the design point's switch at every corner gives the same figures.
 
 ## Grid
 
-Both gates of a leg use the same W/L, so a size is an nfet width, a pfet width and one length.
+With VREFH at VDD and VREFL at 0 V only the VREFH gate's pfet and the VREFL gate's nfet conduct. A size is therefore the width of these two, the width of their two partners (the VREFH gate's nfet and the VREFL gate's pfet), and one length.
 
 | axis | values (um) |
 |---|---|
-| nfet W | 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16 |
-| pfet W | 4, 8, 12, 16, 17.5, 20, 24, 28, 32 |
+| nfet W, VREFL gate | 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16 |
+| pfet W, VREFH gate | 4, 8, 12, 16, 17.5, 20, 24, 28, 32 |
+| partners | 0.42 |
 | L | 0.18 |
+
+The partners are 0.42 um, the narrowest the tiler draws, and the sizing checks that this still keeps the range of VREFH that they are there for (doc/sizing.md).
 
 Every switch device leaks from VREFH at ff_hot in one state or the other (review R6), so nothing shorter than 0.18 um is offered. At 0.18 um the whole design point leaks 1.6 uA, and a longer device would only add resistance. Widths stop at 32 um, the widest the tiler draws.
 
@@ -23,17 +26,18 @@ Every switch device leaks from VREFH at ff_hot in one state or the other (review
 | field | meaning |
 |---|---|
 | r_high_ohm, r_low_ohm | on-resistance in each state, from loads of 1 uA and 3 uA as in the switch bench |
+| r_high_floor_ohm | the high state with VREFH at vrefh_floor_v (1.5 V) instead of VDD |
 | leak_high_a, leak_low_a | current drawn from VREFH with OUT unloaded |
 | dr_high_dvth_n, dr_high_dvth_p | change of r_high_ohm per volt of threshold shift of the VREFH gate's nfet and pfet |
 | dr_low_dvth_n, dr_low_dvth_p | the same for r_low_ohm and the VREFL gate |
 
 The resistance is taken from the difference of the two loads, so the off gate's leakage cancels. In the low state the leakage flows through the off VREFH gate, and in the high state through the on VREFH gate into the off VREFL gate.
 
-The netlist has one device per drawn finger (at most 4 um), as the layout is extracted. This matters for leakage. The kit's pfet_01v8 at L = 0.18 um leaks about 5 nA per device at ff_hot almost whatever its width, so five 3.5 um fingers leak about twice what one 17.5 um device does.
+The extracted cell has one device per drawn finger (at most 4 um). This matters for leakage. The kit's pfet_01v8 at L = 0.18 um leaks about 5 nA per device at ff_hot almost whatever its width, so five 3.5 um fingers leak about twice what one 17.5 um device does.
 
 A positive threshold shift raises the magnitude of the threshold, so it weakens the device and raises the resistance. At a rail only one device of the on gate conducts (the pfet at VREFH, the nfet at VREFL), so dr_high_dvth_n and dr_low_dvth_p are close to zero. The sensitivities move the kit's own process threshold parameter sw_vth0_..._mc (zero at every corner) by ±5 mV for one device type and read back the delvto each device received. We do not step the gate instead. In the kit's BSIM4 cards the mobility depends on the threshold as well as on the overdrive, and at tt a gate step gives 118 and 152 Ω/V for the 4/17.5 um switch against 206 and 218 Ω/V for a true threshold shift. The sizing multiplies each figure by the threshold sigma of the fingers together.
 
-The runs lower gmin to 1e-15 S and tighten the tolerances (reltol 1e-7, vntol 1e-10 V, abstol 1e-15 A). The default gmin puts 1.8 pA across every reverse-biased junction, which is more than the true leakage at tt and at the cold corners, and the default tolerances leave the resistance up to 0.03 % off.
+The runs lower gmin to 1e-15 S and tighten the tolerances (reltol 1e-7, vntol 1e-10 V, abstol 1e-12 A). The default gmin puts 1.8 pA across every reverse-biased junction, and the default tolerances leave the resistance up to 0.03 % off. The extracted cell's via arrays hold resistors of a few milliohm, where the last bit of a node voltage is worth about 1e-13 A, so with abstol at 1e-15 A the first operating point did not converge. At 1e-12 A the leakages at tt and the cold corners, a few pA and less, are at the runs' resolution. Only ff_hot, at about 40 nA a gate, counts in the sizing.
 
 ## The design point
 
