@@ -145,9 +145,10 @@ row of ``signoff/pending`` that stands for it is named instead.
        units, which R4 forbids.
      - Sizing evaluates every split and prefers the best chance that 40
        samples meet the stretch row. It picked 5+7 with 3 by 285 um units.
-     - ``doc/sizing.md`` gives every split's best candidate. The predicted
-       chance that 40 samples meet the stretch row is 0.73 at tt and 0.23 at
-       its worst corner (ss_hot) for 5+7, against 0.14 for the best 4+8. The
+     - ``doc/sizing.md`` gives every split's best candidate and its chance
+       at every corner, now on the extracted switch (W2). The chance that
+       40 samples meet the stretch row is 0.66 at tt and 0.20 at its worst
+       corner (ss_hot) for 5+7, against 0.13 for the best 4+8. The
        switch's bow, not the mismatch, sets the worst corner. The
        inl_stretch row waits for dac12 (``delrung:review:R10``).
 
@@ -461,7 +462,11 @@ The second sizing (``doc/sizing.md``) answers W2 to W4.
      - The switch is redrawn (K3), the switch table is taken on the cell as
        the tiler draws it and Magic extracts it, and the sizing is run
        again on that table.
-     - ``doc/sizing.md`` gives each split's chance at every corner. W2RESULT
+     - ``doc/sizing.md`` gives each split's chance at every corner. On the extracted switch 5+7 keeps the pick with 3 by 280 um units and a
+       28 um VREFH pfet and 7 um VREFL nfet: 0.204 at its worst corner
+       (ss_hot) against 0.133 for the best 4+8. Its no-mismatch INL at
+       ss_hot is 0.138 LSB. The stretch row on the extracted DAC waits
+       (``delrung:review:R10``).
    * - W3
      - medium
      - The area model left out the shared wires. Keeping VOUT and each
@@ -473,7 +478,10 @@ The second sizing (``doc/sizing.md``) answers W2 to W4.
        that they fit there and adds height only where a rail is wider than
        the switch row. The decoder is rows of our own gates, each as tall
        as the leg switch drawn at the decoder's widths.
-     - ``tests/sizing_area.rs`` and the sizing's area column. W3RESULT
+     - ``tests/sizing_area.rs`` and the sizing's area column.
+       The second sizing gives 11.7 um of metal4 for VREFH and 7.2 um of
+       metal5 for VREFL over an 11.9 um switch row, one 7.4 um row of
+       gates for the decoder, and 268,254 um² with the bias block.
        The drawn DAC's area waits (``dac12:goals:area_um2``).
    * - W4
      - medium
@@ -487,7 +495,9 @@ The second sizing (``doc/sizing.md``) answers W2 to W4.
        range where R3's characterisation met them.
      - ``tests/design.rs`` (each width just past its limit),
        ``tests/sizing.rs`` (the choice in both orders, the partner from
-       the floor) and ``make characterise-vrefh``. W4RESULT
+       the floor) and ``make characterise-vrefh``. The partners are 0.42 um, the
+       narrowest the tiler draws. At 1.5 V the DAC keeps 0.295 LSB of INL
+       with no mismatch at its worst corner in the solve.
 
 Review of the array and bias plan
 ---------------------------------

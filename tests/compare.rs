@@ -11,8 +11,8 @@ use std::process::Command;
 
 /// Switch bench on the schematic leg switch, `signoff sim signoff/dac12.toml
 /// switch --schematic`, 2026-12-24.
-const TT: Switch = Switch { high: 123.343, low: 128.48 };
-const SS_COLD: Switch = Switch { high: 156.207, low: 122.6 };
+const TT: Switch = Switch { high: 140.97, low: 128.48 };
+const SS_COLD: Switch = Switch { high: 178.54, low: 122.6 };
 
 fn setting(corner: &str) -> (Design, Corner, f64) {
     let design = Design::load(Path::new("design/dac12.toml")).unwrap();
@@ -35,11 +35,11 @@ fn scratch(name: &str) -> PathBuf {
 
 #[test]
 fn unit_of_the_design_point_from_the_kit() {
-    // sizing report: 197.86 kohm at tt, 162.59 at ss_cold
+    // sizing report: 194.40 kohm at tt, 159.75 at ss_cold
     let (_, _, tt) = setting("tt");
     let (_, _, ss_cold) = setting("ss_cold");
-    assert!((tt - 197.86e3).abs() < 10.0, "{tt}");
-    assert!((ss_cold - 162.59e3).abs() < 10.0, "{ss_cold}");
+    assert!((tt - 194.40e3).abs() < 10.0, "{tt}");
+    assert!((ss_cold - 159.75e3).abs() < 10.0, "{ss_cold}");
 }
 
 #[test]
@@ -151,7 +151,7 @@ fn sample_tolerance_from_both_sides() {
 
 #[test]
 fn switch_log_must_hold_both_states_once() {
-    assert_eq!(compare::read_switch("r_high_ohm = 123.343\nr_low_ohm = 128.48\nr_diff_ohm = 5.1").unwrap(), TT);
+    assert_eq!(compare::read_switch("r_high_ohm = 140.97\nr_low_ohm = 128.48\nr_diff_ohm = 12.49").unwrap(), TT);
     for bad in [
         "r_high_ohm = 123.343\n",
         "r_high_ohm = 123.343\nr_low_ohm = nan\n",
@@ -174,7 +174,7 @@ fn bin(args: &[&str]) -> (bool, String) {
 fn missing_or_garbled_ngspice_curve_fails() {
     let folder = scratch("curves");
     let switch = folder.join("switch.log");
-    std::fs::write(&switch, "r_high_ohm = 123.343\nr_low_ohm = 128.48\n").unwrap();
+    std::fs::write(&switch, "r_high_ohm = 140.97\nr_low_ohm = 128.48\n").unwrap();
     let (design, corner, unit) = setting("tt");
     let good: String = curve(&design, &corner, unit, TT).iter().enumerate().map(|(c, v)| format!("{c} {v:e}\n")).collect();
     let garbled = good.replacen("2048 ", "2048 x", 1);

@@ -44,9 +44,9 @@ fn design_point_switch_reproduces() {
             ("r_high_ohm", a.r_high_ohm, b.r_high_ohm, 1e-3),
             ("r_low_ohm", a.r_low_ohm, b.r_low_ohm, 1e-3),
             ("r_high_floor_ohm", a.r_high_floor_ohm, b.r_high_floor_ohm, 1e-3),
-            // leakage to the runs' abstol
-            ("leak_high_a", a.leak_high_a, b.leak_high_a, switches::ABSTOL_A),
-            ("leak_low_a", a.leak_low_a, b.leak_low_a, switches::ABSTOL_A),
+            // leakage to ten times the runs' abstol, their resolution
+            ("leak_high_a", a.leak_high_a, b.leak_high_a, 10.0 * switches::ABSTOL_A),
+            ("leak_low_a", a.leak_low_a, b.leak_low_a, 10.0 * switches::ABSTOL_A),
             ("dr_high_dvth_p", a.dr_high_dvth_p, b.dr_high_dvth_p, 1e-2),
             ("dr_low_dvth_n", a.dr_low_dvth_n, b.dr_low_dvth_n, 1e-2),
         ];

@@ -130,7 +130,8 @@ class Compare(unittest.TestCase):
 
 
 class BenchLog(unittest.TestCase):
-    figures = {"r_high_ohm": 395982, "r_low_ohm": 396012, "r_units_ohm": 395713}
+    # the leg bench at tt on the design point (signoff sim, 2026-12-24)
+    figures = {"r_high_ohm": 389081, "r_low_ohm": 389090, "r_units_ohm": 388804}
 
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -148,7 +149,7 @@ class BenchLog(unittest.TestCase):
             handle.write("No. of Data Rows : 1\n")
             for name, value in figures.items():
                 handle.write(f"{name} = {value}\n")
-            handle.write("high_ppm = 679.611\n" + extra)
+            handle.write("high_ppm = 712.75\n" + extra)
 
     def run_check(self):
         output = io.StringIO()

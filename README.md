@@ -48,7 +48,7 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 | command | result |
 |---|---|
 | `make size` | `delrung size`, from the committed switch table |
-| `make switch-table` | `delrung characterise switch`: the leg switch at every size of the grid and every corner, into `tests/fixtures/switch_table.toml` (147 s on six threads on 2026-12-24) |
+| `make switch-table` | `delrung characterise switch`: the leg switch drawn and extracted by Magic at every size of the grid, simulated at every corner, into `tests/fixtures/switch_table.toml` (360 s on seven threads on 2026-12-24) |
 | `delrung kit` | the kit's sheet resistance, head, body, capacitance and mismatch of one segment at every corner |
 
 `doc/sizing.md` explains the method, `doc/switch_table.md` the switch table, and `src/settle.rs` holds the settling model. `make test` reruns the sizing into `build/sizing/` and fails when it does not give the committed design point and report.
@@ -80,4 +80,4 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone of d2c6c84, with an empty HOME, took 32 min 54 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. Nearly all of it was `make test`. Of that, signoff's spec check took 1556 s, mostly the 54 DC sweeps of the dac12 schematic (the linearity bench at seven corners and 40 mismatch samples, and the supply bench at seven corners, eight at a time, 175 to 263 s each) and the settle bench's seven transients of 55 to 59 s each. The shifted-leg fault took 281 s for its seven sweeps. `make predictions` took 4.9 s when run again afterwards on the same build. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 sizes at 7 corners) take 147 s of ngspice runs on six threads.
+On 2026-12-24 a run of `.ci/run` in a fresh clone of d2c6c84, with an empty HOME, took 32 min 54 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. Nearly all of it was `make test`. Of that, signoff's spec check took 1556 s, mostly the 54 DC sweeps of the dac12 schematic (the linearity bench at seven corners and 40 mismatch samples, and the supply bench at seven corners, eight at a time, 175 to 263 s each) and the settle bench's seven transients of 55 to 59 s each. The shifted-leg fault took 281 s for its seven sweeps. `make predictions` took 4.9 s when run again afterwards on the same build. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) take 360 s of Magic and ngspice runs on seven threads.

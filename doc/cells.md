@@ -4,7 +4,7 @@ The DAC repeats two cells. Every leg is two unit resistors in series ended by on
 
 ## unit_res
 
-One unit resistor of sky130_fd_pr__res_high_po, 1.41 um wide, drawn as 3 stripes of 285 um in series (the design point that `delrung size` chose, doc/sizing.md). The stripes sit at a 1.89 um pitch and are joined by metal1 straps at alternate ends. This is the unit core that the leg and the array tile. The unit_res cell adds a closed p+ tap ring on VSS (diffusion, local interconnect and metal1, each closed) 1 um from the heads, with its contacts at most 10 um apart.
+One unit resistor of sky130_fd_pr__res_high_po, 1.41 um wide, drawn as 3 stripes of 280 um in series (the design point that `delrung size` chose, doc/sizing.md). The stripes sit at a 1.89 um pitch and are joined by metal1 straps at alternate ends. This is the unit core that the leg and the array tile. The unit_res cell adds a closed p+ tap ring on VSS (diffusion, local interconnect and metal1, each closed) 1 um from the heads, with its contacts at most 10 um apart.
 
 | port | description |
 |---|---|
@@ -31,30 +31,33 @@ A single-pole double-throw switch. Two transmission gates join OUT to VREFH (D h
 |---|---|---|
 | MN1, MP1 | D to DN | 1 / 0.18, 2 / 0.18 |
 | MN2, MP2 | DN to DP | 1 / 0.18, 2 / 0.18 |
-| MN3, MP3 | VREFH gate | 7 / 0.18, 32 / 0.18 |
-| MN4, MP4 | VREFL gate | 7 / 0.18, 32 / 0.18 |
+| MN3, MP3 | VREFH gate | 0.42 / 0.18, 28 / 0.18 |
+| MN4, MP4 | VREFL gate | 7 / 0.18, 0.42 / 0.18 |
 
-All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. The inverter pair is 0.18 um long too, because at 0.15 um it does not converge in ngspice at ff_cold without gmin stepping at every point of a sweep (design review, N1). `delrung size` chose the widths as the pair with the least bow over the corners (doc/sizing.md). Wide devices are split into equal fingers of at most 4 um (two of 3.5 um for the nfet, eight of 4 um for the pfet). The netlist writes the equal fingers of a device as one kit device with `m` and the kit's `mult` parameter both set to their count. `m` multiplies the device, and `mult` narrows its threshold mismatch to that of the fingers together. LVS merges the drawn fingers and compares their count with `m` (a count of 7 for the 8 pfet fingers fails it), and at tt a 256-code sweep of the whole DAC gave the same DNL and INL, to six digits, as with one device per finger. With about a third of the MOS instances, a sweep of the whole DAC runs about twice as fast (doc/dac12.md).
+All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. The inverter pair is 0.18 um long too, because at 0.15 um it does not converge in ngspice at ff_cold without gmin stepping at every point of a sweep (design review, N1). With VREFH at VDD and VREFL at 0 V only MP3 (high state) and MN4 (low state) conduct. `delrung size` chose their widths as the pair with the least bow over the corners on the extracted cell, and their partners MN3 and MP4 at 0.42 um, the narrowest that still keeps the DAC within the dnl and inl rows with VREFH down to 1.5 V (doc/sizing.md). Wide devices are split into equal fingers of at most 4 um (two of 3.5 um for the nfet, eight of 4 um for the pfet). The netlist writes the equal fingers of a device as one kit device with `m` and the kit's `mult` parameter both set to their count. `m` multiplies the device, and `mult` narrows its threshold mismatch to that of the fingers together. LVS merges the drawn fingers and compares their count with `m` (a count of 7 for the 8 pfet fingers fails it), and at tt a 256-code sweep of the whole DAC gave the same DNL and INL, to six digits, as with one device per finger. With about a third of the MOS instances, a sweep of the whole DAC runs about twice as fast (doc/dac12.md).
 
-The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each state and takes the resistance from the difference, so the off gate's leakage cancels. The rows in `signoff/dac12.toml` hold each state under 396 Ω (0.1 % of 2R) and their difference under 77 Ω, the difference that bows the curve by 0.2 LSB at R = 197.9 kΩ.
+Every drain and source column of the two gates carries contacts, mcon and a via1 array along its whole finger into a 0.30 um metal2 strip. The VREFH and VREFL strips run into one metal2 plate each in the gate channel, where their ports are labelled, and the OUT strips rise through via2 arrays into a metal3 band over each row, joined over the junction. The metal left in series with a state is 1 to 2 Ω, and the rest of the extra over the schematic is the diffusion contacts. Before this drawing each column reached metal2 through a single via1, and VREFH, VREFL and OUT were 0.15 um metal2 risers across the cell.
 
-| corner | high state (Ω) | low state (Ω) | difference (Ω) |
-|---|---|---|---|
-| tt | 156.9 | 191.4 | 34.5 |
-| ss_hot | 190.4 | 267.5 | 77.1 |
-| ff_cold | 130.5 | 146.1 | 15.6 |
-| ss_cold | 189.8 | 185.4 | 4.3 |
-| ff_hot | 166.0 | 241.6 | 75.6 |
-| sf | 167.2 | 186.5 | 19.3 |
-| fs | 148.4 | 196.7 | 48.2 |
+The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each state and takes the resistance from the difference, so the off gate's leakage cancels. The rows in `signoff/dac12.toml` hold each state under 396 Ω and their difference under 77 Ω. They bound only the bow of the difference at the tt unit, and the leg rows below hold the whole leg to review R1's budget.
 
-These figures are from `signoff run signoff/dac12.toml` on 2026-12-24, on the extracted "rc" netlist of the design point committed with this page. The difference at ss_hot is 0.14 Ω over its row, which stands in `signoff/pending`. The extracted cell is 34 Ω (high) and 63 Ω (low) above the schematic at tt (doc/switch_table.md), while the contacts account for about 24 Ω and 28 Ω. The rest is wiring in the cell that no hand figure covers yet, and it moves the balance of the two states that the sizing struck on schematic figures (design review, K3). The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus that contact resistance. It agreed within 15 % for the earlier 4/17.5 um switch, but for this one the low state is 25 % (tt) and 37 % (ss_cold) above it, which stands in `signoff/pending` as a listed miss.
+| switch | corner | high state (Ω) | low state (Ω) | difference (Ω) | run |
+|---|---|---|---|---|---|
+| 7/32 um both gates, single via1 columns | tt | 156.9 | 191.4 | 34.5 | CI run of d2c6c84 |
+| | ss_hot | 190.4 | 267.5 | 77.1 | CI run of d2c6c84 |
+| 28/0.42 and 7/0.42 um, via arrays | tt | 172.3 | 181.7 | 9.4 | signoff sim, 2026-12-24 |
+| | ss_hot | 210.6 | 257.8 | 47.2 | signoff sim, 2026-12-24 |
+| schematic of the new switch | tt | 141.0 | 128.5 | 12.5 | signoff sim, 2026-12-24 |
+| | ss_hot | 179.2 | 204.0 | 24.8 | signoff sim, 2026-12-24 |
 
-| cell | size (um) | area (um²) | wiring capacitance (fF) |
-|---|---|---|---|
-| unit_res | 8.44 × 292.57 | 2469.3 | 4.09 |
-| leg_switch | 9.45 × 12.03 | 113.6 | 39.1 |
-| leg | 14.11 × 304.35 | 4294.3 | 47.6 |
+The new figures are from `signoff run signoff/dac12.toml --only drc,lvs,pex` and `signoff sim signoff/dac12.toml switch` (and `--schematic`) on the design point committed with this page, at every corner. The worst difference is 49.2 Ω at ff_hot, within the 77 Ω row. The new switch's pfet is 28 um, not 32 um, so its high state is higher than before, but the low state's wiring fell from 63 Ω to 53 Ω above the schematic at tt. About 15 Ω of the low state at tt and 16 Ω at ss_hot is an extraction fault: on an end column whose contact holds an even number of cuts (the VREFL nfet's 3.5 um fingers hold 10), Magic ties the finger to one point between two cuts (review K3). The drawing keeps every cut, so the figures hold the fault. The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus the contacts. The high state agrees within 6 %, and the low state is 18 % (tt) and 30 % (ss_cold) above it, which stands in `signoff/pending` as a listed miss.
+
+| cell | size (um) | area (um²) |
+|---|---|---|
+| unit_res | 8.44 × 287.57 | 2427.1 |
+| leg_switch | 7.56 × 12.03 | 90.9 |
+| leg | 14.11 × 299.35 | 4223.8 |
+
+The areas are signoff's, from the same run.
 
 ## leg
 

@@ -41,32 +41,32 @@ The runs lower gmin to 1e-15 S and tighten the tolerances (reltol 1e-7, vntol 1e
 
 ## The design point
 
-The figures of 7/32/0.18 um from the committed table:
+The figures of the design point's switch (7 um VREFL nfet, 28 um VREFH pfet, 0.42 um partners, L = 0.18 um) from the committed table:
 
-| corner | high state (Ω) | low state (Ω) | leakage high (A) | leakage low (A) | dR high / dVth p (Ω/V) | dR low / dVth n (Ω/V) |
-|---|---|---|---|---|---|---|
-| tt | 123.3 | 128.5 | 7.6e-12 | 7.5e-12 | 118.9 | 122.4 |
-| ss_hot | 158.0 | 212.4 | 1.3e-9 | 1.3e-9 | 154.3 | 247.7 |
-| ff_cold | 97.8 | 87.0 | 1.3e-13 | 8.4e-14 | 91.2 | 65.7 |
-| ss_cold | 155.0 | 120.1 | 7.0e-14 | 2.4e-14 | 216.1 | 136.3 |
-| ff_hot | 131.3 | 169.2 | 4.1e-8 | 4.1e-8 | 109.2 | 181.1 |
-| sf | 133.7 | 123.7 | 3.9e-12 | 3.8e-12 | 146.1 | 112.8 |
-| fs | 114.9 | 133.7 | 5.5e-11 | 5.5e-11 | 97.8 | 133.2 |
+| corner | high state (Ω) | low state (Ω) | high state, VREFH 1.5 V (Ω) | leakage high (A) | leakage low (A) | dR high / dVth p (Ω/V) | dR low / dVth n (Ω/V) |
+|---|---|---|---|---|---|---|---|
+| tt | 172.4 | 181.5 | 236.2 | 2.2e-12 | 5.5e-12 | 136.0 | 123.8 |
+| ss_hot | 212.1 | 266.0 | 241.2 | 3.2e-10 | 1.1e-09 | 176.5 | 248.9 |
+| ff_cold | 143.2 | 139.3 | 227.5 | -4.3e-13 | -5.7e-14 | 104.4 | 67.1 |
+| ss_cold | 208.6 | 173.0 | 252.6 | -2.0e-13 | -5.7e-14 | 247.1 | 138.0 |
+| ff_hot | 181.5 | 222.5 | 202.3 | 3.3e-09 | 3.5e-08 | 124.9 | 182.4 |
+| sf | 184.2 | 176.6 | 264.4 | 3.0e-12 | 6.0e-13 | 167.0 | 114.2 |
+| fs | 162.7 | 186.7 | 215.3 | 5.1e-11 | 4.8e-11 | 111.8 | 134.7 |
 
-These are schematic figures. The drawn cell adds diffusion contact resistance, about 35 Ω per state for the 4/17.5 um switch, which the table does not hold (see the design review, K3).
+These figures hold the drawn cell's wiring and Magic's extraction faults (review K3). The leakages at tt and the cold corners are at the runs' resolution of about 1 pA.
 
-The table was written by `make switch-table` on 2026-12-24 with seven threads on an 8-core machine of this project: 99 sizes at 7 corners in 266 s.
+The table was written by `make switch-table` on 2026-12-24 with seven threads on an 8-core machine of this project: 99 sizes drawn, extracted and simulated at 7 corners in 360 s.
 
 ## Checks
 
-`cargo test --release --test switches` characterises four sizes (2 and 4 um nfet, 8.75 and 17.5 um pfet, L = 0.18 um) at tt, ss_cold and ff_hot and compares them with second computations.
+`cargo test --release --test switches` characterises four sizes (2 and 4 um nfet, 8.75 and 17.5 um pfet, 0.42 um partners, L = 0.18 um) at tt, ss_cold and ff_hot and compares them with second computations. `make predictions` holds the design point's entry at tt and ss_hot to the switch bench on signoff's own extraction of the drawn cell: the part of each state above the schematic may differ by 10 %.
 
 | check | bound |
 |---|---|
-| r_high and r_low of 4/17.5/0.18 at tt and ss_cold against benches/switch.sp with the same model header | 0.5 % |
+| r_high and r_low of 4/17.5/0.42/0.18 at tt and ss_cold against benches/switch.sp on the same extracted cell with the same model header | 0.5 % |
 | high above low at ss_cold, in the table and in the bench | 50 Ω |
-| leakage at ff_hot against the off devices of the same fingers at VDS = VDD | 20 % |
-| leakage of 4/17.5 against 2/8.75 at ff_hot against the ratio of their off devices | 10 % |
+| leakage of each state at ff_hot against the off gate's devices, the same fingers at VDS = VDD | 20 % |
+| low-state leakage of 4/17.5 against 2/8.75 at ff_hot against the ratio of their off devices | 10 % |
 | dr_low_dvth_n and dr_high_dvth_p at tt against a single device whose delvto is moved by ±4 mV | 20 % |
 
 The file tests check a round trip through write and read, a garbled table, one with a missing field, one with a missing corner, non-finite and non-positive values, entries off the grid or repeated, and lookups outside the table.
