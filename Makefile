@@ -86,7 +86,7 @@ predictions:
 	$(PREDICT_SAMPLE) || status=1; \
 	$(PREDICT_CURRENT) || status=1; \
 	$(call PREDICT_SWITCH,tt) || status=1; \
-	$(call PREDICT_SWITCH,ss_hot) || { grep -q '^delrung:check:switch_table ' signoff/pending && echo "switch table at ss_hot: a listed miss"; } || status=1; \
+	$(call PREDICT_SWITCH,ss_hot) || status=1; \
 	exit $$status
 
 # the linearity bench with VREFH below VDD, as characterisation outside CI

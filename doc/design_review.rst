@@ -147,8 +147,8 @@ row of ``signoff/pending`` that stands for it is named instead.
        samples meet the stretch row. It picked 5+7 with 3 by 285 um units.
      - ``doc/sizing.md`` gives every split's best candidate and its chance
        at every corner, now on the extracted switch (W2). The chance that
-       40 samples meet the stretch row is 0.66 at tt and 0.20 at its worst
-       corner (ss_hot) for 5+7, against 0.13 for the best 4+8. The
+       40 samples meet the stretch row is 0.66 at tt and 0.22 at its worst
+       corner (ss_cold) for 5+7, against 0.16 for the best 4+8. The
        switch's bow, not the mismatch, sets the worst corner. The
        inl_stretch row waits for dac12 (``delrung:review:R10``).
 
@@ -463,9 +463,9 @@ The second sizing (``doc/sizing.md``) answers W2 to W4.
        the tiler draws it and Magic extracts it, and the sizing is run
        again on that table.
      - ``doc/sizing.md`` gives each split's chance at every corner. On the extracted switch 5+7 keeps the pick with 3 by 280 um units and a
-       28 um VREFH pfet and 7 um VREFL nfet: 0.204 at its worst corner
-       (ss_hot) against 0.133 for the best 4+8. Its no-mismatch INL at
-       ss_hot is 0.138 LSB. The stretch row on the extracted DAC waits
+       28 um VREFH pfet and 7 um VREFL nfet: 0.224 at its worst corner
+       (ss_cold) against 0.155 for the best 4+8. Its no-mismatch INL at
+       ss_hot is 0.122 LSB. The stretch row on the extracted DAC waits
        (``delrung:review:R10``).
    * - W3
      - medium

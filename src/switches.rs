@@ -647,6 +647,28 @@ pub fn deck(header: &str, corner: &Corner, sizes: &[(SwitchSize, Extracted)], vr
     Ok(s)
 }
 
+/// ngspice's start-up file for the runs. signoff runs its benches in ngspice's
+/// HSPICE mode, which gives the extracted cell's low state 8 ohm less at ss_hot
+/// than the default mode (257.6 against 266.0 ohm for the design point), so
+/// the table is taken in the same mode.
+pub const SPICEINIT: &str = "set ngbehavior=hsa\n";
+
+/// `spice::run` with SPICEINIT as the folder's .spiceinit, which ngspice reads
+/// from its working folder.
+pub fn run_as_signoff(deck: &str, folder: &Path, pass_line: &str) -> Result<String> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    let init = folder.join(".spiceinit");
+    std::fs::write(&init, SPICEINIT).with_context(|| format!("cannot write {}", init.display()))?;
+    let output = spice::run(deck, folder, pass_line)?;
+    ensure!(
+        output.lines().any(|l| l.contains("Compatibility modes selected: hs a")),
+        "ngspice in {} did not take the HSPICE mode of {}",
+        folder.display(),
+        init.display()
+    );
+    Ok(output)
+}
+
 /// The printed figures of every size, each exactly once.
 pub fn parse_output(text: &str, count: usize) -> Result<Vec<HashMap<String, f64>>> {
     let expected: HashSet<String> = POINTS.iter().flat_map(|(point, _, _)| printed(point)).collect();
@@ -717,7 +739,7 @@ fn run_sizes(spec: &Spec, corner: &Corner, vrefh_floor_v: f64, sizes: &[(SwitchS
     let header = spec.kit.spice_header(corner)?;
     let text = deck(&header, corner, sizes, vrefh_floor_v, spec.kit)?;
     let place = || format!("leg switch at {} in {}", corner.name, folder.display());
-    let output = spice::run(&text, folder, PASS_LINE).with_context(place)?;
+    let output = run_as_signoff(&text, folder, PASS_LINE).with_context(place)?;
     let values = parse_output(&output, sizes.len()).with_context(place)?;
     let mut rows = Vec::new();
     for ((size, _), values) in sizes.iter().zip(values) {

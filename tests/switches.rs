@@ -3,7 +3,6 @@ use delrung::layout::switch::split;
 use delrung::design::Design;
 use delrung::kit::Kit;
 use delrung::spec::Spec;
-use delrung::spice;
 use delrung::switches::{
     characterise, figures, parse_output, slope, Entry, Figures, Grid, SwitchSize, Table, ABSTOL_A, VTH_STEP_V,
 };
@@ -57,7 +56,7 @@ fn table() -> &'static Table {
 
 fn run_deck(deck: &str, name: &str, pass_line: &str) -> String {
     let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
-    spice::run(deck, &folder(name), pass_line).unwrap_or_else(|e| panic!("{e:#}"))
+    delrung::switches::run_as_signoff(deck, &folder(name), pass_line).unwrap_or_else(|e| panic!("{e:#}"))
 }
 
 fn header(corner: &str) -> String {

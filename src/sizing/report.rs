@@ -213,7 +213,7 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
             s,
             "The area is {:.0} by {:.0} um for the DAC, of which the ringed array is {:.0} um2. \
              The VREFH rail ({:.1} um of metal4) and the VREFL rail ({:.1} um of metal5) run over the switch row, and the VOUT bus ({:.1} um of metal4) over the array, each wide enough for {} ohm end to end. \
-             The decoder is {} row(s) of gates, {:.1} um in all.",
+             The decoder takes {} of gates, {:.1} um in all.",
             o.area.width_um,
             o.area.height_um,
             o.area.array_um2,
@@ -221,7 +221,7 @@ pub fn document(sizing: &Sizing, input: &Input, context: &Sizer) -> Result<Strin
             o.area.rails_um.1,
             o.area.bus_um,
             input.budget.shared_wire_ohm,
-            o.area.decoder_rows,
+            if o.area.decoder_rows == 1 { "one row".to_string() } else { format!("{} rows", o.area.decoder_rows) },
             o.area.decoder_height_um
         );
     }

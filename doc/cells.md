@@ -51,13 +51,13 @@ The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each stat
 
 The new figures are from `signoff run signoff/dac12.toml --only drc,lvs,pex` and `signoff sim signoff/dac12.toml switch` (and `--schematic`) on the design point committed with this page, at every corner. The worst difference is 49.2 Ω at ff_hot, within the 77 Ω row. The new switch's pfet is 28 um, not 32 um, so its high state is higher than before, but the low state's wiring fell from 63 Ω to 53 Ω above the schematic at tt. About 15 Ω of the low state at tt and 16 Ω at ss_hot is an extraction fault: on an end column whose contact holds an even number of cuts (the VREFL nfet's 3.5 um fingers hold 10), Magic ties the finger to one point between two cuts (review K3). The drawing keeps every cut, so the figures hold the fault. The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus the contacts. The high state agrees within 6 %, and the low state is 18 % (tt) and 30 % (ss_cold) above it, which stands in `signoff/pending` as a listed miss.
 
-| cell | size (um) | area (um²) |
-|---|---|---|
-| unit_res | 8.44 × 287.57 | 2427.1 |
-| leg_switch | 7.56 × 12.03 | 90.9 |
-| leg | 14.11 × 299.35 | 4223.8 |
+| cell | size (um) | area (um²) | wiring capacitance (fF) | resistors extracted |
+|---|---|---|---|---|
+| unit_res | 8.44 × 287.57 | 2427.1 | 4.09 | none ("c" only) |
+| leg_switch | 7.56 × 12.03 | 90.9 | 38.2 | 234 |
+| leg | 14.11 × 299.35 | 4223.8 | 46.9 | 249 |
 
-The areas are signoff's, from the same run.
+The areas, capacitances and counts are signoff's, from the same run.
 
 ## leg
 
@@ -72,7 +72,7 @@ Two unit cores in series and the leg switch. The cores stand side by side, so th
 | VDD | inverter supply and n-well |
 | VSS | guard ring, switch tap and substrate |
 
-Each net carries one label in the cell, because Magic's resistance extraction crashes when two labels of different names sit on one net (design review, T1). The leg is extracted with "rc". Its ring contacts stand at most 10 um apart. With the inverter pair at 0.15 um the extracted netlist held 435 resistors, 124 of them on VSS, and with continuous contact rows, as unit_res had them before, 677, 366 of them on VSS (`signoff extract signoff/dac12.toml leg` on 2026-12-24). With the pair at 0.18 um `signoff run` reported 483 resistors on 2026-12-24, 175 of them between pieces of VSS and 176 between pieces of VDD. The resistors on VDD come from the switch's continuous n-tap contact row. We have not traced which of the 48 added resistors the longer gates brought in.
+Each net carries one label in the cell, because Magic's resistance extraction crashes when two labels of different names sit on one net (design review, T1). The leg is extracted with "rc". Its ring contacts stand at most 10 um apart. With the inverter pair at 0.15 um the extracted netlist held 435 resistors, 124 of them on VSS, and with continuous contact rows, as unit_res had them before, 677, 366 of them on VSS (`signoff extract signoff/dac12.toml leg` on 2026-12-24). With the pair at 0.18 um `signoff run` reported 483 resistors on 2026-12-24, 175 of them between pieces of VSS and 176 between pieces of VDD, the ones on VDD from the switch's continuous n-tap contact row. With the redrawn switch and the design point of this page the leg's netlist holds 249 resistors (`signoff run --only drc,lvs,pex` on 2026-12-24). We have not traced where the count fell.
 
 ### Series wires
 
@@ -93,12 +93,12 @@ The leg bench (`benches/leg.sp`) loads TOP with 1 uA and 3 uA in each state, lik
 
 | corner | 2R (Ω) | high state (Ω) | low state (Ω) | high (ppm) | low (ppm) | difference (ppm) |
 |---|---|---|---|---|---|---|
-| tt | 395,713 | 395,982 | 396,012 | 679.6 | 754.7 | 75.1 |
-| ss_hot | 474,382 | 474,684 | 474,757 | 637.5 | 790.1 | 152.6 |
-| ff_cold | 330,292 | 330,535 | 330,546 | 734.4 | 767.2 | 32.8 |
-| ss_cold | 325,177 | 325,479 | 325,470 | 928.2 | 900.1 | 28.0 |
-| ff_hot | 481,845 | 482,123 | 482,194 | 577.1 | 724.1 | 147.1 |
-| sf | 395,713 | 395,993 | 396,007 | 705.8 | 742.4 | 36.6 |
-| fs | 395,713 | 395,974 | 396,017 | 658.2 | 768.1 | 109.9 |
+| tt | 388,800 | 389,080 | 389,090 | 712.8 | 736.4 | 23.7 |
+| ss_hot | 466,100 | 466,410 | 466,460 | 676.7 | 777.6 | 100.9 |
+| ff_cold | 324,530 | 324,770 | 324,770 | 761.1 | 743.0 | 18.1 |
+| ss_cold | 319,500 | 319,820 | 319,780 | 985.0 | 877.5 | 107.5 |
+| ff_hot | 473,430 | 473,720 | 473,770 | 607.4 | 710.9 | 103.5 |
+| sf | 388,800 | 389,090 | 389,080 | 743.2 | 723.9 | 19.3 |
+| fs | 388,800 | 389,070 | 389,100 | 687.9 | 750.0 | 62.2 |
 
-These figures are from `signoff run signoff/dac12.toml` on 2026-12-24, on the extracted "rc" netlist of the leg. About 86 Ω of each state, roughly 220 ppm at tt, is the poly-contact resistance that the extraction adds at the straps (review L1). The closest rows are the difference at ss_hot (152.6 against 159 ppm) and the high state at ss_cold (928 against 1000 ppm).
+These figures are from `signoff sim signoff/dac12.toml leg` on 2026-12-24, on the extracted "rc" netlist of the leg of the design point committed with this page. The 2R figures are five significant digits in the bench's print, so the ppm columns are the bench's own. About 82 Ω of each state, roughly 210 ppm at tt, is what the extraction adds at the straps and the TOP head and the silicon does not have (review L1), and about 15 Ω of the low state at tt (16 Ω at ss_hot) is the switch's end-column fault (review K3). The closest row is the high state at ss_cold (985 against 1000 ppm). With the earlier switch of single via1 columns the leg's difference at ss_hot was 152.6 against 159 ppm (CI run of d2c6c84), and now it is 100.9 ppm.

@@ -150,7 +150,7 @@ The analytic columns are the same as in the first run, because the closed form t
 
 ## dac12 against ngspice
 
-`delrung predict` has three subcommands that hold the nodal solve to ngspice runs of the dac12 schematic. Each builds the 5+7 network of the design point and compares it with what a signoff bench wrote. `make predictions` runs all three after `signoff run` in `make test`, on that run's figures, and fails when any of them fails. The dac12 schematic holds the schematic leg switch, not the drawn one, so `make predictions` first runs the switch bench again on the schematic (`signoff sim signoff/dac12.toml switch --schematic`) and the comparisons read those logs.
+`delrung predict` has three subcommands that hold the nodal solve to ngspice runs of the dac12 schematic, and a fourth for the switch table. Each builds the 5+7 network of the design point and compares it with what a signoff bench wrote. `make predictions` runs all three after `signoff run` in `make test`, on that run's figures, and fails when any of them fails. The dac12 schematic holds the schematic leg switch, not the drawn one, so `make predictions` first runs the switch bench again on the schematic (`signoff sim signoff/dac12.toml switch --schematic`) and the comparisons read those logs.
 
 | command | delrung's side | ngspice's side | bound |
 |---|---|---|---|
@@ -161,6 +161,10 @@ The analytic columns are the same as in the first run, because the closed form t
 The INL of both curves is taken against each curve's own endpoint line. The 0.002 LSB bound is about fourteen times the largest difference seen at any corner (1.4e-4 LSB at ss_hot). It leaves room for what the nodal solve does not model, the switch's small change of resistance between the bench's 1 to 3 uA and the currents in the DAC, and the off gates' leakage. It is still well under what a wrong switch figure does. At tt, where the two states differ by only 5 Ω, swapping them moves the INL by 0.026 LSB and doubling either state by 0.32 to 0.33 LSB. At ss_cold the swap moves it by 0.21 LSB and a doubled state by 0.39 to 0.49 LSB (`tests/compare.rs`, which holds each above four times the bound).
 
 For the mismatch sample, `predict sample` takes the deck that signoff ran for that sample, keeps every circuit line, so that ngspice draws the same mismatch from the same seed and .spiceinit, and replaces the sweep by operating points at 0x07F, 0x7FF, 0x800 and 0xF80. Each unit's resistance is its voltage over the current in its first segment's body, and each switch state's resistance is the voltage from its rail to the leg's end over the leg's current. Each is read at the code where that element carries the most current, at least 34 nA. Before it compares, the command checks that VOUT of the op runs equals the sample's sweep at those codes within 0.005 LSB, because a different draw would differ there by about the first-order sigma of the INL, 0.15 LSB at 0x7FF by the closed form above at the design point's 0.060 % per unit. A unit 0.1 % long in thermometer leg 16 moves VOUT by 0.032 LSB from 0x800 up, which the 0.02 LSB bound catches.
+
+### The switch table against signoff's extraction
+
+`delrung predict switch --corner C` holds the switch table's entry for the design point's switch to the switch bench of the same run, which signoff simulates on its own "rc" extraction of the drawn cell. The table is taken on our own Magic extraction of the same cell (doc/switch_table.md). What both must agree on is the part of each state above the schematic, the wiring and contacts that the drawing adds, so the command reads the schematic switch bench too and compares the two wiring parts. They may differ by 10 %. A doubled wiring part, or the two states swapped, is several times that (`tests/compare.rs`). `make predictions` runs it at tt and ss_hot.
 
 ### Figures
 

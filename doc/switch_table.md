@@ -37,7 +37,7 @@ The extracted cell has one device per drawn finger (at most 4 um). This matters 
 
 A positive threshold shift raises the magnitude of the threshold, so it weakens the device and raises the resistance. At a rail only one device of the on gate conducts (the pfet at VREFH, the nfet at VREFL), so dr_high_dvth_n and dr_low_dvth_p are close to zero. The sensitivities move the kit's own process threshold parameter sw_vth0_..._mc (zero at every corner) by ±5 mV for one device type and read back the delvto each device received. We do not step the gate instead. In the kit's BSIM4 cards the mobility depends on the threshold as well as on the overdrive, and at tt a gate step gives 118 and 152 Ω/V for the 4/17.5 um switch against 206 and 218 Ω/V for a true threshold shift. The sizing multiplies each figure by the threshold sigma of the fingers together.
 
-The runs lower gmin to 1e-15 S and tighten the tolerances (reltol 1e-7, vntol 1e-10 V, abstol 1e-12 A). The default gmin puts 1.8 pA across every reverse-biased junction, and the default tolerances leave the resistance up to 0.03 % off. The extracted cell's via arrays hold resistors of a few milliohm, where the last bit of a node voltage is worth about 1e-13 A, so with abstol at 1e-15 A the first operating point did not converge. At 1e-12 A the leakages at tt and the cold corners, a few pA and less, are at the runs' resolution. Only ff_hot, at about 40 nA a gate, counts in the sizing.
+The runs use ngspice's HSPICE mode (a .spiceinit with `set ngbehavior=hsa` in each run folder), the mode in which signoff runs its benches. The mode matters on the extracted cell: at ss_hot the design point's low state is 257.6 Ω in it and 266.0 Ω in ngspice's default mode, while signoff's own bench gives 257.8 Ω. The runs lower gmin to 1e-15 S and tighten the tolerances (reltol 1e-7, vntol 1e-10 V, abstol 1e-12 A). The default gmin puts 1.8 pA across every reverse-biased junction, and the default tolerances leave the resistance up to 0.03 % off. The extracted cell's via arrays hold resistors of a few milliohm, where the last bit of a node voltage is worth about 1e-13 A, so with abstol at 1e-15 A the first operating point did not converge. At 1e-12 A the leakages at tt and the cold corners, a few pA and less, are at the runs' resolution. Only ff_hot, where a leg of the design point leaks 3 nA in the high state and 22 nA in the low state, counts in the sizing.
 
 ## The design point
 
@@ -45,17 +45,17 @@ The figures of the design point's switch (7 um VREFL nfet, 28 um VREFH pfet, 0.4
 
 | corner | high state (Ω) | low state (Ω) | high state, VREFH 1.5 V (Ω) | leakage high (A) | leakage low (A) | dR high / dVth p (Ω/V) | dR low / dVth n (Ω/V) |
 |---|---|---|---|---|---|---|---|
-| tt | 172.4 | 181.5 | 236.2 | 2.2e-12 | 5.5e-12 | 136.0 | 123.8 |
-| ss_hot | 212.1 | 266.0 | 241.2 | 3.2e-10 | 1.1e-09 | 176.5 | 248.9 |
-| ff_cold | 143.2 | 139.3 | 227.5 | -4.3e-13 | -5.7e-14 | 104.4 | 67.1 |
-| ss_cold | 208.6 | 173.0 | 252.6 | -2.0e-13 | -5.7e-14 | 247.1 | 138.0 |
-| ff_hot | 181.5 | 222.5 | 202.3 | 3.3e-09 | 3.5e-08 | 124.9 | 182.4 |
+| tt | 172.4 | 181.5 | 236.2 | 2.1e-12 | 5.5e-12 | 136.0 | 123.8 |
+| ss_hot | 210.7 | 257.6 | 239.2 | 3.9e-10 | 1.6e-09 | 175.2 | 234.3 |
+| ff_cold | 142.3 | 136.3 | 224.5 | 2.8e-14 | -8.5e-14 | 100.1 | 62.2 |
+| ss_cold | 210.0 | 175.5 | 255.4 | -1.7e-13 | -5.7e-14 | 256.7 | 141.2 |
+| ff_hot | 182.8 | 231.7 | 204.2 | 3.1e-09 | 2.2e-08 | 126.0 | 196.9 |
 | sf | 184.2 | 176.6 | 264.4 | 3.0e-12 | 6.0e-13 | 167.0 | 114.2 |
 | fs | 162.7 | 186.7 | 215.3 | 5.1e-11 | 4.8e-11 | 111.8 | 134.7 |
 
 These figures hold the drawn cell's wiring and Magic's extraction faults (review K3). The leakages at tt and the cold corners are at the runs' resolution of about 1 pA.
 
-The table was written by `make switch-table` on 2026-12-24 with seven threads on an 8-core machine of this project: 99 sizes drawn, extracted and simulated at 7 corners in 360 s.
+The table was written by `delrung characterise switch --threads 4` on 2026-12-24 on an 8-core machine of this project that was also running a CI run: 99 sizes drawn, extracted and simulated at 7 corners in 521 s. An earlier run on seven threads of an idle machine took 360 s.
 
 ## Checks
 
