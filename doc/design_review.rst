@@ -285,7 +285,7 @@ more cases.
        via1 array along its finger into metal2 plates, and OUT runs on
        metal3. The switch table is taken on the extracted cell. What is
        left above the schematic is mostly the diffusion contacts. About
-       15 Ω of the low state at tt (16 Ω at ss_hot) is an extraction fault:
+       16 Ω of the low state at tt and ss_hot is an extraction fault:
        on an end column whose contact holds an even number of cuts, Magic
        ties the finger to one point between two cuts and sends the current
        along the diffusion (96.8 Ω against 25.9 Ω for a middle column).
@@ -293,7 +293,10 @@ more cases.
        4 um fingers 11, so only the low state carries it. Pulling the end
        contacts in to an odd count removed it in a run on 2026-12-24, but
        that costs a real cut, so the drawing keeps every cut and the fault
-       stays in the figures.
+       stays in the figures. ``studies/review/end_column.py`` puts it at
+       15.9 Ω at tt and 16.5 Ω at ss_hot for the design point, by hanging
+       the faulty terminal at a middle column's resistance in a copy of the
+       extracted netlist, and at 0 Ω in the high state.
      - ``tests/switches.rs`` holds the table to the switch bench on the
        same extraction, and ``make predictions`` holds the design point's
        wiring part to the switch bench on signoff's extraction at tt and
@@ -352,8 +355,7 @@ found four more cases.
        stand at most 10 um apart, and each extraction's resistor count is
        written down.
      - The leg's "rc" extraction in every CI run, with its count in
-       ``doc/cells.md`` (483 resistors with the 0.18 um driver, 175 of
-       them on VSS). ``tests/tile_leg.rs`` checks one label per net in
+       ``doc/cells.md`` (249 resistors with the redrawn switch). ``tests/tile_leg.rs`` checks one label per net in
        every top cell for every segment count at both widths. The sweep time of the extracted DAC waits for the
        array (``delrung:review:T1``).
    * - T2

@@ -272,9 +272,16 @@ fn stretch_by_corner(sizing: &Sizing, input: &Input, context: &Sizer) -> String 
     match rival {
         Some(r) => {
             let other = &sizing.outcomes[r];
+            let ahead = o
+                .yields
+                .iter()
+                .zip(&other.yields)
+                .filter(|(a, b)| CornerYield::meets(a.fail_stretch, samples) >= CornerYield::meets(b.fail_stretch, samples))
+                .count();
             let _ = writeln!(
                 s,
-                "\n{}+{} is picked with a chance of {} at its worst corner ({}). The best other split that meets every binding row is {}+{}, with {} at its worst corner ({}).",
+                "\n{}+{} is picked with a chance of {} at its worst corner ({}). The best other split that meets every binding row is {}+{}, with {} at its worst corner ({}). \
+                 {}+{} is ahead at {} of the {} corners, and its median worst INL of 40 samples is {:.3} LSB against {:.3} LSB.",
                 o.candidate.msb,
                 o.candidate.lsb(),
                 chance(o.figures.meets_stretch),
@@ -282,7 +289,13 @@ fn stretch_by_corner(sizing: &Sizing, input: &Input, context: &Sizer) -> String 
                 other.candidate.msb,
                 other.candidate.lsb(),
                 chance(other.figures.meets_stretch),
-                worst_corner(other, samples)
+                worst_corner(other, samples),
+                o.candidate.msb,
+                o.candidate.lsb(),
+                ahead,
+                o.yields.len(),
+                o.figures.inl,
+                other.figures.inl
             );
         }
         None => {

@@ -49,7 +49,7 @@ The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each stat
 | schematic of the new switch | tt | 141.0 | 128.5 | 12.5 | signoff sim, 2026-12-24 |
 | | ss_hot | 179.2 | 204.0 | 24.8 | signoff sim, 2026-12-24 |
 
-The new figures are from `signoff run signoff/dac12.toml --only drc,lvs,pex` and `signoff sim signoff/dac12.toml switch` (and `--schematic`) on the design point committed with this page, at every corner. The worst difference is 49.2 Ω at ff_hot, within the 77 Ω row. The new switch's pfet is 28 um, not 32 um, so its high state is higher than before, but the low state's wiring fell from 63 Ω to 53 Ω above the schematic at tt. About 15 Ω of the low state at tt and 16 Ω at ss_hot is an extraction fault: on an end column whose contact holds an even number of cuts (the VREFL nfet's 3.5 um fingers hold 10), Magic ties the finger to one point between two cuts (review K3). The drawing keeps every cut, so the figures hold the fault. The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus the contacts. The high state agrees within 6 %, and the low state is 18 % (tt) and 30 % (ss_cold) above it, which stands in `signoff/pending` as a listed miss.
+The new figures are from `signoff run signoff/dac12.toml --only drc,lvs,pex` and `signoff sim signoff/dac12.toml switch` (and `--schematic`) on the design point committed with this page, at every corner. The worst difference is 49.2 Ω at ff_hot, within the 77 Ω row. The new switch's pfet is 28 um, not 32 um, so its high state is higher than before, but the low state's wiring fell from 63 Ω to 53 Ω above the schematic at tt. 15.9 Ω of the low state at tt and 16.5 Ω at ss_hot is an extraction fault (`studies/review/end_column.py` on 2026-12-24): on an end column whose contact holds an even number of cuts (the VREFL nfet's 3.5 um fingers hold 10), Magic ties the finger to one point between two cuts (review K3). The drawing keeps every cut, so the figures hold the fault. The hand check `tests/hand/switch_resistance.py` rebuilds the tt and ss_cold figures from kit operating points of the single devices plus the contacts. The high state agrees within 6 %, and the low state is 18 % (tt) and 30 % (ss_cold) above it, which stands in `signoff/pending` as a listed miss.
 
 | cell | size (um) | area (um²) | wiring capacitance (fF) | resistors extracted |
 |---|---|---|---|---|
@@ -101,4 +101,4 @@ The leg bench (`benches/leg.sp`) loads TOP with 1 uA and 3 uA in each state, lik
 | sf | 388,800 | 389,090 | 389,080 | 743.2 | 723.9 | 19.3 |
 | fs | 388,800 | 389,070 | 389,100 | 687.9 | 750.0 | 62.2 |
 
-These figures are from `signoff sim signoff/dac12.toml leg` on 2026-12-24, on the extracted "rc" netlist of the leg of the design point committed with this page. The 2R figures are five significant digits in the bench's print, so the ppm columns are the bench's own. About 82 Ω of each state, roughly 210 ppm at tt, is what the extraction adds at the straps and the TOP head and the silicon does not have (review L1), and about 15 Ω of the low state at tt (16 Ω at ss_hot) is the switch's end-column fault (review K3). The closest row is the high state at ss_cold (985 against 1000 ppm). With the earlier switch of single via1 columns the leg's difference at ss_hot was 152.6 against 159 ppm (CI run of d2c6c84), and now it is 100.9 ppm.
+These figures are from `signoff sim signoff/dac12.toml leg` on 2026-12-24, on the extracted "rc" netlist of the leg of the design point committed with this page. The 2R figures are five significant digits in the bench's print, so the ppm columns are the bench's own. About 82 Ω of each state, roughly 210 ppm at tt, is what the extraction adds at the straps and the TOP head and the silicon does not have (review L1), and 15.9 Ω of the low state at tt (16.5 Ω at ss_hot) is the switch's end-column fault (review K3). The closest row is the high state at ss_cold (985 against 1000 ppm). With the earlier switch of single via1 columns the leg's difference at ss_hot was 152.6 against 159 ppm (CI run of d2c6c84), and now it is 100.9 ppm.

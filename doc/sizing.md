@@ -26,7 +26,7 @@ The chance that all 40 samples meet the INL stretch row, at every corner, for ea
 | 4+8 | 0.284 | 0.162 | 0.284 | 0.155 | 0.172 | 0.281 | 0.238 | 0.155 |
 | 5+7 | 0.662 | 0.261 | 0.642 | 0.224 | 0.261 | 0.636 | 0.509 | 0.224 |
 
-5+7 is picked with a chance of 0.224 at its worst corner (ss_cold). The best other split that meets every binding row is 4+8, with 0.155 at its worst corner (ss_cold).
+5+7 is picked with a chance of 0.224 at its worst corner (ss_cold). The best other split that meets every binding row is 4+8, with 0.155 at its worst corner (ss_cold). 5+7 is ahead at 7 of the 7 corners, and its median worst INL of 40 samples is 0.545 LSB against 0.564 LSB.
 
 ## Bounds
 
