@@ -499,7 +499,10 @@ The second sizing (``doc/sizing.md``) answers W2 to W4.
        ``tests/sizing.rs`` (the choice in both orders, the partner from
        the floor) and ``make characterise-vrefh``. The partners are 0.42 um, the
        narrowest the tiler draws. At 1.5 V the DAC keeps 0.295 LSB of INL
-       with no mismatch at its worst corner in the solve.
+       with no mismatch at its worst corner in the solve, and 0.34 LSB at
+       ss_cold in ngspice on the schematic (``make characterise-vrefh`` on
+       2026-12-24). Below the range the narrower switch costs: at 1.2 V and
+       ss_cold the INL went from -1.92 to -2.29 LSB.
 
 Review of the array and bias plan
 ---------------------------------

@@ -6,7 +6,8 @@ import re
 import sys
 
 TOLERANCE = 0.25
-LEAK = 0.01
+DOMINANT = 0.9
+SINK_SIEMENS = 1e6
 WIRE = "switch"
 NET = "out"
 
@@ -55,12 +56,25 @@ def value(word, card):
         raise CheckError(f"unreadable resistance in: {card}")
 
 
-def significant(links):
-    """Links that carry at least LEAK of a node's conductance. Magic's mesh reduction
-    leaves kilohm resistors from a wire's nodes to far corners of a plate, which
-    carry nothing and would otherwise end the chain at its first node."""
-    total = sum(1 / max(r[2], 1e-12) for _, r in links)
-    return [(k, r) for k, r in links if 1 / max(r[2], 1e-12) >= LEAK * total]
+def solve(conductance, current):
+    """Node voltages of a small nodal system, by Gaussian elimination."""
+    size = len(current)
+    matrix = [row[:] + [current[k]] for k, row in enumerate(conductance)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(matrix[r][column]))
+        if abs(matrix[pivot][column]) < 1e-30:
+            raise CheckError("the extracted wire network is not connected to the switch")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            if factor:
+                for k in range(column, size + 1):
+                    matrix[row][k] -= factor * matrix[column][k]
+    voltage = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(matrix[row][k] * voltage[k] for k in range(row + 1, size))
+        voltage[row] = (matrix[row][size] - known) / matrix[row][row]
+    return voltage
 
 
 def on_net(node, net):
@@ -69,8 +83,12 @@ def on_net(node, net):
 
 
 def extracted_figure(path, net=NET):
-    """Resistance from the poly resistor's terminal on `net` along the unbranched
-    chain of wire resistors, up to the first node where the wire branches."""
+    """Resistance from the poly resistor's terminal on `net` along the wire, up to
+    the first node where no single link carries DOMINANT of the current that 1 A
+    from the terminal into the switch's transistors sends through it. Magic's
+    mesh reduction leaves links from the wire to far corners of a plate, which
+    carry almost nothing, so the wire is found by its current rather than by
+    the number of links at a node."""
     try:
         with open(path) as netlist:
             text = netlist.read()
@@ -78,7 +96,7 @@ def extracted_figure(path, net=NET):
         raise CheckError(f"cannot read the extracted netlist {path}: {error}")
 
     resistors = []
-    terminals = {}
+    sinks = set()
     ends = []
     for card in cards(text):
         words = card.split()
@@ -90,29 +108,54 @@ def extracted_figure(path, net=NET):
         elif name.startswith("X"):
             nodes = [w for w in words[1:] if "=" not in w]
             model = nodes[-1] if nodes else ""
-            for node in nodes[:-1]:
-                terminals[node] = terminals.get(node, 0) + 1
             if "res_high_po" in model:
                 ends.extend(node for node in nodes[:2] if on_net(node, net))
+            elif "fet" in model:
+                sinks.update(node for node in nodes[:4] if on_net(node, net))
     if not resistors:
         raise CheckError(f"{path} holds no wire resistor; was it extracted with \"rc\"?")
     if len(ends) != 1:
         raise CheckError(f"{path} has {len(ends)} resistor terminals on {net}, not one")
+    if not sinks:
+        raise CheckError(f"{path} has no transistor terminal on {net}")
 
-    node, total, used = ends[0], 0.0, set()
-    while True:
-        links = significant([(k, r) for k, r in enumerate(resistors) if node in r[:2]])
-        fresh = [(k, r) for k, r in links if k not in used]
-        degree = len(links) + terminals.get(node, 0)
-        if len(fresh) != 1 or degree != 2:
+    # 1 A from the terminal, every transistor terminal on the net at 0 V
+    wire = [r for r in resistors if on_net(r[0], net) and on_net(r[1], net)]
+    nodes = sorted({n for a, b, _ in wire for n in (a, b)} | sinks | {ends[0]})
+    index = {node: k for k, node in enumerate(nodes)}
+    conductance = [[0.0] * len(nodes) for _ in nodes]
+    for a, b, ohm in wire:
+        g = 1.0 / max(ohm, 1e-12)
+        i, j = index[a], index[b]
+        conductance[i][i] += g
+        conductance[j][j] += g
+        conductance[i][j] -= g
+        conductance[j][i] -= g
+    for node in sinks:
+        conductance[index[node]][index[node]] += SINK_SIEMENS
+    current = [0.0] * len(nodes)
+    current[index[ends[0]]] = 1.0
+    voltage = solve(conductance, current)
+
+    # follow the link that carries nearly all of each node's current
+    node, total, seen = ends[0], 0.0, {ends[0]}
+    while node not in sinks:
+        flows = []
+        for a, b, ohm in wire:
+            if node in (a, b):
+                other = b if a == node else a
+                flows.append(((voltage[index[node]] - voltage[index[other]]) / max(ohm, 1e-12), other, ohm))
+        leaving = sum(flow for flow, _, _ in flows if flow > 0)
+        if not flows or leaving <= 0:
             break
-        links = fresh
-        k, (a, b, ohm) = links[0]
-        used.add(k)
+        flow, other, ohm = max(flows)
+        if flow < DOMINANT * leaving or other in seen:
+            break
         total += ohm
-        node = b if a == node else a
-    if not used:
-        raise CheckError(f"no wire resistor leaves the resistor terminal {ends[0]}")
+        seen.add(other)
+        node = other
+    if node == ends[0]:
+        raise CheckError(f"no wire resistor carries the current from the resistor terminal {ends[0]}")
     return total, ends[0], node
 
 

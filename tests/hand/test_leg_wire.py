@@ -61,6 +61,13 @@ class LegWire(unittest.TestCase):
         self.assertAlmostEqual(total, 6.8)
         self.assertEqual(end, "out__a_1n31")
 
+    def test_a_parallel_path_with_a_fifth_of_the_current_ends_the_chain(self):
+        branched = NETLIST.format(first="4.0", second="2.8").replace(
+            ".ends", "Rw6 out__a_1t20 out__a_1n31 27.0\n.ends")
+        path = self.write("leg.spice", branched)
+        with self.assertRaises(leg_wire.CheckError):
+            leg_wire.extracted_figure(path)
+
     def test_agreement_passes(self):
         self.assertEqual(self.run_check("6.544"), 0)
 

@@ -23,7 +23,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | `tests/hand/leg_resistance.py` | the leg bench's 2R and both states at tt against 2R from the kit's sheet and head resistance, within 1 % |
 | `tests/hand/switch_resistance.py` | the switch bench at tt and ss_cold against kit operating points of the single devices and their contacts, within 15 % |
 | `delrung linearity CURVE --limits FILE --against LOG` | the linearity bench's tt curve read back: the same worst DNL and INL within 1e-3 LSB, at the same codes, as the bench printed, and within the dnl and inl rows |
-| `make predictions` | the nodal solve against the linearity bench's curves at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply bench's worst current at ff_cold (1 %) |
+| `make predictions` | the nodal solve against the linearity bench's curves at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply bench's worst current at ff_cold (1 %), and the switch table's design point against the switch bench on signoff's extraction at tt and ss_hot (the wiring part within 10 %) |
 
 ## Ladder model
 
@@ -32,7 +32,7 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 | command | result |
 |---|---|
 | `delrung predict` | worst DNL and INL of every split from 2+10 to 5+7 by closed form, nodal solve and Monte Carlo, and the worst VREFH current with its code |
-| `delrung predict curve`, `sample`, `current` | dac12's nominal INL curve, one mismatch sample and its worst VREFH current at a corner, against the ngspice runs of the same schematic |
+| `delrung predict curve`, `sample`, `current`, `switch` | dac12's nominal INL curve, one mismatch sample and its worst VREFH current at a corner, against the ngspice runs of the same schematic, and the switch table against the switch bench |
 | `delrung study superposition` | the nonlinearity paper's single-deviation DNL cases by formula and by nodal solve |
 | `delrung study thesis` | the thesis's Table 1 recomputed from 1000 batches of 100 draws, with each of its figures placed in our distribution |
 | `delrung linearity FILE` | DNL and INL of a transfer curve written by ngspice's wrdata, against the endpoint and the best-fit line |
@@ -80,4 +80,4 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone of d2c6c84, with an empty HOME, took 32 min 54 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. Nearly all of it was `make test`. Of that, signoff's spec check took 1556 s, mostly the 54 DC sweeps of the dac12 schematic (the linearity bench at seven corners and 40 mismatch samples, and the supply bench at seven corners, eight at a time, 175 to 263 s each) and the settle bench's seven transients of 55 to 59 s each. The shifted-leg fault took 281 s for its seven sweeps. `make predictions` took 4.9 s when run again afterwards on the same build. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) take 360 s of Magic and ngspice runs on seven threads.
+On 2026-12-24 a run of `.ci/run` in a fresh clone of d2c6c84, with an empty HOME, took 32 min 54 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. Nearly all of it was `make test`. Of that, signoff's spec check took 1556 s, mostly the 54 DC sweeps of the dac12 schematic (the linearity bench at seven corners and 40 mismatch samples, and the supply bench at seven corners, eight at a time, 175 to 263 s each) and the settle bench's seven transients of 55 to 59 s each. The shifted-leg fault took 281 s for its seven sweeps. `make predictions` took 4.9 s when run again afterwards on the same build. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) take 360 s of Magic and ngspice runs on seven threads. A run in a fresh clone of e0d0651, the second sizing with the redrawn switch, took 48 min 39 s while the machine also ran the switch table's characterisation on four threads. Its spec check took 2432 s and the shifted-leg fault 316 s, and it stopped at the leg's wire check, which was then reworked.

@@ -52,24 +52,24 @@ The bench prints the largest |DNL| and |INL| against the endpoint line, their si
 
 | corner | LSB (uV) | DNL (LSB) | at | INL (LSB) | at |
 |---|---|---|---|---|---|
-| tt | 439.45 | -0.027 | 0xf80 | +0.029 | 0x3ff |
-| ss_hot | 395.51 | -0.036 | 0xf80 | +0.116 | 0x77f |
-| ff_cold | 483.40 | -0.024 | 0x080 | -0.052 | 0x900 |
-| ss_cold | 395.51 | -0.040 | 0x080 | -0.122 | 0x880 |
-| ff_hot | 395.51 | -0.031 | 0xf80 | +0.109 | 0x77f |
-| sf | 439.45 | -0.028 | 0x080 | -0.040 | 0xa00 |
-| fs | 439.45 | -0.028 | 0xf80 | +0.061 | 0x6ff |
+| tt | 439.45 | -0.030 | 0x080 | -0.048 | 0x980 |
+| ss_hot | 395.51 | -0.036 | 0xf80 | +0.071 | 0x6ff |
+| ff_cold | 483.40 | -0.028 | 0x080 | -0.096 | 0x880 |
+| ss_cold | 395.51 | -0.046 | 0x080 | -0.195 | 0x880 |
+| ff_hot | 395.51 | -0.031 | 0xf80 | +0.072 | 0x6ff |
+| sf | 439.45 | -0.032 | 0x080 | -0.090 | 0x880 |
+| fs | 439.45 | -0.028 | 0xf80 | +0.028 | 0x07f |
 
-These are from `signoff run signoff/dac12.toml` on 2026-12-24, on the schematic, and the CI run of e65bdec on the same day gave the same figures and the mismatch figures below. Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL is largest at ss_cold, ss_hot and ff_hot, the three corners at 1.62 V, where the switches are weakest.
+These and the mismatch figures below are from the CI run of e0d0651 on 2026-12-24, on the schematic of the design point (3 by 280 um units, a 28 um VREFH pfet and a 7 um VREFL nfet with 0.42 um partners). Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL is largest at ss_cold, where the schematic switch's two states differ most (178.5 Ω high against 122.6 Ω low). The sizing balanced the two states on the extracted cell, whose low state carries about 53 Ω more wiring than the schematic, so the schematic DAC bows more at ss_cold than the drawn one will.
 
 The mismatch rows run the same bench at tt for 40 samples with fixed seeds, each sample drawing every unit and every switch device anew.
 
 | figure over 40 samples at tt | largest | median | least |
 |---|---|---|---|
-| \|DNL\| (LSB) | 0.216 (sample 3, 0x900) | 0.151 | 0.082 |
-| \|INL\| (LSB) | 0.417 (sample 8, 0xcbf) | 0.235 | 0.125 |
+| \|DNL\| (LSB) | 0.220 (sample 3, 0x900) | 0.155 | 0.081 |
+| \|INL\| (LSB) | 0.391 (sample 8, 0xcbf) | 0.242 | 0.133 |
 
-Every sample meets the dnl_mc and inl_mc rows and the 0.5 LSB stretch row, and two samples lie over 0.4 LSB of INL. The sizing predicted a median worst of 0.26 LSB of DNL and 0.54 LSB of INL over all corners for the schematic switch (`doc/sizing.md`). signoff draws its samples at tt only, so the hot corners, where the sizing expects the stretch row to be hardest, are not sampled. The fixture gave back every code at every corner and in every sample.
+Every sample meets the dnl_mc and inl_mc rows and the 0.5 LSB stretch row, and none lies over 0.4 LSB of INL. The sizing predicted a median worst of 0.27 LSB of DNL and 0.55 LSB of INL over all corners for the extracted switch (`doc/sizing.md`). signoff draws its samples at tt only, so the hot corners, where the sizing expects the stretch row to be hardest, are not sampled. The fixture gave back every code at every corner and in every sample.
 
 ## Settle bench
 
@@ -81,15 +81,15 @@ Each phase's final value is VOUT at the phase's end, 5 us after its step. The be
 
 | corner | rising (us) | falling (us) | step (LSB) |
 |---|---|---|---|
-| tt | 0.473 | 0.473 | 0.974 |
-| ss_hot | 0.674 | 0.673 | 0.968 |
-| ff_cold | 0.323 | 0.322 | 0.977 |
-| ss_cold | 0.323 | 0.322 | 0.965 |
-| ff_hot | 0.674 | 0.674 | 0.973 |
-| sf | 0.473 | 0.473 | 0.973 |
-| fs | 0.473 | 0.473 | 0.974 |
+| tt | 0.458 | 0.457 | 0.971 |
+| ss_hot | 0.651 | 0.650 | 0.966 |
+| ff_cold | 0.312 | 0.312 | 0.975 |
+| ss_cold | 0.312 | 0.311 | 0.961 |
+| ff_hot | 0.651 | 0.651 | 0.971 |
+| sf | 0.458 | 0.457 | 0.971 |
+| fs | 0.458 | 0.457 | 0.972 |
 
-The figures of this table and the next are from the CI run of d2c6c84 on 2026-12-24, on the schematic. The worst is 0.674 us at ff_hot, against the settle row's 2 us and the sizing model's 0.67 us (`doc/sizing.md`). Settling follows the unit's resistance and capacitance, so the two hot corners, where the unit is largest, are the slowest, and the MOS corner hardly matters. The step is short of one LSB by the carry error of the dnl row at 0x800. Each run took 55 to 59 s in that CI run.
+The figures of this table and the next are from the CI run of e0d0651 on 2026-12-24, on the schematic. The worst is 0.651 us at ff_hot, against the settle row's 2 us and the sizing model's 0.65 us (`doc/sizing.md`). Settling follows the unit's resistance and capacitance, so the two hot corners, where the unit is largest, are the slowest, and the MOS corner hardly matters. The step is short of one LSB by the carry error of the dnl row at 0x800.
 
 ## Supply bench
 
@@ -99,15 +99,15 @@ The supply row adds the current of ibias, which is not built, so the bench does 
 
 | corner | largest VREFH current (uA) | at | current at code 0 (nA) |
 |---|---|---|---|
-| tt | 43.44 | 0x7d5 | 0.43 |
-| ss_hot | 32.68 | 0x7d5 | 76.0 |
-| ff_cold | 57.25 | 0x82b | 0.16 |
-| ss_cold | 47.57 | 0x82b | 0.13 |
-| ff_hot | 33.12 | 0x7d5 | 1015.7 |
-| sf | 43.44 | 0x82b | 0.29 |
-| fs | 43.44 | 0x7d5 | 2.29 |
+| tt | 44.21 | 0x82b | 0.29 |
+| ss_hot | 33.22 | 0x7d5 | 62.0 |
+| ff_cold | 58.26 | 0x82b | 0.08 |
+| ss_cold | 48.41 | 0x82b | 0.06 |
+| ff_hot | 33.18 | 0x7d5 | 876.3 |
+| sf | 44.21 | 0x82b | 0.10 |
+| fs | 44.21 | 0x82b | 1.94 |
 
-The worst is 57.25 uA at ff_cold, at 0x82B, as the sizing predicted (review R5), where VDD is 1.98 V and the unit is 165 kΩ. The worst code is not the middle one because the ladder draws its own current, and the current is nearly symmetric about the middle, so the worst sits at 0x7D5 or at its mirror 0x82B as the switches' two states differ. At ff_hot the off gates leak 1.02 uA, against the 1.60 uA that the sizing counts for each leg's larger off-state leakage. `delrung predict current` gives the ff_cold figure from the nodal solve within 0.001 % (`doc/prediction.md`).
+The worst is 58.26 uA at ff_cold, at 0x82B, as the sizing predicted (review R5), where VDD is 1.98 V and the unit is 162 kΩ. The worst code is not the middle one because the ladder draws its own current, and the current is nearly symmetric about the middle, so the worst sits at 0x7D5 or at its mirror 0x82B as the switches' two states differ. At ff_hot the off gates leak 0.88 uA, and the sizing counts 0.88 uA for each leg's larger off-state leakage on the extracted cell. `delrung predict current` gives the ff_cold figure from the nodal solve within 0.001 % (`doc/prediction.md`).
 
 ## VREFH below VDD
 
@@ -115,12 +115,12 @@ VREFH is specified at VDD only, because the pfet of the VREFH gate loses its dri
 
 | corner | VREFH (V) | LSB (uV) | DNL (LSB) | at | INL (LSB) | at |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 292.97 | -0.084 | 0x080 | -0.741 | 0x800 |
-| tt | 1.5 | 366.21 | -0.037 | 0x080 | -0.145 | 0x880 |
-| ss_cold | 1.2 | 292.97 | -0.182 | 0x080 | -1.924 | 0x800 |
-| ss_cold | 1.5 | 366.21 | -0.049 | 0x080 | -0.246 | 0x880 |
+| tt | 1.2 | 292.97 | -0.098 | 0x080 | -0.908 | 0x800 |
+| tt | 1.5 | 366.21 | -0.043 | 0x080 | -0.214 | 0x880 |
+| ss_cold | 1.2 | 292.97 | -0.212 | 0x080 | -2.293 | 0x800 |
+| ss_cold | 1.5 | 366.21 | -0.057 | 0x080 | -0.340 | 0x800 |
 
-The run was made on 2026-12-24 with the netlist of this page. At 1.5 V the DAC stays within 0.25 LSB of INL at both corners. At 1.2 V the pfet of the VREFH gate has 0.6 V less gate drive. The INL then peaks at the middle code, the shape of a high state much weaker than the low one, and at ss_cold it reaches 1.92 LSB, over the inl row's 1.5 LSB that holds at VREFH = VDD. The fixture gave back every code in all four runs.
+The run was made on 2026-12-24 with the netlist of this page, whose VREFH gate is a 28 um pfet with a 0.42 um nfet partner. At 1.5 V the DAC stays within 0.34 LSB of INL at both corners, so the range from 1.5 V to VDD that the sizing keeps for the partners holds (`doc/sizing.md` predicts 0.30 LSB at its worst corner on the extracted switch). At 1.2 V the pfet of the VREFH gate has 0.6 V less gate drive. The INL then peaks at the middle code, the shape of a high state much weaker than the low one, and at ss_cold it reaches 2.29 LSB, over the inl row's 1.5 LSB that holds at VREFH = VDD. With the earlier switch of a 32 um pfet and a 7 um nfet partner the same runs gave -0.741 and -1.924 LSB at 1.2 V, and -0.145 and -0.246 LSB at 1.5 V, so the narrower pfet and partner cost characterisation range below 1.5 V. The fixture gave back every code in all four runs.
 
 ## Shifted-leg fault
 

@@ -158,7 +158,7 @@ The analytic columns are the same as in the first run, because the closed form t
 | `predict sample RUN` | every unit and both states of every switch as read from the sample's own operating points | the linearity bench's curve of that sample | VOUT within 0.02 LSB at every code |
 | `predict current --corner C` | the largest VREFH current of the nominal network at C | the supply bench's largest current and its current file | 1 %, at the same code or at one whose current in the bench is within 0.1 % of the worst |
 
-The INL of both curves is taken against each curve's own endpoint line. The 0.002 LSB bound is about fourteen times the largest difference seen at any corner (1.4e-4 LSB at ss_hot). It leaves room for what the nodal solve does not model, the switch's small change of resistance between the bench's 1 to 3 uA and the currents in the DAC, and the off gates' leakage. It is still well under what a wrong switch figure does. At tt, where the two states differ by only 5 Ω, swapping them moves the INL by 0.026 LSB and doubling either state by 0.32 to 0.33 LSB. At ss_cold the swap moves it by 0.21 LSB and a doubled state by 0.39 to 0.49 LSB (`tests/compare.rs`, which holds each above four times the bound).
+The INL of both curves is taken against each curve's own endpoint line. The 0.002 LSB bound is about twelve times the largest difference seen at any corner (1.7e-4 LSB at ss_cold, CI run of e0d0651), and was about fourteen times the largest (1.4e-4 LSB at ss_hot) on the earlier design point when it was set. It leaves room for what the nodal solve does not model, the switch's small change of resistance between the bench's 1 to 3 uA and the currents in the DAC, and the off gates' leakage. It is still well under what a wrong switch figure does. At tt, where the two states of the schematic switch differ by 12.5 Ω, swapping them moves the INL by 0.065 LSB and doubling either state by 0.34 to 0.37 LSB. At ss_cold the swap moves it by 0.36 LSB and a doubled state by 0.39 to 0.57 LSB (`tests/compare.rs`, which holds each above four times the bound).
 
 For the mismatch sample, `predict sample` takes the deck that signoff ran for that sample, keeps every circuit line, so that ngspice draws the same mismatch from the same seed and .spiceinit, and replaces the sweep by operating points at 0x07F, 0x7FF, 0x800 and 0xF80. Each unit's resistance is its voltage over the current in its first segment's body, and each switch state's resistance is the voltage from its rail to the leg's end over the leg's current. Each is read at the code where that element carries the most current, at least 34 nA. Before it compares, the command checks that VOUT of the op runs equals the sample's sweep at those codes within 0.005 LSB, because a different draw would differ there by about the first-order sigma of the INL, 0.15 LSB at 0x7FF by the closed form above at the design point's 0.060 % per unit. A unit 0.1 % long in thermometer leg 16 moves VOUT by 0.032 LSB from 0x800 up, which the 0.02 LSB bound catches.
 
@@ -168,13 +168,15 @@ For the mismatch sample, `predict sample` takes the deck that signoff ran for th
 
 ### Figures
 
-From `make predictions` in the CI run of d2c6c84 on 2026-12-24, the run of the settle and supply tables in `doc/dac12.md`:
+From the CI run of e0d0651 on 2026-12-24, the run of the tables in `doc/dac12.md`. That run stopped at the leg's wire check before `make predictions`, so the predictions were run afterwards by hand on its build with the same commands.
 
 | comparison | delrung | ngspice | largest difference |
 |---|---|---|---|
-| curve at tt | INL +0.02932 LSB at 0x3ff | +0.02926 LSB at 0x3ff | 6.1e-5 LSB of INL at 0x3bf |
-| curve at ss_cold | INL -0.12178 LSB at 0x880 | -0.12173 LSB at 0x880 | 1.2e-4 LSB of INL at 0xc60 |
-| sample 1 at tt | INL +0.24495 LSB at 0xd7f, DNL -0.14001 LSB at 0xe80 | +0.24499 LSB at 0xd7f, -0.14002 LSB at 0xe80 | 4.7e-5 LSB of VOUT at 0x3a2 |
-| current at ff_cold | 57.2478 uA at 0x82b | 57.2481 uA at 0x82b | 0.001 % |
+| curve at tt | INL -0.04791 LSB at 0x980 | -0.04789 LSB at 0x980 | 6.1e-5 LSB of INL at 0x39f |
+| curve at ss_cold | INL -0.19507 LSB at 0x880 | -0.19499 LSB at 0x880 | 1.7e-4 LSB of INL at 0xc60 |
+| sample 1 at tt | INL -0.23521 LSB at 0x980, DNL -0.14179 LSB at 0xe80 | -0.23520 LSB at 0x980, -0.14180 LSB at 0xe80 | 4.7e-5 LSB of VOUT at 0x390 |
+| current at ff_cold | 58.2635 uA at 0x82b | 58.2637 uA at 0x82b | under 0.001 % |
+| switch table at tt | wiring 31.44 and 52.97 Ω | 31.33 and 53.19 Ω | 0.4 % |
+| switch table at ss_hot | wiring 31.45 and 53.56 Ω | 31.35 and 53.77 Ω | 0.4 % |
 
-The op runs of sample 1 gave VOUT within 6e-10 LSB of its sweep. `delrung predict curve` at the other five corners, on the curves of the same run, gave at most 1.4e-4 LSB (ss_hot). The units of the kit at each corner are those of the sizing report, 197.86 kΩ at tt and 162.59 kΩ at ss_cold.
+The op runs of sample 1 gave VOUT within 2.1e-10 LSB of its sweep. `delrung predict curve` at the other five corners, on the curves of the same run, gave at most 1.3e-4 LSB (ss_hot). The units of the kit at each corner are those of the sizing report, 194.40 kΩ at tt and 159.75 kΩ at ss_cold.
