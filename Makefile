@@ -43,7 +43,7 @@ size-check: $(DELRUNG)
 	diff -u design/dac12.toml build/sizing/dac12.toml
 	diff -u doc/sizing.md build/sizing/sizing.md
 
-# ngspice runs of the leg switch over the sizing grid, at every corner
+# the leg switch drawn, extracted and simulated over the sizing grid, at every corner
 switch-table: $(DELRUNG)
 	$(DELRUNG) characterise switch --out $(SWITCH_TABLE) --threads 7
 

@@ -211,14 +211,14 @@ fn shifted_leg_patch_states_the_ladder_model_figure() {
 
     let patch = std::fs::read_to_string("tests/faults/shifted_msb_leg.patch").unwrap();
     assert!(patch.starts_with("Deliberate test bug"), "{}", patch.lines().next().unwrap());
-    assert!(patch.contains("from 285 to 293.55 um") && patch.contains("-1.88 LSB"));
+    assert!(patch.contains("from 280 to 288.4 um") && patch.contains("-1.88 LSB"));
 
     // one unit of thermometer leg 16 at the patched length, as netlisted (+0.16 um)
     let spec = Spec::load(Path::new("signoff/dac12.limits.toml")).unwrap();
     let models = Models::load(spec.kit).unwrap();
     let tt = spec.corner("tt").unwrap();
-    let nominal = models.segment(Poly::High, 1.41, 285.16, tt).unwrap().ohm();
-    let long = models.segment(Poly::High, 1.41, 293.71, tt).unwrap().ohm();
+    let nominal = models.segment(Poly::High, 1.41, 280.16, tt).unwrap().ohm();
+    let long = models.segment(Poly::High, 1.41, 288.56, tt).unwrap().ohm();
     assert!((long / nominal - 1.0299).abs() < 1e-4, "{}", long / nominal);
 
     let mut ladder = Ladder::nominal(5, 7, 3.0 * nominal, Switch::IDEAL, Mode::Voltage).unwrap();

@@ -147,14 +147,12 @@ fn leakage_matches_the_off_devices() {
         }
     }
 
-    // the kit's devices leak nearly the same whatever their width, so the
-    // low state, whose off gate is the pfet's fingers, leaks in proportion to
-    // their count (six against three with the partner), not to the width
+    // the two sizes leak unequally, and the leg follows its off devices
     let (full, half) = (table.lookup("ff_hot", DESIGN_POINT).unwrap(), table.lookup("ff_hot", HALF).unwrap());
     let fingers = values["leak_0low"] / values["leak_1low"];
     let ratio = full.leak_low_a / half.leak_low_a;
     println!("low state: {DESIGN_POINT} leaks {ratio:.3} times {HALF}, the off devices {fingers:.3} times");
-    assert!(ratio > 1.3 && (ratio / fingers - 1.0).abs() < 0.1, "ratio {ratio}, devices {fingers}");
+    assert!(ratio > 1.05 && (ratio / fingers - 1.0).abs() < 0.1, "ratio {ratio}, devices {fingers}");
 }
 
 /// The kit's MOS subcircuit under another name, with its threshold moved by

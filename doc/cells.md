@@ -34,9 +34,9 @@ A single-pole double-throw switch. Two transmission gates join OUT to VREFH (D h
 | MN3, MP3 | VREFH gate | 0.42 / 0.18, 28 / 0.18 |
 | MN4, MP4 | VREFL gate | 7 / 0.18, 0.42 / 0.18 |
 
-All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. The inverter pair is 0.18 um long too, because at 0.15 um it does not converge in ngspice at ff_cold without gmin stepping at every point of a sweep (design review, N1). With VREFH at VDD and VREFL at 0 V only MP3 (high state) and MN4 (low state) conduct. `delrung size` chose their widths as the pair with the least bow over the corners on the extracted cell, and their partners MN3 and MP4 at 0.42 um, the narrowest that still keeps the DAC within the dnl and inl rows with VREFH down to 1.5 V (doc/sizing.md). Wide devices are split into equal fingers of at most 4 um (two of 3.5 um for the nfet, eight of 4 um for the pfet). The netlist writes the equal fingers of a device as one kit device with `m` and the kit's `mult` parameter both set to their count. `m` multiplies the device, and `mult` narrows its threshold mismatch to that of the fingers together. LVS merges the drawn fingers and compares their count with `m` (a count of 7 for the 8 pfet fingers fails it), and at tt a 256-code sweep of the whole DAC gave the same DNL and INL, to six digits, as with one device per finger. With about a third of the MOS instances, a sweep of the whole DAC runs about twice as fast (doc/dac12.md).
+All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. The inverter pair is 0.18 um long too, because at 0.15 um it does not converge in ngspice at ff_cold without gmin stepping at every point of a sweep (design review, N1). With VREFH at VDD and VREFL at 0 V only MP3 (high state) and MN4 (low state) conduct. `delrung size` chose their widths as the pair with the least bow over the corners on the extracted cell, and their partners MN3 and MP4 at 0.42 um, the narrowest that still keeps the DAC within the dnl and inl rows with VREFH down to 1.5 V (doc/sizing.md). Wide devices are split into equal fingers of at most 4 um (two of 3.5 um for the 7 um nfet, seven of 4 um for the 28 um pfet). The netlist writes the equal fingers of a device as one kit device with `m` and the kit's `mult` parameter both set to their count. `m` multiplies the device, and `mult` narrows its threshold mismatch to that of the fingers together. LVS merges the drawn fingers and compares their count with `m` (a count one short of the drawn fingers fails it), and at tt a 256-code sweep of the whole DAC gave the same DNL and INL, to six digits, as with one device per finger. With about a third of the MOS instances, a sweep of the whole DAC runs about twice as fast (doc/dac12.md).
 
-Every drain and source column of the two gates carries contacts, mcon and a via1 array along its whole finger into a 0.30 um metal2 strip. The VREFH and VREFL strips run into one metal2 plate each in the gate channel, where their ports are labelled, and the OUT strips rise through via2 arrays into a metal3 band over each row, joined over the junction. The metal left in series with a state is 1 to 2 Ω, and the rest of the extra over the schematic is the diffusion contacts. Before this drawing each column reached metal2 through a single via1, and VREFH, VREFL and OUT were 0.15 um metal2 risers across the cell.
+Every drain and source column of the two gates carries contacts, mcon and a via1 array along its whole finger into a 0.30 um metal2 strip. The VREFH and VREFL strips run into one metal2 plate each in the gate channel, where their ports are labelled, and the OUT strips rise through via2 arrays into a metal3 band over each row, joined over the junction. At Magic's 585 Ω a pfet diffusion cut and 185 Ω an nfet cut, the contacts alone come to about 26 Ω of the high state and 28 Ω of the low state of a switch with 32 um and 7 um devices, and the metal adds 1 to 2 Ω (a run on 2026-12-24 that set each net's extracted resistors to zero in turn). Before this drawing each column reached metal2 through a single via1, and VREFH, VREFL and OUT were 0.15 um metal2 risers across the cell.
 
 The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each state and takes the resistance from the difference, so the off gate's leakage cancels. The rows in `signoff/dac12.toml` hold each state under 396 Ω and their difference under 77 Ω. They bound only the bow of the difference at the tt unit, and the leg rows below hold the whole leg to review R1's budget.
 

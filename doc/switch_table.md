@@ -19,7 +19,7 @@ With VREFH at VDD and VREFL at 0 V only the VREFH gate's pfet and the VREFL gate
 
 The partners are 0.42 um, the narrowest the tiler draws, and the sizing checks that this still keeps the range of VREFH that they are there for (doc/sizing.md).
 
-Every switch device leaks from VREFH at ff_hot in one state or the other (review R6), so nothing shorter than 0.18 um is offered. At 0.18 um the whole design point leaks 1.6 uA, and a longer device would only add resistance. Widths stop at 32 um, the widest the tiler draws.
+Every switch device leaks from VREFH at ff_hot in one state or the other (review R6), so nothing shorter than 0.18 um is offered. At 0.18 um the whole design point leaks 0.88 uA at ff_hot (doc/sizing.md), and a longer device would only add resistance. Widths stop at 32 um, the widest the tiler draws.
 
 ## Figures
 
@@ -33,7 +33,7 @@ Every switch device leaks from VREFH at ff_hot in one state or the other (review
 
 The resistance is taken from the difference of the two loads, so the off gate's leakage cancels. In the low state the leakage flows through the off VREFH gate, and in the high state through the on VREFH gate into the off VREFL gate.
 
-The extracted cell has one device per drawn finger (at most 4 um). This matters for leakage. The kit's pfet_01v8 at L = 0.18 um leaks about 5 nA per device at ff_hot almost whatever its width, so five 3.5 um fingers leak about twice what one 17.5 um device does.
+The extracted cell has one device per drawn finger (at most 4 um). This matters for leakage. In ngspice's default mode the kit's pfet_01v8 at L = 0.18 um leaked about 5 nA per device at ff_hot almost whatever its width, so five 3.5 um fingers leaked about twice what one 17.5 um device does (review K1). In the HSPICE mode of the table the low-state leakage of the 4/17.5 um switch is 1.12 times that of the 2/8.75 um one, as its off devices alone give (`tests/switches.rs`).
 
 A positive threshold shift raises the magnitude of the threshold, so it weakens the device and raises the resistance. At a rail only one device of the on gate conducts (the pfet at VREFH, the nfet at VREFL), so dr_high_dvth_n and dr_low_dvth_p are close to zero. The sensitivities move the kit's own process threshold parameter sw_vth0_..._mc (zero at every corner) by ±5 mV for one device type and read back the delvto each device received. We do not step the gate instead. In the kit's BSIM4 cards the mobility depends on the threshold as well as on the overdrive, and at tt a gate step gives 118 and 152 Ω/V for the 4/17.5 um switch against 206 and 218 Ω/V for a true threshold shift. The sizing multiplies each figure by the threshold sigma of the fingers together.
 
@@ -66,7 +66,7 @@ The table was written by `delrung characterise switch --threads 4` on 2026-12-24
 | r_high and r_low of 4/17.5/0.42/0.18 at tt and ss_cold against benches/switch.sp on the same extracted cell with the same model header | 0.5 % |
 | high above low at ss_cold, in the table and in the bench | 50 Ω |
 | leakage of each state at ff_hot against the off gate's devices, the same fingers at VDS = VDD | 20 % |
-| low-state leakage of 4/17.5 against 2/8.75 at ff_hot against the ratio of their off devices | 10 % |
+| low-state leakage of 4/17.5 against 2/8.75 at ff_hot against the ratio of their off devices, the two unequal | 10 % |
 | dr_low_dvth_n and dr_high_dvth_p at tt against a single device whose delvto is moved by ±4 mV | 20 % |
 
 The file tests check a round trip through write and read, a garbled table, one with a missing field, one with a missing corner, non-finite and non-positive values, entries off the grid or repeated, and lookups outside the table.
