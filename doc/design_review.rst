@@ -29,8 +29,8 @@ row of ``signoff/pending`` that stands for it is named instead.
        leg rows hold the extracted leg's switch part to R1's budget of
        0.1 LSB of DNL and 0.2 LSB of INL with no mismatch at every corner
        (``tests/leg_budget.rs`` derives them). The dnl and inl rows on the
-       dac12 schematic measure at most 0.040 LSB of DNL and 0.122 LSB of
-       INL over the corners (``doc/dac12.md``), and the nodal solve with
+       dac12 schematic measure at most 0.046 LSB of DNL and 0.195 LSB of
+       INL over the corners (``doc/dac12.md``, CI run of e0d0651), and the nodal solve with
        the switch bench's two states gives the INL curve of the tt and
        ss_cold sweeps within 0.002 LSB at every code
        (``doc/prediction.md``). The same rows on the extracted DAC wait
@@ -70,8 +70,8 @@ row of ``signoff/pending`` that stands for it is named instead.
        4+8 array at ss_hot within 3e-5 in both directions.
        ``tests/sizing.rs`` refuses a 1.41 by 1400 um unit (2.07 us at
        ff_hot). The settle bench measures the MSB step of the dac12
-       schematic into 1 pF at every corner, 0.674 us at most (ff_hot)
-       against the sizing model's 0.67 us. The same row on the extracted
+       schematic into 1 pF at every corner, 0.651 us at most (ff_hot,
+       CI run of e0d0651) against the sizing model's 0.65 us. The same row on the extracted
        DAC waits for its layout (``delrung:review:R4``).
    * - R5
      - medium
@@ -84,10 +84,10 @@ row of ``signoff/pending`` that stands for it is named instead.
        (``tests/ladder.rs``). ``tests/sizing.rs`` refuses a 2.85 by 600 um
        unit for supply (99.9 uA at ff_cold, at 0x855, the mirror code of
        0x7AB, with the switches' unequal states). The supply bench sweeps
-       every code of the dac12 schematic at every corner, 57.25 uA at
-       most (ff_cold, 0x82B), and ``delrung predict current`` holds the
-       nodal solve to it at ff_cold within 1 % (0.001 % apart, at the
-       same code). The project row supply_dac holds the current to
+       every code of the dac12 schematic at every corner, 58.26 uA at
+       most (ff_cold, 0x82B, CI run of e0d0651), and ``delrung predict
+       current`` holds the nodal solve to it at ff_cold within 1 % (under
+       0.001 % apart, at the same code). The project row supply_dac holds the current to
        85 uA. The supply row waits for ibias (``delrung:review:R5``).
    * - R6
      - medium
@@ -95,12 +95,13 @@ row of ``signoff/pending`` that stands for it is named instead.
        10/30 um switches the VREFH current reaches 70 uA there.
      - Every switch device is drawn at L = 0.18 um or longer, and sizing
        adds each leg's off-state leakage from the switch table at its worst
-       corner (1.6 uA for the design point at ff_hot).
+       corner (0.88 uA for the design point at ff_hot).
      - The design file refuses a switch length under 0.18 um (tested), and
        ``tests/switches.rs`` holds the table's leakage to the off devices at
        ff_hot. The supply bench's VREFH current holds every off gate's
-       leakage, 1.02 uA at code 0 at ff_hot, where every leg is low,
-       against the sizing's count of 1.60 uA. The supply row at ff_hot
+       leakage, 0.88 uA at code 0 at ff_hot, where every leg is low
+       (CI run of e0d0651), against the sizing's count of 0.88 uA on the
+       extracted switch. The supply row at ff_hot
        waits for ibias (``delrung:review:R6``).
    * - R7
      - medium
@@ -144,7 +145,8 @@ row of ``signoff/pending`` that stands for it is named instead.
        0.53 LSB, above the 0.5 LSB stretch row, and a smaller σ needs longer
        units, which R4 forbids.
      - Sizing evaluates every split and prefers the best chance that 40
-       samples meet the stretch row. It picked 5+7 with 3 by 285 um units.
+       samples meet the stretch row. It picked 5+7, now with 3 by 280 um
+       units.
      - ``doc/sizing.md`` gives every split's best candidate and its chance
        at every corner, now on the extracted switch (W2). The chance that
        40 samples meet the stretch row is 0.66 at tt and 0.22 at its worst
@@ -355,9 +357,10 @@ found four more cases.
        stand at most 10 um apart, and each extraction's resistor count is
        written down.
      - The leg's "rc" extraction in every CI run, with its count in
-       ``doc/cells.md`` (249 resistors with the redrawn switch). ``tests/tile_leg.rs`` checks one label per net in
-       every top cell for every segment count at both widths. The sweep time of the extracted DAC waits for the
-       array (``delrung:review:T1``).
+       ``doc/cells.md`` (249 resistors with the redrawn switch).
+       ``tests/tile_leg.rs`` checks one label per net in every top cell
+       for every segment count at both widths. The sweep time of the
+       extracted DAC waits for the array (``delrung:review:T1``).
    * - T2
      - high
      - The VREFH and VREFL rails and the VOUT bus carry the summed current
@@ -422,7 +425,7 @@ Found by the leg
        of the technology file the straps fall to 1.65 Ω, and with the poly
        contact also at 1 mΩ to 0.889 and 0.891 Ω, the tiler's 0.887 Ω. The
        rest, about 0.38 Ω a head, is how Magic treats the mcon over the
-       poly contact. In all about 82 Ω a leg (207 ppm of 2R at tt) is
+       poly contact. In all about 82 Ω a leg (211 ppm of 2R at tt) is
        counted that the silicon does not have. It stays in the leg rows'
        figures.
      - ``studies/review/strap_extraction.py`` (run on 2026-12-24), and a
@@ -450,7 +453,8 @@ The second sizing (``doc/sizing.md``) answers W2 to W4.
        under 77 Ω at the tt unit. They count only the bow of the
        difference and leave out the carry error of equal resistance in
        every leg (P1), so a switch of 396 Ω and 319 Ω passes them and gives
-       0.23 LSB of INL at tt, over R1's 0.2 LSB.
+       0.23 LSB of INL at tt in the review's nodal solve, over R1's
+       0.2 LSB.
      - The rows stay. ``signoff/dac12.toml`` says beside them what they
        bound, and R1 cites the leg rows, which hold the whole extracted
        leg at each corner's own 2R.
@@ -459,12 +463,14 @@ The second sizing (``doc/sizing.md``) answers W2 to W4.
      - high
      - The split was judged on the schematic switch. With the extracted
        leg the no-mismatch INL of 5+7 at ss_hot rose from 0.13 to about
-       0.18 LSB, and the chance that 40 samples meet the INL stretch row
-       fell from 0.23 to about 0.07, for 5+7 and the best 4+8 alike.
+       0.18 LSB, and in the review's 2000-draw Monte Carlo the chance that
+       40 samples meet the INL stretch row fell from 0.23 to about 0.07,
+       for 5+7 and the best 4+8 alike.
      - The switch is redrawn (K3), the switch table is taken on the cell as
        the tiler draws it and Magic extracts it, and the sizing is run
        again on that table.
-     - ``doc/sizing.md`` gives each split's chance at every corner. On the extracted switch 5+7 keeps the pick with 3 by 280 um units and a
+     - ``doc/sizing.md`` gives each split's chance at every corner. On
+       the extracted switch 5+7 keeps the pick with 3 by 280 um units and a
        28 um VREFH pfet and 7 um VREFL nfet: 0.224 at its worst corner
        (ss_cold) against 0.155 for the best 4+8. Its no-mismatch INL at
        ss_hot is 0.122 LSB. The stretch row on the extracted DAC waits
@@ -482,7 +488,7 @@ The second sizing (``doc/sizing.md``) answers W2 to W4.
        as the leg switch drawn at the decoder's widths.
      - ``tests/sizing_area.rs`` and the sizing's area column.
        The second sizing gives 11.7 um of metal4 for VREFH and 7.2 um of
-       metal5 for VREFL over an 11.9 um switch row, one 7.4 um row of
+       metal5 for VREFL over a switch row about 12 um tall, one 7.4 um row of
        gates for the decoder, and 268,254 um² with the bias block.
        The drawn DAC's area waits (``dac12:goals:area_um2``).
    * - W4

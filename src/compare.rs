@@ -61,6 +61,35 @@ pub fn read_switch(text: &str) -> Result<Switch> {
     Ok(Switch { high: values[0], low: values[1] })
 }
 
+/// The supply and temperature that a signoff bench ran at, from the title
+/// line that ngspice echoes ("Circuit: * run at ss, 1.62 v, 125 c, ...").
+pub fn bench_conditions(text: &str) -> Result<(f64, f64)> {
+    let line = text
+        .lines()
+        .find_map(|l| l.trim().strip_prefix("Circuit:").and_then(|rest| rest.split_once("run at ").map(|p| p.1.to_string())))
+        .context("no 'Circuit: * run at' line")?;
+    let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+    ensure!(fields.len() >= 3, "an unreadable run line: run at {line}");
+    let number = |field: &str, unit: &str| -> Result<f64> {
+        let value = field.strip_suffix(unit).with_context(|| format!("'{field}' is not in {unit}"))?;
+        value.trim().parse::<f64>().with_context(|| format!("'{field}' is not a number"))
+    };
+    Ok((number(fields[1], " v")?, number(fields[2], " c")?))
+}
+
+/// A bench log must have run at `corner`'s supply and temperature.
+pub fn check_conditions(text: &str, corner: &Corner) -> Result<()> {
+    let (vdd, temp) = bench_conditions(text)?;
+    ensure!(
+        (vdd - corner.vdd).abs() < 1e-6 && (temp - corner.temp).abs() < 1e-6,
+        "the log ran at {vdd} V and {temp} C, not at {}'s {} V and {} C",
+        corner.name,
+        corner.vdd,
+        corner.temp
+    );
+    Ok(())
+}
+
 /// One unit of the design at a corner, from the kit's model files.
 pub fn unit_ohm(design: &Design, models: &Models, corner: &Corner) -> Result<f64> {
     let kit = design.kit()?;

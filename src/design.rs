@@ -34,7 +34,7 @@ pub struct Unit {
 }
 
 /// The two transmission gates of a leg. With VREFH at VDD and VREFL at 0 V
-/// only the VREFH gate's pfet and the VREFL gate's nfet conduct; their
+/// only the VREFH gate's pfet and the VREFL gate's nfet conduct. Their
 /// partners matter only when a reference moves off its rail.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]

@@ -498,8 +498,14 @@ fn compare_with_ngspice(against: &Against) -> Result<()> {
             let size = delrung::switches::SwitchSize::of(&design.switch)?;
             let figures = delrung::switches::Table::read(table)?.lookup(&corner.name, size)?.clone();
             let ours = delrung::ladder::Switch { high: figures.r_high_ohm, low: figures.r_low_ohm };
-            let bench = compare::read_switch(&read(against)?).with_context(|| format!("bad switch bench log {}", against.display()))?;
-            let plain = compare::read_switch(&read(schematic)?).with_context(|| format!("bad switch bench log {}", schematic.display()))?;
+            let mut states = Vec::new();
+            for log in [against, schematic] {
+                let text = read(log)?;
+                let place = || format!("bad switch bench log {}", log.display());
+                compare::check_conditions(&text, &corner).with_context(place)?;
+                states.push(compare::read_switch(&text).with_context(place)?);
+            }
+            let (bench, plain) = (states[0], states[1]);
             println!("{size} at {}: high, low (ohm)", corner.name);
             println!("  table     {:>8.2} {:>8.2}", ours.high, ours.low);
             println!("  bench     {:>8.2} {:>8.2}", bench.high, bench.low);

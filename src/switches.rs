@@ -169,6 +169,11 @@ impl Grid {
                 ensure!(seen.insert((value * 1000.0).round() as i64), "the grid repeats {name} = {value}");
             }
         }
+        ensure!(
+            self.vrefh_floor_v.is_finite() && self.vrefh_floor_v > 0.0,
+            "vrefh_floor_v = {} is not a positive voltage",
+            self.vrefh_floor_v
+        );
         for size in self.sizes() {
             with_size(&self.cell, size).check().with_context(|| format!("grid point {size}"))?;
         }
@@ -192,7 +197,7 @@ pub fn product(nfet_w_um: &[f64], pfet_w_um: &[f64], partner_w_um: &[f64], l_um:
 }
 
 /// The cell with its switch at `size`.
-pub fn with_size(cell: &Design, size: SwitchSize) -> Design {
+fn with_size(cell: &Design, size: SwitchSize) -> Design {
     let mut design = cell.clone();
     design.switch = size.switch();
     design

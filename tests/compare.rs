@@ -469,3 +469,33 @@ fn doubled_or_swapped_wiring_fails() {
     let message = format!("{:#}", compare::wiring_agreement(bench, schematic, schematic).unwrap_err());
     assert!(message.contains("not above the schematic"), "{message}");
 }
+
+#[test]
+fn worst_wiring_part_is_taken_from_either_state() {
+    let schematic = Switch { high: 120.0, low: 130.0 };
+    let bench = Switch { high: 150.0, low: 190.0 };
+    // high 2 % off, low 5 % off, then the other way round
+    let low_worse = compare::wiring_agreement(Switch { high: 150.6, low: 193.0 }, bench, schematic).unwrap();
+    assert!((low_worse.worst() - 0.05).abs() < 1e-9, "{low_worse:?}");
+    let high_worse = compare::wiring_agreement(Switch { high: 151.5, low: 191.2 }, bench, schematic).unwrap();
+    assert!((high_worse.worst() - 0.05).abs() < 1e-9, "{high_worse:?}");
+}
+
+#[test]
+fn switch_logs_must_come_from_their_corner() {
+    let spec = Spec::load(Path::new("signoff/dac12.limits.toml")).unwrap();
+    let (tt, ss_hot) = (spec.corner("tt").unwrap(), spec.corner("ss_hot").unwrap());
+    let log = "Note: Compatibility modes selected: hs a\nCircuit: * run at ss, 1.62 v, 125 c, res high, cap high\nr_high_ohm = 210.581\n";
+    assert_eq!(compare::bench_conditions(log).unwrap(), (1.62, 125.0));
+    compare::check_conditions(log, ss_hot).unwrap();
+    let message = format!("{:#}", compare::check_conditions(log, tt).unwrap_err());
+    assert!(message.contains("not at tt"), "{message}");
+    for bad in [
+        "r_high_ohm = 210.581\n",
+        "Circuit: * run at ss, 1.62 v\n",
+        "Circuit: * run at ss, 1.6x v, 125 c\n",
+        "Circuit: * run at ss, 1.62, 125 c\n",
+    ] {
+        assert!(compare::check_conditions(bad, ss_hot).is_err(), "{bad:?}");
+    }
+}

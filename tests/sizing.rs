@@ -99,6 +99,8 @@ fn bad_inputs_fail_with_their_file() {
         ("bad_split", "6+6"),
         ("bad_margin", "margin.supply"),
         ("unknown_resistor", "res_nopoly"),
+        ("missing_floor", "vrefh_floor_v"),
+        ("bad_wire_bound", "budget.shared_wire_ohm"),
         ("absent", "absent.toml"),
     ] {
         let path = format!("tests/cases/sizing/{case}.toml");
@@ -162,7 +164,7 @@ fn choose(input: &Input, table: &Table) -> anyhow::Result<Choice> {
     let spec = Spec::load(&input.spec).unwrap();
     let models = Models::load(spec.kit).unwrap();
     let sizer = Sizer::new(input, &spec, &models, table, 2)?;
-    let candidate = Candidate { msb: 5, poly: Poly::High, width_um: 1.41, segments: 3, segment_length_um: 285.0, switch: SWITCH };
+    let candidate = Candidate { msb: 5, poly: Poly::High, width_um: 1.41, segments: 3, segment_length_um: 280.0, switch: SWITCH };
     sizer.choose_switch(&candidate)
 }
 
@@ -222,4 +224,28 @@ fn a_table_without_a_corner_or_with_a_garbled_entry_fails() {
     let table = made_up(&other, &corners, &|_| (150.0, 150.0, 200.0)).unwrap();
     let message = format!("{:#}", choose(&input, &table).unwrap_err());
     assert!(message.contains("floor"), "{message}");
+}
+
+#[test]
+fn the_floor_holds_the_inl_row_from_both_sides() {
+    let mut input = two_sizes();
+    input.switch.nfet_w_um = vec![4.0];
+    input.switch.partner_w_um = vec![0.42];
+    let corners = all_corners(&input);
+    let fits = |floor: f64| {
+        let table = made_up(&input, &corners, &|_| (150.0, 150.0, floor)).unwrap();
+        choose(&input, &table).unwrap()
+    };
+    // the high state at the floor where the INL reaches the row
+    let (mut inside, mut past) = (200.0, 20e3);
+    assert!(fits(inside).floor_fits && !fits(past).floor_fits);
+    for _ in 0..40 {
+        let middle = 0.5 * (inside + past);
+        if fits(middle).floor_fits { inside = middle } else { past = middle }
+    }
+    let edge = fits(inside);
+    println!("the floor's high state may reach {inside:.1} ohm: {edge:?}");
+    assert!((edge.floor.1 - 1.5).abs() < 1e-3, "{edge:?}");
+    assert!(fits(0.99 * inside).floor_fits);
+    assert!(!fits(1.01 * inside).floor_fits);
 }

@@ -93,8 +93,12 @@ fn rails_by_hand() {
         assert!((wide.height_um - bare.height_um - (rail - switch_height)).abs() < 1e-9, "{m4} {m5}");
     }
 
-    // a VOUT bus wider than the array, or a bound of no resistance, fails
-    assert!(dac(4, 8, &design, &Allowance { shared_wire_ohm: 0.01, ..NONE }).is_err());
+    // a VOUT bus just wider than the array, or a bound of no resistance, fails
+    let array_height = bare.array_um2 / bare.width_um;
+    let array_width = bare.array_um2 / array_height;
+    let fits = 0.047 * array_width / (0.999 * array_height);
+    assert!(dac(4, 8, &design, &Allowance { shared_wire_ohm: fits, ..NONE }).is_ok());
+    assert!(dac(4, 8, &design, &Allowance { shared_wire_ohm: 0.047 * array_width / (1.001 * array_height), ..NONE }).is_err());
     assert!(dac(4, 8, &design, &Allowance { shared_wire_ohm: 0.0, ..NONE }).is_err());
 }
 

@@ -489,6 +489,11 @@ fn bad_grids_fail() {
         (grid(vec![4.0], vec![32.005], vec![0.18]), "pfet_w_um"),
         (grid(vec![4.0, 4.0], vec![17.5], vec![0.18]), "repeats"),
         (grid(vec![], vec![17.5], vec![0.18]), "no nfet_w_um"),
+        (Grid { partner_w_um: vec![], ..grid(vec![4.0], vec![17.5], vec![0.18]) }, "no partner_w_um"),
+        (Grid { partner_w_um: vec![0.42, 0.42], ..grid(vec![4.0], vec![17.5], vec![0.18]) }, "repeats partner_w_um"),
+        (Grid { partner_w_um: vec![0.415], ..grid(vec![4.0], vec![17.5], vec![0.18]) }, "vrefh_nfet_w_um"),
+        (Grid { vrefh_floor_v: f64::NAN, ..grid(vec![4.0], vec![17.5], vec![0.18]) }, "vrefh_floor_v"),
+        (Grid { vrefh_floor_v: 0.0, ..grid(vec![4.0], vec![17.5], vec![0.18]) }, "vrefh_floor_v"),
     ] {
         let message = format!("{:#}", bad.check().unwrap_err());
         assert!(message.contains(what), "{message}");
@@ -496,6 +501,19 @@ fn bad_grids_fail() {
     grid(vec![4.0], vec![32.0], vec![0.18]).check().unwrap();
     let error = characterise(&spec(), "x", &grid(vec![4.0], vec![17.5], vec![0.18]), 0, &folder("none")).unwrap_err();
     assert!(format!("{error:#}").contains("thread"), "{error:#}");
+}
+
+#[test]
+fn a_design_switch_needs_equal_partners() {
+    let mut switch = cell().switch;
+    switch.vrefh_nfet_w_um = 0.42;
+    switch.vrefl_pfet_w_um = 0.42;
+    let size = SwitchSize::of(&switch).unwrap();
+    assert_eq!((size.nfet_w_um, size.pfet_w_um, size.partner_w_um), (switch.vrefl_nfet_w_um, switch.vrefh_pfet_w_um, 0.42));
+    assert_eq!(size.switch(), switch);
+    switch.vrefl_pfet_w_um = 0.5;
+    let message = format!("{:#}", SwitchSize::of(&switch).unwrap_err());
+    assert!(message.contains("partners differ"), "{message}");
 }
 
 #[test]

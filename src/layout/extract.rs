@@ -139,7 +139,8 @@ impl Extracted {
         Ok(Extracted { name, ports, lines: body, mos, resistors })
     }
 
-    /// The subcircuit under `name` with its ports in `order`.
+    /// The subcircuit under `name`, its ports in Magic's order, which must
+    /// be the names of `order` in some order; `pins` maps an instance to it.
     pub fn subckt(&self, name: &str, order: &[&str]) -> Result<String> {
         let mut sorted: Vec<&str> = self.ports.iter().map(String::as_str).collect();
         sorted.sort();
@@ -171,5 +172,69 @@ impl Extracted {
             .iter()
             .find(|m| m.model == model && (m.nets[0] == net || m.nets[2] == net))
             .with_context(|| format!("the extracted cell has no {model} on {net}"))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const MODELS: [&str; 2] = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"];
+
+    const CELL: &str = "* made up\n.subckt leg_switch D VREFH VREFL OUT VDD VSS\n\
+        X0 OUT.t1 a_1_2.t0 VREFL.t3 VSS.t0 sky130_fd_pr__nfet_01v8 ad=0.49\n+ w=3.5 l=0.18\n\
+        X1 VREFH.n12 a_3_4.t2 OUT.t2 VDD.t1 sky130_fd_pr__pfet_01v8 w=4 l=0.18\n\
+        R0 OUT OUT.t1 4.5\nR1 OUT.t2 OUT 0.0028\nC0 OUT VSS 1.2f\n.ends leg_switch\n";
+
+    #[test]
+    fn nets_of_extracted_nodes() {
+        assert_eq!(net_of("OUT.t3"), "OUT");
+        assert_eq!(net_of("VREFH.n12"), "VREFH");
+        assert_eq!(net_of("a_217_136.t8"), "a_217_136");
+        assert_eq!(net_of("OUT"), "OUT");
+        assert_eq!(net_of("OUT.x3"), "OUT.x3");
+        assert_eq!(net_of("OUT.t"), "OUT.t");
+    }
+
+    #[test]
+    fn a_cell_reads_with_its_devices_and_ports() {
+        let cell = Extracted::parse(CELL, &MODELS).unwrap();
+        assert_eq!(cell.name, "leg_switch");
+        assert_eq!(cell.resistors, 2);
+        assert_eq!(cell.mos.len(), 2);
+        assert_eq!(cell.mos[0].nets, ["OUT", "a_1_2", "VREFL", "VSS"].map(String::from));
+        assert_eq!(cell.device_on(MODELS[0], "VREFL").unwrap().name, "X0");
+        assert_eq!(cell.device_on(MODELS[1], "VREFH").unwrap().name, "X1");
+        assert!(cell.device_on(MODELS[1], "VREFL").is_err());
+
+        // ports by name, whatever Magic's order
+        let order = ["VSS", "VDD", "OUT", "VREFL", "VREFH", "D"];
+        let text = cell.subckt("leg_switch_0", &order).unwrap();
+        assert!(text.starts_with(".subckt leg_switch_0 D VREFH VREFL OUT VDD VSS\n") && text.ends_with(".ends leg_switch_0\n"));
+        let pins = cell.pins(&[("D", "d"), ("VREFH", "h"), ("VREFL", "l"), ("OUT", "o"), ("VDD", "p"), ("VSS", "0")]).unwrap();
+        assert_eq!(pins, "d h l o p 0");
+        assert!(cell.subckt("x", &["D", "VREFH", "VREFL", "OUT", "VDD"]).is_err());
+        assert!(cell.pins(&[("D", "d")]).is_err());
+    }
+
+    #[test]
+    fn bad_netlists_fail() {
+        let two = CELL.replace(".ends leg_switch\n", ".ends leg_switch\n.subckt other A\n.ends other\n");
+        let unknown_model = CELL.replace("sky130_fd_pr__pfet_01v8 w=4", "sky130_fd_pr__pfet_g5v0d10v5 w=4");
+        let bad_resistor = CELL.replace("4.5\n", "4.5x\n");
+        let strange = CELL.replace("C0 OUT VSS 1.2f\n", "V0 OUT VSS 1\n");
+        let no_end = CELL.replace(".ends leg_switch\n", "");
+        let opening_plus = format!("+ w=1\n{CELL}");
+        for (case, text) in [
+            ("two subcircuits", two),
+            ("unknown model", unknown_model),
+            ("bad resistor", bad_resistor),
+            ("unexpected line", strange),
+            ("no .ends", no_end),
+            ("continuation first", opening_plus),
+            ("empty", String::new()),
+        ] {
+            assert!(Extracted::parse(&text, &MODELS).is_err(), "{case}");
+        }
     }
 }

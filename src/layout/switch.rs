@@ -284,7 +284,7 @@ fn paint_pair(cell: &mut Cell, pair: &Pair, row: Row, junction: i64, rail: Optio
         let (c0, c1) = (x(i) - CONTACT / 2, x(i) + CONTACT / 2);
         cell.paint("locali", row.rect(c0, c1, DIFF_ENCLOSE - LI_ENCLOSE, extent - DIFF_ENCLOSE + LI_ENCLOSE));
         let cut = row.rect(c0, c1, DIFF_ENCLOSE, extent - DIFF_ENCLOSE);
-        cell.paint(diffc, row.rect(c0, c1, DIFF_ENCLOSE, extent - DIFF_ENCLOSE));
+        cell.paint(diffc, cut);
         cell.paint("viali", cut);
         let reach = if to_tracks { row.zone } else { extent };
         let mut metal = row.rect(x(i) - COLUMN / 2, x(i) + COLUMN / 2, 0, reach);

@@ -1,6 +1,6 @@
 //! Area of the DAC from the tiler's own geometry.
 
-use crate::design::{Design, Switch, Unit};
+use crate::design::{Design, Driver, Switch, Unit};
 use crate::layout::rules::{RES_HEAD, RES_SPACING};
 use crate::layout::{geom::from_um, switch, unit};
 use crate::netlist::{SWITCH, UNIT};
@@ -95,7 +95,7 @@ pub fn dac(msb: u32, lsb: u32, design: &Design, allowance: &Allowance) -> Result
         vrefl_pfet_w_um: gate.pfet_w_um,
         l_um: gate.l_um,
     };
-    gates_design.driver = crate::design::Driver { nfet_w_um: gate.nfet_w_um, pfet_w_um: gate.pfet_w_um, l_um: gate.l_um };
+    gates_design.driver = Driver { nfet_w_um: gate.nfet_w_um, pfet_w_um: gate.pfet_w_um, l_um: gate.l_um };
     let gate_row = um(switch::build(SWITCH, &gates_design).bbox().context("the gate row drew nothing")?.height());
     let gate_run = legs as f64 * allowance.decoder_gates_per_leg * allowance.decoder_gate_width_um;
     let decoder_rows = (gate_run / width).ceil() as usize;

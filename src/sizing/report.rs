@@ -276,12 +276,12 @@ fn stretch_by_corner(sizing: &Sizing, input: &Input, context: &Sizer) -> String 
                 .yields
                 .iter()
                 .zip(&other.yields)
-                .filter(|(a, b)| CornerYield::meets(a.fail_stretch, samples) >= CornerYield::meets(b.fail_stretch, samples))
+                .filter(|(a, b)| CornerYield::meets(a.fail_stretch, samples) > CornerYield::meets(b.fail_stretch, samples))
                 .count();
             let _ = writeln!(
                 s,
                 "\n{}+{} is picked with a chance of {} at its worst corner ({}). The best other split that meets every binding row is {}+{}, with {} at its worst corner ({}). \
-                 {}+{} is ahead at {} of the {} corners, and its median worst INL of 40 samples is {:.3} LSB against {:.3} LSB.",
+                 {}+{} is ahead at {} of the {} corners, and its median worst INL of {} samples is {:.3} LSB against {:.3} LSB.",
                 o.candidate.msb,
                 o.candidate.lsb(),
                 chance(o.figures.meets_stretch),
@@ -294,6 +294,7 @@ fn stretch_by_corner(sizing: &Sizing, input: &Input, context: &Sizer) -> String 
                 o.candidate.lsb(),
                 ahead,
                 o.yields.len(),
+                samples,
                 o.figures.inl,
                 other.figures.inl
             );

@@ -68,6 +68,21 @@ class LegWire(unittest.TestCase):
         with self.assertRaises(leg_wire.CheckError):
             leg_wire.extracted_figure(path)
 
+    def test_a_tenth_of_the_current_is_the_line(self):
+        # a path from the terminal to n31 in parallel with the 6.8 ohm chain
+        # takes 6.8 / (6.8 + R) of the current: 9.5 % at 64.8 ohm, 10.5 % at 58.0 ohm
+        for ohm, walks in (("64.8", True), ("58.0", False)):
+            branched = NETLIST.format(first="4.0", second="2.8").replace(
+                ".ends", f"Rw6 out__a_1t20 out__a_1n31 {ohm}\n.ends")
+            path = self.write("leg.spice", branched)
+            if walks:
+                total, start, end = leg_wire.extracted_figure(path)
+                self.assertAlmostEqual(total, 6.8)
+                self.assertEqual(end, "out__a_1n31")
+            else:
+                with self.assertRaises(leg_wire.CheckError):
+                    leg_wire.extracted_figure(path)
+
     def test_agreement_passes(self):
         self.assertEqual(self.run_check("6.544"), 0)
 

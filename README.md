@@ -43,12 +43,12 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 
 ## Sizing
 
-`delrung size` chooses the split, the unit resistor and the leg switch against the specification and writes the design point `design/dac12.toml` and its report `doc/sizing.md`. It reads the kit's resistor and MOS numbers from the model files under `$PDK_ROOT` at run time, the switch figures from a table of ngspice runs, and its margins, budgets and search grid from `design/sizing.toml`. The current design point is 5+7 with units of 3 stripes of 285 um (197.9 kΩ at tt), a 7/32/0.18 um leg switch, and its driver and the decoder's gates at 1/2/0.18 um.
+`delrung size` chooses the split, the unit resistor and the leg switch against the specification and writes the design point `design/dac12.toml` and its report `doc/sizing.md`. It reads the kit's resistor and MOS numbers from the model files under `$PDK_ROOT` at run time, the switch figures from a table of ngspice runs, and its margins, budgets and search grid from `design/sizing.toml`. The current design point is 5+7 with units of 3 stripes of 280 um (194.4 kΩ at tt), a leg switch whose VREFH gate is a 28 um pfet and whose VREFL gate is a 7 um nfet, each with a 0.42 um partner, all at L = 0.18 um, and its driver and the decoder's gates at 1/2/0.18 um.
 
 | command | result |
 |---|---|
 | `make size` | `delrung size`, from the committed switch table |
-| `make switch-table` | `delrung characterise switch`: the leg switch drawn and extracted by Magic at every size of the grid, simulated at every corner, into `tests/fixtures/switch_table.toml` (360 s on seven threads on 2026-12-24) |
+| `make switch-table` | `delrung characterise switch`: the leg switch drawn and extracted by Magic at every size of the grid, simulated at every corner, into `tests/fixtures/switch_table.toml` (521 s on four threads on 2026-12-24, beside a CI run) |
 | `delrung kit` | the kit's sheet resistance, head, body, capacitance and mismatch of one segment at every corner |
 
 `doc/sizing.md` explains the method, `doc/switch_table.md` the switch table, and `src/settle.rs` holds the settling model. `make test` reruns the sizing into `build/sizing/` and fails when it does not give the committed design point and report.
@@ -80,4 +80,4 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone of d2c6c84, with an empty HOME, took 32 min 54 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. Nearly all of it was `make test`. Of that, signoff's spec check took 1556 s, mostly the 54 DC sweeps of the dac12 schematic (the linearity bench at seven corners and 40 mismatch samples, and the supply bench at seven corners, eight at a time, 175 to 263 s each) and the settle bench's seven transients of 55 to 59 s each. The shifted-leg fault took 281 s for its seven sweeps. `make predictions` took 4.9 s when run again afterwards on the same build. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) take 360 s of Magic and ngspice runs on seven threads. A run in a fresh clone of e0d0651, the second sizing with the redrawn switch, took 48 min 39 s while the machine also ran the switch table's characterisation on four threads. Its spec check took 2432 s and the shifted-leg fault 316 s, and it stopped at the leg's wire check, which was then reworked.
+On 2026-12-24 a run of `.ci/run` in a fresh clone of d2c6c84, with an empty HOME, took 32 min 54 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. Nearly all of it was `make test`. Of that, signoff's spec check took 1556 s, mostly the 54 DC sweeps of the dac12 schematic (the linearity bench at seven corners and 40 mismatch samples, and the supply bench at seven corners, eight at a time, 175 to 263 s each) and the settle bench's seven transients of 55 to 59 s each. The shifted-leg fault took 281 s for its seven sweeps. `make predictions` took 4.9 s when run again afterwards on the same build. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) took 521 s of Magic and ngspice runs on four threads.

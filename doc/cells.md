@@ -12,7 +12,7 @@ One unit resistor of sky130_fd_pr__res_high_po, 1.41 um wide, drawn as 3 stripes
 | B | last stripe's far head |
 | VSS | tap ring, also the resistors' substrate terminal |
 
-Magic extracts each stripe as sky130_fd_pr__res_high_po_1p41 with l = 285.16 um, 0.16 um longer than the drawn body, so the netlist writes that length. The cell is extracted with capacitance only, because Magic's resistance extraction crashes on a cell with no MOS. The nominal unit is 197.9 kΩ at tt.
+Magic extracts each stripe as sky130_fd_pr__res_high_po_1p41 with l = 280.16 um, 0.16 um longer than the drawn body, so the netlist writes that length. The cell is extracted with capacitance only, because Magic's resistance extraction crashes on a cell with no MOS. The nominal unit is 194.4 kΩ at tt.
 
 ## leg_switch
 
@@ -36,7 +36,7 @@ A single-pole double-throw switch. Two transmission gates join OUT to VREFH (D h
 
 All four switch devices are 0.18 um long because each of them leaks from VREFH at ff_hot in one state or the other. The inverter pair is 0.18 um long too, because at 0.15 um it does not converge in ngspice at ff_cold without gmin stepping at every point of a sweep (design review, N1). With VREFH at VDD and VREFL at 0 V only MP3 (high state) and MN4 (low state) conduct. `delrung size` chose their widths as the pair with the least bow over the corners on the extracted cell, and their partners MN3 and MP4 at 0.42 um, the narrowest that still keeps the DAC within the dnl and inl rows with VREFH down to 1.5 V (doc/sizing.md). Wide devices are split into equal fingers of at most 4 um (two of 3.5 um for the 7 um nfet, seven of 4 um for the 28 um pfet). The netlist writes the equal fingers of a device as one kit device with `m` and the kit's `mult` parameter both set to their count. `m` multiplies the device, and `mult` narrows its threshold mismatch to that of the fingers together. LVS merges the drawn fingers and compares their count with `m` (a count one short of the drawn fingers fails it), and at tt a 256-code sweep of the whole DAC gave the same DNL and INL, to six digits, as with one device per finger. With about a third of the MOS instances, a sweep of the whole DAC runs about twice as fast (doc/dac12.md).
 
-Every drain and source column of the two gates carries contacts, mcon and a via1 array along its whole finger into a 0.30 um metal2 strip. The VREFH and VREFL strips run into one metal2 plate each in the gate channel, where their ports are labelled, and the OUT strips rise through via2 arrays into a metal3 band over each row, joined over the junction. At Magic's 585 Ω a pfet diffusion cut and 185 Ω an nfet cut, the contacts alone come to about 26 Ω of the high state and 28 Ω of the low state of a switch with 32 um and 7 um devices, and the metal adds 1 to 2 Ω (a run on 2026-12-24 that set each net's extracted resistors to zero in turn). Before this drawing each column reached metal2 through a single via1, and VREFH, VREFL and OUT were 0.15 um metal2 risers across the cell.
+Every drain and source column of the two gates carries contacts, mcon and a via1 array along its whole finger into a 0.30 um metal2 strip. The VREFH and VREFL strips run into one metal2 plate each in the gate channel, where their ports are labelled, and the OUT strips rise through via2 arrays into a metal3 band over each row, joined over the junction. At Magic's 585 Ω a pfet diffusion cut and 185 Ω an nfet cut, the contacts alone came to about 26 Ω of the high state and 28 Ω of the low state in the same drawing with a 32 um pfet and a 7 um nfet, and the metal added 1 to 2 Ω (a run on 2026-12-24 that set each net's extracted resistors to zero in turn, not repeated for the 28 um pfet of the design point). Before this drawing each column reached metal2 through a single via1, and VREFH, VREFL and OUT were 0.15 um metal2 risers across the cell.
 
 The switch bench (`benches/switch.sp`) loads OUT with 1 uA and 3 uA in each state and takes the resistance from the difference, so the off gate's leakage cancels. The rows in `signoff/dac12.toml` hold each state under 396 Ω and their difference under 77 Ω. They bound only the bow of the difference at the tt unit, and the leg rows below hold the whole leg to review R1's budget.
 
@@ -76,16 +76,16 @@ Each net carries one label in the cell, because Magic's resistance extraction cr
 
 ### Series wires
 
-`delrung tile` writes `build/layout/leg.wires` with the resistance of every wire in series with the leg, from the drawn geometry and the sheet, contact and cut-array rules of the kit's Magic technology file. The tile fails on a wire over 0.005 % of the leg's 2R at tt (19.79 Ω here, from the kit's resistor model). The figures below are from `delrung tile --design design/dac12.toml` on 2026-12-24.
+`delrung tile` writes `build/layout/leg.wires` with the resistance of every wire in series with the leg, from the drawn geometry and the sheet, contact and cut-array rules of the kit's Magic technology file. The tile fails on a wire over 0.005 % of the leg's 2R at tt (19.44 Ω here, from the kit's resistor model). The figures below are from `delrung tile --design design/dac12.toml` on 2026-12-24.
 
 | wire | from, to | Ω |
 |---|---|---|
 | top | first stripe's head to the TOP label, mcon, via1 and metal2 | 6.26 |
 | strap 1-2, 2-3, 4-5, 5-6 | head to head within a unit, mcon and metal1 | 0.89 each |
 | units | last stripe of the upper unit to the first of the lower one | 0.89 |
-| switch | last stripe's head to the switch's OUT riser, mcon, via1 and metal2 | 6.53 |
+| switch | last stripe's head to the switch's OUT band, mcon, via1 arrays, 0.4 um metal2 and a via2 pad | 1.77 |
 
-The switch wire is checked against Magic's "rc" extraction of the same layout: the extracted chain from the resistor's terminal on OUT to the first branch is 6.78 Ω, 4 % above the tiler's figure (`tests/hand/leg_wire.py` on the CI run's netlist). The straps do not compare this way, because the extraction adds 11.5 Ω (lower heads) and 21.2 Ω (upper heads) that the tiler does not count (design review, L1).
+The switch wire is checked against Magic's "rc" extraction of the same layout (`tests/hand/leg_wire.py`). The check sends 1 A from the resistor's terminal on OUT into the switch's transistors in the extracted network and follows the wire while one link carries at least 90 % of the current through its node. On the netlist of the CI run of e0d0651 that is one link of 1.91 Ω, 8 % above the tiler's 1.77 Ω, within the check's 25 %. The earlier drawing's wire, to a 0.15 um metal2 riser, was 6.53 Ω in the tiler. The straps do not compare this way, because the extraction adds 11.5 Ω (lower heads) and 21.2 Ω (upper heads) that the tiler does not count (design review, L1).
 
 ### Leg bench
 
@@ -101,4 +101,4 @@ The leg bench (`benches/leg.sp`) loads TOP with 1 uA and 3 uA in each state, lik
 | sf | 388,800 | 389,090 | 389,080 | 743.2 | 723.9 | 19.3 |
 | fs | 388,800 | 389,070 | 389,100 | 687.9 | 750.0 | 62.2 |
 
-These figures are from `signoff sim signoff/dac12.toml leg` on 2026-12-24, on the extracted "rc" netlist of the leg of the design point committed with this page. The 2R figures are five significant digits in the bench's print, so the ppm columns are the bench's own. About 82 Ω of each state, roughly 210 ppm at tt, is what the extraction adds at the straps and the TOP head and the silicon does not have (review L1), and 15.9 Ω of the low state at tt (16.5 Ω at ss_hot) is the switch's end-column fault (review K3). The closest row is the high state at ss_cold (985 against 1000 ppm). With the earlier switch of single via1 columns the leg's difference at ss_hot was 152.6 against 159 ppm (CI run of d2c6c84), and now it is 100.9 ppm.
+These figures are from `signoff sim signoff/dac12.toml leg` on 2026-12-24, on the extracted "rc" netlist of the leg of the design point committed with this page. The Ω columns are rounded to five digits, and the ppm columns are the bench's own. About 82 Ω of each state, 211 ppm at tt, is what the extraction adds at the straps and the TOP head and the silicon does not have (review L1), and 15.9 Ω of the low state at tt (16.5 Ω at ss_hot) is the switch's end-column fault (review K3). The closest row is the high state at ss_cold (985 against 1000 ppm). With the earlier switch of single via1 columns the leg's difference at ss_hot was 152.6 against 159 ppm (CI run of d2c6c84), and now it is 100.9 ppm.

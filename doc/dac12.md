@@ -124,7 +124,7 @@ The run was made on 2026-12-24 with the netlist of this page, whose VREFH gate i
 
 ## Shifted-leg fault
 
-The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 285 to 293.55 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches and the kit's segment values at tt gives -1.88 LSB of DNL there (`tests/dac.rs`). In the CI run of e65bdec the dnl row on the patched schematic failed at every corner with -1.905 to -1.917 LSB at 0x800, against its 0.9 LSB limit. The nominal carry error at 0x800, about -0.03 LSB, makes up most of the difference from the model.
+The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 280 to 288.4 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches and the kit's segment values at tt gives -1.88 LSB of DNL there (`tests/dac.rs`). In the CI run of e65bdec the dnl row on the patched schematic failed at every corner with -1.905 to -1.917 LSB at 0x800, against its 0.9 LSB limit. The nominal carry error at 0x800, about -0.03 LSB, makes up most of the difference from the model.
 
 ## Simulation time
 
