@@ -11,7 +11,6 @@ use delrung::study::{superposition, thesis};
 use delrung::{compare, dac::Dac, design::Design, layout, netlist};
 use delrung::layout::wires::{self, Tech};
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 #[derive(Parser)]
 #[command(name = "delrung", version, about = "Sizing tool and array compiler for segmented resistor DACs")]
@@ -241,7 +240,6 @@ fn tile(design_path: &Path, out: &Path, script_only: bool) -> Result<()> {
     let design = Design::load(design_path)?;
     let kit = design.kit()?;
     let cells = layout::all(&design)?;
-    let rc = if script_only { None } else { Some(kit.magicrc()?) };
     std::fs::create_dir_all(out)?;
 
     // series wires of the leg, which fail the tile when one is over its limit
@@ -262,20 +260,13 @@ fn tile(design_path: &Path, out: &Path, script_only: bool) -> Result<()> {
         }
         let script = out.join(format!("{}.tcl", cell.name));
         write(&script, &cell.magic_script(&dir, true))?;
-        let Some(rc) = &rc else { continue };
-        let log = out.join(format!("{}.log", cell.name));
-        let result = Command::new("magic")
-            .args(["-dnull", "-noconsole", "-rcfile"])
-            .arg(rc)
-            .arg(&script)
-            .stdin(std::process::Stdio::null())
-            .output()
-            .context("cannot run magic")?;
-        let mut text = String::from_utf8_lossy(&result.stdout).to_string();
-        text.push_str(&String::from_utf8_lossy(&result.stderr));
-        write(&log, &text)?;
-        if !result.status.success() || !mag.is_file() || !gds.is_file() {
-            bail!("magic failed on {} (see {})", cell.name, log.display());
+        if script_only {
+            continue;
+        }
+        let log = format!("{}.log", cell.name);
+        layout::extract::magic(&kit, out, &format!("{}.tcl", cell.name), &log)?;
+        if !mag.is_file() || !gds.is_file() {
+            bail!("magic failed on {} (see {})", cell.name, out.join(&log).display());
         }
     }
     Ok(())

@@ -409,11 +409,12 @@ impl<'a> Sizer<'a> {
         Ok(networks)
     }
 
-    /// Worst no-mismatch |DNL| and |INL| over the corners with this candidate's switch.
-    fn switch_error(&self, candidate: &Candidate, segments: &[Segment]) -> Result<(f64, f64)> {
+    /// Worst no-mismatch |DNL| and |INL| over the corners, with the switch
+    /// that `state` takes from each corner's network.
+    fn nominal_error(&self, candidate: &Candidate, segments: &[Segment], state: fn(&CornerNetwork) -> Switch) -> Result<(f64, f64)> {
         let mut worst = (0.0f64, 0.0f64);
         for network in self.networks(candidate, segments)? {
-            let ladder = Ladder::nominal(candidate.msb, candidate.lsb(), network.unit_ohm, network.switch, Mode::Voltage)?;
+            let ladder = Ladder::nominal(candidate.msb, candidate.lsb(), network.unit_ohm, state(&network), Mode::Voltage)?;
             let linearity = Linearity::of(&ladder.transfer(Drive::UNIT), Line::Endpoint)?;
             worst.0 = worst.0.max(linearity.worst_dnl().value.abs());
             worst.1 = worst.1.max(linearity.worst_inl().value.abs());
@@ -421,17 +422,14 @@ impl<'a> Sizer<'a> {
         Ok(worst)
     }
 
-    /// Worst no-mismatch |DNL| and |INL| over the corners with VREFH at the
-    /// grid's floor, each in LSB of that VREFH.
+    /// With the candidate's switch at VDD.
+    fn switch_error(&self, candidate: &Candidate, segments: &[Segment]) -> Result<(f64, f64)> {
+        self.nominal_error(candidate, segments, |n| n.switch)
+    }
+
+    /// With VREFH at the grid's floor, each in LSB of that VREFH.
     pub fn floor_error(&self, candidate: &Candidate, segments: &[Segment]) -> Result<(f64, f64)> {
-        let mut worst = (0.0f64, 0.0f64);
-        for network in self.networks(candidate, segments)? {
-            let ladder = Ladder::nominal(candidate.msb, candidate.lsb(), network.unit_ohm, network.floor, Mode::Voltage)?;
-            let linearity = Linearity::of(&ladder.transfer(Drive::UNIT), Line::Endpoint)?;
-            worst.0 = worst.0.max(linearity.worst_dnl().value.abs());
-            worst.1 = worst.1.max(linearity.worst_inl().value.abs());
-        }
-        Ok(worst)
+        self.nominal_error(candidate, segments, |n| n.floor)
     }
 
     /// The conducting devices of the grid whose bow (no-mismatch INL at its

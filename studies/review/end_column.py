@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+import magic_rc
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 RCFILE = PDK / "libs.tech/magic/sky130A.magicrc"
 MODELS = PDK / "libs.tech/combined"
@@ -21,25 +23,6 @@ SIGNOFF_DECK = "build/signoff/dac12.sim.switch/spec/switch/{corner}/run.sp"
 CORNERS = ("tt", "ss_hot")
 REFERENCES = ("VREFL", "VREFH")
 LIMIT = 2.0
-
-SCRIPT = """drc off
-gds read leg_switch.gds
-load leg_switch
-select top cell
-expand
-extract do local
-ext2spice lvs
-ext2spice cthresh 0
-extresist simplify off
-port makeall
-extract all
-extresist threshold 0
-extresist tolerance 1e-6
-extresist all
-ext2spice extresist on
-ext2spice -o leg_switch.rc.spice
-quit -noprompt
-"""
 
 
 def fail(message):
@@ -77,7 +60,7 @@ def extract(gds, folder):
     (folder / "leg_switch.gds").write_bytes(gds.read_bytes())
     netlist = folder / "leg_switch.rc.spice"
     netlist.unlink(missing_ok=True)
-    (folder / "extract.tcl").write_text(SCRIPT)
+    (folder / "extract.tcl").write_text(magic_rc.script("leg_switch.gds", "leg_switch"))
     run(["magic", "-dnull", "-noconsole", "-rcfile", str(RCFILE), "extract.tcl"], folder, folder / "magic.log")
     for path in (netlist, folder / "leg_switch.ext", folder / "leg_switch.res.ext"):
         if not path.is_file():

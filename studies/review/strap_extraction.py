@@ -10,30 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+import magic_rc
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic"
 RESISTOR = "sky130_fd_pr__res_high_po"
 LI1 = (r"^(\s*resist \(allli\)/locali\s+)\d+[ \t]*$", r"\g<1>1")
 POLY_CONTACT = (r"^(\s*contact pc,xpc\s+)\d+[ \t]*$", r"\g<1>1")
 VARIANTS = {"kit": [], "li1": [LI1], "li1_pc": [LI1, POLY_CONTACT]}
-
-SCRIPT = """drc off
-gds read ../leg.gds
-load leg
-select top cell
-expand
-extract do local
-ext2spice lvs
-ext2spice cthresh 0
-extresist simplify off
-port makeall
-extract all
-extresist threshold 0
-extresist tolerance 1e-6
-extresist all
-ext2spice extresist on
-ext2spice -o leg.rc.spice
-quit -noprompt
-"""
 
 
 def fail(message):
@@ -63,7 +46,7 @@ def prepare(folder, edits):
 def extract(folder, rcfile):
     netlist = folder / "leg.rc.spice"
     netlist.unlink(missing_ok=True)
-    (folder / "extract.tcl").write_text(SCRIPT)
+    (folder / "extract.tcl").write_text(magic_rc.script("../leg.gds", "leg"))
     with open(folder / "magic.log", "w") as log:
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
                              cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
