@@ -10,7 +10,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 SWITCH_TABLE := tests/fixtures/switch_table.toml
 SIZE := $(DELRUNG) size --input design/sizing.toml --switch-table $(SWITCH_TABLE) --threads 4
 
-.PHONY: all netlist layout guard-ring size size-check switch-table test unit-test signoff hand predictions characterise-vrefh clean
+.PHONY: all netlist layout decks guard-ring size size-check switch-table test unit-test signoff hand full-sweeps predictions planted characterise-vrefh characterise-linearity clean
 
 all: netlist layout
 
@@ -22,6 +22,11 @@ netlist: $(DELRUNG)
 
 layout: $(DELRUNG)
 	$(DELRUNG) tile --design $(DESIGN) --out $(LAYOUT_DIR)
+
+# the short-form decks, written from the design (tests/shortform.rs holds
+# the committed decks to this)
+decks: $(DELRUNG)
+	$(DELRUNG) shortform decks --design $(DESIGN) --out benches
 
 # cells whose outermost tap ring must enclose every resistor body; the
 # tiler spaces ring contacts at most 10 um apart, so one missing shows
@@ -62,32 +67,58 @@ HAND_SWITCH := $(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spe
 HAND_LEG := $(PYTHON) tests/hand/leg_resistance.py build/signoff/dac12/spec/leg
 HAND_WIRE := $(PYTHON) tests/hand/leg_wire.py $(LAYOUT_DIR)/leg.wires build/signoff/dac12/netlists/leg.spice
 
-# the linearity bench's tt curve read back by delrung, against what the bench printed
-LINEARITY_TT := build/signoff/dac12/spec/linearity/tt
-SECOND_LINEARITY := $(DELRUNG) linearity $(LINEARITY_TT)/curve.txt --limits signoff/dac12.limits.toml --against $(LINEARITY_TT)/run.log
-
-# delrung's predictions against this run's ngspice figures. The dac12
-# schematic holds the schematic leg switch, so the switch bench is run again
-# on that. The switch table, taken on our own extraction of the drawn cell,
-# is held to the switch bench on signoff's extraction.
+# Full sweeps of every code on the schematic, outside signoff run: tt and two
+# tt samples, ss_cold and ff_hot, and the supply at ff_cold. The dac12
+# schematic holds the schematic leg switch, so the switch bench is run
+# again on that.
 SPEC_RUNS := build/signoff/dac12/spec
-SCHEMATIC_SWITCH := build/signoff/dac12.sim.switch/spec/switch
-PREDICT_CURVE = $(DELRUNG) predict curve --corner $(1) --switch $(SCHEMATIC_SWITCH)/$(1)/run.log --against $(SPEC_RUNS)/linearity/$(1)/curve.txt
-PREDICT_SAMPLE := $(DELRUNG) predict sample $(SPEC_RUNS)/linearity/tt_sample_1 --corner tt --init build/signoff/dac12/spice
+FULL := build/signoff/full
+FULL_SAMPLES := $(FULL)/samples/spec/linearity_full
+FULL_CORNERS := $(FULL)/corners/spec/linearity_full
+FULL_SUPPLY := $(FULL)/supply/spec/supply_full
+SCHEMATIC_SWITCH := $(FULL)/switch/spec/switch
+
+full-sweeps:
+	@mkdir -p $(FULL); status=0; \
+	signoff sim signoff/dac12.toml linearity_full --schematic --samples 2 --corner tt --out $(FULL)/samples > $(FULL)/samples.txt 2>&1 & samples=$$!; \
+	signoff sim signoff/dac12.toml linearity_full --schematic --samples 0 --corner tt,ss_cold,ff_hot --out $(FULL)/corners > $(FULL)/corners.txt 2>&1 & corners=$$!; \
+	signoff sim signoff/dac12.toml supply_full --schematic --samples 0 --corner ff_cold --out $(FULL)/supply > $(FULL)/supply.txt 2>&1 & supply=$$!; \
+	signoff sim signoff/dac12.toml switch --schematic --out $(FULL)/switch > $(FULL)/switch.txt 2>&1 || status=1; \
+	for job in $$samples $$corners $$supply; do wait $$job || status=1; done; \
+	cat $(FULL)/samples.txt $(FULL)/corners.txt $(FULL)/supply.txt $(FULL)/switch.txt; exit $$status
+
+# the full sweep's tt curve read back by delrung, against what the bench printed
+SECOND_LINEARITY := $(DELRUNG) linearity $(FULL_CORNERS)/tt/curve.txt --limits signoff/dac12.limits.toml --against $(FULL_CORNERS)/tt/run.log
+
+# delrung's predictions against the full sweeps. The switch table, taken on
+# our own extraction of the drawn cell, is held to the switch bench on
+# signoff's extraction.
+PREDICT_CURVE = $(DELRUNG) predict curve --corner $(1) --switch $(SCHEMATIC_SWITCH)/$(1)/run.log --against $(2)/$(1)/curve.txt
+PREDICT_SAMPLE := $(DELRUNG) predict sample $(FULL_SAMPLES)/tt_sample_1 --corner tt --init $(FULL)/samples/spice
 PREDICT_SWITCH = $(DELRUNG) predict switch --corner $(1) --against $(SPEC_RUNS)/switch/$(1)/run.log --schematic $(SCHEMATIC_SWITCH)/$(1)/run.log
 PREDICT_CURRENT := $(DELRUNG) predict current --corner ff_cold --switch $(SCHEMATIC_SWITCH)/ff_cold/run.log \
-	--against $(SPEC_RUNS)/supply/ff_cold/run.log --currents $(SPEC_RUNS)/supply/ff_cold/current.txt
+	--against $(FULL_SUPPLY)/ff_cold/run.log --currents $(FULL_SUPPLY)/ff_cold/current.txt
 
-predictions:
-	signoff sim signoff/dac12.toml switch --schematic
+# the short form's rebuild in this sign-off run against the full sweep of the
+# same schematic, on every code
+SHORT_VS_FULL = $(DELRUNG) shortform against --rebuilt $(SPEC_RUNS)/linearity/$(1)/curve.txt --full $(2)/$(1)/curve.txt
+
+predictions: full-sweeps
 	@status=0; \
-	$(call PREDICT_CURVE,tt) || status=1; \
-	$(call PREDICT_CURVE,ss_cold) || status=1; \
+	$(call PREDICT_CURVE,tt,$(FULL_CORNERS)) || status=1; \
+	$(call PREDICT_CURVE,ss_cold,$(FULL_CORNERS)) || status=1; \
 	$(PREDICT_SAMPLE) || status=1; \
 	$(PREDICT_CURRENT) || status=1; \
 	$(call PREDICT_SWITCH,tt) || status=1; \
 	$(call PREDICT_SWITCH,ss_hot) || status=1; \
+	$(SECOND_LINEARITY) || status=1; \
+	for run in tt ff_hot; do echo "short form against the full sweep, $$run:"; $(call SHORT_VS_FULL,$$run,$(FULL_CORNERS)) || status=1; done; \
+	for run in tt_sample_1 tt_sample_2; do echo "short form against the full sweep, $$run:"; $(call SHORT_VS_FULL,$$run,$(FULL_SAMPLES)) || status=1; done; \
 	exit $$status
+
+# the check set against a planted error in the rebuild (tests/planted)
+planted: $(DELRUNG)
+	CARGO=$(CARGO) tests/planted/run.sh $(SPEC_RUNS)
 
 # the linearity bench with VREFH below VDD, as characterisation outside CI
 # (review R3). The rows hold at VREFH = VDD only, and the inl row misses at
@@ -97,9 +128,29 @@ VREFH_RUNS := build/signoff/dac12.sim.linearity/spec/linearity
 characterise-vrefh: netlist
 	-signoff sim signoff/dac12.toml linearity --schematic --samples 0 --corner tt,ss_cold --at vrefh=1.2,1.5
 	@for run in tt_vrefh_1.2 tt_vrefh_1.5 ss_cold_vrefh_1.2 ss_cold_vrefh_1.5; do \
-	  grep -qx "vrefh_v = $${run##*_}" $(VREFH_RUNS)/$$run/run.log && grep -q '^inl_lsb = ' $(VREFH_RUNS)/$$run/run.log \
+	  grep -qx "vrefh_v = $${run##*_}" $(VREFH_RUNS)/$$run/post.log && grep -q '^inl_lsb = ' $(VREFH_RUNS)/$$run/post.log \
 	    || { echo "characterise-vrefh: $$run printed no figures at VREFH = $${run##*_} V"; exit 1; }; \
 	done
+
+# The short form against full sweeps of the same netlist, outside CI, on the
+# stand-in for the extracted dac12 until dac12 is drawn: the schematic with
+# signoff's extracted leg switch in every leg, at tt and ff_hot, every code
+# within 0.02 LSB (doc/shortform.md). Four ngspice runs at once; the full
+# sweeps take about 45 minutes each.
+STANDIN := build/standin
+STANDIN_CORNERS := tt ff_hot
+characterise-linearity: netlist
+	signoff extract signoff/dac12.toml leg_switch
+	signoff sim signoff/dac12.toml linearity --schematic --samples 0 --corner tt,ff_hot --out $(STANDIN)/schematic_short
+	signoff sim signoff/dac12.toml linearity_full --schematic --samples 0 --corner tt,ff_hot --out $(STANDIN)/schematic_full
+	@status=0; pids=; for c in $(STANDIN_CORNERS); do \
+	  $(PYTHON) studies/shortform/standin.py $(STANDIN)/schematic_full/spec/linearity_full/$$c $(STANDIN)/full_$$c & pids="$$pids $$!"; \
+	  $(PYTHON) studies/shortform/standin.py $(STANDIN)/schematic_short/spec/linearity/$$c $(STANDIN)/short_$$c \
+	    --post 'target/release/delrung shortform linearity --run "$$SIGNOFF_DIR"' & pids="$$pids $$!"; \
+	done; for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(STANDIN_CORNERS); do echo "stand-in at $$c:"; \
+	  $(DELRUNG) shortform against --rebuilt $(STANDIN)/short_$$c/curve.txt --full $(STANDIN)/full_$$c/curve.txt || status=1; \
+	done; exit $$status
 
 # every hand check runs, and any that fails fails the target
 hand:
@@ -107,8 +158,8 @@ hand:
 	$(HAND_SWITCH) || status=1; \
 	$(HAND_LEG) || status=1; \
 	$(HAND_WIRE) || status=1; \
-	$(SECOND_LINEARITY) || status=1; \
 	$(MAKE) predictions || status=1; \
+	$(MAKE) planted || status=1; \
 	exit $$status
 
 # a hand check that fails must stand in signoff/pending as a listed miss
@@ -117,8 +168,8 @@ test: unit-test size-check guard-ring
 	$(HAND_SWITCH) || { grep -q '^delrung:check:switch_hand ' signoff/pending && echo "hand check: a listed miss"; } || exit 1; \
 	$(HAND_LEG) || exit 1; \
 	$(HAND_WIRE) || exit 1; \
-	$(SECOND_LINEARITY) || exit 1; \
 	$(MAKE) predictions || exit 1; \
+	$(MAKE) planted || exit 1; \
 	exit $$status
 
 clean:

@@ -122,14 +122,13 @@ row of ``signoff/pending`` that stands for it is named instead.
      - A 4096-code sweep takes 21 s on two cores, and eight at once gain
        only 1.4 times one core. The rows need 47 linearity and 7 supply
        sweeps, about 13 minutes before extraction.
-     - CI is planned on two effective cores. Past 40 minutes the mismatch
-       samples move to the short form of the linearity bench.
-     - The CI run time in the README: 33 minutes on 2026-12-24 with the
-       full linearity sweep at every corner and in 40 samples, the supply
-       sweep and the settle transient at every corner on the dac12
-       schematic, and the shifted-leg fault. signoff's HSPICE mode, not
-       the core count, set the sweep time (review N1). The extracted DAC's
-       time waits for its layout (``delrung:review:T1``).
+     - CI is planned on two effective cores. Every linearity row and the
+       supply row run the short form (V2, E1 to E3), at every corner and in
+       every sample, and the full sweeps run only in ``make predictions``.
+     - The CI run time and every bench's thread time in the README
+       (CITIME). The extracted DAC's time waits for its layout
+       (``delrung:review:T1``); the stand-in's short form took about 0.9 s
+       a code (``doc/shortform.md``).
    * - R9
      - medium
      - One mirror stage at the planned areas gives about 1.9 % 3σ error and
@@ -194,8 +193,11 @@ shortest run that shows it, and both held.
        unit and both states of every switch of a tt mismatch sample from
        its ngspice operating points, and the solve gives that sample's
        swept curve within 0.02 LSB at every code (4.7e-5 LSB in the run of
-       ``doc/prediction.md``). The short bench that rebuilds codes through
-       the solve is not built.
+       ``doc/prediction.md``). The short form of the linearity and supply
+       benches rebuilds every code through the same solve from each leg's
+       fitted high and low states and their leakage, and fails any run
+       whose check codes stray by more than 0.02 LSB
+       (``doc/shortform.md``).
    * - S2
      - medium
      - IBN is two mirror stages from the resistor current, the core PMOS
@@ -564,3 +566,71 @@ case. ``doc/dac12.md`` gives the runs.
        long. Eight sweeps at once now take 3 to 4 minutes at every corner.
      - The CI time in the README, and ``tests/netlist.rs`` for the
        fingers.
+
+Review of the short form on the extracted DAC
+---------------------------------------------
+
+V2 came from the array and bias plan, E1 to E3 from a reading of the plan
+that moved every linearity row to the short form. ``doc/shortform.md``
+gives the bench and its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V2
+     - high
+     - A stand-in 5+7 netlist took about 150 s for a 4096-code sweep at
+       schematic level and about 270 s with a leg's worth of extracted
+       wires in every leg. Seven corners, 40 full samples, seven supply
+       sweeps and the fault's seven sweeps come to over three hours on
+       one thread.
+     - The short form at every corner and in every sample, the supply
+       figure from the rebuild with a window of 16 codes that fails on
+       its edge, and every bench's time written down.
+     - The README's CI and thread times, and ``make characterise-linearity``
+       on the stand-in with the extracted switch in every leg: the short
+       form took STANDINSHORT, the full sweep STANDINFULL.
+   * - E1
+     - high
+     - At ff_hot every low leg's off VREFH gate leaks into its switch
+       node, 0.88 uA in all at code 0, about 23 nA a leg. A resistance
+       taken from one operating point of a thermometer leg below code 128,
+       which carries about 70 nA, reads that offset as about 47 Ω.
+     - Each leg state is a resistance and a leakage current, fitted from
+       the fit codes where the leg is in that state, at least two at
+       different currents, and the solve carries the leakage as a current.
+     - ``tests/shortform.rs``: a resistor network with 300 nA planted into
+       one switch node passes the check, and the same sweep fitted without
+       the leakage term misses by 0.064 LSB. At ff_hot the rebuild gives
+       873 nA at code 0, where the full sweep of the same schematic
+       measured 876 nA (FFHOTLEAK), and every check code is within
+       FFHOTCHECK.
+   * - E2
+     - high
+     - 7 corners, 7 fault runs and 40 samples of 256 codes each, and 7
+       supply windows, come to 15,616 codes, about 177 thread-minutes at
+       the stand-in's 0.68 s a code. That fits eight free cores but not
+       two effective ones (R8).
+     - 256 check codes at the corners and in the fault runs, 64 in each
+       sample, and the supply figure from the rebuild with a 16-code
+       window: with the 36 fit codes, E2CODES codes in all.
+     - The README's CI and thread times (CITIME).
+   * - E3
+     - medium
+     - Under a layout fault signoff lets a deck probe only nets labelled in
+       dac12's top cell, so a short form that reads the ladder and switch
+       nodes by their schematic names would void its run once the
+       shifted-leg fault changes the drawn leg.
+     - The bench reads only nets by their schematic names, and
+       ``doc/shortform.md`` lists the 46 inner nets. The drawn dac12 is to
+       label each of them once on metal in its top cell, and the tile-map
+       check is to count those labels.
+     - The shifted-leg fault on the schematic is caught on the dnl row
+       with the short form (FAULTDNL). The labels wait for the drawn dac12
+       (``delrung:review:E3``).

@@ -192,7 +192,7 @@ fn unit_current(unit: &dac::Unit, design: &Design) -> String {
     }
 }
 
-/// The linearity bench's deck of one sample with its analysis replaced by
+/// The full-sweep linearity bench's deck of one sample with its analysis replaced by
 /// operating points at `codes`. The circuit lines are kept as they are, so
 /// that ngspice draws the same mismatch from the same seed.
 pub fn op_deck(run_deck: &str, design: &Design, dac: &Dac, codes: &[usize]) -> Result<String> {
@@ -397,7 +397,7 @@ pub fn same_draw(measured: &Measured, ngspice: &[f64]) -> Result<f64> {
     Ok(largest)
 }
 
-/// The supply bench's largest VREFH current, in amperes, and its code.
+/// The full-sweep supply bench's largest VREFH current, in amperes, and its code.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Supply {
     pub amp: f64,

@@ -35,21 +35,49 @@ impl Switch {
     }
 }
 
+/// Current into a leg's switch node from anything but the leg and its
+/// closed gate, in each state, in amperes: the off gate's leakage (review E1).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Leak {
+    pub high: f64,
+    pub low: f64,
+}
+
+impl Leak {
+    pub const NONE: Leak = Leak { high: 0.0, low: 0.0 };
+}
+
 /// Two units in series and a switch.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Leg {
     pub units: [f64; 2],
     pub switch: Switch,
+    /// Voltage mode only; the current mode leaves it out.
+    pub leak: Leak,
 }
 
 impl Leg {
     pub fn resistance(&self, high: bool) -> f64 {
-        let switch = if high { self.switch.high } else { self.switch.low };
-        self.units[0] + self.units[1] + switch
+        self.units[0] + self.units[1] + self.switch_ohm(high)
+    }
+
+    fn switch_ohm(&self, high: bool) -> f64 {
+        if high { self.switch.high } else { self.switch.low }
+    }
+
+    fn leak_amp(&self, high: bool) -> f64 {
+        if high { self.leak.high } else { self.leak.low }
     }
 
     fn conductance(&self, high: bool) -> f64 {
         1.0 / self.resistance(high)
+    }
+
+    /// Thevenin source of the leg seen from its top node: the switch node
+    /// sits at `level + R_switch * (I + leak)`, so the leg is its resistance
+    /// to `level + R_switch * leak`.
+    fn source(&self, high: bool, level: f64) -> f64 {
+        level + self.switch_ohm(high) * self.leak_amp(high)
     }
 }
 
@@ -106,7 +134,7 @@ impl Ladder {
             switch.high,
             switch.low
         );
-        let leg = Leg { units: [unit; 2], switch };
+        let leg = Leg { units: [unit; 2], switch, leak: Leak::NONE };
         Ok(Ladder {
             msb,
             lsb,
@@ -173,6 +201,14 @@ impl Ladder {
         self.thermometer.iter().chain(&self.bits).all(|leg| leg.switch.high == leg.switch.low)
     }
 
+    /// A leg's source in the solve: with its leakage in voltage mode.
+    fn source(&self, leg: &Leg, high: bool, level: f64) -> f64 {
+        match self.mode {
+            Mode::Voltage => leg.source(high, level),
+            Mode::Current => level,
+        }
+    }
+
     fn upper(&self, code: usize) -> usize {
         code >> self.lsb
     }
@@ -206,12 +242,12 @@ impl Ladder {
         let mut rhs = vec![0.0; size];
         let g = self.termination.conductance(false);
         diag[0] += g;
-        rhs[0] += g * level(false);
+        rhs[0] += g * self.source(&self.termination, false, level(false));
         for (i, leg) in self.bits.iter().enumerate() {
             let high = self.bit(code, i);
             let g = leg.conductance(high);
             diag[i] += g;
-            rhs[i] += g * level(high);
+            rhs[i] += g * self.source(leg, high, level(high));
         }
         for (i, &rung) in self.rungs.iter().enumerate() {
             let g = 1.0 / rung;
@@ -228,7 +264,7 @@ impl Ladder {
                 let high = k < upper;
                 let g = leg.conductance(high);
                 diag[n] += g;
-                rhs[n] += g * level(high);
+                rhs[n] += g * self.source(leg, high, level(high));
             }
         }
         let volts = thomas(&diag, &off, &rhs);
@@ -237,16 +273,22 @@ impl Ladder {
         match self.mode {
             Mode::Voltage => {
                 let output = volts[n];
-                let mut current = 0.0;
-                for (k, leg) in self.thermometer.iter().enumerate() {
-                    if k < upper {
-                        current += (drive.high - output) * leg.conductance(true);
+                // a high leg draws its own current and its node's leakage
+                // through the closed gate; a low leg's leakage is taken as
+                // drawn from VREFH through its open VREFH gate
+                let drawn = |leg: &Leg, high: bool, top: f64| {
+                    if high {
+                        (leg.source(true, drive.high) - top) * leg.conductance(true) - leg.leak.high
+                    } else {
+                        leg.leak.low
                     }
+                };
+                let mut current = drawn(&self.termination, false, nodes[0]);
+                for (k, leg) in self.thermometer.iter().enumerate() {
+                    current += drawn(leg, k < upper, output);
                 }
                 for (i, leg) in self.bits.iter().enumerate() {
-                    if self.bit(code, i) {
-                        current += (drive.high - nodes[i]) * leg.conductance(true);
-                    }
+                    current += drawn(leg, self.bit(code, i), nodes[i]);
                 }
                 Ok(Operating { nodes, output, reference_current: current })
             }
@@ -292,7 +334,7 @@ impl Ladder {
                         let high = index < k;
                         let g = leg.conductance(high);
                         g_sum[k] += g;
-                        i_sum[k] += g * if high { drive.high } else { drive.low };
+                        i_sum[k] += g * leg.source(high, if high { drive.high } else { drive.low });
                     }
                 }
                 for k in 0..=legs {
@@ -328,7 +370,7 @@ impl Ladder {
         let level = |high: bool| if high { drive.high } else { drive.low };
         let g_term = self.termination.conductance(false);
         let mut g = g_term;
-        let mut i = g_term * drive.low;
+        let mut i = g_term * self.termination.source(false, drive.low);
         for (bit, leg) in self.bits.iter().enumerate() {
             if bit > 0 {
                 let through = 1.0 / (1.0 / g + self.rungs[bit - 1]);
@@ -338,7 +380,7 @@ impl Ladder {
             let high = self.bit(j, bit);
             let g_leg = leg.conductance(high);
             g += g_leg;
-            i += g_leg * level(high);
+            i += g_leg * leg.source(high, level(high));
         }
         let last = *self.rungs.last().unwrap();
         let through = 1.0 / (1.0 / g + last);

@@ -13,6 +13,7 @@ pub mod netlist;
 pub mod plot;
 pub mod predict;
 pub mod settle;
+pub mod shortform;
 pub mod sizing;
 pub mod spec;
 pub mod spice;

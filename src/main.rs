@@ -6,7 +6,7 @@ use delrung::linearity::{agree, read_curve, read_printed, Extreme, Line, Lineari
 use delrung::models::{Device, Models, Poly};
 use delrung::predict::{self, Bounds, Options, Prediction, Quantiles, SPLITS};
 use delrung::spec::Spec;
-use delrung::{sizing, switches};
+use delrung::{shortform, sizing, switches};
 use delrung::study::{superposition, thesis};
 use delrung::{compare, dac::Dac, design::Design, layout, netlist};
 use delrung::layout::wires::{self, Tech};
@@ -47,7 +47,7 @@ enum Action {
         /// Fail when the endpoint DNL or INL is over the dnl or inl row of this specification
         #[arg(long)]
         limits: Option<PathBuf>,
-        /// Fail unless the linearity bench's log printed the same endpoint figures and codes
+        /// Fail unless the full-sweep linearity bench's log printed the same endpoint figures and codes
         #[arg(long)]
         against: Option<PathBuf>,
     },
@@ -107,6 +107,11 @@ enum Action {
         #[arg(long, default_value_t = 4)]
         threads: usize,
     },
+    /// The short form of the linearity and supply benches: decks and posts
+    Shortform {
+        #[command(subcommand)]
+        step: Shortform,
+    },
     /// Simulate a cell over its sizes at every corner of the specification
     Characterise {
         #[command(subcommand)]
@@ -116,18 +121,18 @@ enum Action {
 
 #[derive(Subcommand)]
 enum Against {
-    /// dac12's nominal INL at a corner against the linearity bench's, code by code
+    /// dac12's nominal INL at a corner against the full-sweep linearity bench's, code by code
     Curve {
         #[command(flatten)]
         setting: Setting,
         /// Log of the switch bench at that corner, on the schematic
         #[arg(long)]
         switch: PathBuf,
-        /// curve.txt of the linearity bench at that corner
+        /// curve.txt of the full-sweep linearity bench at that corner
         #[arg(long)]
         against: PathBuf,
     },
-    /// One mismatch sample of the linearity bench, rebuilt from its ngspice operating points, against its sweep
+    /// One mismatch sample of the full-sweep linearity bench, rebuilt from its ngspice operating points, against its sweep
     Sample {
         /// Run folder of the sample, with run.sp, cells.spice and curve.txt
         run: PathBuf,
@@ -154,14 +159,14 @@ enum Against {
         #[arg(long)]
         schematic: PathBuf,
     },
-    /// dac12's largest VREFH current at a corner against the supply bench's
+    /// dac12's largest VREFH current at a corner against the full-sweep supply bench's
     Current {
         #[command(flatten)]
         setting: Setting,
         /// Log of the switch bench at that corner, on the schematic
         #[arg(long)]
         switch: PathBuf,
-        /// Log of the supply bench at that corner
+        /// Log of the full-sweep supply bench at that corner
         #[arg(long)]
         against: PathBuf,
         /// current.txt of the same run
@@ -179,6 +184,47 @@ struct Setting {
     design: PathBuf,
     #[arg(long, default_value = "signoff/dac12.limits.toml")]
     spec: PathBuf,
+}
+
+#[derive(Subcommand)]
+enum Shortform {
+    /// Write the short-form linearity and supply decks
+    Decks {
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "benches")]
+        out: PathBuf,
+    },
+    /// Post of the linearity bench: fit, rebuild every code, check the check set
+    Linearity {
+        /// Run folder that holds the sweep
+        #[arg(long)]
+        run: PathBuf,
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+    },
+    /// First code of the supply window, from the fit sweep
+    Window {
+        file: PathBuf,
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+    },
+    /// A run's rebuilt curve against a full sweep of the same netlist, every code
+    Against {
+        /// curve.txt that the linearity post wrote
+        #[arg(long)]
+        rebuilt: PathBuf,
+        /// curve.txt of the full-sweep bench
+        #[arg(long)]
+        full: PathBuf,
+    },
+    /// Post of the supply bench: the window against the rebuild
+    Supply {
+        #[arg(long)]
+        run: PathBuf,
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+    },
 }
 
 #[derive(Subcommand)]
@@ -654,6 +700,56 @@ fn size(input_path: &Path, design_path: &Path, report_path: &Path, folder: &Path
     Ok(())
 }
 
+fn shortform_codes(design: &Path) -> Result<shortform::Codes> {
+    let design = Design::load(design)?;
+    shortform::Codes::new(design.split.msb, design.split.lsb)
+}
+
+fn shortform_step(step: &Shortform) -> Result<()> {
+    match step {
+        Shortform::Decks { design, out } => {
+            let codes = shortform_codes(design)?;
+            let source = design.display().to_string();
+            write(&out.join("linearity.sp"), &shortform::linearity_deck(&codes, &source))?;
+            write(&out.join("supply.sp"), &shortform::supply_deck(&codes, &source))
+        }
+        Shortform::Linearity { run, design } => {
+            let codes = shortform_codes(design)?;
+            let seed = std::env::var("SIGNOFF_SEED").ok();
+            let report = shortform::linearity_run(run, &codes, shortform::expected_set(seed.as_deref()))?;
+            let curve: String = report.curve.iter().enumerate().map(|(c, v)| format!("{c} {v:.16e}\n")).collect();
+            write(&run.join(delrung::spice::CURVE_FILE), &curve)?;
+            print!("{}", report.text());
+            report.verdict()
+        }
+        Shortform::Window { file, design } => {
+            println!("{}", shortform::window_start(file, &shortform_codes(design)?)?);
+            Ok(())
+        }
+        Shortform::Against { rebuilt, full } => {
+            let (ours, theirs) = (read_codes(rebuilt, 4096)?, read_codes(full, 4096)?);
+            print_worst(&ours, &theirs)?;
+            let result = shortform::against(&ours, &theirs);
+            if let Ok(a) = &result {
+                println!(
+                    "largest difference {:+.2e} LSB at {:#05x}; worst |DNL| {:.2e} and |INL| {:.2e} LSB apart (tolerance {})",
+                    a.worst.value,
+                    a.worst.code,
+                    a.dnl_gap(),
+                    a.inl_gap(),
+                    shortform::CHECK_LSB
+                );
+            }
+            result.map(|_| ()).with_context(|| format!("{} against {}", rebuilt.display(), full.display()))
+        }
+        Shortform::Supply { run, design } => {
+            let report = shortform::supply_run(run, &shortform_codes(design)?)?;
+            print!("{}", report.text());
+            Ok(())
+        }
+    }
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -684,6 +780,7 @@ fn main() {
         Action::Characterise { cell: Characterise::Switch { input, out, runs, threads } } => {
             characterise_switch(&input, &out, &runs, threads)
         }
+        Action::Shortform { step } => shortform_step(&step),
         Action::Size { input, design, report, folder, switch_table, threads } => {
             size(&input, &design, &report, &folder, switch_table.as_deref(), threads)
         }

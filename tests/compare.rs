@@ -393,7 +393,7 @@ fn op_run_of_the_design_point_gives_its_own_outputs() {
     let header = design.kit().unwrap().spice_header(&corner).unwrap().replace(".param mc_mm_switch=0", ".param mc_mm_switch=1");
     assert!(header.contains(".param mc_mm_switch=1"));
     let cells: String = netlist::all(&design, "test").unwrap().into_iter().map(|(_, text)| text).collect();
-    let bench = std::fs::read_to_string("benches/linearity.sp").unwrap();
+    let bench = std::fs::read_to_string("benches/linearity_full.sp").unwrap();
     let (title, rest) = bench.split_once('\n').unwrap();
     let run = format!("{title}\n{header}.option seed=5\n{cells}{rest}");
 

@@ -1,4 +1,4 @@
-use delrung::ladder::{Drive, Ladder, Mode, Switch};
+use delrung::ladder::{Drive, Ladder, Leak, Mode, Switch};
 use delrung::linearity::{Line, Linearity};
 
 // 1+1 ladder with unequal units, ideal switches, VREFH = 1, VREFL = 0:
@@ -151,4 +151,30 @@ fn bad_ladders_fail() {
     assert_eq!(ladder.units(), vec![1.0; 7]);
     assert!(ladder.solve(4, Drive::UNIT).is_err());
     ladder.solve(3, Drive::UNIT).unwrap();
+}
+
+// Leakage as a current (review E1): the 1+1 ladder with a 1 ohm switch on
+// the thermometer leg and 0.1 A into its switch node in both states. The leg
+// is 4 ohm to its reference + 0.1 V. VOUT (1/2 + 1/4) - V0/2 = (Vref + 0.1)/4
+// with V0 = VOUT / 1.9: code 0 gives VOUT = 19/370 and V0 = 1/37, code 2
+// VOUT = 209/370 and V0 = 11/37. VREFH gives the low leg's leakage, 0.1 A,
+// at code 0, and at code 2 the leg's own current less the leakage that its
+// switch node sends back, (1.1 - 209/370)/4 - 0.1 = 5/148 A.
+#[test]
+fn leakage_moves_the_leg_source_by_the_switch_drop() {
+    let mut ladder = two_bit(Mode::Voltage);
+    ladder.thermometer[0].switch = Switch::equal(1.0);
+    ladder.thermometer[0].units = [1.0, 2.0];
+    ladder.thermometer[0].leak = Leak { high: 0.1, low: 0.1 };
+    let curve = ladder.transfer(Drive::UNIT);
+    for (code, output, node, current) in [(0, 19.0 / 370.0, 1.0 / 37.0, 0.1), (2, 209.0 / 370.0, 11.0 / 37.0, 5.0 / 148.0)] {
+        let op = ladder.solve(code, Drive::UNIT).unwrap();
+        assert!(close(op.output, output, 1e-13), "code {code}: {op:?}");
+        assert!(close(op.nodes[0], node, 1e-13), "code {code}: {op:?}");
+        assert!(close(op.reference_current, current, 1e-13), "code {code}: {op:?}");
+        assert!(close(curve[code], output, 1e-13), "code {code}: {}", curve[code]);
+    }
+    // the sign: leakage out of the node lowers VOUT
+    ladder.thermometer[0].leak = Leak { high: -0.1, low: -0.1 };
+    assert!(ladder.solve(0, Drive::UNIT).unwrap().output < 0.0);
 }

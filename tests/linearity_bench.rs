@@ -23,7 +23,7 @@ R0 D[0] VOUT 2048k
 ";
 
 fn bench() -> String {
-    std::fs::read_to_string("benches/linearity.sp").unwrap()
+    std::fs::read_to_string("benches/linearity_full.sp").unwrap()
 }
 
 /// Run a copy of the bench on a stand-in and return what it printed.

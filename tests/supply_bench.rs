@@ -21,7 +21,7 @@ fn stand_in(base: f64, first: (f64, usize), second: (f64, usize)) -> String {
 }
 
 fn bench() -> String {
-    std::fs::read_to_string("benches/supply.sp").unwrap()
+    std::fs::read_to_string("benches/supply_full.sp").unwrap()
 }
 
 fn run(deck: &str, dac: &str, name: &str) -> (bool, HashMap<String, f64>, String) {

@@ -11,7 +11,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | leg | two ringless unit cores in series inside one p+ tap ring, and the leg switch | D, VREFH, VREFL, TOP, VDD, VSS |
 | dac12 | the whole DAC: thermometer legs, R-2R ladder, termination, dummies, leg switches and a static CMOS thermometer decoder (netlist only) | D[11:0], VREFH, VREFL, VOUT, VDD, VSS |
 
-`doc/cells.md` describes the cells with their figures, and `doc/dac12.md` the whole DAC, its decoder and its linearity, settle and supply benches. dac12 is not drawn yet, so its rows hold its schematic, and the bias block is not built. `signoff/pending` lists what is open.
+`doc/cells.md` describes the cells with their figures, `doc/dac12.md` the whole DAC, its decoder and its linearity, settle and supply benches, and `doc/shortform.md` the short form that the linearity and supply rows run. dac12 is not drawn yet, so its rows hold its schematic, and the bias block is not built. `signoff/pending` lists what is open.
 
 ## Own checks
 
@@ -22,8 +22,11 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | `tests/hand/leg_wire.py` | the tiler's wire from the lower unit to the switch against Magic's "rc" extraction, within 25 % |
 | `tests/hand/leg_resistance.py` | the leg bench's 2R and both states at tt against 2R from the kit's sheet and head resistance, within 1 % |
 | `tests/hand/switch_resistance.py` | the switch bench at tt and ss_cold against kit operating points of the single devices and their contacts, within 15 % |
-| `delrung linearity CURVE --limits FILE --against LOG` | the linearity bench's tt curve read back: the same worst DNL and INL within 1e-3 LSB, at the same codes, as the bench printed, and within the dnl and inl rows |
-| `make predictions` | the nodal solve against the linearity bench's curves at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply bench's worst current at ff_cold (1 %), and the switch table's design point against the switch bench on signoff's extraction at tt and ss_hot (the wiring part within 10 %) |
+| `delrung linearity CURVE --limits FILE --against LOG` | the full-sweep linearity bench's tt curve read back: the same worst DNL and INL within 1e-3 LSB, at the same codes, as the bench printed, and within the dnl and inl rows |
+| `delrung shortform linearity`, `supply` | the posts of the short-form benches: every check code's VOUT within 0.02 LSB of the rebuild, and the supply window within 1 % of it with its largest current off the window's edge |
+| `make predictions` | full sweeps of the schematic with `signoff sim`, then the nodal solve against them at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply sweep's worst current at ff_cold (1 %), the short form's rebuild of the sign-off run against the full sweep at tt, ff_hot and in two samples (every code and the worst DNL and INL within 0.02 LSB), and the switch table's design point against the switch bench on signoff's extraction at tt and ss_hot (the wiring part within 10 %) |
+| `make planted` | a copy with a deliberate test bug in the rebuild (thermometer leg 16 0.1 % high) must fail the short form's check on this run's tt corner and first tt sample |
+| `make characterise-linearity` | outside CI: the short form against the full sweep on every code, on the stand-in for the extracted dac12 at tt and ff_hot (`doc/shortform.md`) |
 
 ## Ladder model
 
@@ -37,6 +40,7 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 | `delrung study thesis` | the thesis's Table 1 recomputed from 1000 batches of 100 draws, with each of its figures placed in our distribution |
 | `delrung linearity FILE` | DNL and INL of a transfer curve written by ngspice's wrdata, against the endpoint and the best-fit line |
 | `delrung netlist` | every cell's netlist, dac12 with its decoder for any split from 2+10 to 5+7 |
+| `delrung shortform decks` | the short-form linearity and supply decks of the design (`make decks`) |
 | `cargo bench --bench speed` | the 10,200-draw Monte Carlo of 4+8 against one ngspice sweep of the same ladder |
 
 `doc/prediction.md` derives the closed form and gives the predictions and the superposition study, and `doc/thesis.md` gives the thesis study. `tests/ngspice.rs` sweeps the netlister's resistor-only deck of drawn ladders in ngspice and holds the solve to it at every code.
@@ -64,13 +68,14 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 | ngspice | benches and the hand checks |
 | sky130A PDK | under `$PDK_ROOT` |
 | make, python3 | the build and the hand checks |
+| rsync, patch | the planted-bug copy of `make planted` |
 | KLayout's Python module (klayout.db) | the guard-ring check |
 
 ## Use
 
     make          # every netlist and layout of the default design, in build/
     make size     # the design point and its report, from design/sizing.toml
-    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks
+    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks, full sweeps and predictions, the planted bug
 
 `delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
 

@@ -44,23 +44,25 @@ Every gate uses the design file's decoder size, 1 um nfet and 2 um pfet at 0.18 
 
 ## Linearity bench
 
-`benches/linearity.sp` sweeps one code source from 0 to 4095 in a single DC analysis, with VREFH at the corner's VDD, VREFL at 0 V and VOUT unloaded. The fixture counts the thermometer steps of 128 codes that the code has passed, each at a threshold halfway between two counts, because ngspice 45 reads some integer literals, such as 15 and 31, one ulp high (review R7). D[11:7] are the bits of that count and D[6:0] those of the rest. The bits are added back up, and `code_error`, the largest difference from the swept code, is held at zero by the project row `linearity_fixture`. A copy of the bench with the integer comparison `>= 15` in place of `> 14.5` gives a `code_error` of 128 (`tests/linearity_bench.rs`).
+The rows dnl, inl, dnl_mc, inl_mc, inl_stretch and linearity_fixture run the short form of the bench, `benches/linearity.sp` (`doc/shortform.md`). One DC sweep drives 36 fit codes and a check set of 256 codes at a corner or 64 in a mismatch sample, with VREFH at the corner's VDD, VREFL at 0 V and VOUT unloaded. Its post, `delrung shortform linearity`, fits every leg's and rung's resistance, both switch states of every leg and their leakage from the fit codes, rebuilds all 4096 codes with the nodal solve, and prints the largest |DNL| and |INL| of the rebuilt curve against the endpoint line, their signed values and codes. It writes the rebuilt curve to `curve.txt` in the run folder and fails the run when a check code's VOUT is more than 0.02 LSB from the rebuild. A DNL belongs to the code that its step goes into.
 
-The bench prints the largest |DNL| and |INL| against the endpoint line, their signed values and the codes where they occur, and writes the transfer curve to `curve.txt` in its run folder. A DNL belongs to the code that its step goes into. `tests/linearity_bench.rs` runs the bench on a stand-in for dac12 with two planted steps, the larger one first and then last, and holds the printed worst DNL and INL and their codes to a hand calculation. `make test` reads the tt curve back with `delrung linearity --against` and fails unless it gives the same figures within 1e-3 LSB and the same codes, and with `--limits` unless they meet the dnl and inl rows.
+The code fixture counts the thermometer steps of 128 codes that the code has passed, each at a threshold halfway between two counts, because ngspice 45 reads some integer literals, such as 15 and 31, one ulp high (review R7). D[11:7] are the bits of that count and D[6:0] those of the rest. The bits are added back up, and `code_error`, the largest difference from the driven code over every swept code, is held at zero by the project row `linearity_fixture`.
+
+The full sweep of all 4096 codes stays as `benches/linearity_full.sp`, with the same fixture, which `make predictions` runs at tt, ss_cold and ff_hot and in two tt samples. A copy of it with the integer comparison `>= 15` in place of `> 14.5` gives a `code_error` of 128, and on a stand-in with two planted steps, the larger first and then last, it prints the worst DNL and INL and their codes of a hand calculation (`tests/linearity_bench.rs`). `make predictions` reads its tt curve back with `delrung linearity --against` and fails unless that gives the same figures within 1e-3 LSB and the same codes, and with `--limits` unless they meet the dnl and inl rows.
 
 ### Results
 
-| corner | LSB (uV) | DNL (LSB) | at | INL (LSB) | at |
-|---|---|---|---|---|---|
-| tt | 439.45 | -0.030 | 0x080 | -0.048 | 0x980 |
-| ss_hot | 395.51 | -0.036 | 0xf80 | +0.071 | 0x6ff |
-| ff_cold | 483.40 | -0.028 | 0x080 | -0.096 | 0x880 |
-| ss_cold | 395.51 | -0.046 | 0x080 | -0.195 | 0x880 |
-| ff_hot | 395.51 | -0.031 | 0xf80 | +0.072 | 0x6ff |
-| sf | 439.45 | -0.032 | 0x080 | -0.090 | 0x880 |
-| fs | 439.45 | -0.028 | 0xf80 | +0.028 | 0x07f |
+| corner | LSB (uV) | DNL (LSB) | at | INL (LSB) | at | check (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 439.45 | -0.030 | 0x080 | -0.048 | 0x980 | 2.7e-5 |
+| ss_hot | 395.51 | -0.036 | 0xf80 | +0.071 | 0x6ff | 4.4e-5 |
+| ff_cold | 483.40 | -0.028 | 0x080 | -0.096 | 0x880 | 1.9e-5 |
+| ss_cold | 395.51 | -0.046 | 0x080 | -0.195 | 0x880 | 7.5e-5 |
+| ff_hot | 395.51 | -0.031 | 0xf80 | +0.072 | 0x6ff | 3.4e-5 |
+| sf | 439.45 | -0.032 | 0x080 | -0.090 | 0x880 | 2.9e-5 |
+| fs | 439.45 | -0.028 | 0xf80 | +0.028 | 0x07f | 3.0e-5 |
 
-These and the mismatch figures below are from the CI run of e0d0651 on 2026-12-24, on the schematic of the design point (3 by 280 um units, a 28 um VREFH pfet and a 7 um VREFL nfet with 0.42 um partners). Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL is largest at ss_cold, where the schematic switch's two states differ most (178.5 Ω high against 122.6 Ω low). The sizing balanced the two states on the extracted cell, whose low state carries about 53 Ω more wiring than the schematic, so the schematic DAC bows more at ss_cold than the drawn one will.
+These and the mismatch figures below are from the short form in the CI run of CIRUN on 2026-12-24, on the schematic of the design point (3 by 280 um units, a 28 um VREFH pfet and a 7 um VREFL nfet with 0.42 um partners). The check column is the largest |VOUT difference| of a check code from the rebuild. The full sweeps of `make predictions` in the same run agree with the rebuild within 3.4e-5 LSB on every code at tt and ff_hot and in samples 1 and 2, and on the worst |DNL| and |INL| within 2.3e-5 LSB. Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL is largest at ss_cold, where the schematic switch's two states differ most (178.5 Ω high against 122.6 Ω low). The sizing balanced the two states on the extracted cell, whose low state carries about 53 Ω more wiring than the schematic, so the schematic DAC bows more at ss_cold than the drawn one will.
 
 The mismatch rows run the same bench at tt for 40 samples with fixed seeds, each sample drawing every unit and every switch device anew.
 
@@ -69,7 +71,7 @@ The mismatch rows run the same bench at tt for 40 samples with fixed seeds, each
 | \|DNL\| (LSB) | 0.220 (sample 3, 0x900) | 0.155 | 0.081 |
 | \|INL\| (LSB) | 0.391 (sample 8, 0xcbf) | 0.242 | 0.133 |
 
-Every sample meets the dnl_mc and inl_mc rows and the 0.5 LSB stretch row, and none lies over 0.4 LSB of INL. The sizing predicted a median worst of 0.27 LSB of DNL and 0.55 LSB of INL over all corners for the extracted switch (`doc/sizing.md`). signoff draws its samples at tt only, so the hot corners, where the sizing expects the stretch row to be hardest, are not sampled. The fixture gave back every code at every corner and in every sample.
+Every sample meets the dnl_mc and inl_mc rows and the 0.5 LSB stretch row, and none lies over 0.4 LSB of INL. Every sample's check codes lie within 2.7e-5 LSB of its rebuild. The sizing predicted a median worst of 0.27 LSB of DNL and 0.55 LSB of INL over all corners for the extracted switch (`doc/sizing.md`). signoff draws its samples at tt only, so the hot corners, where the sizing expects the stretch row to be hardest, are not sampled. The fixture gave back every swept code at every corner and in every sample.
 
 ## Settle bench
 
@@ -93,38 +95,40 @@ The figures of this table and the next are from the CI run of e0d0651 on 2026-12
 
 ## Supply bench
 
-`benches/supply.sp` sweeps every code through the same fixture, with VOUT unloaded, and prints the largest VREFH current with the first code that draws it. VREFH's current holds the leakage of every off VREFH gate (review R6). At code 0 every leg is low, so the current there is leakage alone, and the bench prints it as `leak_na`. It writes the current of every code to `current.txt` and fails when the fixture loses a code.
+The rows supply and supply_dac run the short form, `benches/supply.sp` (`doc/shortform.md`). It sweeps the 36 fit codes, rebuilds every code's VREFH current from them, leakage included, and sweeps the 16 codes around the rebuild's largest. Its post, `delrung shortform supply`, prints the largest measured current of that window with its code, and fails when any of the 16 is more than 1 % from the rebuild or the largest lies on the window's edge. VREFH's current holds the leakage of every off VREFH gate (review R6). At code 0 every leg is low, so the current there is leakage alone, and the post prints the rebuild's current there as `leak_na`.
 
-The supply row adds the current of ibias, which is not built, so the bench does not print that row's figure and the row stays open. Until then the project row supply_dac holds the largest VREFH current to 85 uA, the supply row's 100 uA less the 15 uA that the sizing budgets for ibias at its worst corner (`design/sizing.toml`). `tests/supply_bench.rs` plants two unequal current peaks on a stand-in, the larger first and then last, and at codes 0 and 4095, and sees the bench print the larger one at its code. A short sweep and a lost code fail the run.
+The supply row adds the current of ibias, which is not built, so the bench does not print that row's figure and the row stays open. Until then the project row supply_dac holds the largest VREFH current to 85 uA, the supply row's 100 uA less the 15 uA that the sizing budgets for ibias at its worst corner (`design/sizing.toml`).
 
-| corner | largest VREFH current (uA) | at | current at code 0 (nA) |
-|---|---|---|---|
-| tt | 44.21 | 0x82b | 0.29 |
-| ss_hot | 33.22 | 0x7d5 | 62.0 |
-| ff_cold | 58.26 | 0x82b | 0.08 |
-| ss_cold | 48.41 | 0x82b | 0.06 |
-| ff_hot | 33.18 | 0x7d5 | 876.3 |
-| sf | 44.21 | 0x82b | 0.10 |
-| fs | 44.21 | 0x82b | 1.94 |
+| corner | largest VREFH current (uA) | at | window from the rebuild | rebuilt current at code 0 (nA) |
+|---|---|---|---|---|
+| tt | 44.209 | 0x7d5 | 0.003 % | -3.3 |
+| ss_hot | 33.225 | 0x7d5 | 0.003 % | 58.5 |
+| ff_cold | 58.264 | 0x7d5 | 0.002 % | -3.8 |
+| ss_cold | 48.412 | 0x7d5 | 0.005 % | -5.7 |
+| ff_hot | 33.182 | 0x7d5 | 0.003 % | 873.3 |
+| sf | 44.208 | 0x7d5 | 0.003 % | -3.2 |
+| fs | 44.211 | 0x7d5 | 0.003 % | -1.9 |
 
-The worst is 58.26 uA at ff_cold, at 0x82B, as the sizing predicted (review R5), where VDD is 1.98 V and the unit is 162 kΩ. The worst code is not the middle one because the ladder draws its own current, and the current is nearly symmetric about the middle, so the worst sits at 0x7D5 or at its mirror 0x82B as the switches' two states differ. At ff_hot the off gates leak 0.88 uA, and the sizing counts 0.88 uA for each leg's larger off-state leakage on the extracted cell. `delrung predict current` gives the ff_cold figure from the nodal solve within 0.001 % (`doc/prediction.md`).
+The figures are from the CI run of CIRUN. The worst is 58.26 uA at ff_cold, where VDD is 1.98 V and the unit is 162 kΩ. The current is nearly symmetric about the middle code, so the worst sits at 0x7D5 or at its mirror 0x82B as the switches' two states differ. The rebuild is good to about 0.003 %, and at every corner it put the peak at 0x7D5. The full sweep at ff_cold in the same run draws its largest current at 0x82B, 58.26366 uA, 2 ppm above its 58.26353 uA at 0x7D5, so the printed figure sits that much under the full sweep's. At ff_hot the off gates leak 0.87 uA in the rebuild, where the full sweep of the schematic measured 0.88 uA, and the sizing counts 0.88 uA for each leg's larger off-state leakage on the extracted cell. At the cold corners the leakage is under 0.3 nA in the full sweep, and the rebuild's current at code 0 is the fit's residual of a few nA, under 0.02 % of the worst current. `delrung predict current` gives the full sweep's ff_cold figure from the nodal solve within 0.001 % (`doc/prediction.md`).
+
+The full sweep stays as `benches/supply_full.sp`. `tests/supply_bench.rs` plants two unequal current peaks on a stand-in, the larger first and then last, and at codes 0 and 4095, and sees it print the larger one at its code; a short sweep and a lost code fail its run.
 
 ## VREFH below VDD
 
-VREFH is specified at VDD only, because the pfet of the VREFH gate loses its drive as VREFH falls (review R3). The linearity bench takes VREFH from the parameter vrefh, which follows VDD unless it is given, and prints the VREFH it ran at. `make characterise-vrefh` runs it on the schematic at 1.2 V and 1.5 V at tt and ss_cold, without mismatch. These figures are characterisation and no row holds them.
+VREFH is specified at VDD only, because the pfet of the VREFH gate loses its drive as VREFH falls (review R3). Both linearity benches take VREFH from the parameter vrefh, which follows VDD unless it is given, and print the VREFH they ran at. `make characterise-vrefh` runs the short form on the schematic at 1.2 V and 1.5 V at tt and ss_cold, without mismatch. These figures are characterisation and no row holds them.
 
-| corner | VREFH (V) | LSB (uV) | DNL (LSB) | at | INL (LSB) | at |
-|---|---|---|---|---|---|---|
-| tt | 1.2 | 292.97 | -0.098 | 0x080 | -0.908 | 0x800 |
-| tt | 1.5 | 366.21 | -0.043 | 0x080 | -0.214 | 0x880 |
-| ss_cold | 1.2 | 292.97 | -0.212 | 0x080 | -2.293 | 0x800 |
-| ss_cold | 1.5 | 366.21 | -0.057 | 0x080 | -0.340 | 0x800 |
+| corner | VREFH (V) | LSB (uV) | DNL (LSB) | at | INL (LSB) | at | check (LSB) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 292.97 | -0.098 | 0x080 | -0.909 | 0x800 | 5.6e-4 |
+| tt | 1.5 | 366.21 | -0.043 | 0x080 | -0.214 | 0x880 | 6.3e-5 |
+| ss_cold | 1.2 | 292.97 | -0.212 | 0x080 | -2.297 | 0x800 | 5.0e-3 |
+| ss_cold | 1.5 | 366.21 | -0.057 | 0x080 | -0.340 | 0x800 | 1.4e-4 |
 
-The run was made on 2026-12-24 with the netlist of this page, whose VREFH gate is a 28 um pfet with a 0.42 um nfet partner. At 1.5 V the DAC stays within 0.34 LSB of INL at both corners, so the range from 1.5 V to VDD that the sizing keeps for the partners holds (`doc/sizing.md` predicts 0.30 LSB at its worst corner on the extracted switch). At 1.2 V the pfet of the VREFH gate has 0.6 V less gate drive. The INL then peaks at the middle code, the shape of a high state much weaker than the low one, and at ss_cold it reaches 2.29 LSB, over the inl row's 1.5 LSB that holds at VREFH = VDD. With the earlier switch of a 32 um pfet and a 7 um nfet partner the same runs gave -0.741 and -1.924 LSB at 1.2 V, and -0.145 and -0.246 LSB at 1.5 V, so the narrower pfet and partner cost characterisation range below 1.5 V. The fixture gave back every code in all four runs.
+The run of the short form was made on 2026-12-24 with the netlist of this page, whose VREFH gate is a 28 um pfet with a 0.42 um nfet partner. An earlier run of the full sweep on the same netlist gave the same figures within 0.004 LSB (-2.293 LSB at ss_cold and 1.2 V). At 1.5 V the DAC stays within 0.34 LSB of INL at both corners, so the range from 1.5 V to VDD that the sizing keeps for the partners holds (`doc/sizing.md` predicts 0.30 LSB at its worst corner on the extracted switch). At 1.2 V the pfet of the VREFH gate has 0.6 V less gate drive. The INL then peaks at the middle code, the shape of a high state much weaker than the low one, and at ss_cold it reaches 2.30 LSB, over the inl row's 1.5 LSB that holds at VREFH = VDD. With the earlier switch of a 32 um pfet and a 7 um nfet partner the same runs gave -0.741 and -1.924 LSB at 1.2 V, and -0.145 and -0.246 LSB at 1.5 V, so the narrower pfet and partner cost characterisation range below 1.5 V. The fixture gave back every swept code in all four runs. The check grows as the VREFH gate weakens, to 0.005 LSB at ss_cold and 1.2 V, where each switch state's resistance moves most with its current, and stays inside its 0.02 LSB.
 
 ## Shifted-leg fault
 
-The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 280 to 288.4 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches and the kit's segment values at tt gives -1.88 LSB of DNL there (`tests/dac.rs`). In the CI run of e65bdec the dnl row on the patched schematic failed at every corner with -1.905 to -1.917 LSB at 0x800, against its 0.9 LSB limit. The nominal carry error at 0x800, about -0.03 LSB, makes up most of the difference from the model.
+The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 280 to 288.4 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches and the kit's segment values at tt gives -1.88 LSB of DNL there (`tests/dac.rs`). In the CI run of CIRUN the dnl row on the patched schematic, measured by the short form, failed at every corner with -1.907 to -1.920 LSB at 0x800, against its 0.9 LSB limit, and every check code of the fault runs stayed within 7.5e-5 LSB of the rebuild. The full sweep in the CI run of e65bdec gave -1.905 to -1.917 LSB. The nominal carry error at 0x800, about -0.03 LSB, makes up most of the difference from the model.
 
 ## Simulation time
 

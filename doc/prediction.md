@@ -150,13 +150,13 @@ The analytic columns are the same as in the first run, because the closed form t
 
 ## dac12 against ngspice
 
-`delrung predict` has three subcommands that hold the nodal solve to ngspice runs of the dac12 schematic, and a fourth for the switch table. Each of the three builds the 5+7 network of the design point and compares it with what a signoff bench wrote. `make predictions` runs all four after `signoff run` in `make test`, on that run's figures, and fails when any of them fails. The dac12 schematic holds the schematic leg switch, not the drawn one, so `make predictions` first runs the switch bench again on the schematic (`signoff sim signoff/dac12.toml switch --schematic`) and the comparisons read those logs.
+`delrung predict` has three subcommands that hold the nodal solve to ngspice runs of the dac12 schematic, and a fourth for the switch table. Each of the three builds the 5+7 network of the design point and compares it with what a signoff bench wrote. `make predictions` runs all four after `signoff run` in `make test` and fails when any of them fails. The rows run the short form of the linearity and supply benches (`doc/shortform.md`), so `make predictions` first runs the full sweeps of every code with `signoff sim` on the schematic: `linearity_full` at tt, ss_cold and ff_hot and in tt samples 1 and 2, and `supply_full` at ff_cold. The dac12 schematic holds the schematic leg switch, not the drawn one, so it also runs the switch bench again on the schematic, and the comparisons read those logs. The same target holds the short form's rebuild of the sign-off run to the full sweep at tt, ff_hot and in both samples, on every code (`delrung shortform against`).
 
 | command | delrung's side | ngspice's side | bound |
 |---|---|---|---|
-| `predict curve --corner C` | every unit at the kit's value at C (`delrung kit`), every switch at the switch bench's two states at C | the linearity bench's curve at C | INL within 0.002 LSB at every code |
-| `predict sample RUN` | every unit and both states of every switch as read from the sample's own operating points | the linearity bench's curve of that sample | VOUT within 0.02 LSB at every code |
-| `predict current --corner C` | the largest VREFH current of the nominal network at C | the supply bench's largest current and its current file | 1 %, at the same code or at one whose current in the bench is within 0.1 % of the worst |
+| `predict curve --corner C` | every unit at the kit's value at C (`delrung kit`), every switch at the switch bench's two states at C | the full-sweep linearity bench's curve at C | INL within 0.002 LSB at every code |
+| `predict sample RUN` | every unit and both states of every switch as read from the sample's own operating points | the full-sweep linearity bench's curve of that sample | VOUT within 0.02 LSB at every code |
+| `predict current --corner C` | the largest VREFH current of the nominal network at C | the full-sweep supply bench's largest current and its current file | 1 %, at the same code or at one whose current in the bench is within 0.1 % of the worst |
 | `predict switch --corner C` | the switch table's two states of the design point's switch at C, less the schematic switch bench's | the switch bench at C on signoff's extraction, less the same | each state's part within 10 % |
 
 The INL of both curves is taken against each curve's own endpoint line. The 0.002 LSB bound is about twelve times the largest difference seen at any corner (1.7e-4 LSB at ss_cold, CI run of e0d0651), and was about fourteen times the largest (1.4e-4 LSB at ss_hot) on the earlier design point when it was set. It leaves room for what the nodal solve does not model, the switch's small change of resistance between the bench's 1 to 3 uA and the currents in the DAC, and the off gates' leakage. It is still well under what a wrong switch figure does. At tt, where the two states of the schematic switch differ by 12.5 Ω, swapping them moves the INL by 0.065 LSB and doubling either state by 0.34 to 0.37 LSB. At ss_cold the swap moves it by 0.36 LSB and a doubled state by 0.39 to 0.57 LSB (`tests/compare.rs`, which holds each above four times the bound).
