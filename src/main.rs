@@ -203,11 +203,14 @@ enum Shortform {
         #[arg(long, default_value = "design/dac12.toml")]
         design: PathBuf,
     },
-    /// First code of the supply window, from the fit sweep
+    /// First code of the supply window, from the fit sweep, and the supply deck's command file
     Window {
         file: PathBuf,
         #[arg(long, default_value = "design/dac12.toml")]
         design: PathBuf,
+        /// Write the ngspice command file that sets the window sweep
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// A run's rebuilt curve against a full sweep of the same netlist, every code
     Against {
@@ -722,8 +725,12 @@ fn shortform_step(step: &Shortform) -> Result<()> {
             print!("{}", report.text());
             report.verdict()
         }
-        Shortform::Window { file, design } => {
-            println!("{}", shortform::window_start(file, &shortform_codes(design)?)?);
+        Shortform::Window { file, design, out } => {
+            let first = shortform::window_start(file, &shortform_codes(design)?)?;
+            if let Some(path) = out {
+                write(path, &shortform::window_commands(first))?;
+            }
+            println!("{first}");
             Ok(())
         }
         Shortform::Against { rebuilt, full } => {

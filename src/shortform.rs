@@ -36,6 +36,17 @@ pub const DIRECT: usize = 100_000;
 /// The file that each deck writes its sweep to, in the run folder.
 pub const SWEEP_FILE: &str = "shortform.txt";
 pub const WINDOW_FILE: &str = "window.txt";
+/// The command file that gives the supply deck its window.
+pub const WINDOW_COMMANDS: &str = "window.ctl";
+
+/// The command file that sets the supply deck's window sweep, from its first code.
+pub fn window_commands(first: usize) -> String {
+    format!(
+        "* window of the supply bench, written by delrung shortform window\n.control\nlet from = {}\nlet to = {}\n.endc\n.end\n",
+        DIRECT + first,
+        DIRECT + first + WINDOW - 1
+    )
+}
 
 /// The codes of the short form, in the order that the deck's index drives them.
 #[derive(Clone, Debug, PartialEq)]
@@ -722,7 +733,7 @@ pub fn supply_deck(codes: &Codes, source: &str) -> String {
         "\
 * One DC sweep of the fit codes goes to shortform.txt. `delrung shortform
 * window` rebuilds every code's VREFH current from it, leakage included, and
-* gives the first of the {WINDOW} codes around the largest, which a second sweep
+* writes the {WINDOW} codes around the largest to window.ctl, which a second sweep
 * drives directly (index {DIRECT} and up) into window.txt. The post holds the
 * window to the rebuild.
 "
@@ -731,8 +742,11 @@ pub fn supply_deck(codes: &Codes, source: &str) -> String {
     writeln!(s, ".control").unwrap();
     writeln!(s, "dc VINDEX 0 {} 1", codes.fit.len() - 1).unwrap();
     s.push_str(&write_sweep(SWEEP_FILE, codes));
-    writeln!(s, "set first = `$ROOT/target/release/delrung shortform window {SWEEP_FILE} --design $ROOT/{source}`").unwrap();
-    writeln!(s, "let from = {DIRECT} + $first\nlet to = from + {}\ndc VINDEX $&from $&to 1", WINDOW - 1).unwrap();
+    // ngspice lowercases a backquoted command but not a shell line, so the
+    // window comes back as a command file; sourcing it loads an empty
+    // circuit, and setcirc 2 returns to the DAC's
+    writeln!(s, "shell $ROOT/target/release/delrung shortform window {SWEEP_FILE} --design $ROOT/{source} --out {WINDOW_COMMANDS}").unwrap();
+    writeln!(s, "source {WINDOW_COMMANDS}\nsetcirc 2\ndc VINDEX $&from $&to 1").unwrap();
     writeln!(s, "wrdata {WINDOW_FILE} {CODE} {ENC} {IREFH}").unwrap();
     writeln!(s, ".endc\n.end").unwrap();
     s

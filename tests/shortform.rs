@@ -82,9 +82,26 @@ fn codes() -> Codes {
     Codes::new(5, 7).unwrap()
 }
 
+/// A project root of mixed case, as a clone may have, holding this build's
+/// delrung (or none) and the design; ngspice lowercases some control lines.
+fn root(name: &str, with_delrung: bool) -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&root);
+    std::fs::create_dir_all(root.join("target/release")).unwrap();
+    std::os::unix::fs::symlink(Path::new(env!("CARGO_MANIFEST_DIR")).join("design"), root.join("design")).unwrap();
+    if with_delrung {
+        std::os::unix::fs::symlink(env!("CARGO_BIN_EXE_delrung"), root.join("target/release/delrung")).unwrap();
+    }
+    root
+}
+
+fn deck_in(name: &str, root: &Path) -> String {
+    std::fs::read_to_string(format!("benches/{name}.sp")).unwrap().replace("$ROOT", &root.display().to_string())
+}
+
 fn deck(name: &str) -> String {
-    let text = std::fs::read_to_string(format!("benches/{name}.sp")).unwrap();
-    text.replace("$ROOT/target/release/delrung", env!("CARGO_BIN_EXE_delrung")).replace("$ROOT", env!("CARGO_MANIFEST_DIR"))
+    static ROOT: std::sync::OnceLock<PathBuf> = std::sync::OnceLock::new();
+    deck_in(name, ROOT.get_or_init(|| root("Mixed_Case_Root", true)))
 }
 
 fn sweep(bench_name: &str, name: &str, network: &str, sample: bool) -> PathBuf {
@@ -387,8 +404,9 @@ fn missing_or_garbled_window_fails() {
 
 #[test]
 fn a_failed_window_command_fails_the_run() {
-    let text = deck("supply").replace(env!("CARGO_BIN_EXE_delrung"), "false");
+    let text = deck_in("supply", &root("No_Delrung_Root", false));
     let run = bench::run(&text, &network(20e6, 0.0), "shortform", "window_command");
+    assert!(!run.folder.join(shortform::WINDOW_COMMANDS).exists());
     let c = codes();
     let result = shortform::supply_run(&run.folder, &c);
     assert!(!run.ok || result.is_err(), "{}", run.log);
@@ -452,4 +470,57 @@ fn against_command_fails_on_a_missing_or_garbled_curve() {
     for bad in ["garbled.txt", "short.txt", "missing.txt"] {
         assert!(!run(&path(bad), &path("good.txt")) && !run(&path("good.txt"), &path(bad)), "{bad}");
     }
+}
+
+#[test]
+fn line_needs_currents_that_span_a_thousandth() {
+    let points = |span: f64| [(1e-6, 300e-6), (1e-6 * (1.0 + span), 300e-6 * (1.0 + span))];
+    assert!(shortform::line(&points(0.0011), "wide").is_ok());
+    assert!(shortform::line(&points(0.0009), "narrow").is_err());
+}
+
+#[test]
+fn a_state_seen_at_one_fit_code_fails_the_fit() {
+    let folder = sweep("linearity", "one_state", &network(20e6, 0.0), false);
+    let c = codes();
+    let table = Table::parse(&std::fs::read_to_string(folder.join(shortform::SWEEP_FILE)).unwrap()).unwrap();
+    let points = shortform::points(&table, &Probes::new(5, 7), shortform::index_code(&c)).unwrap();
+    let fit_points = &points[..c.fit.len()];
+    assert!(shortform::fit(5, 7, fit_points, true).is_ok());
+    // keep one code at upper 31: leg 31's high state then has one point
+    let mut seen = false;
+    let fewer: Vec<shortform::Point> = fit_points
+        .iter()
+        .filter(|p| {
+            let keep = p.code >> 7 != 31 || !seen;
+            seen |= p.code >> 7 == 31;
+            keep
+        })
+        .cloned()
+        .collect();
+    let error = shortform::fit(5, 7, &fewer, true).unwrap_err();
+    assert!(format!("{error:#}").contains("thermometer leg 31, high state"), "{error:#}");
+    // without any code at upper 0, leg 1 is never low
+    let none: Vec<shortform::Point> = fit_points.iter().filter(|p| p.code >> 7 != 0).cloned().collect();
+    assert!(shortform::fit(5, 7, &none, true).is_err());
+}
+
+#[test]
+fn code_error_counts_a_wrong_code_and_refuses_a_fraction() {
+    let point = |code: usize, enc: f64| shortform::Point {
+        code,
+        enc,
+        vout: 0.0,
+        vrefh: 1.8,
+        vrefl: 0.0,
+        drawn: 0.0,
+        nodes: vec![],
+        thermometer: vec![],
+        bits: vec![],
+        termination: 0.0,
+    };
+    assert_eq!(shortform::code_error(&[point(5, 5.0), point(6, 6.0)]).unwrap(), 0.0);
+    assert_eq!(shortform::code_error(&[point(5, 5.0), point(6, 134.0)]).unwrap(), 128.0);
+    assert_eq!(shortform::code_error(&[point(6, 134.0), point(5, 6.0)]).unwrap(), 128.0);
+    assert!(shortform::code_error(&[point(5, 5.3)]).is_err());
 }

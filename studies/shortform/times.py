@@ -19,12 +19,13 @@ def run_seconds(run):
     return max(p.stat().st_mtime for p in files) - deck.stat().st_mtime
 
 
-def main():
-    if len(sys.argv) < 2:
-        raise SystemExit(__doc__.splitlines()[-1])
-    spec = Path(sys.argv[1])
-    benches = sys.argv[2:] or sorted(p.name for p in spec.iterdir() if p.is_dir())
-    print(f"{'bench':<16} {'runs':>5} {'least s':>8} {'most s':>8} {'thread s':>9}  kind")
+def bench_times(spec, benches=None):
+    """(bench, kind, runs, least, most, sum) for each bench and run kind."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise SystemExit(f"times: no spec folder {spec}")
+    benches = benches or sorted(p.name for p in spec.iterdir() if p.is_dir())
+    rows = []
     for bench in benches:
         folder = spec / bench
         if not folder.is_dir():
@@ -36,7 +37,16 @@ def main():
         if not groups:
             raise SystemExit(f"times: no runs in {folder}")
         for kind, seconds in sorted(groups.items()):
-            print(f"{bench:<16} {len(seconds):>5} {min(seconds):>8.1f} {max(seconds):>8.1f} {sum(seconds):>9.0f}  {kind}")
+            rows.append((bench, kind, len(seconds), min(seconds), max(seconds), sum(seconds)))
+    return rows
+
+
+def main():
+    if len(sys.argv) < 2:
+        raise SystemExit(__doc__.splitlines()[-1])
+    print(f"{'bench':<16} {'runs':>5} {'least s':>8} {'most s':>8} {'thread s':>9}  kind")
+    for bench, kind, runs, least, most, total in bench_times(sys.argv[1], sys.argv[2:]):
+        print(f"{bench:<16} {runs:>5} {least:>8.1f} {most:>8.1f} {total:>9.0f}  {kind}")
 
 
 if __name__ == "__main__":
