@@ -126,7 +126,7 @@ row of ``signoff/pending`` that stands for it is named instead.
        supply row run the short form (V2, E1 to E3), at every corner and in
        every sample, and the full sweeps run only in ``make predictions``.
      - The CI run time and every bench's thread time in the README
-       (CITIME). The extracted DAC's time waits for its layout
+       (14 min for the CI run of df940bb on 2026-12-24). The extracted DAC's time waits for its layout
        (``delrung:review:T1``); the stand-in's short form took about 0.9 s
        a code (``doc/shortform.md``).
    * - R9
@@ -595,7 +595,7 @@ gives the bench and its runs.
        its edge, and every bench's time written down.
      - The README's CI and thread times, and ``make characterise-linearity``
        on the stand-in with the extracted switch in every leg: the short
-       form took STANDINSHORT, the full sweep STANDINFULL.
+       form took 275 s at tt and 253 s at ff_hot, the full sweep 3316 s and 2582 s, on one thread each.
    * - E1
      - high
      - At ff_hot every low leg's off VREFH gate leaks into its switch
@@ -609,8 +609,8 @@ gives the bench and its runs.
        one switch node passes the check, and the same sweep fitted without
        the leakage term misses by 0.064 LSB. At ff_hot the rebuild gives
        873 nA at code 0, where the full sweep of the same schematic
-       measured 876 nA (FFHOTLEAK), and every check code is within
-       FFHOTCHECK.
+       measured 876 nA (CI run of e0d0651), and every check code is within
+       3.4e-5 LSB of the rebuild (CI run of df940bb).
    * - E2
      - high
      - 7 corners, 7 fault runs and 40 samples of 256 codes each, and 7
@@ -619,8 +619,8 @@ gives the bench and its runs.
        two effective ones (R8).
      - 256 check codes at the corners and in the fault runs, 64 in each
        sample, and the supply figure from the rebuild with a 16-code
-       window: with the 36 fit codes, E2CODES codes in all.
-     - The README's CI and thread times (CITIME).
+       window: with the 36 fit codes, 8,452 codes in all.
+     - The README's CI and thread times (CI run of df940bb).
    * - E3
      - medium
      - Under a layout fault signoff lets a deck probe only nets labelled in
@@ -632,5 +632,6 @@ gives the bench and its runs.
        label each of them once on metal in its top cell, and the tile-map
        check is to count those labels.
      - The shifted-leg fault on the schematic is caught on the dnl row
-       with the short form (FAULTDNL). The labels wait for the drawn dac12
+       with the short form, -1.907 to -1.920 LSB at 0x800 at every corner
+       (CI run of df940bb). The labels wait for the drawn dac12
        (``delrung:review:E3``).

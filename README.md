@@ -85,4 +85,13 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone of d2c6c84, with an empty HOME, took 32 min 54 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed. Nearly all of it was `make test`. Of that, signoff's spec check took 1556 s, mostly the 54 DC sweeps of the dac12 schematic (the linearity bench at seven corners and 40 mismatch samples, and the supply bench at seven corners, eight at a time, 175 to 263 s each) and the settle bench's seven transients of 55 to 59 s each. The shifted-leg fault took 281 s for its seven sweeps. `make predictions` took 4.9 s when run again afterwards on the same build. signoff runs ngspice in its HSPICE mode, which solves every point of a DC sweep from a fresh operating point, so a sweep costs about three times what ngspice's own mode would (`doc/dac12.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) took 521 s of Magic and ngspice runs on four threads.
+On 2026-12-24 a run of `.ci/run` in a fresh clone of df940bb, with an empty HOME, took 14 min 1 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed; the CI run of cfb6d63, with the full sweep in every row, had taken 44 min 33 s. In that run the build and unit tests took about 3 min, `signoff run` about 4 min (its spec check 197 s and the shifted-leg fault 50 s), `make predictions` 6.5 min, nearly all of it the six full sweeps side by side, and `make planted` 25 s.
+
+| run | codes | time of one run (s) |
+|---|---|---|
+| full sweep of the schematic (`linearity_full`) | 4096 | 242 to 369 |
+| short form at a corner (`linearity`) | 292 | 24 to 37 |
+| short form in a sample (`linearity`) | 100 | 9 to 23 |
+| short form of the supply (`supply`) | 36 + 16 | 5 to 8 |
+
+Each run holds one thread and these ran up to eight at once. The thread time of each bench over the run was 216 s for the linearity corners, 528 s for its 40 samples, 176 s for the fault's seven runs, 52 s for the supply, 611 s for the settle transients, 7 s for the leg and switch benches, and 1915 s for the full sweeps of `make predictions` (`doc/shortform.md`). Planned on two effective cores (review R8), the 58 thread-minutes of simulation come to about 29 minutes and the builds, tests, DRC, LVS and extraction to about 5 more, about 34 minutes in all; that is an estimate from this run's thread times, not a run on two cores. The short form of the extracted DAC is measured only on a stand-in so far: 0.9 s a code, 275 s for a corner's 292 codes at tt (`doc/shortform.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) took 521 s of Magic and ngspice runs on four threads.

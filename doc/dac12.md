@@ -62,7 +62,7 @@ The full sweep of all 4096 codes stays as `benches/linearity_full.sp`, with the 
 | sf | 439.45 | -0.032 | 0x080 | -0.090 | 0x880 | 2.9e-5 |
 | fs | 439.45 | -0.028 | 0xf80 | +0.028 | 0x07f | 3.0e-5 |
 
-These and the mismatch figures below are from the short form in the CI run of CIRUN on 2026-12-24, on the schematic of the design point (3 by 280 um units, a 28 um VREFH pfet and a 7 um VREFL nfet with 0.42 um partners). The check column is the largest |VOUT difference| of a check code from the rebuild. The full sweeps of `make predictions` in the same run agree with the rebuild within 3.4e-5 LSB on every code at tt and ff_hot and in samples 1 and 2, and on the worst |DNL| and |INL| within 2.3e-5 LSB. Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL is largest at ss_cold, where the schematic switch's two states differ most (178.5 Ω high against 122.6 Ω low). The sizing balanced the two states on the extracted cell, whose low state carries about 53 Ω more wiring than the schematic, so the schematic DAC bows more at ss_cold than the drawn one will.
+These and the mismatch figures below are from the short form in the CI run of df940bb on 2026-12-24, on the schematic of the design point (3 by 280 um units, a 28 um VREFH pfet and a 7 um VREFL nfet with 0.42 um partners). The check column is the largest |VOUT difference| of a check code from the rebuild. The full sweeps of `make predictions` in the same run agree with the rebuild within 3.4e-5 LSB on every code at tt and ff_hot and in samples 1 and 2, and on the worst |DNL| and |INL| within 2.3e-5 LSB. Every largest |DNL| sits at a thermometer step and is negative. The ladder looks like 2R + s/3 from the output while a thermometer leg is 2R + s, so each carry into a new thermometer step falls short (review P1). The INL is largest at ss_cold, where the schematic switch's two states differ most (178.5 Ω high against 122.6 Ω low). The sizing balanced the two states on the extracted cell, whose low state carries about 53 Ω more wiring than the schematic, so the schematic DAC bows more at ss_cold than the drawn one will.
 
 The mismatch rows run the same bench at tt for 40 samples with fixed seeds, each sample drawing every unit and every switch device anew.
 
@@ -109,7 +109,7 @@ The supply row adds the current of ibias, which is not built, so the bench does 
 | sf | 44.208 | 0x7d5 | 0.003 % | -3.2 |
 | fs | 44.211 | 0x7d5 | 0.003 % | -1.9 |
 
-The figures are from the CI run of CIRUN. The worst is 58.26 uA at ff_cold, where VDD is 1.98 V and the unit is 162 kΩ. The current is nearly symmetric about the middle code, so the worst sits at 0x7D5 or at its mirror 0x82B as the switches' two states differ. The rebuild is good to about 0.003 %, and at every corner it put the peak at 0x7D5. The full sweep at ff_cold in the same run draws its largest current at 0x82B, 58.26366 uA, 2 ppm above its 58.26353 uA at 0x7D5, so the printed figure sits that much under the full sweep's. At ff_hot the off gates leak 0.87 uA in the rebuild, where the full sweep of the schematic measured 0.88 uA, and the sizing counts 0.88 uA for each leg's larger off-state leakage on the extracted cell. At the cold corners the leakage is under 0.3 nA in the full sweep, and the rebuild's current at code 0 is the fit's residual of a few nA, under 0.02 % of the worst current. `delrung predict current` gives the full sweep's ff_cold figure from the nodal solve within 0.001 % (`doc/prediction.md`).
+The figures are from the CI run of df940bb. The worst is 58.26 uA at ff_cold, where VDD is 1.98 V and the unit is 162 kΩ. The current is nearly symmetric about the middle code, so the worst sits at 0x7D5 or at its mirror 0x82B as the switches' two states differ. The rebuild is good to about 0.003 %, and at every corner it put the peak at 0x7D5. The full sweep at ff_cold in the same run draws its largest current at 0x82B, 58.26366 uA, 2 ppm above its 58.26353 uA at 0x7D5, so the printed figure sits that much under the full sweep's. At ff_hot the off gates leak 0.87 uA in the rebuild, where the full sweep of the schematic measured 0.88 uA (CI run of e0d0651), and the sizing counts 0.88 uA for each leg's larger off-state leakage on the extracted cell. At the cold corners the leakage is under 0.3 nA in the full sweep, and the rebuild's current at code 0 is the fit's residual of a few nA, under 0.02 % of the worst current. `delrung predict current` gives the full sweep's ff_cold figure from the nodal solve within 0.001 % (`doc/prediction.md`).
 
 The full sweep stays as `benches/supply_full.sp`. `tests/supply_bench.rs` plants two unequal current peaks on a stand-in, the larger first and then last, and at codes 0 and 4095, and sees it print the larger one at its code; a short sweep and a lost code fail its run.
 
@@ -128,7 +128,7 @@ The run of the short form was made on 2026-12-24 with the netlist of this page, 
 
 ## Shifted-leg fault
 
-The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 280 to 288.4 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches and the kit's segment values at tt gives -1.88 LSB of DNL there (`tests/dac.rs`). In the CI run of CIRUN the dnl row on the patched schematic, measured by the short form, failed at every corner with -1.907 to -1.920 LSB at 0x800, against its 0.9 LSB limit, and every check code of the fault runs stayed within 7.5e-5 LSB of the rebuild. The full sweep in the CI run of e65bdec gave -1.905 to -1.917 LSB. The nominal carry error at 0x800, about -0.03 LSB, makes up most of the difference from the model.
+The fault `shifted_msb_leg` of `signoff/dac12.toml` applies `tests/faults/shifted_msb_leg.patch`, which lengthens every segment of the upper unit of thermometer leg 16 by 3 %, from 280 to 288.4 um, in the unit list of `src/dac.rs`. The leg's 2R rises by 1.5 %, so the step into 0x800 falls short. The ladder model with ideal switches and the kit's segment values at tt gives -1.88 LSB of DNL there (`tests/dac.rs`). In the CI run of df940bb the dnl row on the patched schematic, measured by the short form, failed at every corner with -1.907 to -1.920 LSB at 0x800, against its 0.9 LSB limit, and every check code of the fault runs stayed within 7.5e-5 LSB of the rebuild. The full sweep in the CI run of e65bdec gave -1.905 to -1.917 LSB. The nominal carry error at 0x800, about -0.03 LSB, makes up most of the difference from the model.
 
 ## Simulation time
 

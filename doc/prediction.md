@@ -169,7 +169,7 @@ For the mismatch sample, `predict sample` takes the deck that signoff ran for th
 
 ### Figures
 
-From the CI run of e0d0651 on 2026-12-24, the run of the tables in `doc/dac12.md`. That run stopped at the leg's wire check before `make predictions`, so the predictions were run afterwards by hand on its build with the same commands.
+From `make predictions` in the CI run of df940bb on 2026-12-24, on that run's full sweeps. The CI run of e0d0651, whose full sweeps were the rows' own, gave the same figures.
 
 | comparison | delrung | ngspice | largest difference |
 |---|---|---|---|
@@ -180,4 +180,4 @@ From the CI run of e0d0651 on 2026-12-24, the run of the tables in `doc/dac12.md
 | switch table at tt | wiring 31.44 and 52.97 Ω | 31.33 and 53.19 Ω | 0.4 % |
 | switch table at ss_hot | wiring 31.45 and 53.56 Ω | 31.35 and 53.77 Ω | 0.4 % |
 
-The op runs of sample 1 gave VOUT within 2.1e-10 LSB of its sweep. `delrung predict curve` at the other five corners, on the curves of the same run, gave at most 1.3e-4 LSB (ss_hot). The units of the kit at each corner are those of the sizing report, 194.40 kΩ at tt and 159.75 kΩ at ss_cold.
+The op runs of sample 1 gave VOUT within 2.1e-10 LSB of its sweep. `delrung predict curve` at the other five corners, on the full sweeps of the CI run of e0d0651, gave at most 1.3e-4 LSB (ss_hot). The units of the kit at each corner are those of the sizing report, 194.40 kΩ at tt and 159.75 kΩ at ss_cold.

@@ -6,11 +6,11 @@ Every linearity row and the supply row run a short form of their bench, at every
 
 | set | codes at 5+7 | which |
 |---|---|---|
-| fit | 36 | one code for each upper code, with the lower code (37u + 11) mod 126 + 1, and two more at upper codes 0 and 31, where thermometer legs 1 and 31 are alone in one state |
+| fit | 36 | one code for each upper code, with the lower code (37u + 11) mod 126 + 1 moved up past any check code, and two more at upper codes 0 and 31, where thermometer legs 1 and 31 are alone in one state |
 | sample check set | 64 | codes 0 and 4095, and both sides of every MSB carry, 128u - 1 and 128u |
 | corner check set | 256 | the sample set, the carry 2^i - 1 to 2^i of every ladder bit i from 1 to 6 at upper codes 0, 8, 16, 24 and 31, and codes spread over the range, (1601j + 523) mod 4096, to 256 |
 
-No code stands in two sets. The deck's index runs through the fit codes, then the sample set, then the rest of the corner set, and a B-source table gives each index its code. A run sweeps 100 indices where the kit's MC_MM_SWITCH is set (a mismatch sample) and 292 otherwise (a corner or a fault run). The post holds the number swept to the set that signoff ran, from SIGNOFF_SEED. The code fixture is that of the full sweep: thermometer steps at half-integer thresholds (review R7), and the bits added back up; `code_error` over every swept code is the `linearity_fixture` row's figure.
+No code stands in two sets. The deck's index runs through the fit codes, then the sample set, then the rest of the corner set, and a B-source table gives each index its code. A run sweeps 100 indices where signoff's header sets MC_MM_SWITCH (a mismatch sample) and 292 otherwise (a corner or a fault run). The post holds the number swept to the set that signoff ran, from SIGNOFF_SEED. The code fixture is that of the full sweep: thermometer steps at half-integer thresholds (review R7), and the bits added back up; `code_error` over every swept code is the `linearity_fixture` row's figure.
 
 ## Nets read
 
@@ -39,14 +39,36 @@ The check compares VOUT itself at every check code with the rebuild, in LSB of t
 
 ## Supply
 
-The supply deck sweeps the fit codes, and `delrung shortform window` rebuilds every code's VREFH current from them, leakage included, and gives the first of 16 codes around the largest (seven below, eight above, inside the range). A second sweep drives those codes directly, and the post fails when any of them is more than 1 % from the rebuild or when the window's largest measured current is on its first or last code. `supply.vrefh_ua` is the largest measured current of the window. `tests/shortform.rs` holds the window's rules just past each limit and both edges, and a missing or garbled window file fails.
+The supply deck sweeps the fit codes, and `delrung shortform window`, called from the deck's control block, rebuilds every code's VREFH current from them, leakage included, and writes the 16 codes around the largest (seven below, eight above, inside the range) to a command file that the deck sources. ngspice lowercases a backquoted command, which broke the first version in a clone whose path held capitals; a `shell` line keeps its case, and `tests/shortform.rs` runs the decks from a mixed-case root. A second sweep drives the 16 codes directly, and the post fails when any of them is more than 1 % from the rebuild or when the window's largest measured current is on its first or last code. `supply.vrefh_ua` is the largest measured current of the window. `tests/shortform.rs` holds the window's rules just past each limit and both edges, and a missing or garbled window file fails.
 
 ## Stand-in for the extracted DAC
 
 dac12 is not drawn yet. The stand-in is the dac12 schematic with signoff's extracted leg switch (234 resistors, `signoff extract signoff/dac12.toml leg_switch`) put into every leg, built by `studies/shortform/standin.py` from a signoff run folder: it copies the deck and cells, swaps the leg_switch subcircuit and runs ngspice with signoff's .spiceinit, and the bench's post after it. `make characterise-linearity` runs the full sweep and the short form on it at tt and ff_hot, and `delrung shortform against` holds the rebuild to the full sweep on every code.
 
-RESULTS
+| corner | run | DNL (LSB) | at | INL (LSB) | at | largest difference (LSB) | ngspice time |
+|---|---|---|---|---|---|---|---|
+| tt | full sweep | -0.0387 | 0xf80 | +0.0463 | 0x4ff | | 3316 s, 4096 codes |
+| tt | short form | -0.0387 | 0xf80 | +0.0464 | 0x4ff | 3.3e-5 at 0x000 | 275 s, 292 codes |
+| ff_hot | full sweep | -0.0406 | 0xf80 | +0.1228 | 0x77f | | 2582 s, 4096 codes |
+| ff_hot | short form | -0.0406 | 0xf80 | +0.1228 | 0x77f | 3.9e-5 at 0x000 | 253 s, 292 codes |
+
+The largest difference is that of the rebuild from the full sweep over all 4096 codes, in LSB of the full sweep's endpoint line; the worst DNL and INL of the two agree within 3.4e-5 LSB. Every check code of both short-form runs was within 3.9e-5 LSB of its rebuild, and the rebuild's VREFH current at code 0 at ff_hot was 875 nA. These runs were made by hand on 2026-12-24 with the steps that `make characterise-linearity` runs, on the decks and post of df940bb; the target itself was not run as a whole. Each run held one thread beside other runs on the same machine, so its time is a thread time under load: about 0.8 s a code for the full sweep at tt and 0.6 s at ff_hot, and 0.9 s a code for the short form with the kit's loading. On the schematic the same comparison in `make predictions` gave at most 3.4e-5 LSB at tt and ff_hot and in two tt samples (CI run of df940bb).
+
+The stand-in holds the extracted switch but none of the array's straps, rails or drawn decoder, so it shows that the bench reads the right nets through an extracted cell, not how the drawn DAC will fare.
 
 ## Times
 
-TIMES
+From the CI run of df940bb on 2026-12-24, a fresh clone on an 8-core machine of this project, with up to eight runs at once. Each run holds one ngspice thread, so the sum over a bench's runs is its thread time (`studies/shortform/times.py` on the run folders; it takes a run's time from its deck's to its last file's).
+
+| bench | runs | each (s) | thread time (s) |
+|---|---|---|---|
+| linearity, short form, corners | 7 | 24 to 37 | 216 |
+| linearity, short form, samples | 40 | 9 to 23 | 528 |
+| linearity, short form, shifted-leg fault | 7 | 21 to 33 | 176 |
+| supply, short form | 7 | 5 to 8 | 52 |
+| settle | 7 | 69 to 98 | 611 |
+| leg and switch | 14 | under 1 | 7 |
+| linearity_full (make predictions: tt, ss_cold, ff_hot, 2 samples) | 5 | 242 to 369 | 1600 |
+| supply_full (make predictions: ff_cold) | 1 | 315 | 315 |
+
+A corner sweeps 292 codes, a sample 100, a fault run 292 and a supply run 36 and 16: 8,452 codes in all, against 61 full sweeps of 4096 codes (249,856) before. The whole CI run took 14 min (`README.md`).
