@@ -125,10 +125,11 @@ row of ``signoff/pending`` that stands for it is named instead.
      - CI is planned on two effective cores. Every linearity row and the
        supply row run the short form (V2, E1 to E3), at every corner and in
        every sample, and the full sweeps run only in ``make predictions``.
-     - The CI run time and every bench's thread time in the README
-       (14 min for the CI run of df940bb on 2026-12-24). The extracted DAC's time waits for its layout
-       (``delrung:review:T1``); the stand-in's short form took about 0.9 s
-       a code (``doc/shortform.md``).
+     - The CI run time and every bench's thread time in the README (14
+       min for the CI run of df940bb on 2026-12-24). The extracted DAC's
+       time waits for its layout (``delrung:review:T1``); the stand-in's
+       short form took about 1.2 s a code under load
+       (``doc/shortform.md``).
    * - R9
      - medium
      - One mirror stage at the planned areas gives about 1.9 % 3σ error and
@@ -595,7 +596,8 @@ gives the bench and its runs.
        its edge, and every bench's time written down.
      - The README's CI and thread times, and ``make characterise-linearity``
        on the stand-in with the extracted switch in every leg: the short
-       form took 275 s at tt and 253 s at ff_hot, the full sweep 3316 s and 2582 s, on one thread each.
+       form took 358 s at tt and 313 s at ff_hot, the full sweep 3197 s
+       and 2450 s, on one thread each beside other runs.
    * - E1
      - high
      - At ff_hot every low leg's off VREFH gate leaks into its switch

@@ -94,4 +94,4 @@ On 2026-12-24 a run of `.ci/run` in a fresh clone of df940bb, with an empty HOME
 | short form in a sample (`linearity`) | 100 | 9 to 23 |
 | short form of the supply (`supply`) | 36 + 16 | 5 to 8 |
 
-Each run holds one thread and these ran up to eight at once. The thread time of each bench over the run was 216 s for the linearity corners, 528 s for its 40 samples, 176 s for the fault's seven runs, 52 s for the supply, 611 s for the settle transients, 7 s for the leg and switch benches, and 1915 s for the full sweeps of `make predictions` (`doc/shortform.md`). Planned on two effective cores (review R8), the 58 thread-minutes of simulation come to about 29 minutes and the builds, tests, DRC, LVS and extraction to about 5 more, about 34 minutes in all; that is an estimate from this run's thread times, not a run on two cores. The short form of the extracted DAC is measured only on a stand-in so far: 0.9 s a code, 275 s for a corner's 292 codes at tt (`doc/shortform.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) took 521 s of Magic and ngspice runs on four threads.
+Each run holds one thread and these ran up to eight at once. The thread time of each bench over the run was 216 s for the linearity corners, 528 s for its 40 samples, 176 s for the fault's seven runs, 52 s for the supply, 611 s for the settle transients, 7 s for the leg and switch benches, and 1915 s for the full sweeps of `make predictions` (`doc/shortform.md`). Planned on two effective cores (review R8), the 58 thread-minutes of simulation come to about 29 minutes and the builds, tests, DRC, LVS and extraction to about 5 more, about 34 minutes in all; that is an estimate from this run's thread times, not a run on two cores. The short form of the extracted DAC is measured only on a stand-in so far: 358 s for a corner's 292 codes at tt, beside other runs (`doc/shortform.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) took 521 s of Magic and ngspice runs on four threads.
