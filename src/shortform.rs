@@ -288,12 +288,13 @@ pub fn direct_code(total: usize) -> impl Fn(f64) -> Result<usize> {
 
 /// Largest |difference of the re-encoded code from the driven one|.
 pub fn code_error(points: &[Point]) -> Result<f64> {
-    let mut worst: f64 = 0.0;
-    for p in points {
-        ensure!((p.enc - p.enc.round()).abs() < 1e-6, "the fixture re-encoded code {} as {}, no whole code", p.code, p.enc);
-        worst = worst.max((p.enc.round() - p.code as f64).abs());
-    }
-    Ok(worst)
+    points.iter().try_fold(0.0, |worst: f64, p| Ok(worst.max(code_miss(p.code, p.enc)?)))
+}
+
+/// How far the re-encoded code `enc` lies from the driven `code`.
+fn code_miss(code: usize, enc: f64) -> Result<f64> {
+    ensure!((enc - enc.round()).abs() < 1e-6, "the fixture re-encoded code {code} as {enc}, no whole code");
+    Ok((enc.round() - code as f64).abs())
 }
 
 /// Least squares by Householder QR; `rows` is m by n with m >= n.
@@ -920,8 +921,7 @@ pub fn supply_run(run: &std::path::Path, codes: &Codes) -> Result<SupplyReport> 
     for r in 0..scale.len() {
         let want = direct_code(total)(scale[r]).with_context(|| format!("in {}", path.display()))?;
         ensure!((code[r] - want as f64).abs() < 1e-6, "{}: index {} drove the code {}, not {want}", path.display(), scale[r], code[r]);
-        ensure!((enc[r] - enc[r].round()).abs() < 1e-6, "{}: the fixture re-encoded code {want} as {}", path.display(), enc[r]);
-        error = error.max((enc[r].round() - want as f64).abs());
+        error = error.max(code_miss(want, enc[r]).with_context(|| format!("in {}", path.display()))?);
         window_points.push((want, -current[r]));
     }
     let supply = supply(&all, &window_points)?;
@@ -950,15 +950,8 @@ impl Against {
 /// Every code of the rebuild against the full sweep, and the worst DNL and
 /// INL of each, all within `CHECK_LSB`.
 pub fn against(rebuilt: &[f64], full: &[f64]) -> Result<Against> {
-    ensure!(rebuilt.len() == full.len(), "{} rebuilt codes against {} swept", rebuilt.len(), full.len());
-    let lsb = Linearity::of(full, Line::Endpoint)?.lsb;
-    let mut worst = Extreme { code: 0, value: 0.0 };
-    for (code, (r, f)) in rebuilt.iter().zip(full).enumerate() {
-        let off = (r - f) / lsb;
-        if off.abs() > worst.value.abs() {
-            worst = Extreme { code, value: off };
-        }
-    }
+    let agreement = crate::compare::curve_agreement(rebuilt, full)?;
+    let worst = Extreme { code: agreement.code, value: agreement.tool - agreement.ngspice };
     let ours = Linearity::of(rebuilt, Line::Endpoint)?;
     let theirs = Linearity::of(full, Line::Endpoint)?;
     let result = Against { worst, rebuilt: (ours.worst_dnl(), ours.worst_inl()), full: (theirs.worst_dnl(), theirs.worst_inl()) };

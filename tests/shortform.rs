@@ -245,6 +245,7 @@ fn missing_or_garbled_sweeps_fail() {
             l.join("\n")
         }),
         ("lost probe", text.replacen("v(xdac.t7_s)", "v(xdac.t7_x)", 1)),
+        ("probe named twice", text.replacen("v(xdac.t7_s)", "v(xdac.t6_s)", 1)),
         ("fit code lost", {
             let mut l: Vec<&str> = lines.clone();
             l.remove(3);
@@ -283,13 +284,12 @@ fn check_just_past_its_limit_fails() {
     points[at].vout = base;
 }
 
-#[test]
-fn check_keeps_the_larger_difference_in_either_order() {
-    let curve: Vec<f64> = (0..4096).map(|c| c as f64).collect();
-    let point = |code: usize, off: f64| shortform::Point {
+/// A point with only its code, re-encoded code and VOUT.
+fn bare_point(code: usize, enc: f64, vout: f64) -> shortform::Point {
+    shortform::Point {
         code,
-        enc: code as f64,
-        vout: code as f64 + off,
+        enc,
+        vout,
         vrefh: 1.8,
         vrefl: 0.0,
         drawn: 0.0,
@@ -297,7 +297,13 @@ fn check_keeps_the_larger_difference_in_either_order() {
         thermometer: vec![],
         bits: vec![],
         termination: 0.0,
-    };
+    }
+}
+
+#[test]
+fn check_keeps_the_larger_difference_in_either_order() {
+    let curve: Vec<f64> = (0..4096).map(|c| c as f64).collect();
+    let point = |code: usize, off: f64| bare_point(code, code as f64, code as f64 + off);
     for (a, b, code) in [(0.01, -0.03, 200), (-0.03, 0.01, 100)] {
         let check = shortform::check(&curve, &[point(100, a), point(200, b)]).unwrap();
         assert_eq!(check.worst.code, code);
@@ -507,18 +513,7 @@ fn a_state_seen_at_one_fit_code_fails_the_fit() {
 
 #[test]
 fn code_error_counts_a_wrong_code_and_refuses_a_fraction() {
-    let point = |code: usize, enc: f64| shortform::Point {
-        code,
-        enc,
-        vout: 0.0,
-        vrefh: 1.8,
-        vrefl: 0.0,
-        drawn: 0.0,
-        nodes: vec![],
-        thermometer: vec![],
-        bits: vec![],
-        termination: 0.0,
-    };
+    let point = |code: usize, enc: f64| bare_point(code, enc, 0.0);
     assert_eq!(shortform::code_error(&[point(5, 5.0), point(6, 6.0)]).unwrap(), 0.0);
     assert_eq!(shortform::code_error(&[point(5, 5.0), point(6, 134.0)]).unwrap(), 128.0);
     assert_eq!(shortform::code_error(&[point(6, 134.0), point(5, 6.0)]).unwrap(), 128.0);
