@@ -28,14 +28,16 @@ layout: $(DELRUNG)
 decks: $(DELRUNG)
 	$(DELRUNG) shortform decks --design $(DESIGN) --out benches
 
-# cells whose outermost tap ring must enclose every resistor body; the
-# tiler spaces ring contacts at most 10 um apart, so one missing shows
+# cells whose outermost tap ring must hold every poly resistor, as many as
+# the tiler drew; the tiler spaces ring contacts at most 10 um apart, so
+# one missing shows
 RING_CELLS := unit_res leg
 RING_GAP_UM := 10.5
 
 guard-ring: layout
 	@status=0; for cell in $(RING_CELLS); do \
-	  echo "$$cell:"; $(PYTHON) checks/guard_ring.py $(LAYOUT_DIR)/$$cell.gds --top $$cell --max-gap $(RING_GAP_UM) || status=1; \
+	  echo "$$cell:"; $(PYTHON) checks/guard_ring.py $(LAYOUT_DIR)/$$cell.gds --top $$cell \
+	    --resistors $(LAYOUT_DIR)/$$cell.resistors --max-gap $(RING_GAP_UM) || status=1; \
 	done; exit $$status
 
 # the design point and its report

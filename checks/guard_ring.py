@@ -1,8 +1,16 @@
 #!/usr/bin/env python3
-"""Guard-ring check: one closed p+ tap ring must enclose every resistor body."""
+"""Guard-ring check: one closed p+ tap ring must hold every poly resistor, heads and all.
+
+Every piece of poly that carries a poly resistor marker (poly_res, rpm or urpm) is a
+resistor whatever its other implants, and their count must be the one the tiler drew
+(its .resistors view). Only the ring's
+own band counts: the hole grown by the ring's narrowest width, so a tap strip of
+another cell merged onto the ring adds no contacts.
+"""
 
 import argparse
 import math
+import re
 import sys
 
 try:
@@ -16,6 +24,7 @@ NWELL = (64, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 POLY_RES = (66, 13)  # poly resistor body marker
+URPM = (79, 20)  # extra-high-sheet poly resistor marker
 LICON = (66, 44)
 LI1 = (67, 20)
 MCON = (67, 44)
@@ -90,10 +99,10 @@ def holes(polygon):
 
 
 def enclosing(shapes, bodies):
-    """(piece, hole) pairs whose hole holds every body, and the most bodies any one hole holds.
+    """(piece, hole) pairs whose hole holds every resistor, and the most any one hole holds.
 
-    Every body must sit in one hole, so rings around single units fail even where they
-    touch and merge into one piece of tap.
+    Every resistor must sit whole in one hole, so rings around single units fail even
+    where they touch and merge into one piece of tap.
     """
     found, best = [], 0
     for piece in pieces(shapes):
@@ -174,16 +183,36 @@ def point_at(hole, position):
     return contour(hole)[0][0]
 
 
+def band(piece, hole):
+    """The ring's own band, the hole grown by the ring's narrowest width, and that width.
+
+    A tap strip merged onto the ring from outside lies beyond the band, and so do its
+    contacts. A ring narrowed anywhere narrows the band everywhere.
+    """
+    tap = db.Region(piece)
+    inside = db.Region(hole)
+    low, high = 0, max(piece.bbox().width(), piece.bbox().height())
+    while low < high:
+        middle = (low + high + 1) // 2
+        if ((inside.sized(middle) - inside) - tap).is_empty():
+            low = middle
+        else:
+            high = middle - 1
+    if low == 0:
+        raise Fail("the tap ring has no width")
+    return inside.sized(low) - inside, low
+
+
 def judge_ring(layout, top, piece, hole, bodies, max_gap):
     dbu = layout.dbu
-    ring = db.Region(piece)
+    ring, width = band(piece, hole)
     li1 = region(layout, top, LI1)
     met1 = region(layout, top, MET1)
 
     # li1 and metal1 closed over the ring
     for name, metal in (("li1", li1), ("metal1", met1)):
         if not enclosing(metal & ring, bodies)[0]:
-            raise Fail(f"{name} over the tap ring is not closed around every resistor body")
+            raise Fail(f"{name} over the tap ring is not closed around every resistor")
 
     # tap, licon, li1, mcon and metal1 stacked
     mcon = region(layout, top, MCON).inside(li1 & met1)
@@ -201,48 +230,77 @@ def judge_ring(layout, top, piece, hole, bodies, max_gap):
             f"gap of {gap * dbu:.3f} um between ring contacts from ({x * dbu:.3f}, {y * dbu:.3f}) um "
             f"is over the limit of {max_gap:g} um"
         )
-    return len(positions), gap * dbu
+    return len(positions), gap * dbu, width * dbu, ring.bbox()
 
 
-def check(path, top_name, max_gap):
+def drawn_count(path, top_name):
+    """The tiler's resistor count for the cell, from its .resistors view."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Fail(f"cannot read the tiler's resistor count {path}: {error}")
+    fields = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2 or words[0] not in ("cell", "resistors") or words[0] in fields:
+            raise Fail(f"{path} line {number} is not understood: {line.strip()!r}")
+        fields[words[0]] = words[1]
+    for key in ("cell", "resistors"):
+        if key not in fields:
+            raise Fail(f"{path} gives no {key}")
+    if fields["cell"] != top_name:
+        raise Fail(f"{path} counts cell {fields['cell']}, not {top_name}")
+    if not re.fullmatch(r"[0-9]+", fields["resistors"]):
+        raise Fail(f"{path} gives a resistor count of {fields['resistors']!r}")
+    return int(fields["resistors"])
+
+
+def check(path, top_name, max_gap, count_path):
     layout, top = load(path, top_name)
+    drawn = drawn_count(count_path, top.name)
 
-    # res_high_po bodies as the kit's LVS derives them; poly_res stops at the heads' contacts
-    bodies = region(layout, top, POLY) & region(layout, top, POLY_RES)
-    bodies = bodies & region(layout, top, PSDM) & region(layout, top, RPM)
-    bodies = bodies.merged(True, 0)
+    # every poly resistor whatever its implants, whole with its heads
+    markers = region(layout, top, POLY_RES) + region(layout, top, RPM) + region(layout, top, URPM)
+    bodies = region(layout, top, POLY).merged(True, 0).interacting(markers)
     if bodies.is_empty():
-        raise Fail(f"no resistor body in {top.name}")
+        raise Fail(f"no poly resistor in {top.name}")
+    if bodies.count() != drawn:
+        raise Fail(f"{bodies.count()} poly resistors in {top.name}, where the tiler drew {drawn}")
 
     tap = region(layout, top, TAP) & region(layout, top, PSDM)
     tap = tap - region(layout, top, NWELL)
     rings, best = enclosing(tap, bodies)
     if not rings:
         raise Fail(
-            f"no closed p+ tap ring holds all {bodies.count()} resistor bodies "
+            f"no closed p+ tap ring holds all {bodies.count()} poly resistors with their heads "
             f"(the best holds {best})"
         )
 
     reasons = []
     for piece, hole in sorted(rings, key=lambda ring: ring[1].area()):
         try:
-            count, gap = judge_ring(layout, top, piece, hole, bodies, max_gap)
+            count, gap, width, box = judge_ring(layout, top, piece, hole, bodies, max_gap)
         except Fail as reason:
             reasons.append(str(reason))
             continue
-        box = piece.bbox()
         return (
-            f"{bodies.count()} resistor bodies in one ring of "
+            f"{bodies.count()} poly resistors with their heads in one ring of "
             f"{box.width() * layout.dbu:.3f} x {box.height() * layout.dbu:.3f} um, "
-            f"{count} contacts, largest gap {gap:.3f} um"
+            f"band {width:.3f} um, {count} contacts of its own, largest gap {gap:.3f} um"
         )
     raise Fail(reasons[0])
 
 
 def main():
-    parser = Parser(description="One closed p+ tap ring around every resistor body")
+    parser = Parser(description="One closed p+ tap ring around every poly resistor")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell (default: the only top cell)")
+    parser.add_argument(
+        "--resistors", required=True, help="the tiler's resistor count of the cell (its .resistors view)"
+    )
     parser.add_argument(
         "--max-gap",
         type=float,
@@ -253,7 +311,7 @@ def main():
     try:
         if not args.max_gap > 0:
             raise Fail("--max-gap must be positive")
-        summary = check(args.gds, args.top, args.max_gap)
+        summary = check(args.gds, args.top, args.max_gap, args.resistors)
     except Fail as reason:
         print(f"guard ring: FAIL, {reason}")
         return 1

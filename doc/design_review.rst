@@ -67,7 +67,12 @@ row of ``signoff/pending`` that stands for it is named instead.
        each segment a pi section with the kit's capacitance, at every corner,
        and keeps the longest unit that settles with 10 % margin.
      - ``tests/settle.rs`` holds the model to an ngspice transient of the
-       4+8 array at ss_hot within 3e-5 in both directions.
+       4+8 array of the design point's unit at ss_hot within 5 % in both
+       directions, with ideal switches and with unequal states. Its run on
+       2026-12-25 agreed within 6.4e-5 (0.77919 against 0.77924 us with
+       ideal switches, 0.80178 against 0.80183 us falling with 10 and
+       5 kΩ states), and the run of 2026-12-23, on four segments of
+       300 um, within 3.3e-5 (1.53747 against 1.53752 us).
        ``tests/sizing.rs`` refuses a 1.41 by 1400 um unit (2.07 us at
        ff_hot). The settle bench measures the MSB step of the dac12
        schematic into 1 pF at every corner, 0.651 us at most (ff_hot,
@@ -309,10 +314,19 @@ more cases.
        (``delrung:review:K3``).
    * - K4
      - low
-     - Settling is slowest at ff_hot, not ss_hot, by about 1 %, because the
-       ff corner draws the poly narrower and the unit 1.5 % higher.
+     - Settling is slowest at ff_hot, not ss_hot, but by under 0.1 %. Both
+       corners are at 1.62 V and 125 °C on the high res and cap corners,
+       and the ff corner draws the poly narrower (the kit's sw_polycd), so
+       a 280 um segment is 1.57 % higher (78.90 against 77.68 kΩ) and its
+       capacitance 1.55 % lower (49.77 against 50.55 fF). The unit's R·C
+       is the same at both, 3.927 ns a segment, so what sets them apart is
+       the 1 pF load seen through the higher R: with ideal switches the
+       design point's 5+7 array settles in 0.6506 us at ff_hot and
+       0.6501 us at ss_hot into 1 pF, and in 0.6181 us at both into 1 aF.
+       The first reading of this row gave about 1 %.
      - Sizing takes every corner.
-     - ``tests/sizing.rs`` and the settle row on dac12.
+     - ``tests/settle.rs`` (the run of 2026-12-25 gave the figures here),
+       ``tests/sizing.rs`` and the settle row on dac12.
    * - K5
      - low
      - ngspice treats res_xhigh_po's body as a behavioural resistor, so it
@@ -386,8 +400,10 @@ found four more cases.
        named fault.
      - The array is tiled from a ringless core inside one ring. The
        guard-ring check needs one closed p+ tap ring, with closed li1 and
-       metal1 over it and contacts on every side at most 25 um apart, that
-       holds every res_high_po body in one hole.
+       metal1 over its own band and contacts of its own on every side at
+       most 10.5 um apart (``make guard-ring``), that holds every poly
+       resistor whole, heads included, in one hole, as many as the tiler
+       drew (G1 to G3).
      - ``checks/guard_ring.py`` and its tests on the tiler's GDS, among
        them two unit_res cells side by side, apart and sharing a side, each
        with its own ring and none around both. The dropped-ring fault waits
@@ -637,3 +653,57 @@ gives the bench and its runs.
        with the short form, -1.907 to -1.920 LSB at 0x800 at every corner
        (CI run of df940bb). The labels wait for the drawn dac12
        (``delrung:review:E3``).
+
+Found by a probe of the guard-ring check
+----------------------------------------
+
+At the review of the landed leg a probe drew 80 random layout faults on the
+leg and unit_res, and 20 benign changes, and ran the guard-ring check on each
+as a score: 73 faults were caught, none of the benign changes was flagged,
+and seven faults passed. G1 and G2 are the seven survivors, and G3 was found
+by reading the check. The probe's script is not in the project and was not
+run again. Each kind is now a fixed case in ``tests/guard_ring/``, run by
+``make test``; each case passed the check of 0300555 and fails the new one
+(runs on 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - high
+     - Four survivors moved a resistor stripe, its poly and resistor
+       marker, out past the ring and left its p+ implant and rpm behind.
+       The check took a body as poly under poly_res, psdm and rpm at once,
+       so the moved stripe was no body, and no count said one was missing.
+     - Every poly piece that carries poly_res, rpm or urpm is a resistor,
+       whatever its implants, and their number must equal the count that
+       ``delrung tile`` writes beside the cell (``CELL.resistors``).
+     - A stripe moved out without its implant (the best ring holds 5 of
+       the leg's 6), one resistor more and one fewer than the tiler drew,
+       and a stripe without its implants, which still counts.
+   * - G2
+     - high
+     - Three survivors moved the ring's lower side inward until its tap
+       lay over the resistors' lower heads. The check held only the bodies
+       inside the hole, and a body ends where its heads begin.
+     - The whole resistor, heads included, must lie inside the hole.
+     - A ring side over the heads, moved with its implant, li1, metal1 and
+       contacts (the best ring holds none of the leg's 6).
+   * - G3
+     - medium
+     - The leg switch's tap strip meets the leg ring's lower side from
+       outside and merges with it, so 20 of its contacts counted as ring
+       contacts (86 for the leg against 66 of the ring's own). With the
+       ring's two contacts above the switch removed, the 12.86 um gap
+       passed the 10.5 um limit.
+     - Only the ring's own band counts, the hole grown by the ring's
+       narrowest width, for the metals' closure and for the contacts.
+     - Missing ring contacts above the merged switch tap (fails with the
+       12.86 um gap), and the contact counts of unit_res and leg by hand
+       from the tiler's rule (64 and 66).

@@ -307,6 +307,7 @@ fn tile(design_path: &Path, out: &Path, script_only: bool) -> Result<()> {
                 std::fs::remove_file(old)?;
             }
         }
+        write(&out.join(format!("{}.resistors", cell.name)), &cell.resistor_view())?;
         let script = out.join(format!("{}.tcl", cell.name));
         write(&script, &cell.magic_script(&dir, true))?;
         if script_only {

@@ -475,3 +475,44 @@ fn longer_units_and_hot_corner_settle_later() {
     assert!(ratio > 1.30 && ratio < 1.40, "{ratio}");
     assert!(typical < short);
 }
+
+/// Review K4: ss_hot and ff_hot share 1.62 V, 125 C and the high res and cap
+/// corners, and the MOS corner moves the poly's width. The unit's R·C comes
+/// out the same at both, so what sets the two apart is the 1 pF load through
+/// the higher R; with a load of 1 aF the two settle alike.
+#[test]
+fn hot_corners_differ_by_the_load() {
+    let design = Design::load(Path::new("design/dac12.toml")).unwrap();
+    let (msb, lsb) = (design.split.msb, design.split.lsb);
+    let length = design.unit.segment_length_um;
+    let mut figures = Vec::new();
+    for corner in ["ss_hot", "ff_hot"] {
+        let (ohm, farad) = segment(&design, corner, length, &format!("segment_k4_{corner}"));
+        let unit = Unit { segments: design.unit.segments, segment_ohm: ohm, segment_farad: farad };
+        let settle = |load: f64| {
+            let array = Array::new(msb, lsb, unit, Switch::IDEAL, DRIVE, load).unwrap();
+            array.msb_settling(WINDOW).unwrap().later.unwrap()
+        };
+        let (loaded, bare) = (settle(LOAD), settle(1e-18));
+        println!(
+            "{corner}: segment {ohm:.1} ohm, {:.3} fF, R·C {:.4e} s; {msb}+{lsb} into 1 pF {:.4} us, into 1 aF {:.4} us",
+            farad * 1e15,
+            ohm * farad,
+            1e6 * loaded,
+            1e6 * bare
+        );
+        figures.push((ohm, ohm * farad, loaded, bare));
+    }
+    let (ss, ff) = (figures[0], figures[1]);
+    println!(
+        "ff_hot / ss_hot: R {:.5}, R·C {:.5}, into 1 pF {:.5}, into 1 aF {:.5}",
+        ff.0 / ss.0,
+        ff.1 / ss.1,
+        ff.2 / ss.2,
+        ff.3 / ss.3
+    );
+    assert!(ff.0 > ss.0, "the ff unit is not the higher");
+    assert!(close(ff.1, ss.1, 1e-3), "R·C differs by more than 0.1 %");
+    assert!(ff.2 > ss.2 && close(ff.2, ss.2, 5e-3), "into 1 pF ff_hot is not within 0.5 % above ss_hot");
+    assert!((ff.3 / ss.3 - 1.0).abs() < (ff.2 / ss.2 - 1.0).abs(), "the load does not set the two apart");
+}

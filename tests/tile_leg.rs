@@ -227,3 +227,36 @@ fn cut_count_of_a_contact_area() {
     let none = wires::Piece::Cuts { layer: "via1", area: Rect::new(0, 0, 200, 200) };
     assert!(tech.ohm(&none).is_err());
 }
+
+/// The count the guard-ring check holds each drawn cell to.
+#[test]
+fn resistor_count_of_every_cell() {
+    for d in designs() {
+        for cell in layout::all(&d).unwrap() {
+            let expected = match cell.name.as_str() {
+                netlist::UNIT => d.unit.segments as usize,
+                netlist::SWITCH => 0,
+                _ => 2 * d.unit.segments as usize,
+            };
+            assert_eq!(cell.resistors(), expected, "{} with {} segments", cell.name, d.unit.segments);
+            assert_eq!(
+                cell.resistor_view(),
+                format!("# poly resistors as the tiler drew them, written by delrung tile\ncell {}\nresistors {expected}\n", cell.name)
+            );
+        }
+    }
+}
+
+#[test]
+fn touching_resistor_rectangles_are_one_resistor() {
+    let mut cell = Cell::new("r");
+    cell.paint("ppolyres", Rect::new(0, 0, 1410, 10_000));
+    cell.paint("ppolyres", Rect::new(0, 10_000, 1410, 20_000));
+    cell.paint("ppolyres", Rect::new(500, 5_000, 900, 6_000));
+    assert_eq!(cell.resistors(), 1);
+    cell.paint("ppolyres", Rect::new(1890, 0, 3300, 10_000));
+    assert_eq!(cell.resistors(), 2);
+    // a third piece joins the two across the gap
+    cell.paint("ppolyres", Rect::new(1410, 0, 1890, 100));
+    assert_eq!(cell.resistors(), 1);
+}

@@ -63,6 +63,34 @@ impl Cell {
         }
     }
 
+    /// Poly resistors drawn: pieces of ppolyres, rectangles that touch counted as one.
+    pub fn resistors(&self) -> usize {
+        let bodies: Vec<&Rect> = self.on("ppolyres").collect();
+        let mut group: Vec<usize> = (0..bodies.len()).collect();
+        fn root(group: &mut [usize], mut i: usize) -> usize {
+            while group[i] != i {
+                group[i] = group[group[i]];
+                i = group[i];
+            }
+            i
+        }
+        for i in 0..bodies.len() {
+            for j in i + 1..bodies.len() {
+                if bodies[i].touches(bodies[j]) {
+                    let (a, b) = (root(&mut group, i), root(&mut group, j));
+                    group[a] = b;
+                }
+            }
+        }
+        (0..bodies.len()).filter(|&i| root(&mut group, i) == i).count()
+    }
+
+    /// The resistor count as a small text view beside the layout, which the
+    /// guard-ring check holds the drawn cell to.
+    pub fn resistor_view(&self) -> String {
+        format!("# poly resistors as the tiler drew them, written by delrung tile\ncell {}\nresistors {}\n", self.name, self.resistors())
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
     }

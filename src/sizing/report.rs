@@ -386,7 +386,7 @@ The margins in design/sizing.toml stand for these.
 
 ## Settling model against ngspice
 
-`cargo test --release --test settle` holds the settling model to an ngspice transient of the same 4+8 network of res_high_po segments (4 of 300 um) at ss_hot, VREFH at 1.62 V and 1 pF on VOUT, with each leg's bottom driven by an ideal source. \
-Its run on 2026-12-23 gave 1.53752 us in ngspice and 1.53747 us in the model for both directions, and 1.55863 and 1.55858 us rising with switches of 10 kohm (high) and 5 kohm (low). \
+`cargo test --release --test settle` holds the settling model to an ngspice transient of a 4+8 network of the committed design point's unit at ss_hot, VREFH at 1.62 V and 1 pF on VOUT, with each leg's bottom driven by an ideal source or by two switches of fixed resistance. \
+Its run on 2026-12-25, with units of 3 segments of 280 um, gave 0.77924 us in ngspice and 0.77919 us in the model for both directions, and 0.80183 and 0.80178 us falling with switches of 10 kohm (high) and 5 kohm (low), within 6.4e-5 of each other. \
 The test's bound is 5 %.
 ";

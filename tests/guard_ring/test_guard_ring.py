@@ -25,8 +25,14 @@ spec.loader.exec_module(check)
 NPC = (95, 20)
 SIDES = ("left", "right", "bottom", "top")
 
+# the contact gap that make guard-ring holds the tiler's cells to
+RING_GAP_UM = float(re.search(r"^RING_GAP_UM := ([0-9.]+)$", (ROOT / "Makefile").read_text(), re.M).group(1))
+
 
 def run(path, *options):
+    """The check on path, with the tiler's resistor count of the cell of that name unless given."""
+    if "--resistors" not in options:
+        options = (*options, "--resistors", str(LAYOUT_DIR / f"{Path(path).stem}.resistors"))
     result = subprocess.run(
         [sys.executable, str(CHECK), str(path), *options], cwd=ROOT, capture_output=True, text=True, timeout=120
     )
@@ -38,7 +44,18 @@ def gap_in(line):
 
 
 def bodies_in(line):
-    return int(re.search(r"(\d+) resistor bodies", line).group(1))
+    return int(re.search(r"(\d+) poly resistors", line).group(1))
+
+
+def contacts_in(line):
+    return int(re.search(r"(\d+) contacts of its own", line).group(1))
+
+
+def view(folder, cell, count):
+    """A resistor count as the tiler writes it."""
+    path = Path(folder) / f"{cell}_{count}.resistors"
+    path.write_text(f"# poly resistors as the tiler drew them, written by delrung tile\ncell {cell}\nresistors {count}\n")
+    return path
 
 
 # layouts and layers
@@ -78,13 +95,18 @@ def save(layout, folder, name):
     return path
 
 
-# the outermost tap ring: its outer box and its largest hole's box
+# the outermost tap ring: its outer box and its largest hole's box; the outer
+# box is the hole grown by the ring's narrowest side, so a tap strip merged
+# onto the ring from outside is not part of it
 
 def outer_ring(layout, top):
     pieces = [p for p in shapes(layout, top, check.TAP).merged(True, 0).each() if p.holes()]
     piece = max(pieces, key=lambda p: p.bbox().area())
     holes = [db.Polygon(list(piece.each_point_hole(n))) for n in range(piece.holes())]
-    return piece.bbox(), max(holes, key=lambda h: h.area()).bbox()
+    hole = max(holes, key=lambda h: h.area()).bbox()
+    box = piece.bbox()
+    band = min(hole.left - box.left, box.right - hole.right, hole.bottom - box.bottom, box.top - hole.top)
+    return hole.enlarged(band, band), hole
 
 
 def strip(outer, hole, side):
@@ -124,6 +146,44 @@ def window(centres, start, span):
         if centres[end] - centres[start] > span:
             return centres[start], centres[end]
     raise AssertionError(f"no stretch of {span} nm on the left side")
+
+
+def resistors(layout, top):
+    """Poly pieces that carry a resistor marker, left to right."""
+    markers = shapes(layout, top, check.POLY_RES) + shapes(layout, top, check.RPM)
+    pieces = shapes(layout, top, check.POLY).merged(True, 0).interacting(markers)
+    return sorted(pieces.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+
+
+def move_stripe(layout, top, piece, dx, layers):
+    """Moves the poly piece and, on each of layers, what lies on it, by dx."""
+    area = db.Region(piece)
+    for layer in layers:
+        region = shapes(layout, top, layer)
+        moved = region & area
+        replace(layout, top, layer, (region - area) + moved.moved(dx, 0))
+
+
+def drop_stripe(layout, top, piece):
+    area = db.Region(piece)
+    for layer in (check.POLY, check.POLY_RES):
+        replace(layout, top, layer, shapes(layout, top, layer) - area)
+
+
+def move_side(layout, top, side_box, dy):
+    """Moves the ring's tap, li1, metal1 and contacts inside side_box, and its p+
+    implant out to 0.25 um past the box, by dy."""
+    box = db.Region(side_box)
+    implant = db.Region(side_box.enlarged(250, 250))
+    region = shapes(layout, top, check.PSDM)
+    replace(layout, top, check.PSDM, (region - implant) + (region & implant).moved(0, dy))
+    for layer in (check.TAP, check.LI1, check.MET1):
+        region = shapes(layout, top, layer)
+        replace(layout, top, layer, (region - box) + (region & box).moved(0, dy))
+    for layer in (check.LICON, check.MCON):
+        region = shapes(layout, top, layer)
+        inside = region.inside(box)
+        replace(layout, top, layer, (region - inside) + inside.moved(0, dy))
 
 
 def draw_ring(layout, top, inner, pitch=10000):
@@ -186,6 +246,30 @@ class GuardRing(unittest.TestCase):
             with self.subTest(cell=cell):
                 self.passes(LAYOUT_DIR / f"{cell}.gds")
 
+    def test_band_and_own_contacts_by_hand(self):
+        """The tiler's ring is 0.5 um of tap with contacts from 0.3 um past each inner
+        corner, evenly at most 10 um apart; the leg's merged switch tap adds none."""
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                line = self.passes(LAYOUT_DIR / f"{cell}.gds")
+                layout, top = load(self, cell)
+                _, hole = outer_ring(layout, top)
+                per_side = lambda span: -(-(span - 600) // 10000) + 1
+                expected = 2 * per_side(hole.width()) + 2 * per_side(hole.height())
+                self.assertIn("band 0.500 um", line)
+                self.assertEqual(contacts_in(line), expected)
+
+    def test_narrowed_side_narrows_the_band(self):
+        """A left side thinned from outside to 0.3 um narrows the band on every side,
+        and the contacts, 0.165 to 0.335 um from the hole, all fall outside it."""
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                layout, top = flat(self, cell)
+                outer, hole = outer_ring(layout, top)
+                thinned = db.Box(outer.left, hole.bottom, hole.left - 300, hole.top)
+                replace(layout, top, check.TAP, shapes(layout, top, check.TAP) - db.Region(thinned))
+                self.fails(save(layout, self.folder.name, cell), "no licon under mcon on the tap ring")
+
     def test_unit_bodies_are_its_stripes(self):
         segments = tomllib.loads(DESIGN.read_text())["unit"]["segments"]
         line = self.passes(LAYOUT_DIR / "unit_res.gds")
@@ -233,8 +317,9 @@ class GuardRing(unittest.TestCase):
                     add(layout, top, layer, body)
                 add(layout, top, check.PSDM, body.enlarged(110, 110))
                 add(layout, top, NPC, body.enlarged(95, 95))
-                line = self.fails(save(layout, self.folder.name, cell), "no closed p+ tap ring")
-                self.assertIn(f"holds all {inside + 1} resistor bodies (the best holds {inside})", line)
+                count = view(self.folder.name, cell, inside + 1)
+                line = self.fails(save(layout, self.folder.name, cell), "no closed p+ tap ring", "--resistors", str(count))
+                self.assertIn(f"holds all {inside + 1} poly resistors with their heads (the best holds {inside})", line)
 
     def test_rings_around_each_cell_but_none_around_both_fail(self):
         for cell in CELLS:
@@ -245,8 +330,9 @@ class GuardRing(unittest.TestCase):
             for label, offset in (("apart", outer.width() + 2000), ("sharing a side", outer.width() - band)):
                 with self.subTest(cell=cell, placed=label):
                     layout, top = pair(self, cell, offset)
-                    line = self.fails(save(layout, self.folder.name, "pair"), "no closed p+ tap ring")
-                    self.assertIn(f"holds all {2 * inside} resistor bodies (the best holds {inside})", line)
+                    count = view(self.folder.name, "pair", 2 * inside)
+                    line = self.fails(save(layout, self.folder.name, "pair"), "no closed p+ tap ring", "--resistors", str(count))
+                    self.assertIn(f"holds all {2 * inside} poly resistors with their heads (the best holds {inside})", line)
 
     def test_outer_ring_around_ringed_cells_passes(self):
         for cell in CELLS:
@@ -256,7 +342,8 @@ class GuardRing(unittest.TestCase):
                 offset = outer_ring(layout, top)[0].width() + 2000
                 layout, top = pair(self, cell, offset)
                 draw_ring(layout, top, top.bbox().enlarged(2000, 2000))
-                line = self.passes(save(layout, self.folder.name, "pair"))
+                count = view(self.folder.name, "pair", 2 * inside)
+                line = self.passes(save(layout, self.folder.name, "pair"), "--resistors", str(count))
                 self.assertEqual(bodies_in(line), 2 * inside)
 
     def test_contacts_removed_from_a_side_fail(self):
@@ -327,10 +414,128 @@ class GuardRing(unittest.TestCase):
                     line = self.fails(save(layout, self.folder.name, cell), "between ring contacts")
                     self.assertAlmostEqual(gap_in(line), wide, places=3)
 
+    # the survivors of the review's random draw, as fixed cases
+
+    def test_stripe_moved_out_without_its_implant_fails(self):
+        """A stripe's poly and resistor marker moved out past the ring, its implants left behind."""
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                layout, top = flat(self, cell)
+                outer, _ = outer_ring(layout, top)
+                stripes = resistors(layout, top)
+                last = stripes[-1]
+                move_stripe(layout, top, last, outer.right + 5000 - last.bbox().left, (check.POLY, check.POLY_RES))
+                moved = resistors(layout, top)[-1].bbox()
+                self.assertGreater(moved.left, outer.right)
+                self.assertTrue((shapes(layout, top, check.RPM) & db.Region(moved)).is_empty())
+                count = len(stripes)
+                line = self.fails(save(layout, self.folder.name, cell), "no closed p+ tap ring")
+                self.assertIn(f"holds all {count} poly resistors with their heads (the best holds {count - 1})", line)
+
+    def test_ring_side_over_the_heads_fails(self):
+        """The ring's bottom side moved inward until its tap lies over the lower heads."""
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                layout, top = flat(self, cell)
+                outer, hole = outer_ring(layout, top)
+                stripes = resistors(layout, top)
+                heads = min(p.bbox().bottom for p in stripes)
+                bodies = (shapes(layout, top, check.POLY) & shapes(layout, top, check.POLY_RES)).bbox()
+                band = hole.bottom - outer.bottom
+                dy = heads + band // 2 - outer.bottom
+                move_side(layout, top, strip(outer, hole, "bottom"), dy)
+                # the tap now lies over the heads but below the bodies
+                tap = shapes(layout, top, check.TAP)
+                self.assertFalse((tap & db.Region(stripes[0])).is_empty())
+                self.assertLess(outer.bottom + dy + band, bodies.bottom)
+                line = self.fails(save(layout, self.folder.name, cell), "no closed p+ tap ring")
+                self.assertIn(f"holds all {len(stripes)} poly resistors with their heads (the best holds 0)", line)
+
+    def test_ring_contacts_missing_above_the_merged_switch_tap_fail(self):
+        """The leg switch's tap strip meets the ring's lower side from outside, with contacts of its own."""
+        layout, top = flat(self, "leg")
+        outer, hole = outer_ring(layout, top)
+        below = db.Box(outer.left, outer.bottom - 1000, outer.right, outer.bottom)
+        merged = shapes(layout, top, check.TAP) & db.Region(below)
+        self.assertFalse(merged.is_empty(), "no tap strip meets the leg's ring from below")
+        strip_box = merged.bbox()
+        self.assertFalse(ring_cuts(layout, top, below).is_empty(), "the merged strip has no contacts")
+        line = self.passes(LAYOUT_DIR / "leg.gds", "--max-gap", f"{RING_GAP_UM:g}")
+
+        over = db.Box(strip_box.left, outer.bottom, strip_box.right, hole.bottom)
+        dropped = ring_cuts(layout, top, over)
+        self.assertGreaterEqual(dropped.count(), 2)
+        replace(layout, top, check.LICON, shapes(layout, top, check.LICON) - dropped)
+        path = save(layout, self.folder.name, "leg")
+        self.fails(path, "between ring contacts", "--max-gap", f"{RING_GAP_UM:g}")
+        # the strip's contacts are not the ring's
+        own = contacts_in(line) - dropped.count()
+        self.assertEqual(contacts_in(self.passes(path, "--max-gap", "25")), own)
+
+    # the tiler's count
+
+    def test_one_resistor_more_or_fewer_than_drawn_fails(self):
+        for cell in CELLS:
+            drawn = bodies_in(self.passes(LAYOUT_DIR / f"{cell}.gds"))
+            with self.subTest(cell=cell, drawn="one more"):
+                layout, top = flat(self, cell)
+                _, hole = outer_ring(layout, top)
+                x, y = hole.left + 200, hole.center().y
+                extra = db.Box(x, y, x + 400, y + 10000)
+                for layer in (check.POLY, check.POLY_RES):
+                    add(layout, top, layer, extra)
+                self.fails(save(layout, self.folder.name, cell), f"{drawn + 1} poly resistors in {cell}, where the tiler drew {drawn}")
+            with self.subTest(cell=cell, drawn="one fewer"):
+                layout, top = flat(self, cell)
+                drop_stripe(layout, top, resistors(layout, top)[-1])
+                self.fails(save(layout, self.folder.name, cell), f"{drawn - 1} poly resistors in {cell}, where the tiler drew {drawn}")
+
+    def test_implants_do_not_decide_a_resistor(self):
+        """A stripe with its resistor marker but without its implants still counts."""
+        cell = "unit_res"
+        layout, top = flat(self, cell)
+        stripe = db.Region(resistors(layout, top)[0])
+        for layer in (check.PSDM, check.RPM):
+            replace(layout, top, layer, shapes(layout, top, layer) - stripe.sized(300))
+        line = self.passes(save(layout, self.folder.name, cell))
+        self.assertEqual(bodies_in(line), len(resistors(layout, top)))
+
+    def test_bad_resistor_counts_fail(self):
+        folder = Path(self.folder.name)
+        gds = LAYOUT_DIR / "leg.gds"
+        header = "# poly resistors as the tiler drew them, written by delrung tile\n"
+        cases = [
+            ("missing", None, "cannot read the tiler's resistor count"),
+            ("empty", "", "gives no cell"),
+            ("no_count", header + "cell leg\n", "gives no resistors"),
+            ("no_cell", header + "resistors 6\n", "gives no cell"),
+            ("wrong_cell", header + "cell unit_res\nresistors 6\n", "counts cell unit_res, not leg"),
+            ("word", header + "cell leg\nresistors six\n", "resistor count of 'six'"),
+            ("negative", header + "cell leg\nresistors -6\n", "resistor count of '-6'"),
+            ("twice", header + "cell leg\nresistors 6\nresistors 6\n", "line 4 is not understood"),
+            ("extra", header + "cell leg\nresistors 6 7\n", "line 3 is not understood"),
+            ("unknown", header + "cell leg\nbodies 6\nresistors 6\n", "line 3 is not understood"),
+            ("binary", b"\xff\xfe\x00resistors", "cannot read the tiler's resistor count"),
+        ]
+        for name, text, reason in cases:
+            with self.subTest(case=name):
+                path = folder / f"{name}.resistors"
+                if isinstance(text, bytes):
+                    path.write_bytes(text)
+                elif text is not None:
+                    path.write_text(text)
+                self.fails(gds, reason, "--resistors", str(path))
+        # no count given
+        result = subprocess.run(
+            [sys.executable, str(CHECK), str(gds)], cwd=ROOT, capture_output=True, text=True, timeout=120
+        )
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("guard ring: FAIL, the following arguments are required: --resistors", result.stdout)
+
     def test_cell_without_bodies_fails(self):
         path = LAYOUT_DIR / "leg_switch.gds"
         self.assertTrue(path.is_file(), f"{path} is missing; run make layout")
-        self.fails(path, "no resistor body")
+        self.fails(path, "no poly resistor")
 
     def test_several_top_cells_need_a_name(self):
         layout, top = load(self, CELLS[0])
@@ -338,7 +543,7 @@ class GuardRing(unittest.TestCase):
         add(layout, spare, check.MET1, db.Box(0, 0, 1000, 1000))
         path = save(layout, self.folder.name, "two_tops")
         self.fails(path, "several top cells")
-        self.passes(path, "--top", CELLS[0])
+        self.passes(path, "--top", CELLS[0], "--resistors", str(LAYOUT_DIR / f"{CELLS[0]}.resistors"))
 
     def test_bad_inputs_fail(self):
         folder = Path(self.folder.name)

@@ -17,7 +17,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 
 | check | what it holds |
 |---|---|
-| `checks/guard_ring.py GDS` | one closed p+ tap ring, with closed li1 and metal1 and contacts over it, that holds every res_high_po body in one hole (KLayout, on the GDS that Magic writes) |
+| `checks/guard_ring.py GDS --resistors VIEW` | one closed p+ tap ring, with closed li1 and metal1 and contacts of its own over it, that holds every poly resistor whole, heads included, in one hole, as many resistors as the tiler drew (`build/layout/CELL.resistors`; KLayout, on the GDS that Magic writes, `doc/cells.md`) |
 | `build/layout/leg.wires` | every wire in series with a leg under 0.005 % of 2R, written by `delrung tile`, which fails over it |
 | `tests/hand/leg_wire.py` | the tiler's wire from the lower unit to the switch against Magic's "rc" extraction, within 25 % |
 | `tests/hand/leg_resistance.py` | the leg bench's 2R and both states at tt against 2R from the kit's sheet and head resistance, within 1 % |
@@ -77,7 +77,7 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
     make size     # the design point and its report, from design/sizing.toml
     make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks, full sweeps and predictions, the planted bug
 
-`delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
+`delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic, with `CELL.resistors`, the number of poly resistors it drew, for the guard-ring check. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
 
 The specification is `signoff/dac12.limits.toml`, a locked copy that is never edited. `signoff/dac12.toml` adds the cells and benches.
 

@@ -102,3 +102,24 @@ The leg bench (`benches/leg.sp`) loads TOP with 1 uA and 3 uA in each state, lik
 | fs | 388,800 | 389,070 | 389,100 | 687.9 | 750.0 | 62.2 |
 
 These figures are from `signoff sim signoff/dac12.toml leg` on 2026-12-24, on the extracted "rc" netlist of the leg of the design point committed with this page. The Ω columns are rounded to five digits, and the ppm columns are the bench's own. About 82 Ω of each state, 211 ppm at tt, is what the extraction adds at the straps and the TOP head and the silicon does not have (review L1), and 15.9 Ω of the low state at tt (16.5 Ω at ss_hot) is the switch's end-column fault (review K3). The closest row is the high state at ss_cold (985 against 1000 ppm). With the earlier switch of single via1 columns the leg's difference at ss_hot was 152.6 against 159 ppm (CI run of d2c6c84), and now it is 100.9 ppm.
+
+## Guard-ring check
+
+`make guard-ring` runs `checks/guard_ring.py` (KLayout) on the GDS of unit_res and leg that Magic writes. `delrung tile` writes beside each cell a small view, `build/layout/CELL.resistors`, with the number of poly resistors it drew (touching ppolyres rectangles counted as one), and the check holds the drawn cell to it.
+
+| the check holds | how |
+|---|---|
+| every poly resistor counted | each poly piece that carries the poly resistor marker, rpm or urpm is one resistor, whatever its implants; their count must equal the tiler's |
+| the whole resistor inside one ring | one piece of p+ tap (tap under psdm, off the n-well) has a hole that holds every resistor whole, heads included |
+| the ring's own band | the hole grown by the ring's narrowest width; a tap strip merged onto the ring from outside, like the leg switch's tap below the leg's ring, lies beyond it. A ring narrowed anywhere narrows the band everywhere, so a ring of unequal sides can fail; the tiler draws equal sides |
+| li1 and metal1 closed | each closed over the band around every resistor |
+| contacts of the ring's own | licon under mcon inside the band and its li1, on every side, no two neighbours along the hole's edge more than 10.5 um apart (`RING_GAP_UM`; the check's own default is 25 um) |
+
+| cell | resistors (tiler, drawn) | ring (um) | band (um) | contacts of its own | largest gap (um) |
+|---|---|---|---|---|---|
+| unit_res | 3, 3 | 8.19 × 287.32 | 0.500 | 64 | 9.855 |
+| leg | 6, 6 | 13.86 × 287.32 | 0.500 | 66 | 9.855 |
+
+The figures are from `make guard-ring` on 2026-12-25 at the design point of this page. The contact counts agree with the tiler's rule by hand (2 and 3 contacts across, 30 along each side; `tests/guard_ring`). Before the band, the check also counted the 20 contacts of the leg switch's tap strip as ring contacts (86 for the leg), so a missing stretch of ring contacts above the switch passed (review G3).
+
+The tests in `tests/guard_ring/` mutate copies of the tiler's GDS: each ring side removed from the tap, li1 or metal1, a gap cut in the ring, a resistor outside the ring, two ringed cells with no ring around both, contacts removed from each side, gaps just under and over the limit and two gaps in either order, a side thinned to 0.3 um, the three cases of review G1 to G3, one resistor more and one fewer than the tiler drew, a stripe without its implants (which still counts), and missing, garbled and wrong-cell counts.
