@@ -270,6 +270,35 @@ class GuardRing(unittest.TestCase):
                 replace(layout, top, check.TAP, shapes(layout, top, check.TAP) - db.Region(thinned))
                 self.fails(save(layout, self.folder.name, cell), "no licon under mcon on the tap ring")
 
+    def test_band_is_the_narrowest_side_in_either_order(self):
+        for cell in CELLS:
+            for widths in ((450, 480), (480, 450)):
+                with self.subTest(cell=cell, left_right=widths):
+                    layout, top = flat(self, cell)
+                    outer, hole = outer_ring(layout, top)
+                    left, right = widths
+                    thinned = db.Region(db.Box(outer.left, hole.bottom, hole.left - left, hole.top))
+                    thinned += db.Region(db.Box(hole.right + right, hole.bottom, outer.right, hole.top))
+                    replace(layout, top, check.TAP, shapes(layout, top, check.TAP) - thinned)
+                    line = self.passes(save(layout, self.folder.name, cell))
+                    self.assertIn(f"band {min(widths) / 1000:.3f} um", line)
+
+    def test_band_just_wide_enough_for_the_contacts(self):
+        """The tiler's contacts reach 0.335 um from the hole: a side of 0.335 um
+        keeps them in the band, one of 0.330 um does not."""
+        for cell in CELLS:
+            for width, holds in ((335, True), (330, False)):
+                with self.subTest(cell=cell, width=width):
+                    layout, top = flat(self, cell)
+                    outer, hole = outer_ring(layout, top)
+                    thinned = db.Box(outer.left, hole.bottom, hole.left - width, hole.top)
+                    replace(layout, top, check.TAP, shapes(layout, top, check.TAP) - db.Region(thinned))
+                    path = save(layout, self.folder.name, cell)
+                    if holds:
+                        self.assertIn("band 0.335 um", self.passes(path))
+                    else:
+                        self.fails(path, "no licon under mcon on the tap ring")
+
     def test_unit_bodies_are_its_stripes(self):
         segments = tomllib.loads(DESIGN.read_text())["unit"]["segments"]
         line = self.passes(LAYOUT_DIR / "unit_res.gds")

@@ -122,4 +122,4 @@ These figures are from `signoff sim signoff/dac12.toml leg` on 2026-12-24, on th
 
 The figures are from `make guard-ring` on 2026-12-25 at the design point of this page. The contact counts agree with the tiler's rule by hand (2 and 3 contacts across, 30 along each side; `tests/guard_ring`). Before the band, the check also counted the 20 contacts of the leg switch's tap strip as ring contacts (86 for the leg), so a missing stretch of ring contacts above the switch passed (review G3).
 
-The tests in `tests/guard_ring/` mutate copies of the tiler's GDS: each ring side removed from the tap, li1 or metal1, a gap cut in the ring, a resistor outside the ring, two ringed cells with no ring around both, contacts removed from each side, gaps just under and over the limit and two gaps in either order, a side thinned to 0.3 um, the three cases of review G1 to G3, one resistor more and one fewer than the tiler drew, a stripe without its implants (which still counts), and missing, garbled and wrong-cell counts.
+The tests in `tests/guard_ring/` mutate copies of the tiler's GDS: each ring side removed from the tap, li1 or metal1, a gap cut in the ring, a resistor outside the ring, two ringed cells with no ring around both, contacts removed from each side, gaps just under and over the limit and two gaps in either order, a side thinned to 0.3 um, two sides thinned unequally in either order (the band is the narrower), a side just wide enough for the contacts (0.335 um) and one 5 nm narrower, the three cases of review G1 to G3, one resistor more and one fewer than the tiler drew, a stripe without its implants (which still counts), and missing, garbled and wrong-cell counts.
