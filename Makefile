@@ -65,7 +65,11 @@ unit-test: layout
 signoff: all
 	signoff run signoff/dac12.toml
 
-HAND_SWITCH := $(PYTHON) tests/hand/switch_resistance.py build/signoff/dac12/spec/switch
+# The low state's listed miss (delrung:check:switch_hand in signoff/pending)
+# is 30.1 % at most over the hand figure; while that row stands the check
+# takes the low state up to 31 % above, and anything else fails it.
+SWITCH_LISTED = $$(grep -q '^delrung:check:switch_hand ' signoff/pending && echo --listed r_low_ohm:31)
+HAND_SWITCH := $(PYTHON) tests/hand/switch_resistance.py $(SWITCH_LISTED) build/signoff/dac12/spec/switch
 HAND_LEG := $(PYTHON) tests/hand/leg_resistance.py build/signoff/dac12/spec/leg
 HAND_WIRE := $(PYTHON) tests/hand/leg_wire.py $(LAYOUT_DIR)/leg.wires build/signoff/dac12/netlists/leg.spice
 
@@ -118,9 +122,9 @@ predictions: full-sweeps
 	for run in tt_sample_1 tt_sample_2; do echo "short form against the full sweep, $$run:"; $(call SHORT_VS_FULL,$$run,$(FULL_SAMPLES)) || status=1; done; \
 	exit $$status
 
-# the check set against a planted error in the rebuild (tests/planted)
+# own checks against planted errors (tests/planted)
 planted: $(DELRUNG)
-	CARGO=$(CARGO) tests/planted/run.sh $(SPEC_RUNS)
+	CARGO=$(CARGO) tests/planted/run.sh $(SPEC_RUNS) $(FULL)
 
 # the linearity bench with VREFH below VDD, as characterisation outside CI
 # (review R3). The rows hold at VREFH = VDD only, and the inl row misses at
@@ -164,10 +168,10 @@ hand:
 	$(MAKE) planted || status=1; \
 	exit $$status
 
-# a hand check that fails must stand in signoff/pending as a listed miss
+# every hand check must pass; the switch check's listed miss is named above
 test: unit-test size-check guard-ring
 	$(MAKE) signoff; status=$$?; \
-	$(HAND_SWITCH) || { grep -q '^delrung:check:switch_hand ' signoff/pending && echo "hand check: a listed miss"; } || exit 1; \
+	$(HAND_SWITCH) || exit 1; \
 	$(HAND_LEG) || exit 1; \
 	$(HAND_WIRE) || exit 1; \
 	$(MAKE) predictions || exit 1; \

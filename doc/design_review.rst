@@ -707,3 +707,87 @@ run again. Each kind is now a fixed case in ``tests/guard_ring/``, run by
      - Missing ring contacts above the merged switch tap (fails with the
        12.86 um gap), and the contact counts of unit_res and leg by hand
        from the tiler's rule (64 and 66).
+
+Found by a read of the own checks
+---------------------------------
+
+A read of the tests and targets that landed with the whole-DAC netlist, the
+comparisons with ngspice and the redrawn switch found own checks that passed
+on a case they exist to catch. Each case is now a test. Where the case is a
+change to the product (C2 to C5, C7), it was made by hand in the source and
+undone on 2026-12-25, and the new tests failed on it. The old tests were run
+only on C3's case, in a worktree of f15fa0f, and passed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - ``make test`` took any failure of the switch hand check as its listed
+       low-state miss while the pending row stood: a high state doubled from
+       141 to 282 Ω, a missing log or a failed ngspice run went on.
+     - ``--listed r_low_ohm:31`` names the one figure and its bound (30.1 %
+       at ss_cold is the listed figure); anything else fails.
+     - ``tests/hand/test_switch_resistance.py``: the doubled high state, the
+       low state just past 31 % and below its hand figure, a missing and a
+       garbled log, a garbled model file, bad options.
+   * - C2
+     - high
+     - The corner check of a bench log read only VDD and temperature, so
+       ``predict switch --corner ss_hot`` passed on ff_hot's logs.
+     - The run line's process and res and cap levels are held too, in
+       ``predict curve`` and ``current`` as well.
+     - ``tests/compare.rs``: every corner's line against every other corner,
+       ss_hot against ff_hot and tt against sf both ways, the command on
+       ff_hot's logs.
+   * - C3
+     - medium
+     - The placement tests gave every unit and switch one value, and the op
+       run's four codes leave legs 1 to 15 and 17 to 31 in one state each:
+       thermometer legs 2 and 3 read in swapped places passed.
+     - Each element gets its own value and is found where its name puts it;
+       the op run is also held at both sides of every MSB carry.
+     - ``tests/compare.rs``: the swap misses the carries by 0.081 LSB.
+   * - C4
+     - low
+     - The largest error of ``same_draw`` was never picked in a test: a
+       version that kept the last code's error passed.
+     - Two codes with unequal errors, the larger first and last.
+     - ``tests/compare.rs``.
+   * - C5
+     - medium
+     - r_high_floor_ohm, which picks the partner width (W4), had no second
+       computation: without its alter line the floor equals the high state
+       and every test passed.
+     - The switch bench with VREFH at 1.5 V at tt against the table, and the
+       floor above the high state in every entry.
+     - ``tests/switches.rs``, ``tests/switch_table.rs``.
+   * - C6
+     - medium
+     - ``predict current`` held only the worst current to 1 %. A switch
+       doubled moves it by 0.03 %, and one unit of thermometer leg 1
+       doubled by 0.85 %; both passed.
+     - Every code's current within the same 1 % of the worst. The unit now
+       fails (3.3 % at 0x080); the switch still passes, and
+       ``doc/prediction.md`` says that ``predict curve`` holds it.
+     - ``tests/compare.rs`` on the design point's network, and
+       ``make planted`` on the real supply sweep.
+   * - C7
+     - low
+     - The cut-array test of the leg's switch wire held only the via1 and
+       via2 arrays that were present: a wire without its via2 array passed.
+     - Both arrays must be there.
+     - ``tests/tile_leg.rs``.
+   * - C8
+     - low
+     - The kit's unit in ``tests/compare.rs`` was checked against the sizing
+       report, which comes from the same model path.
+     - An ngspice operating point of the netlisted unit_res: the kit's tt
+       section at tt, the netlists' model header at ss_cold.
+     - ``tests/compare.rs``, within 1e-5.

@@ -1,10 +1,10 @@
 //! delrung's dac12 predictions against ngspice runs of the same schematic:
 //! the nominal INL curve, one mismatch sample rebuilt from its operating
-//! points, and the worst VREFH current.
+//! points, and the VREFH current at every code and its worst.
 
 use crate::dac::{self, Dac, Role};
 use crate::design::Design;
-use crate::kit::Corner;
+use crate::kit::{Corner, Level, Process};
 use crate::ladder::{Drive, Ladder, Leg, Mode, Switch};
 use crate::linearity::{Line, Linearity};
 use crate::models::{Models, Poly};
@@ -23,9 +23,9 @@ pub const SAMPLE_TOLERANCE_LSB: f64 = 0.02;
 /// or they drew another sample.
 pub const SAME_DRAW_LSB: f64 = 0.005;
 
-/// Worst VREFH current: relative difference allowed, and how close to the
-/// bench's worst the bench's current at the tool's code must be when the
-/// two codes differ.
+/// Worst VREFH current: relative difference allowed, also at every code as
+/// a share of the bench's worst, and how close to the bench's worst the
+/// bench's current at the tool's code must be when the two codes differ.
 pub const CURRENT_TOLERANCE: f64 = 0.01;
 pub const CURRENT_NEAR: f64 = 0.001;
 
@@ -61,31 +61,63 @@ pub fn read_switch(text: &str) -> Result<Switch> {
     Ok(Switch { high: values[0], low: values[1] })
 }
 
-/// The supply and temperature that a signoff bench ran at, from the title
-/// line that ngspice echoes ("Circuit: * run at ss, 1.62 v, 125 c, ...").
-pub fn bench_conditions(text: &str) -> Result<(f64, f64)> {
+/// The conditions that a signoff bench ran at, from the title line that
+/// ngspice echoes: "Circuit: * run at ss, 1.62 v, 125 c, res high, cap high",
+/// or without the res and cap fields at their nominal level.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Conditions {
+    pub process: Process,
+    pub vdd: f64,
+    pub temp: f64,
+    pub res: Level,
+    pub cap: Level,
+}
+
+pub fn bench_conditions(text: &str) -> Result<Conditions> {
     let line = text
         .lines()
         .find_map(|l| l.trim().strip_prefix("Circuit:").and_then(|rest| rest.split_once("run at ").map(|p| p.1.to_string())))
         .context("no 'Circuit: * run at' line")?;
     let fields: Vec<&str> = line.split(',').map(str::trim).collect();
-    ensure!(fields.len() >= 3, "an unreadable run line: run at {line}");
+    ensure!(fields.len() == 3 || fields.len() == 5, "an unreadable run line: run at {line}");
     let number = |field: &str, unit: &str| -> Result<f64> {
         let value = field.strip_suffix(unit).with_context(|| format!("'{field}' is not in {unit}"))?;
         value.trim().parse::<f64>().with_context(|| format!("'{field}' is not a number"))
     };
-    Ok((number(fields[1], " v")?, number(fields[2], " c")?))
+    let level = |field: Option<&&str>, name: &str| -> Result<Level> {
+        match field {
+            None => Ok(Level::Nominal),
+            Some(field) => {
+                let value = field.strip_prefix(name).and_then(|v| v.strip_prefix(' ')).with_context(|| format!("'{field}' is not the {name} level"))?;
+                Level::named(value.trim())
+            }
+        }
+    };
+    Ok(Conditions {
+        process: Process::named(fields[0])?,
+        vdd: number(fields[1], " v")?,
+        temp: number(fields[2], " c")?,
+        res: level(fields.get(3), "res")?,
+        cap: level(fields.get(4), "cap")?,
+    })
 }
 
-/// A bench log must have run at `corner`'s supply and temperature.
+/// A bench log must have run at `corner`: its process, supply, temperature
+/// and resistor and capacitor levels.
 pub fn check_conditions(text: &str, corner: &Corner) -> Result<()> {
-    let (vdd, temp) = bench_conditions(text)?;
+    let ran = bench_conditions(text)?;
+    let same = ran.process == corner.process
+        && (ran.vdd - corner.vdd).abs() < 1e-6
+        && (ran.temp - corner.temp).abs() < 1e-6
+        && ran.res == corner.res
+        && ran.cap == corner.cap;
+    let show = |p: Process, v: f64, t: f64, r: Level, c: Level| format!("{}, {v} V, {t} C, res {}, cap {}", p.name(), r.parameter_suffix(), c.parameter_suffix());
     ensure!(
-        (vdd - corner.vdd).abs() < 1e-6 && (temp - corner.temp).abs() < 1e-6,
-        "the log ran at {vdd} V and {temp} C, not at {}'s {} V and {} C",
+        same,
+        "the log ran at {}, not at {}'s {}",
+        show(ran.process, ran.vdd, ran.temp, ran.res, ran.cap),
         corner.name,
-        corner.vdd,
-        corner.temp
+        show(corner.process, corner.vdd, corner.temp, corner.res, corner.cap)
     );
     Ok(())
 }
@@ -418,6 +450,9 @@ pub struct CurrentAgreement {
     pub bench: Supply,
     /// The bench's current at the tool's worst code.
     pub bench_at_tool_code: f64,
+    /// The largest difference of the two currents at one code, and its code.
+    pub largest: f64,
+    pub largest_code: usize,
 }
 
 impl CurrentAgreement {
@@ -444,13 +479,33 @@ pub fn current_agreement(tool: &[f64], bench: Supply, bench_currents: &[f64]) ->
         bench.code,
         largest * 1e6
     );
-    let agreement = CurrentAgreement { tool: Supply { amp: tool[code], code }, bench, bench_at_tool_code: bench_currents[code] };
+    let (mut largest_code, mut largest_difference) = (0, 0.0);
+    for (c, (&ours, &theirs)) in tool.iter().zip(bench_currents).enumerate() {
+        if (ours - theirs).abs() > largest_difference {
+            (largest_code, largest_difference) = (c, (ours - theirs).abs());
+        }
+    }
+    let agreement = CurrentAgreement {
+        tool: Supply { amp: tool[code], code },
+        bench,
+        bench_at_tool_code: bench_currents[code],
+        largest: largest_difference,
+        largest_code,
+    };
     ensure!(
         agreement.relative() <= CURRENT_TOLERANCE,
         "worst VREFH current {:.4} uA from delrung against {:.4} uA from the bench, {:.2} % apart, over {} %",
         agreement.tool.amp * 1e6,
         bench.amp * 1e6,
         100.0 * agreement.relative(),
+        100.0 * CURRENT_TOLERANCE
+    );
+    ensure!(
+        largest_difference <= CURRENT_TOLERANCE * bench.amp,
+        "VREFH current {:.4} uA from delrung against {:.4} uA from the bench at {largest_code:#05x}, {:.2} % of the bench's worst apart, over {} %",
+        tool[largest_code] * 1e6,
+        bench_currents[largest_code] * 1e6,
+        100.0 * largest_difference / bench.amp,
         100.0 * CURRENT_TOLERANCE
     );
     ensure!(

@@ -159,7 +159,7 @@ enum Against {
         #[arg(long)]
         schematic: PathBuf,
     },
-    /// dac12's largest VREFH current at a corner against the full-sweep supply bench's
+    /// dac12's VREFH current at every code and its largest, at a corner, against the full-sweep supply bench's
     Current {
         #[command(flatten)]
         setting: Setting,
@@ -478,7 +478,10 @@ fn print_worst(tool: &[f64], ngspice: &[f64]) -> Result<()> {
 }
 
 fn nominal_ladder(design: &Design, corner: &Corner, models: &Models, switch_log: &Path) -> Result<delrung::ladder::Ladder> {
-    let switch = compare::read_switch(&read(switch_log)?).with_context(|| format!("bad switch bench log {}", switch_log.display()))?;
+    let text = read(switch_log)?;
+    let place = || format!("bad switch bench log {}", switch_log.display());
+    compare::check_conditions(&text, corner).with_context(place)?;
+    let switch = compare::read_switch(&text).with_context(place)?;
     let unit = compare::unit_ohm(design, models, corner)?;
     println!(
         "{} at {}: unit {:.2} ohm from the kit, switch {} ohm high and {} ohm low from {}",
@@ -567,7 +570,10 @@ fn compare_with_ngspice(against: &Against) -> Result<()> {
             let (design, corner, models) = setting.load()?;
             let ladder = nominal_ladder(&design, &corner, &models, switch)?;
             let tool = ladder.reference_currents(compare::drive(&corner));
-            let bench = compare::read_supply(&read(against)?).with_context(|| format!("bad supply bench log {}", against.display()))?;
+            let text = read(against)?;
+            let place = || format!("bad supply bench log {}", against.display());
+            compare::check_conditions(&text, &corner).with_context(place)?;
+            let bench = compare::read_supply(&text).with_context(place)?;
             let bench_currents = read_codes(currents, ladder.codes())?;
             let agreement = compare::current_agreement(&tool, bench, &bench_currents)?;
             println!(
@@ -578,6 +584,12 @@ fn compare_with_ngspice(against: &Against) -> Result<()> {
                 bench.code,
                 100.0 * agreement.relative(),
                 agreement.bench_at_tool_code * 1e6
+            );
+            println!(
+                "largest difference at one code {:.3e} of the bench's worst, at {:#05x} (tolerance {})",
+                agreement.largest / bench.amp,
+                agreement.largest_code,
+                compare::CURRENT_TOLERANCE
             );
             Ok(())
         }

@@ -1,7 +1,7 @@
 use delrung::compare::{self, Measured, Reading, Supply};
 use delrung::dac::Dac;
 use delrung::design::Design;
-use delrung::kit::Corner;
+use delrung::kit::{Corner, Level, Process};
 use delrung::ladder::{Ladder, Switch};
 use delrung::models::Models;
 use delrung::netlist;
@@ -33,13 +33,40 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
+/// The design point's unit_res as delrung netlists it, from an ngspice
+/// operating point with 0.1 V across it under the model lines `models`.
+fn unit_from_ngspice(models: &str, name: &str) -> f64 {
+    let cells = netlist::all(&design(), "test").unwrap();
+    let (_, unit_res) = cells.iter().find(|(n, _)| *n == netlist::UNIT).unwrap();
+    let deck = format!(
+        "unit_res operating point\n{models}{unit_res}\nXU a 0 0 unit_res\nVA a 0 0.1\n.control\nset numdgt=12\nop\nlet ohm = 0.1 / (-i(va))\nprint ohm\n.endc\n.end\n"
+    );
+    let output = delrung::spice::run(&deck, &scratch(name), "ohm = ").unwrap();
+    let line = output.lines().find_map(|l| l.trim().strip_prefix("ohm = ")).unwrap();
+    line.trim().parse().unwrap()
+}
+
 #[test]
 fn unit_of_the_design_point_from_the_kit() {
-    // sizing report: 194.40 kohm at tt, 159.75 at ss_cold
-    let (_, _, tt) = setting("tt");
-    let (_, _, ss_cold) = setting("ss_cold");
-    assert!((tt - 194.40e3).abs() < 10.0, "{tt}");
-    assert!((ss_cold - 159.75e3).abs() < 10.0, "{ss_cold}");
+    let kit = delrung::kit::Kit::named("sky130").unwrap();
+    // tt from the kit's own library section
+    let (_, tt, unit) = setting("tt");
+    let lib = kit.models_dir().unwrap().join("sky130.lib.spice");
+    let ngspice = unit_from_ngspice(&format!(".lib {} tt\n.temp 27\n", lib.display()), "unit_tt");
+    eprintln!("tt: delrung {unit:.2} ohm, ngspice {ngspice:.2} ohm");
+    assert!((unit / ngspice - 1.0).abs() < 1e-5, "tt: delrung {unit} ohm against ngspice {ngspice} ohm");
+    assert_eq!(tt.temp, 27.0);
+    // The library has no section of ss devices with low res and cap, and the
+    // unit follows the device process as well (at -40 C and low res it is
+    // 161.0 kohm with the tt devices of section ll and 159.8 kohm with ss), so
+    // ss_cold takes the header that the netlists run under: the same files.
+    let (_, ss_cold, unit) = setting("ss_cold");
+    let header = kit.spice_header(&ss_cold).unwrap();
+    let ngspice = unit_from_ngspice(&header, "unit_ss_cold");
+    eprintln!("ss_cold: delrung {unit:.2} ohm, ngspice {ngspice:.2} ohm");
+    assert!((unit / ngspice - 1.0).abs() < 1e-5, "ss_cold: delrung {unit} ohm against ngspice {ngspice} ohm");
+    let section_ll = unit_from_ngspice(&format!(".lib {} ll\n.temp -40\n", lib.display()), "unit_ll");
+    assert!((section_ll / ngspice - 1.0).abs() > 5e-3, "ll {section_ll}, ss_cold {ngspice}");
 }
 
 #[test]
@@ -174,7 +201,7 @@ fn bin(args: &[&str]) -> (bool, String) {
 fn missing_or_garbled_ngspice_curve_fails() {
     let folder = scratch("curves");
     let switch = folder.join("switch.log");
-    std::fs::write(&switch, "r_high_ohm = 140.97\nr_low_ohm = 128.48\n").unwrap();
+    std::fs::write(&switch, "Circuit: * run at tt, 1.8 v, 27 c\nr_high_ohm = 140.97\nr_low_ohm = 128.48\n").unwrap();
     let (design, corner, unit) = setting("tt");
     let good: String = curve(&design, &corner, unit, TT).iter().enumerate().map(|(c, v)| format!("{c} {v:e}\n")).collect();
     let garbled = good.replacen("2048 ", "2048 x", 1);
@@ -189,9 +216,13 @@ fn missing_or_garbled_ngspice_curve_fails() {
         assert_eq!(ok, passes, "{name}\n{out}");
     }
 
-    // a missing switch log fails as well
+    // a missing switch log fails as well, and so does one from sf
     let (ok, out) = bin(&["predict", "curve", "--corner", "tt", "--switch", "no/such.log", "--against", folder.join("good.txt").to_str().unwrap()]);
     assert!(!ok && out.contains("no/such.log"), "{out}");
+    let sf = folder.join("switch_sf.log");
+    std::fs::write(&sf, "Circuit: * run at sf, 1.8 v, 27 c\nr_high_ohm = 140.97\nr_low_ohm = 128.48\n").unwrap();
+    let (ok, out) = bin(&["predict", "curve", "--corner", "tt", "--switch", sf.to_str().unwrap(), "--against", folder.join("good.txt").to_str().unwrap()]);
+    assert!(!ok && out.contains("not at tt"), "{out}");
 }
 
 fn supply(amp: f64, code: usize) -> Supply {
@@ -242,6 +273,77 @@ fn another_worst_code_must_draw_nearly_the_worst_current() {
     }
 }
 
+/// Switch bench on the schematic leg switch at ff_cold, `signoff sim
+/// signoff/dac12.toml switch --schematic` in make full-sweeps, 2026-12-25.
+const FF_COLD: Switch = Switch { high: 110.864, low: 83.9739 };
+
+/// What the 1 % bound of the VREFH current sees on the design point's
+/// network at ff_cold, with the network's own currents standing for the
+/// bench. A doubled unit of thermometer leg 1 moves the worst current by
+/// only 0.85 %, under the bound, but the current at 0x080, where leg 1 alone
+/// is high, by 3.3 % of the worst, so the comparison at every code fails it.
+/// Both switch states doubled move no code by more than 0.03 % of the worst
+/// and pass: the switch is held by the INL comparison instead.
+#[test]
+fn current_bound_sees_a_doubled_unit_and_not_the_switch() {
+    let (design, corner, unit) = setting("ff_cold");
+    let drive = compare::drive(&corner);
+    let bench_currents = compare::nominal(&design, unit, FF_COLD).unwrap().reference_currents(drive);
+    let code = (0..bench_currents.len()).fold(0, |best, c| if bench_currents[c] > bench_currents[best] { c } else { best });
+    let bench = supply(bench_currents[code], code);
+    let same = compare::current_agreement(&bench_currents, bench, &bench_currents).unwrap();
+    assert_eq!(same.relative(), 0.0);
+
+    let mut doubled_unit = compare::nominal(&design, unit, FF_COLD).unwrap();
+    doubled_unit.thermometer[0].units[0] *= 2.0;
+    let tool = doubled_unit.reference_currents(drive);
+    let worst = tool.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    eprintln!("doubled unit: worst current {:.3} % off", 100.0 * (worst / bench.amp - 1.0));
+    assert!((worst / bench.amp - 1.0).abs() < compare::CURRENT_TOLERANCE, "the worst alone now sees it: {worst}");
+    let message = format!("{:#}", compare::current_agreement(&tool, bench, &bench_currents).unwrap_err());
+    eprintln!("doubled unit: {message}");
+    assert!(message.contains("at 0x080") && message.contains("of the bench's worst apart"), "{message}");
+
+    let doubled_switch = Switch { high: 2.0 * FF_COLD.high, low: 2.0 * FF_COLD.low };
+    let tool = compare::nominal(&design, unit, doubled_switch).unwrap().reference_currents(drive);
+    let agreement = compare::current_agreement(&tool, bench, &bench_currents).unwrap();
+    eprintln!(
+        "doubled switch: worst current {:.4} % off, {:.4} % of the worst at {:#05x}",
+        100.0 * agreement.relative(),
+        100.0 * agreement.largest / bench.amp,
+        agreement.largest_code
+    );
+    assert!(agreement.largest < 0.1 * compare::CURRENT_TOLERANCE * bench.amp, "{agreement:?}");
+}
+
+#[test]
+fn current_at_every_code_from_both_sides() {
+    let bench = currents(2.0, 1.0);
+    // one code off by just under and just over 1 % of the worst, up and down
+    for (off, passes) in [(0.0099, true), (0.0101, false), (-0.0099, true), (-0.0101, false)] {
+        let mut tool = bench.clone();
+        tool[0x456] += off * 52e-6;
+        let result = compare::current_agreement(&tool, supply(52e-6, 0x123), &bench);
+        assert_eq!(result.is_ok(), passes, "{off}: {result:?}");
+        if let Err(error) = result {
+            assert!(format!("{error:#}").contains("at 0x456"), "{error:#}");
+        }
+    }
+}
+
+#[test]
+fn largest_current_difference_first_and_last() {
+    let bench = currents(2.0, 1.0);
+    for (first, second, code) in [(0.005, 0.003, 0x200), (0.003, 0.005, 0xe00)] {
+        let mut tool = bench.clone();
+        tool[0x200] += first * 52e-6;
+        tool[0xe00] -= second * 52e-6;
+        let agreement = compare::current_agreement(&tool, supply(52e-6, 0x123), &bench).unwrap();
+        assert_eq!(agreement.largest_code, code, "{first} {second}");
+        assert!((agreement.largest - 0.005 * 52e-6).abs() < 1e-15);
+    }
+}
+
 #[test]
 fn supply_log_and_file_must_agree() {
     let bench = currents(2.0, 1.0);
@@ -262,16 +364,29 @@ fn design() -> Design {
     Design::load(Path::new("design/dac12.toml")).unwrap()
 }
 
-/// Op output for every element of the design point at `codes`, with units
-/// of `unit` ohm and switches of `switch`, as the op deck prints it.
-fn op_text(dac: &Dac, codes: &[usize], unit: f64, switch: Switch) -> String {
+/// Unit k of the design point's list reads 200 kohm plus k ohm, so that
+/// every unit differs.
+fn unit_value(k: usize) -> f64 {
+    2e5 + k as f64
+}
+
+/// Switch k of the list reads a high state of 140 + k ohm and a low state of
+/// 120 + k / 2 ohm, so that every switch and state differs.
+fn switch_value(k: usize) -> Switch {
+    Switch { high: 140.0 + k as f64, low: 120.0 + 0.5 * k as f64 }
+}
+
+/// Op output for every element of the design point at `codes`, each with its
+/// own value, as the op deck prints it.
+fn op_text(dac: &Dac, codes: &[usize]) -> String {
     let mut s = String::new();
     for &code in codes {
         s.push_str(&format!("op {code}\ndv = 0.5\n"));
-        for u in dac.units.iter().filter(|u| !matches!(u.role, delrung::dac::Role::Dummy { .. })) {
-            s.push_str(&format!("unit {}\ndv = {}\namp = 1e-6\n", u.name, unit * 1e-6));
+        for (k, u) in dac.units.iter().enumerate().filter(|(_, u)| !matches!(u.role, delrung::dac::Role::Dummy { .. })) {
+            s.push_str(&format!("unit {}\ndv = {}\namp = 1e-6\n", u.name, unit_value(k) * 1e-6));
         }
-        for sw in &dac.switches {
+        for (k, sw) in dac.switches.iter().enumerate() {
+            let switch = switch_value(k);
             s.push_str(&format!("switch {}\nhigh = {}\nlow = {}\namp = 1e-6\n", sw.name, switch.high * 1e-6, -switch.low * 1e-6));
         }
     }
@@ -279,27 +394,93 @@ fn op_text(dac: &Dac, codes: &[usize], unit: f64, switch: Switch) -> String {
     s
 }
 
+/// Where an element's name puts it in a 5+7 ladder, read from the name
+/// alone: T<k>A and T<k>B (thermometer leg k), B<i>A and B<i>B (ladder bit
+/// i), EA and EB (termination), R<i> (rung i), J (the last rung), and S
+/// before a leg's name for its switch.
+#[derive(Debug, PartialEq)]
+enum Place {
+    Unit(&'static str, usize, usize),
+    Rung(usize),
+    Switch(&'static str, usize),
+}
+
+fn place(name: &str) -> Place {
+    let half = |c: char| match c {
+        'A' => 0,
+        'B' => 1,
+        _ => panic!("{name}"),
+    };
+    if let Some(leg) = name.strip_prefix('S') {
+        return match leg.split_at(1) {
+            ("T", k) => Place::Switch("thermometer", k.parse::<usize>().unwrap() - 1),
+            ("B", i) => Place::Switch("bit", i.parse().unwrap()),
+            ("E", "") => Place::Switch("termination", 0),
+            _ => panic!("{name}"),
+        };
+    }
+    if name == "J" {
+        return Place::Rung(6);
+    }
+    let (kind, rest) = name.split_at(1);
+    let (number, last) = rest.split_at(rest.len() - 1);
+    match kind {
+        "T" => Place::Unit("thermometer", number.parse::<usize>().unwrap() - 1, half(last.chars().next().unwrap())),
+        "B" => Place::Unit("bit", number.parse().unwrap(), half(last.chars().next().unwrap())),
+        "E" if number.is_empty() => Place::Unit("termination", 0, half(last.chars().next().unwrap())),
+        "R" => Place::Rung(rest.parse().unwrap()),
+        _ => panic!("{name}"),
+    }
+}
+
+fn leg<'a>(ladder: &'a Ladder, kind: &str, index: usize) -> &'a delrung::ladder::Leg {
+    match kind {
+        "thermometer" => &ladder.thermometer[index],
+        "bit" => &ladder.bits[index],
+        _ => &ladder.termination,
+    }
+}
+
 #[test]
 fn op_output_rebuilds_the_network() {
     let dac = Dac::of(&design()).unwrap();
     let codes = compare::op_codes(dac.msb, dac.lsb);
     assert_eq!(codes, [0x07f, 0x7ff, 0x800, 0xf80]);
-    let text = op_text(&dac, &codes, 2e5, TT);
+    let text = op_text(&dac, &codes);
     let measured = compare::read_ops(&text, &dac).unwrap();
     assert_eq!(measured.units.len(), 85);
     assert_eq!(measured.high.len(), 38);
     assert_eq!(measured.low.len(), 39);
     let ladder = compare::sample_ladder(&dac, &measured).unwrap();
-    let nominal = Ladder::nominal(5, 7, 2e5, TT, delrung::ladder::Mode::Voltage).unwrap();
-    let mut expected = nominal.clone();
-    expected.termination.switch.high = TT.low;
-    for (a, b) in ladder.units().iter().zip(expected.units()) {
-        assert!((a - b).abs() < 1e-6 * b);
+    // every unit and switch where its name puts it, each with its own value
+    for (k, unit) in dac.units.iter().enumerate().filter(|(_, u)| !u.name.starts_with("DUM")) {
+        let rebuilt = match place(&unit.name) {
+            Place::Unit(kind, index, half) => leg(&ladder, kind, index).units[half],
+            Place::Rung(node) => ladder.rungs[node],
+            other => panic!("{other:?}"),
+        };
+        assert!((rebuilt - unit_value(k)).abs() < 1e-6, "{}: {rebuilt} against {}", unit.name, unit_value(k));
     }
-    for (a, b) in ladder.thermometer.iter().chain(&ladder.bits).zip(expected.thermometer.iter().chain(&expected.bits)) {
-        assert!((a.switch.high - b.switch.high).abs() < 1e-9 && (a.switch.low - b.switch.low).abs() < 1e-9);
+    for (k, switch) in dac.switches.iter().enumerate() {
+        let Place::Switch(kind, index) = place(&switch.name) else { panic!("{}", switch.name) };
+        let rebuilt = leg(&ladder, kind, index).switch;
+        // the termination is always low, so both its states are the low one
+        let high = if kind == "termination" { switch_value(k).low } else { switch_value(k).high };
+        assert!((rebuilt.high - high).abs() < 1e-9 && (rebuilt.low - switch_value(k).low).abs() < 1e-9, "{}: {rebuilt:?}", switch.name);
     }
     assert_eq!(measured.vout, codes.iter().map(|&c| (c, 0.5)).collect::<Vec<_>>());
+}
+
+#[test]
+fn names_place_the_legs() {
+    assert_eq!(place("T2A"), Place::Unit("thermometer", 1, 0));
+    assert_eq!(place("T31B"), Place::Unit("thermometer", 30, 1));
+    assert_eq!(place("B6A"), Place::Unit("bit", 6, 0));
+    assert_eq!(place("EB"), Place::Unit("termination", 0, 1));
+    assert_eq!(place("R5"), Place::Rung(5));
+    assert_eq!(place("ST3"), Place::Switch("thermometer", 2));
+    assert_eq!(place("SB0"), Place::Switch("bit", 0));
+    assert_eq!(place("SE"), Place::Switch("termination", 0));
 }
 
 #[test]
@@ -328,7 +509,7 @@ fn op_reading_keeps_the_largest_current() {
 fn garbled_or_short_op_output_fails() {
     let dac = Dac::of(&design()).unwrap();
     let codes = compare::op_codes(dac.msb, dac.lsb);
-    let good = op_text(&dac, &codes, 2e5, TT);
+    let good = op_text(&dac, &codes);
     assert!(compare::read_ops(&good, &dac).is_ok());
 
     let unfinished = good.replace("ops: done\n", "");
@@ -343,7 +524,7 @@ fn garbled_or_short_op_output_fails() {
     assert!(compare::read_ops(&stranger, &dac).is_err());
 
     // only the low-state codes: no thermometer switch is ever high
-    let low_only = op_text(&dac, &[0x07f], 2e5, TT);
+    let low_only = op_text(&dac, &[0x07f]);
     let measured = compare::read_ops(&low_only, &dac).unwrap();
     let error = compare::sample_ladder(&dac, &measured).unwrap_err().to_string();
     assert!(error.contains("the high state of switch") && error.contains("was not measured"), "{error}");
@@ -360,9 +541,31 @@ fn same_draw_from_both_sides() {
     let ngspice: Vec<f64> = (0..4096).map(|c| c as f64 * 1.8 / 4096.0).collect();
     let lsb = 1.8 / 4096.0;
     for (off, passes) in [(0.99, true), (1.01, false)] {
-        let mut measured = compare::read_ops(&op_text(&dac, &[0x800], 2e5, TT), &dac).unwrap();
+        let mut measured = compare::read_ops(&op_text(&dac, &[0x800]), &dac).unwrap();
         measured.vout = vec![(0x800, ngspice[0x800] + off * compare::SAME_DRAW_LSB * lsb)];
         assert_eq!(compare::same_draw(&measured, &ngspice).is_ok(), passes, "{off}");
+    }
+}
+
+#[test]
+fn same_draw_takes_the_largest_of_its_codes_first_and_last() {
+    let dac = Dac::of(&design()).unwrap();
+    let ngspice: Vec<f64> = (0..4096).map(|c| c as f64 * 1.8 / 4096.0).collect();
+    let lsb = 1.8 / 4096.0;
+    let base = compare::read_ops(&op_text(&dac, &[0x800]), &dac).unwrap();
+    // 0.004 LSB above at one code and 0.001 below at the other, in both orders
+    for order in [[(0x07f, 0.004), (0xf80, -0.001)], [(0x07f, -0.001), (0xf80, 0.004)]] {
+        let mut measured = base.clone();
+        measured.vout = order.iter().map(|&(code, off)| (code, ngspice[code] + off * lsb)).collect();
+        let largest = compare::same_draw(&measured, &ngspice).unwrap();
+        assert!((largest - 0.004).abs() < 1e-9, "{order:?}: {largest}");
+    }
+    // the larger just past the bound, first or last, fails
+    let past = 1.01 * compare::SAME_DRAW_LSB;
+    for order in [[(0x07f, past), (0xf80, 0.001)], [(0x07f, 0.001), (0xf80, -past)]] {
+        let mut measured = base.clone();
+        measured.vout = order.iter().map(|&(code, off)| (code, ngspice[code] + off * lsb)).collect();
+        assert!(compare::same_draw(&measured, &ngspice).is_err(), "{order:?}");
     }
 }
 
@@ -418,6 +621,38 @@ fn op_run_of_the_design_point_gives_its_own_outputs() {
     shifted.thermometer[15].units[0] *= 1.001;
     let (_, vout) = measured.vout.iter().find(|(c, _)| *c == 0x800).unwrap();
     assert!((shifted.solve(0x800, drive).unwrap().output - vout).abs() > 0.02 * lsb);
+
+    // VOUT on both sides of every MSB carry, where each thermometer leg in
+    // turn changes state, so that every leg's place counts
+    let carries: Vec<usize> = (1..32usize).flat_map(|k| [(k << 7) - 1, k << 7]).collect();
+    let start = run.lines().position(|l| l.trim() == ".control").unwrap();
+    let mut deck: String = run.lines().take(start).map(|l| format!("{l}\n")).collect();
+    deck.push_str(".control\nset numdgt=12\n");
+    for code in &carries {
+        deck.push_str(&format!("alter vcode dc = {code}\nop\nlet dv = v(vout)\necho \"carry {code}\"\nprint dv\n"));
+    }
+    deck.push_str("echo \"carries: done\"\n.endc\n.end\n");
+    let output = delrung::spice::run(&deck, &scratch("op_carries"), "carries: done").unwrap();
+    let mut swept = Vec::new();
+    let mut code = None;
+    for line in output.lines() {
+        if let Some(c) = line.trim().strip_prefix("carry ") {
+            code = Some(c.trim().parse::<usize>().unwrap());
+        } else if let Some(v) = line.trim().strip_prefix("dv = ") {
+            swept.push((code.take().unwrap(), v.trim().parse::<f64>().unwrap()));
+        }
+    }
+    assert_eq!(swept.iter().map(|s| s.0).collect::<Vec<_>>(), carries);
+    let worst = |ladder: &Ladder| swept.iter().map(|&(code, vout)| (ladder.solve(code, drive).unwrap().output - vout).abs() / lsb).fold(0.0f64, f64::max);
+    let placed = worst(&ladder);
+    assert!(placed < 1e-3, "{placed} LSB");
+    // thermometer legs 2 and 3 read in each other's places miss at the carry
+    // into leg 2, or into leg 3
+    let mut swapped = ladder.clone();
+    swapped.thermometer.swap(1, 2);
+    let missed = worst(&swapped);
+    eprintln!("carries: {placed:.2e} LSB as placed, {missed:.4} LSB with legs 2 and 3 swapped");
+    assert!(missed > 0.01, "{missed} LSB");
 }
 
 #[test]
@@ -484,18 +719,80 @@ fn worst_wiring_part_is_taken_from_either_state() {
 #[test]
 fn switch_logs_must_come_from_their_corner() {
     let spec = Spec::load(Path::new("signoff/dac12.limits.toml")).unwrap();
-    let (tt, ss_hot) = (spec.corner("tt").unwrap(), spec.corner("ss_hot").unwrap());
+    let corner = |name: &str| spec.corner(name).unwrap().clone();
     let log = "Note: Compatibility modes selected: hs a\nCircuit: * run at ss, 1.62 v, 125 c, res high, cap high\nr_high_ohm = 210.581\n";
-    assert_eq!(compare::bench_conditions(log).unwrap(), (1.62, 125.0));
-    compare::check_conditions(log, ss_hot).unwrap();
-    let message = format!("{:#}", compare::check_conditions(log, tt).unwrap_err());
+    let ran = compare::bench_conditions(log).unwrap();
+    assert_eq!((ran.process, ran.vdd, ran.temp, ran.res, ran.cap), (Process::Ss, 1.62, 125.0, Level::High, Level::High));
+    compare::check_conditions(log, &corner("ss_hot")).unwrap();
+    let message = format!("{:#}", compare::check_conditions(log, &corner("tt")).unwrap_err());
     assert!(message.contains("not at tt"), "{message}");
     for bad in [
         "r_high_ohm = 210.581\n",
         "Circuit: * run at ss, 1.62 v\n",
         "Circuit: * run at ss, 1.6x v, 125 c\n",
         "Circuit: * run at ss, 1.62, 125 c\n",
+        "Circuit: * run at xx, 1.62 v, 125 c, res high, cap high\n",
+        "Circuit: * run at ss, 1.62 v, 125 c, res high\n",
+        "Circuit: * run at ss, 1.62 v, 125 c, res hot, cap high\n",
+        "Circuit: * run at ss, 1.62 v, 125 c, cap high, res high\n",
+        "Circuit: * run at ss, 1.62 v, 125 c, res high, cap high, seed 3\n",
     ] {
-        assert!(compare::check_conditions(bad, ss_hot).is_err(), "{bad:?}");
+        assert!(compare::check_conditions(bad, &corner("ss_hot")).is_err(), "{bad:?}");
     }
 }
+
+/// The run line of each corner, as signoff's decks echo it.
+fn run_line(corner: &Corner) -> String {
+    let levels = match (corner.res, corner.cap) {
+        (Level::Nominal, Level::Nominal) => String::new(),
+        (res, cap) => format!(", res {}, cap {}", res.parameter_suffix(), cap.parameter_suffix()),
+    };
+    format!("Circuit: * run at {}, {} v, {} c{levels}\n", corner.process.name(), corner.vdd, corner.temp)
+}
+
+#[test]
+fn corners_that_share_supply_and_temperature_are_told_apart() {
+    let spec = Spec::load(Path::new("signoff/dac12.limits.toml")).unwrap();
+    let corner = |name: &str| spec.corner(name).unwrap().clone();
+    // each corner's own line passes, every other corner's fails
+    for own in &spec.corners {
+        for other in &spec.corners {
+            let result = compare::check_conditions(&run_line(other), own);
+            assert_eq!(result.is_ok(), own.name == other.name, "{} log against {}", other.name, own.name);
+        }
+    }
+    // the pairs that share VDD and temperature, in both orders
+    for (a, b) in [("ss_hot", "ff_hot"), ("tt", "sf"), ("tt", "fs"), ("sf", "fs")] {
+        for (log, at) in [(a, b), (b, a)] {
+            let message = format!("{:#}", compare::check_conditions(&run_line(&corner(log)), &corner(at)).unwrap_err());
+            assert!(message.contains(&format!("not at {at}")), "{message}");
+        }
+    }
+    // the res or cap level alone
+    let hot = corner("ss_hot");
+    for line in ["Circuit: * run at ss, 1.62 v, 125 c, res low, cap high\n", "Circuit: * run at ss, 1.62 v, 125 c, res high, cap low\n", "Circuit: * run at ss, 1.62 v, 125 c\n"] {
+        assert!(compare::check_conditions(line, &hot).is_err(), "{line:?}");
+    }
+}
+
+#[test]
+fn predict_switch_refuses_another_corners_logs() {
+    let folder = scratch("switch_corner");
+    let spec = Spec::load(Path::new("signoff/dac12.limits.toml")).unwrap();
+    // the table's ss_hot state with 40 and 57 ohm of wiring above the schematic
+    let figures = "r_high_ohm = 210.7\nr_low_ohm = 257.6\n";
+    let schematic = "r_high_ohm = 170.7\nr_low_ohm = 200.6\n";
+    for (log, passes) in [("ss_hot", true), ("ff_hot", false)] {
+        let line = run_line(spec.corner(log).unwrap());
+        let against = folder.join(format!("{log}_extracted.log"));
+        let plain = folder.join(format!("{log}_schematic.log"));
+        std::fs::write(&against, format!("{line}{figures}")).unwrap();
+        std::fs::write(&plain, format!("{line}{schematic}")).unwrap();
+        let (ok, out) = bin(&["predict", "switch", "--corner", "ss_hot", "--against", against.to_str().unwrap(), "--schematic", plain.to_str().unwrap()]);
+        assert_eq!(ok, passes, "{log}\n{out}");
+        if !passes {
+            assert!(out.contains("not at ss_hot"), "{out}");
+        }
+    }
+}
+

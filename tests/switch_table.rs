@@ -56,6 +56,19 @@ fn design_point_switch_reproduces() {
     }
 }
 
+/// With VREFH at the floor the VREFH gate's pfet has less overdrive, so its
+/// high state lies above the one at VDD in every entry; a floor equal to the
+/// high state would make the partner choice trivial (review W4).
+#[test]
+fn floor_state_is_above_the_high_state_in_every_entry() {
+    let table = Table::read(Path::new(TABLE)).unwrap();
+    assert!(!table.entries.is_empty());
+    for entry in &table.entries {
+        let f = &entry.figures;
+        assert!(f.r_high_floor_ohm > f.r_high_ohm, "{} {}: {} at the floor, {} at VDD", entry.corner, entry.size, f.r_high_floor_ohm, f.r_high_ohm);
+    }
+}
+
 #[test]
 fn table_reads_back_as_written() {
     let text = std::fs::read_to_string(TABLE).unwrap();

@@ -103,6 +103,27 @@ fn table_matches_the_switch_bench() {
             assert!(values["r_high_ohm"] - values["r_low_ohm"] > 50.0, "{values:?}");
         }
     }
+
+    // the same bench with VREFH at the floor, against r_high_floor_ohm at tt
+    let source = "VREFH vrefh 0 {vdd}\n";
+    assert!(rest.contains(source), "the switch bench no longer sets VREFH by this line: {source}");
+    let floor_bench = rest.replacen(source, &format!("VREFH vrefh 0 {FLOOR_V}\n"), 1);
+    let deck = format!("{title}\n{}{cell_text}{floor_bench}", header("tt"));
+    let values = printed(&run_deck(&deck, "bench_tt_floor", "r_diff_ohm"));
+    let figures = table.lookup("tt", DESIGN_POINT).unwrap();
+    let (ours, bench) = (figures.r_high_floor_ohm, values["r_high_ohm"]);
+    println!("tt r_high_ohm at VREFH {FLOOR_V} V: table {ours:.3}, bench {bench:.3}");
+    assert!((ours / bench - 1.0).abs() < 0.005, "tt floor: table {ours}, bench {bench}");
+    // a pfet with less overdrive: clearly above the state at VREFH = VDD
+    assert!(bench > 1.2 * figures.r_high_ohm, "tt: {bench} at the floor against {} at VDD", figures.r_high_ohm);
+}
+
+#[test]
+fn floor_state_is_above_the_high_state_everywhere() {
+    for entry in &table().entries {
+        let f = &entry.figures;
+        assert!(f.r_high_floor_ohm > f.r_high_ohm, "{} {}: {} at the floor, {} at VDD", entry.corner, entry.size, f.r_high_floor_ohm, f.r_high_ohm);
+    }
 }
 
 #[test]

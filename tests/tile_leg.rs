@@ -159,11 +159,17 @@ fn switch_wire_lands_on_out_through_cut_arrays() {
     for d in designs() {
         let drawn = leg::draw(netlist::LEG, &d);
         let wire = drawn.wires.iter().find(|w| w.name == "switch").unwrap();
+        let mut seen = Vec::new();
         for piece in &wire.pieces {
             if let wires::Piece::Cuts { layer: layer @ ("via1" | "via2"), area } = piece {
                 let (_, squares) = tech.contact[layer];
                 assert!(squares.count(area) >= 4, "{layer} at {area}");
+                seen.push(*layer);
             }
+        }
+        // the wire reaches metal2 through via1 and the switch's OUT pad through via2
+        for layer in ["via1", "via2"] {
+            assert!(seen.contains(&layer), "the switch wire has no {layer} array: {:?}", wire.pieces);
         }
         assert!(tech.wire_ohm(wire).unwrap() < 3.0);
     }

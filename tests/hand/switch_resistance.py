@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Leg switch on-resistance at tt from kit operating points, against the switch bench."""
+"""Leg switch on-resistance at tt and ss_cold from kit operating points, against the switch bench.
+
+usage: switch_resistance.py [--listed NAME:PERCENT] BENCH_FOLDER
+
+With --listed, NAME (r_low_ohm or r_high_ohm) may stand above its hand figure
+by more than the tolerance and at most PERCENT, as a listed miss of
+signoff/pending; anything else that misses fails, as do a missing or
+garbled log and a failed ngspice run."""
 
 import math
 import os
@@ -122,23 +129,70 @@ def hand_resistances(currents, series=None):
     return {"r_low_ohm": low, "r_high_ohm": high}
 
 
+def state_failure(name, hand, bench, tolerance=TOLERANCE):
+    """Why one state's bench figure misses its hand figure, or None."""
+    if hand[name] <= 0 or bench[name] <= 0:
+        return f"{name}: hand {hand[name]:.1f}, bench {bench[name]:.1f}, not positive"
+    error = bench[name] / hand[name] - 1.0
+    if abs(error) > tolerance:
+        return f"{name}: hand {hand[name]:.1f}, bench {bench[name]:.1f}, {100 * error:+.1f} %"
+    return None
+
+
 def compare(hand, bench, tolerance=TOLERANCE):
-    failures = []
+    failures = [state_failure(name, hand, bench, tolerance) for name in ("r_low_ohm", "r_high_ohm")]
+    return [failure for failure in failures if failure]
+
+
+def parse_listed(text):
+    """A listed miss, NAME:PERCENT: the figure NAME may stand above the hand
+    figure by more than the tolerance, up to PERCENT, and nothing else may fail."""
+    name, sep, percent = text.partition(":")
+    if name not in ("r_low_ohm", "r_high_ohm") or not sep:
+        raise CheckError(f"--listed {text}: not r_low_ohm:PERCENT or r_high_ohm:PERCENT")
+    try:
+        bound = float(percent) / 100.0
+    except ValueError:
+        raise CheckError(f"--listed {text}: {percent} is not a percentage")
+    if not math.isfinite(bound) or bound <= TOLERANCE:
+        raise CheckError(f"--listed {text}: the listed miss must lie above the {100 * TOLERANCE:.0f} % tolerance")
+    return name, bound
+
+
+def judge(hand, bench, listed=None, tolerance=TOLERANCE):
+    """Failures and listed misses of one corner. A listed miss is the listed
+    figure above the hand figure by more than the tolerance and at most its
+    listed bound; any other difference past the tolerance is a failure."""
+    listed = listed or {}
+    failures, misses = [], []
     for name in ("r_low_ohm", "r_high_ohm"):
-        if hand[name] <= 0 or bench[name] <= 0:
-            failures.append(f"{name}: hand {hand[name]:.1f}, bench {bench[name]:.1f}, not positive")
+        message = state_failure(name, hand, bench, tolerance)
+        if message is None:
             continue
-        error = bench[name] / hand[name] - 1.0
-        if abs(error) > tolerance:
-            failures.append(f"{name}: hand {hand[name]:.1f}, bench {bench[name]:.1f}, {100 * error:+.1f} %")
-    return failures
+        error = bench[name] / hand[name] - 1.0 if hand[name] > 0 and bench[name] > 0 else math.nan
+        if name in listed and 0.0 < error <= listed[name]:
+            misses.append(f"{message}, within the listed {100 * listed[name]:.0f} %")
+        else:
+            failures.append(message)
+    return failures, misses
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: switch_resistance.py BENCH_FOLDER", file=sys.stderr)
+    args = argv[1:]
+    listed = {}
+    try:
+        while len(args) > 1 and args[0] == "--listed":
+            name, bound = parse_listed(args[1])
+            listed[name] = bound
+            args = args[2:]
+    except CheckError as error:
+        print(f"hand check: FAIL {error}")
         return 2
-    failures = []
+    if len(args) != 1 or args[0].startswith("--"):
+        print("usage: switch_resistance.py [--listed NAME:PERCENT] BENCH_FOLDER", file=sys.stderr)
+        return 2
+    folder = args[0]
+    failures, misses = [], []
     print("| corner | state | hand (ohm) | bench (ohm) |")
     print("|---|---|---|---|")
     try:
@@ -154,19 +208,24 @@ def main(argv):
                   "vnh": terminal_ohms(switch["vrefh_nfet_w_um"], cuts["n"]),
                   "vph": terminal_ohms(switch["vrefh_pfet_w_um"], cuts["p"])}
         for corner, process, vdd, temp in CORNERS:
-            bench = bench_figures(os.path.join(argv[1], corner, "run.log"))
+            bench = bench_figures(os.path.join(folder, corner, "run.log"))
             hand = hand_resistances(device_currents(switch, models, process, vdd, temp), series)
             for name in ("r_low_ohm", "r_high_ohm"):
                 print(f"| {corner} | {name} | {hand[name]:.1f} | {bench[name]:.1f} |")
-            failures += [f"{corner} {failure}" for failure in compare(hand, bench)]
+            failed, missed = judge(hand, bench, listed)
+            failures += [f"{corner} {failure}" for failure in failed]
+            misses += [f"{corner} {miss}" for miss in missed]
     except (CheckError, OSError, KeyError, tomllib.TOMLDecodeError, subprocess.TimeoutExpired) as error:
         print(f"hand check: FAIL {error}")
         return 1
+    for miss in misses:
+        print(f"hand check: listed miss {miss}")
     for failure in failures:
         print(f"hand check: FAIL {failure}")
     if failures:
         return 1
-    print(f"hand check: switch resistances agree within {100 * TOLERANCE:.0f} % "
+    but = f", but for the listed miss of {', '.join(sorted(listed))}" if misses else ""
+    print(f"hand check: switch resistances agree within {100 * TOLERANCE:.0f} %{but} "
           f"(contacts of the VREFL nfet {series['vnl']:.1f} ohm, the VREFH pfet {series['vph']:.1f} ohm)")
     return 0
 

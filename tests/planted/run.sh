@@ -1,18 +1,26 @@
 #!/usr/bin/env bash
-# The short form's check against a planted error: a copy of the project with
-# tests/planted/heavy_leg.patch applied is built, and its linearity post must
-# fail the check on copies of this run's tt corner and first tt sample, where
-# the product's post passes.
-# usage: tests/planted/run.sh SPEC_RUNS [WORK]
+# Own checks against planted errors. A copy of the project with every patch
+# of tests/planted applied is built:
+# - heavy_leg.patch: its linearity post must fail the short form's check on
+#   copies of this run's tt corner and first tt sample, where the product's
+#   post passes;
+# - doubled_unit.patch: its predict current must fail against the full-sweep
+#   supply bench at ff_cold, where the product's passes.
+# usage: tests/planted/run.sh SPEC_RUNS FULL [WORK]
 set -uo pipefail
-runs=${1:?usage: run.sh SPEC_RUNS [WORK]}
-work=${2:-build/planted}
+runs=${1:?usage: run.sh SPEC_RUNS FULL [WORK]}
+full=${2:?usage: run.sh SPEC_RUNS FULL [WORK]}
+work=${3:-build/planted}
 cargo=${CARGO:-cargo}
 
 rm -rf "$work" && mkdir -p "$work/src" || exit 1
 rsync -a --exclude /build --exclude /target --exclude /.git ./ "$work/src/" || exit 1
-patch -s -d "$work/src" -p1 < tests/planted/heavy_leg.patch || { echo "planted: the patch does not apply"; exit 1; }
-grep -q "deliberate test bug" "$work/src/src/shortform.rs" || { echo "planted: the patch left no bug"; exit 1; }
+for patch in heavy_leg doubled_unit; do
+    patch -s -d "$work/src" -p1 < "tests/planted/$patch.patch" || { echo "planted: $patch.patch does not apply"; exit 1; }
+done
+for file in src/shortform.rs src/main.rs; do
+    grep -q "deliberate test bug" "$work/src/$file" || { echo "planted: the patches left no bug in $file"; exit 1; }
+done
 (cd "$work/src" && CARGO_TARGET_DIR=../target $cargo build --release --locked --quiet) || { echo "planted: the copy does not build"; exit 1; }
 
 status=0
@@ -31,4 +39,17 @@ for run in tt tt_sample_1; do
         echo "planted: $run fails for another reason:"; cat "$copy/planted.txt"; status=1
     fi
 done
+
+supply="$full/supply/spec/supply_full/ff_cold"
+current=(predict current --corner ff_cold --switch "$full/switch/spec/switch/ff_cold/run.log"
+         --against "$supply/run.log" --currents "$supply/current.txt")
+if ! target/release/delrung "${current[@]}" > "$work/current_product.txt" 2>&1; then
+    echo "planted: the product's predict current fails:"; cat "$work/current_product.txt"; status=1
+elif "$work/target/release/delrung" "${current[@]}" > "$work/current_planted.txt" 2>&1; then
+    echo "planted: the doubled unit passes predict current:"; cat "$work/current_planted.txt"; status=1
+elif grep -q "of the bench's worst apart, over 1 %" "$work/current_planted.txt"; then
+    echo "planted: the doubled unit fails predict current as it must: $(tail -1 "$work/current_planted.txt")"
+else
+    echo "planted: the doubled unit fails predict current for another reason:"; cat "$work/current_planted.txt"; status=1
+fi
 exit $status

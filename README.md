@@ -21,11 +21,11 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | `build/layout/leg.wires` | every wire in series with a leg under 0.005 % of 2R, written by `delrung tile`, which fails over it |
 | `tests/hand/leg_wire.py` | the tiler's wire from the lower unit to the switch against Magic's "rc" extraction, within 25 % |
 | `tests/hand/leg_resistance.py` | the leg bench's 2R and both states at tt against 2R from the kit's sheet and head resistance, within 1 % |
-| `tests/hand/switch_resistance.py` | the switch bench at tt and ss_cold against kit operating points of the single devices and their contacts, within 15 % |
+| `tests/hand/switch_resistance.py` | the switch bench at tt and ss_cold against kit operating points of the single devices and their contacts, within 15 %; while signoff/pending lists its low-state miss, `--listed r_low_ohm:31` lets the low state stand up to 31 % above, and any other miss, a missing or garbled log or a failed ngspice run fails |
 | `delrung linearity CURVE --limits FILE --against LOG` | the full-sweep linearity bench's tt curve read back: the same worst DNL and INL within 1e-3 LSB, at the same codes, as the bench printed, and within the dnl and inl rows |
 | `delrung shortform linearity`, `supply` | the posts of the short-form benches: every check code's VOUT within 0.02 LSB of the rebuild, and the supply window within 1 % of it with its largest current off the window's edge |
-| `make predictions` | full sweeps of the schematic with `signoff sim`, then the nodal solve against them at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply sweep's worst current at ff_cold (1 %), the short form's rebuild of the sign-off run against the full sweep at tt, ff_hot and in two samples (every code and the worst DNL and INL within 0.02 LSB), and the switch table's design point against the switch bench on signoff's extraction at tt and ss_hot (the wiring part within 10 %) |
-| `make planted` | a copy with a deliberate test bug in the rebuild (thermometer leg 16 0.1 % high) must fail the short form's check on this run's tt corner and first tt sample |
+| `make predictions` | full sweeps of the schematic with `signoff sim`, then the nodal solve against them at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply sweep's worst current at ff_cold (1 %, and every code's current within 1 % of the worst), each log from its own corner, the short form's rebuild of the sign-off run against the full sweep at tt, ff_hot and in two samples (every code and the worst DNL and INL within 0.02 LSB), and the switch table's design point against the switch bench on signoff's extraction at tt and ss_hot (the wiring part within 10 %) |
+| `make planted` | a copy with deliberate test bugs must fail: the rebuild with thermometer leg 16 0.1 % high, the short form's check on this run's tt corner and first tt sample; `predict current` with a unit of thermometer leg 1 doubled, against this run's supply sweep at ff_cold |
 | `make characterise-linearity` | outside CI: the short form against the full sweep on every code, on the stand-in for the extracted dac12 at tt and ff_hot (`doc/shortform.md`) |
 
 ## Ladder model

@@ -64,6 +64,8 @@ The table was written by `delrung characterise switch --threads 4` on 2026-12-24
 | check | bound |
 |---|---|
 | r_high and r_low of 4/17.5/0.42/0.18 at tt and ss_cold against benches/switch.sp on the same extracted cell with the same model header | 0.5 % |
+| r_high_floor of 4/17.5/0.42/0.18 at tt against benches/switch.sp with VREFH at 1.5 V, on the same cell | 0.5 % |
+| floor state above the high state, in every entry of the four sizes and of the committed table | strictly |
 | high above low at ss_cold, in the table and in the bench | 50 Ω |
 | leakage of each state at ff_hot against the off gate's devices, the same fingers at VDS = VDD | 20 % |
 | low-state leakage of 4/17.5 against 2/8.75 at ff_hot against the ratio of their off devices, the two unequal | 10 % |
