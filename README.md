@@ -75,7 +75,7 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 
     make          # every netlist and layout of the default design, in build/
     make size     # the design point and its report, from design/sizing.toml
-    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks, full sweeps and predictions, the planted bug
+    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks, full sweeps and predictions, the planted bugs
 
 `delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic, with `CELL.resistors`, the number of poly resistors it drew, for the guard-ring check. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
 
@@ -85,7 +85,7 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone of df940bb, with an empty HOME, took 14 min 1 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed; the CI run of cfb6d63, with the full sweep in every row, had taken 44 min 33 s. In that run the build and unit tests took about 3 min, `signoff run` about 4 min (its spec check 197 s and the shifted-leg fault 50 s), `make predictions` 6.5 min, nearly all of it the six full sweeps side by side, and `make planted` 25 s.
+On 2026-12-24 a run of `.ci/run` in a fresh clone of df940bb, with an empty HOME, took 14 min 1 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed; the CI run of cfb6d63, with the full sweep in every row, had taken 44 min 33 s. In that run the build and unit tests took about 3 min, `signoff run` about 4 min (its spec check 197 s and the shifted-leg fault 50 s), `make predictions` 6.5 min, nearly all of it the six full sweeps side by side, and `make planted` 25 s. The CI run of 0a55bd2 (2026-12-25, the same way) took 13 min 13 s (`make test` 793 s); the repair of the own checks in it added no sign-off work.
 
 | run | codes | time of one run (s) |
 |---|---|---|

@@ -165,7 +165,7 @@ The INL of both curves is taken against each curve's own endpoint line. The 0.00
 
 For the mismatch sample, `predict sample` takes the deck that signoff ran for that sample, keeps every circuit line, so that ngspice draws the same mismatch from the same seed and .spiceinit, and replaces the sweep by operating points at 0x07F, 0x7FF, 0x800 and 0xF80. Each unit's resistance is its voltage over the current in its first segment's body, and each switch state's resistance is the voltage from its rail to the leg's end over the leg's current. Each is read at the code where that element carries the most current, at least 34 nA. Before it compares, the command checks that VOUT of the op runs equals the sample's sweep at those codes within 0.005 LSB, because a different draw would differ there by about the first-order sigma of the INL, 0.15 LSB at 0x7FF by the closed form above at the design point's 0.060 % per unit. A unit 0.1 % long in thermometer leg 16 moves VOUT by 0.032 LSB from 0x800 up, which the 0.02 LSB bound catches. The four codes leave thermometer legs 1 to 15 in one state each and legs 17 to 31 in another, so the placement of each reading is tested apart: `tests/compare.rs` gives every unit and switch state its own value in a made-up op output and finds each where its name puts it, and runs the op deck of the design point (tt, seed 5) in ngspice with VOUT also on both sides of every MSB carry. The rebuilt network meets those 62 outputs within 4.7e-5 LSB, and with thermometer legs 2 and 3 in each other's places it misses by 0.081 LSB.
 
-The current comparison sees the units and where they sit, not the switch. With the design point's network at ff_cold standing for the bench (`tests/compare.rs`), one unit of thermometer leg 1 doubled moves the largest current by only 0.85 %, under the 1 % bound, but the current at 0x080, where leg 1 alone is high, by 3.3 % of the largest, so the comparison at every code catches it. Both switch states doubled move no code by more than 0.030 % of the largest, so the current bound cannot see the switch input; the switch states are held by `predict curve`, where a doubled state moves the INL by 0.34 LSB or more. `make planted` builds a copy with that doubled unit planted in `predict current` (tests/planted/doubled_unit.patch) and requires it to fail against this run's full sweep; on the full sweep of a local run on 2026-12-25 it read 3.98 against 5.91 uA at 0x080, 3.31 % of the largest.
+The current comparison sees the units and where they sit, not the switch. With the design point's network at ff_cold standing for the bench (`tests/compare.rs`), one unit of thermometer leg 1 doubled moves the largest current by only 0.85 %, under the 1 % bound, but the current at 0x080, where leg 1 alone is high, by 3.3 % of the largest, so the comparison at every code catches it. Both switch states doubled move no code by more than 0.030 % of the largest, so the current bound cannot see the switch input; the switch states are held by `predict curve`, where a doubled state moves the INL by 0.34 LSB or more. `make planted` builds a copy with that doubled unit planted in `predict current` (tests/planted/doubled_unit.patch) and requires it to fail against this run's full sweep; in the CI run of 0a55bd2 it read 3.9809 against 5.9086 uA at 0x080, 3.31 % of the largest.
 
 ### The switch table against signoff's extraction
 
@@ -180,7 +180,7 @@ From `make predictions` in the CI run of df940bb on 2026-12-24, on that run's fu
 | curve at tt | INL -0.04791 LSB at 0x980 | -0.04789 LSB at 0x980 | 6.1e-5 LSB of INL at 0x39f |
 | curve at ss_cold | INL -0.19507 LSB at 0x880 | -0.19499 LSB at 0x880 | 1.7e-4 LSB of INL at 0xc60 |
 | sample 1 at tt | INL -0.23521 LSB at 0x980, DNL -0.14179 LSB at 0xe80 | -0.23520 LSB at 0x980, -0.14180 LSB at 0xe80 | 4.7e-5 LSB of VOUT at 0x390 |
-| current at ff_cold | 58.2635 uA at 0x82b | 58.2637 uA at 0x82b | under 0.001 % |
+| current at ff_cold | 58.2635 uA at 0x82b | 58.2637 uA at 0x82b | under 0.001 %; 5.2e-6 of the largest at one code (0xfff, CI run of 0a55bd2) |
 | switch table at tt | wiring 31.44 and 52.97 Ω | 31.33 and 53.19 Ω | 0.4 % |
 | switch table at ss_hot | wiring 31.45 and 53.56 Ω | 31.35 and 53.77 Ω | 0.4 % |
 
