@@ -66,6 +66,7 @@ fn unit_of_the_design_point_from_the_kit() {
     eprintln!("ss_cold: delrung {unit:.2} ohm, ngspice {ngspice:.2} ohm");
     assert!((unit / ngspice - 1.0).abs() < 1e-5, "ss_cold: delrung {unit} ohm against ngspice {ngspice} ohm");
     let section_ll = unit_from_ngspice(&format!(".lib {} ll\n.temp -40\n", lib.display()), "unit_ll");
+    eprintln!("section ll at -40 C: ngspice {section_ll:.2} ohm");
     assert!((section_ll / ngspice - 1.0).abs() > 5e-3, "ll {section_ll}, ss_cold {ngspice}");
 }
 
@@ -772,6 +773,25 @@ fn corners_that_share_supply_and_temperature_are_told_apart() {
     let hot = corner("ss_hot");
     for line in ["Circuit: * run at ss, 1.62 v, 125 c, res low, cap high\n", "Circuit: * run at ss, 1.62 v, 125 c, res high, cap low\n", "Circuit: * run at ss, 1.62 v, 125 c\n"] {
         assert!(compare::check_conditions(line, &hot).is_err(), "{line:?}");
+    }
+}
+
+#[test]
+fn predict_current_refuses_another_corners_or_an_unmarked_supply_log() {
+    let folder = scratch("current_corner");
+    let spec = Spec::load(Path::new("signoff/dac12.limits.toml")).unwrap();
+    let switch = folder.join("switch.log");
+    std::fs::write(&switch, format!("{}r_high_ohm = 110.864\nr_low_ohm = 83.9739\n", run_line(spec.corner("ff_cold").unwrap()))).unwrap();
+    let figures = "vrefh_ua = 58.2637\nvrefh_code = 2091\n";
+    for (name, text, expected) in [
+        ("ss_cold.log", format!("{}{figures}", run_line(spec.corner("ss_cold").unwrap())), "not at ff_cold"),
+        ("unmarked.log", figures.to_string(), "no 'Circuit: * run at' line"),
+    ] {
+        let against = folder.join(name);
+        std::fs::write(&against, text).unwrap();
+        let args = ["predict", "current", "--corner", "ff_cold", "--switch", switch.to_str().unwrap(), "--against", against.to_str().unwrap(), "--currents", "no/such.txt"];
+        let (ok, out) = bin(&args);
+        assert!(!ok && out.contains(expected), "{name}\n{out}");
     }
 }
 

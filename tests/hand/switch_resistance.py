@@ -139,11 +139,6 @@ def state_failure(name, hand, bench, tolerance=TOLERANCE):
     return None
 
 
-def compare(hand, bench, tolerance=TOLERANCE):
-    failures = [state_failure(name, hand, bench, tolerance) for name in ("r_low_ohm", "r_high_ohm")]
-    return [failure for failure in failures if failure]
-
-
 def parse_listed(text):
     """A listed miss, NAME:PERCENT: the figure NAME may stand above the hand
     figure by more than the tolerance, up to PERCENT, and nothing else may fail."""
@@ -175,6 +170,11 @@ def judge(hand, bench, listed=None, tolerance=TOLERANCE):
         else:
             failures.append(message)
     return failures, misses
+
+
+def compare(hand, bench, tolerance=TOLERANCE):
+    """Every state past the tolerance, with nothing listed."""
+    return judge(hand, bench, None, tolerance)[0]
 
 
 def main(argv):

@@ -163,9 +163,9 @@ Every log that a command reads must come from its corner: the run line that ngsp
 
 The INL of both curves is taken against each curve's own endpoint line. The 0.002 LSB bound is about twelve times the largest difference seen at any corner (1.7e-4 LSB at ss_cold, CI run of e0d0651), and was about fourteen times the largest (1.4e-4 LSB at ss_hot) on the earlier design point when it was set. It leaves room for what the nodal solve does not model, the switch's small change of resistance between the bench's 1 to 3 uA and the currents in the DAC, and the off gates' leakage. It is still well under what a wrong switch figure does. At tt, where the two states of the schematic switch differ by 12.5 Ω, swapping them moves the INL by 0.065 LSB and doubling either state by 0.34 to 0.37 LSB. At ss_cold the swap moves it by 0.36 LSB and a doubled state by 0.39 to 0.57 LSB (`tests/compare.rs`, which holds each above four times the bound).
 
-For the mismatch sample, `predict sample` takes the deck that signoff ran for that sample, keeps every circuit line, so that ngspice draws the same mismatch from the same seed and .spiceinit, and replaces the sweep by operating points at 0x07F, 0x7FF, 0x800 and 0xF80. Each unit's resistance is its voltage over the current in its first segment's body, and each switch state's resistance is the voltage from its rail to the leg's end over the leg's current. Each is read at the code where that element carries the most current, at least 34 nA. Before it compares, the command checks that VOUT of the op runs equals the sample's sweep at those codes within 0.005 LSB, because a different draw would differ there by about the first-order sigma of the INL, 0.15 LSB at 0x7FF by the closed form above at the design point's 0.060 % per unit. A unit 0.1 % long in thermometer leg 16 moves VOUT by 0.032 LSB from 0x800 up, which the 0.02 LSB bound catches. The four codes leave thermometer legs 1 to 15 in one state each and legs 17 to 31 in another, so the placement of each reading is tested apart: `tests/compare.rs` gives every unit and switch state its own value in a made-up op output and finds each where its name puts it, and runs the op deck of the design point (tt, seed 5) in ngspice with VOUT also on both sides of every MSB carry. The rebuilt network meets those 62 outputs within 4.7e-5 LSB, and with thermometer legs 2 and 3 in each other's places it misses by 0.081 LSB.
+For the mismatch sample, `predict sample` takes the deck that signoff ran for that sample, keeps every circuit line, so that ngspice draws the same mismatch from the same seed and .spiceinit, and replaces the sweep by operating points at 0x07F, 0x7FF, 0x800 and 0xF80. Each unit's resistance is its voltage over the current in its first segment's body, and each switch state's resistance is the voltage from its rail to the leg's end over the leg's current. Each is read at the code where that element carries the most current, at least 34 nA. Before it compares, the command checks that VOUT of the op runs equals the sample's sweep at those codes within 0.005 LSB, because a different draw would differ there by about the first-order sigma of the INL, 0.15 LSB at 0x7FF by the closed form above at the design point's 0.060 % per unit. A unit 0.1 % long in thermometer leg 16 moves VOUT by 0.032 LSB from 0x800 up, which the 0.02 LSB bound catches. The four codes leave thermometer legs 1 to 15 in one state each and legs 17 to 31 in another, so the placement of each reading is tested apart: `tests/compare.rs` gives every unit and switch state its own value in a made-up op output and finds each where its name puts it, and runs the op deck of the design point (tt, seed 5) in ngspice with VOUT also on both sides of every MSB carry. The rebuilt network meets those 62 outputs within 4.7e-5 LSB, and with thermometer legs 2 and 3 in each other's places it misses by 0.081 LSB (`cargo test --release --test compare -- --nocapture` on 2026-12-25, which prints the figures of this page's tests).
 
-The current comparison sees the units and where they sit, not the switch. With the design point's network at ff_cold standing for the bench (`tests/compare.rs`), one unit of thermometer leg 1 doubled moves the largest current by only 0.85 %, under the 1 % bound, but the current at 0x080, where leg 1 alone is high, by 3.3 % of the largest, so the comparison at every code catches it. Both switch states doubled move no code by more than 0.030 % of the largest, so the current bound cannot see the switch input; the switch states are held by `predict curve`, where a doubled state moves the INL by 0.34 LSB or more. `make planted` builds a copy with that doubled unit planted in `predict current` (tests/planted/doubled_unit.patch) and requires it to fail against this run's full sweep; in the CI run of 0a55bd2 it read 3.9809 against 5.9086 uA at 0x080, 3.31 % of the largest.
+The current comparison sees the units and where they sit, not the switch. With the design point's network at ff_cold standing for the bench (`tests/compare.rs`, the same run), one unit of thermometer leg 1 doubled moves the largest current by only 0.85 %, under the 1 % bound, but the current at 0x080, where leg 1 alone is high, by 3.3 % of the largest, so the comparison at every code catches it. Both switch states doubled move no code by more than 0.030 % of the largest, so the current bound cannot see the switch input; the switch states are held by `predict curve`, where a doubled state moves the INL by 0.34 LSB or more. `make planted` builds a copy with that doubled unit planted in `predict current` (tests/planted/doubled_unit.patch) and requires it to fail against this run's full sweep; in the CI run of 0a55bd2 it read 3.9809 against 5.9086 uA at 0x080, 3.31 % of the largest.
 
 ### The switch table against signoff's extraction
 
@@ -184,4 +184,4 @@ From `make predictions` in the CI run of df940bb on 2026-12-24, on that run's fu
 | switch table at tt | wiring 31.44 and 52.97 Ω | 31.33 and 53.19 Ω | 0.4 % |
 | switch table at ss_hot | wiring 31.45 and 53.56 Ω | 31.35 and 53.77 Ω | 0.4 % |
 
-The op runs of sample 1 gave VOUT within 2.1e-10 LSB of its sweep. `delrung predict curve` at the other five corners, on the full sweeps of the CI run of e0d0651, gave at most 1.3e-4 LSB (ss_hot). The units of the kit at each corner are those of the sizing report, 194.40 kΩ at tt and 159.75 kΩ at ss_cold. `tests/compare.rs` holds both to an ngspice operating point of the netlisted unit_res within 1e-5: at tt under the kit's own tt library section, and at ss_cold under the model header of the netlists, because the kit's library has no section of ss devices with low res and cap and the unit follows the device process too (161.0 kΩ under the section ll of tt devices at −40 °C).
+The op runs of sample 1 gave VOUT within 2.1e-10 LSB of its sweep. `delrung predict curve` at the other five corners, on the full sweeps of the CI run of e0d0651, gave at most 1.3e-4 LSB (ss_hot). The units of the kit at each corner are those of the sizing report, 194.40 kΩ at tt and 159.75 kΩ at ss_cold. `tests/compare.rs` holds both to an ngspice operating point of the netlisted unit_res within 1e-5: at tt under the kit's own tt library section, and at ss_cold under the model header of the netlists, because the kit's library has no section of ss devices with low res and cap and the unit follows the device process too (161.0 kΩ under the section ll of tt devices at −40 °C; the same test run on 2026-12-25).
