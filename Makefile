@@ -10,7 +10,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 SWITCH_TABLE := tests/fixtures/switch_table.toml
 SIZE := $(DELRUNG) size --input design/sizing.toml --switch-table $(SWITCH_TABLE) --threads 4
 
-.PHONY: all netlist layout decks guard-ring size size-check switch-table test unit-test signoff hand full-sweeps predictions planted characterise-vrefh characterise-linearity clean
+.PHONY: all netlist layout decks guard-ring size size-check switch-table test unit-test signoff hand full-sweeps predictions wires planted characterise-vrefh characterise-linearity clean
 
 all: netlist layout
 
@@ -59,6 +59,7 @@ unit-test: layout
 	$(CARGO) test --release --locked
 	$(CARGO) bench --no-run --locked
 	$(PYTHON) -m unittest discover -s tests/hand -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s tests/wires -p 'test_*.py'
 	LAYOUT_DIR=$(LAYOUT_DIR) DESIGN=$(DESIGN) $(PYTHON) -m unittest discover -s tests/guard_ring -p 'test_*.py'
 
 # sign-off first, so that the hand checks read this run's figures
@@ -122,9 +123,18 @@ predictions: full-sweeps
 	for run in tt_sample_1 tt_sample_2; do echo "short form against the full sweep, $$run:"; $(call SHORT_VS_FULL,$$run,$(FULL_SAMPLES)) || status=1; done; \
 	exit $$status
 
-# own checks against planted errors (tests/planted)
+# The short form on stand-ins with shared rails and bus (review E4): the
+# fixed cases of tests/cases/wires put into this run's dac12 schematic, each
+# fitted with its wires, and the end-pinned 2 ohm case swept over every code
+# at tt and ff_hot (tests/wires/run.py). Four ngspice runs at once; the two
+# full sweeps take about 5 minutes each.
+WIRES := build/wires
+wires: $(DELRUNG)
+	$(PYTHON) tests/wires/run.py $(SPEC_RUNS) $(WIRES) --jobs 4
+
+# own checks against planted errors (tests/planted), after make wires
 planted: $(DELRUNG)
-	CARGO=$(CARGO) tests/planted/run.sh $(SPEC_RUNS) $(FULL)
+	CARGO=$(CARGO) tests/planted/run.sh $(SPEC_RUNS) $(FULL) $(WIRES)
 
 # the linearity bench with VREFH below VDD, as characterisation outside CI
 # (review R3). The rows hold at VREFH = VDD only, and the inl row misses at
@@ -142,13 +152,15 @@ characterise-vrefh: netlist
 # stand-in for the extracted dac12 until dac12 is drawn: the schematic with
 # signoff's extracted leg switch in every leg, at tt and ff_hot, every code
 # within 0.02 LSB (doc/shortform.md). Four ngspice runs at once; the full
-# sweeps take about 45 minutes each.
+# sweeps take about 45 minutes each. Then make wires on this target's own
+# schematic runs: the stand-ins with shared rails and bus.
 STANDIN := build/standin
 STANDIN_CORNERS := tt ff_hot
 characterise-linearity: netlist
 	signoff extract signoff/dac12.toml leg_switch
 	signoff sim signoff/dac12.toml linearity --schematic --samples 0 --corner tt,ff_hot --out $(STANDIN)/schematic_short
 	signoff sim signoff/dac12.toml linearity_full --schematic --samples 0 --corner tt,ff_hot --out $(STANDIN)/schematic_full
+	signoff sim signoff/dac12.toml supply --schematic --samples 0 --corner ff_cold --out $(STANDIN)/schematic_supply
 	@status=0; pids=; for c in $(STANDIN_CORNERS); do \
 	  $(PYTHON) studies/shortform/standin.py $(STANDIN)/schematic_full/spec/linearity_full/$$c $(STANDIN)/full_$$c & pids="$$pids $$!"; \
 	  $(PYTHON) studies/shortform/standin.py $(STANDIN)/schematic_short/spec/linearity/$$c $(STANDIN)/short_$$c \
@@ -156,7 +168,11 @@ characterise-linearity: netlist
 	done; for p in $$pids; do wait $$p || status=1; done; \
 	for c in $(STANDIN_CORNERS); do echo "stand-in at $$c:"; \
 	  $(DELRUNG) shortform against --rebuilt $(STANDIN)/short_$$c/curve.txt --full $(STANDIN)/full_$$c/curve.txt || status=1; \
-	done; exit $$status
+	done; \
+	mkdir -p $(STANDIN)/spec && ln -sfn ../schematic_short/spec/linearity $(STANDIN)/spec/linearity \
+	  && ln -sfn ../schematic_supply/spec/supply $(STANDIN)/spec/supply || status=1; \
+	$(MAKE) wires SPEC_RUNS=$(STANDIN)/spec WIRES=$(STANDIN)/wires || status=1; \
+	exit $$status
 
 # every hand check runs, and any that fails fails the target
 hand:
@@ -164,7 +180,9 @@ hand:
 	$(HAND_SWITCH) || status=1; \
 	$(HAND_LEG) || status=1; \
 	$(HAND_WIRE) || status=1; \
+	$(MAKE) wires > build/wires.txt 2>&1 & wires=$$!; \
 	$(MAKE) predictions || status=1; \
+	wait $$wires || status=1; cat build/wires.txt; \
 	$(MAKE) planted || status=1; \
 	exit $$status
 
@@ -174,7 +192,9 @@ test: unit-test size-check guard-ring
 	$(HAND_SWITCH) || exit 1; \
 	$(HAND_LEG) || exit 1; \
 	$(HAND_WIRE) || exit 1; \
+	$(MAKE) wires > build/wires.txt 2>&1 & wires=$$!; \
 	$(MAKE) predictions || exit 1; \
+	wait $$wires; w=$$?; cat build/wires.txt; [ $$w = 0 ] || exit 1; \
 	$(MAKE) planted || exit 1; \
 	exit $$status
 

@@ -12,6 +12,7 @@
 //! therefore rebuilds each code's network. It is still cheap, because the ladder
 //! is tridiagonal and the thermometer legs only meet at the output.
 
+use crate::rails::{At, Wire, Wires};
 use anyhow::{bail, ensure, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -118,6 +119,9 @@ pub struct Ladder {
     pub rungs: Vec<f64>,
     /// From n0, always in the low state.
     pub termination: Leg,
+    /// The shared rails and bus, voltage mode only; none in the plain
+    /// network, where the solve is tridiagonal.
+    pub wires: Wires,
 }
 
 pub const MAX_BITS: u32 = 16;
@@ -143,6 +147,7 @@ impl Ladder {
             bits: vec![leg; lsb as usize],
             rungs: vec![unit; lsb as usize],
             termination: leg,
+            wires: Wires::NONE,
         })
     }
 
@@ -225,6 +230,9 @@ impl Ladder {
     /// Full nodal solve of one code.
     pub fn solve(&self, code: usize, drive: Drive) -> Result<Operating> {
         self.check_code(code)?;
+        if !self.wires.is_none() {
+            return self.solve_wired(code, drive, &self.prepare());
+        }
         let n = self.lsb as usize;
         let upper = self.upper(code);
         let level = |high: bool| match self.mode {
@@ -313,11 +321,132 @@ impl Ladder {
         }
     }
 
+    /// The network with shared wires, held to its legs.
+    pub fn with_wires(mut self, wires: Wires) -> Result<Ladder> {
+        ensure!(self.mode == Mode::Voltage || wires.is_none(), "shared wires belong to a voltage-mode network");
+        wires.check(self.msb, self.lsb)?;
+        self.wires = wires;
+        Ok(self)
+    }
+
+    /// Solve of one code with the shared wires. Each wire enters through its
+    /// transfer resistances: a tap sits at its port plus the wire's scale
+    /// times the currents that every tap puts in, so the unknowns are the
+    /// ladder nodes, VOUT, every leg's current and the joining unit's, and
+    /// the wires' own nodes never meet the legs' conductances in one matrix.
+    fn solve_wired(&self, code: usize, drive: Drive, prepared: &Prepared) -> Result<Operating> {
+        ensure!(self.mode == Mode::Voltage, "shared wires belong to a voltage-mode network");
+        let n = self.lsb as usize;
+        let upper = self.upper(code);
+        // every leg with its state, its top (a ladder node, or the bus) and what sits at its taps
+        let mut legs: Vec<(&Leg, bool, Option<usize>, At)> = Vec::with_capacity(self.thermometer.len() + n + 1);
+        for (k, leg) in self.thermometer.iter().enumerate() {
+            legs.push((leg, k < upper, None, At::Thermometer(k + 1)));
+        }
+        for (i, leg) in self.bits.iter().enumerate() {
+            legs.push((leg, self.bit(code, i), Some(i), At::Bit(i)));
+        }
+        legs.push((&self.termination, false, Some(0), At::Termination));
+        let count = legs.len();
+        let out = n;
+        let current = |l: usize| n + 1 + l;
+        let join = n + 1 + count;
+        let size = join + 1;
+
+        let Prepared { rails, bus } = prepared;
+        let ports = [drive.high, drive.low];
+        let slot = |high: bool| if high { 0 } else { 1 };
+
+        let mut a = vec![vec![0.0; size]; size];
+        let mut rhs = vec![0.0; size];
+        // KCL at every ladder node and at the bus, whose port draws nothing
+        for (l, &(_, _, top, _)) in legs.iter().enumerate() {
+            match top {
+                Some(i) => a[i][current(l)] += 1.0,
+                None => a[out][current(l)] += 1.0,
+            }
+        }
+        for i in 0..n - 1 {
+            let g = 1.0 / self.rungs[i];
+            a[i][i] += g;
+            a[i][i + 1] -= g;
+            a[i + 1][i + 1] += g;
+            a[i + 1][i] -= g;
+        }
+        a[n - 1][join] += 1.0;
+        a[out][join] -= 1.0;
+        // the drop along the bus from VOUT to a tap, for the currents drawn there
+        let bus_drop = |row: &mut Vec<f64>, tap: usize, g: f64| {
+            if let Some((z, taps, join_tap)) = &bus {
+                for (k, &t) in taps.iter().enumerate() {
+                    row[current(k)] -= g * z[tap][t];
+                }
+                row[join] += g * z[tap][*join_tap];
+            }
+        };
+        // every leg: g (top - tap - R L) = I, its tap raised by what the rail carries
+        for (l, &(leg, high, top, _)) in legs.iter().enumerate() {
+            let g = leg.conductance(high);
+            let row = &mut a[join - count + l];
+            let mut right = g * (leg.switch_ohm(high) * leg.leak_amp(high) + ports[slot(high)]);
+            match top {
+                Some(i) => row[i] += g,
+                None => {
+                    row[out] += g;
+                    if let Some((_, taps, _)) = &bus {
+                        bus_drop(row, taps[l], g);
+                    }
+                }
+            }
+            row[current(l)] -= 1.0;
+            if let Some((z, taps)) = &rails[slot(high)] {
+                for (m, &(other, other_high, _, _)) in legs.iter().enumerate() {
+                    let r = z[taps[l]][taps[m]];
+                    if other_high == high {
+                        row[current(m)] -= g * r;
+                        right += g * r * other.leak_amp(other_high);
+                    } else {
+                        right -= g * r * other.leak_amp(other_high);
+                    }
+                }
+            }
+            rhs[join - count + l] = right;
+        }
+        // the joining unit from the top ladder node to its bus tap
+        let g = 1.0 / self.rungs[n - 1];
+        let row = &mut a[join];
+        row[n - 1] += g;
+        row[out] -= g;
+        if let Some((_, _, join_tap)) = &bus {
+            // the tap sits below VOUT: the row takes the drop with its sign turned
+            let mut drop = vec![0.0; size];
+            bus_drop(&mut drop, *join_tap, g);
+            for (x, d) in row.iter_mut().zip(drop) {
+                *x -= d;
+            }
+        }
+        row[join] -= 1.0;
+        let x = crate::rails::dense_solve(a, rhs)?;
+
+        // a high leg draws its own current and its node's leakage from its
+        // VREFH tap; a low leg's leakage is taken as drawn from VREFH
+        let mut drawn = 0.0;
+        for (l, &(leg, high, _, _)) in legs.iter().enumerate() {
+            drawn += if high { -(x[current(l)] + leg.leak.high) } else { leg.leak.low };
+        }
+        Ok(Operating { nodes: x[..n].to_vec(), output: x[out], reference_current: drawn })
+    }
+
     /// Output of every code, exact for any switch resistances.
     ///
     /// The ladder is reduced once for each lower code, and the thermometer legs
     /// are added at the output, so a curve costs about 2^N * N + 2^(M+N) steps.
+    /// With shared wires every code is a nodal solve of its own.
     pub fn transfer(&self, drive: Drive) -> Vec<f64> {
+        if !self.wires.is_none() {
+            let prepared = self.prepare();
+            return (0..self.codes()).map(|code| self.solve_wired(code, drive, &prepared).expect("the wired network solves").output).collect();
+        }
         let lower = self.ladder_codes();
         let legs = self.thermometer.len();
         let mut curve = Vec::with_capacity(self.codes());
@@ -361,7 +490,29 @@ impl Ladder {
 
     /// Reference current of every code.
     pub fn reference_currents(&self, drive: Drive) -> Vec<f64> {
-        (0..self.codes()).map(|code| self.solve(code, drive).unwrap().reference_current).collect()
+        let prepared = self.prepare();
+        let solve = |code| if self.wires.is_none() { self.solve(code, drive) } else { self.solve_wired(code, drive, &prepared) };
+        (0..self.codes()).map(|code| solve(code).unwrap().reference_current).collect()
+    }
+
+    /// Every wire's transfer resistances at its scale, and its taps: the
+    /// rails' for every switched leg in solve order, the bus's for every
+    /// thermometer leg and the joining unit.
+    fn prepare(&self) -> Prepared {
+        let scaled = |wire: &Wire| -> Vec<Vec<f64>> { wire.resistances().into_iter().map(|row| row.into_iter().map(|r| r * wire.scale).collect()).collect() };
+        let switched: Vec<At> = (1..=self.thermometer.len())
+            .map(At::Thermometer)
+            .chain((0..self.bits.len()).map(At::Bit))
+            .chain([At::Termination])
+            .collect();
+        let rail = |wire: &Option<Wire>| wire.as_ref().map(|w| (scaled(w), switched.iter().map(|&at| w.tap(at).unwrap()).collect()));
+        Prepared {
+            rails: [rail(&self.wires.vrefh), rail(&self.wires.vrefl)],
+            bus: self.wires.vout.as_ref().map(|w| {
+                let taps = (1..=self.thermometer.len()).map(|k| w.tap(At::Thermometer(k)).unwrap()).collect();
+                (scaled(w), taps, w.tap(At::Join).unwrap())
+            }),
+        }
     }
 
     /// Voltage mode: the ladder seen from the output for lower code j, as a
@@ -397,6 +548,7 @@ impl Ladder {
     /// (review S1), so it is only a model of the superposition method and
     /// never the solve.
     pub fn superposition_shares(&self) -> Vec<f64> {
+        assert!(self.wires.is_none(), "the superposition model takes no shared wires");
         let mut flat = self.clone();
         for leg in flat.legs_mut() {
             leg.switch.high = leg.switch.low;
@@ -447,6 +599,14 @@ impl Ladder {
         }
         curve
     }
+}
+
+/// The wires of a network ready for its solves: each rail's transfer
+/// resistances and every switched leg's tap, and the bus's with every
+/// thermometer leg's tap and the joining unit's.
+struct Prepared {
+    rails: [Option<(Vec<Vec<f64>>, Vec<usize>)>; 2],
+    bus: Option<(Vec<Vec<f64>>, Vec<usize>, usize)>,
 }
 
 /// Solve a symmetric tridiagonal system; `off[i]` joins rows i and i + 1.

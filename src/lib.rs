@@ -12,6 +12,7 @@ pub mod montecarlo;
 pub mod netlist;
 pub mod plot;
 pub mod predict;
+pub mod rails;
 pub mod settle;
 pub mod shortform;
 pub mod sizing;

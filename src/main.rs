@@ -1,6 +1,7 @@
 use anyhow::{bail, ensure, Context, Result};
 use clap::{Parser, Subcommand};
 use delrung::ladder::Switch;
+use delrung::rails::Wires;
 use delrung::kit::{Corner, Level};
 use delrung::linearity::{agree, read_curve, read_printed, Extreme, Line, Linearity};
 use delrung::models::{Device, Models, Poly};
@@ -202,6 +203,9 @@ enum Shortform {
         run: PathBuf,
         #[arg(long, default_value = "design/dac12.toml")]
         design: PathBuf,
+        /// Wire report of the shared rails and bus (none: not wired)
+        #[arg(long)]
+        wires: Option<PathBuf>,
     },
     /// First code of the supply window, from the fit sweep, and the supply deck's command file
     Window {
@@ -211,6 +215,9 @@ enum Shortform {
         /// Write the ngspice command file that sets the window sweep
         #[arg(long)]
         out: Option<PathBuf>,
+        /// Wire report of the shared rails and bus (none: not wired)
+        #[arg(long)]
+        wires: Option<PathBuf>,
     },
     /// A run's rebuilt curve against a full sweep of the same netlist, every code
     Against {
@@ -227,6 +234,9 @@ enum Shortform {
         run: PathBuf,
         #[arg(long, default_value = "design/dac12.toml")]
         design: PathBuf,
+        /// Wire report of the shared rails and bus (none: not wired)
+        #[arg(long)]
+        wires: Option<PathBuf>,
     },
 }
 
@@ -721,6 +731,16 @@ fn shortform_codes(design: &Path) -> Result<shortform::Codes> {
     shortform::Codes::new(design.split.msb, design.split.lsb)
 }
 
+/// The codes, and the shared wires of a wire report held to the design's legs.
+fn shortform_setup(design: &Path, wires: Option<&Path>) -> Result<(shortform::Codes, Wires)> {
+    let codes = shortform_codes(design)?;
+    let wires = match wires {
+        Some(path) => Wires::read(path, codes.msb, codes.lsb)?,
+        None => Wires::NONE,
+    };
+    Ok((codes, wires))
+}
+
 fn shortform_step(step: &Shortform) -> Result<()> {
     match step {
         Shortform::Decks { design, out } => {
@@ -729,17 +749,18 @@ fn shortform_step(step: &Shortform) -> Result<()> {
             write(&out.join("linearity.sp"), &shortform::linearity_deck(&codes, &source))?;
             write(&out.join("supply.sp"), &shortform::supply_deck(&codes, &source))
         }
-        Shortform::Linearity { run, design } => {
-            let codes = shortform_codes(design)?;
+        Shortform::Linearity { run, design, wires } => {
+            let (codes, wires) = shortform_setup(design, wires.as_deref())?;
             let seed = std::env::var("SIGNOFF_SEED").ok();
-            let report = shortform::linearity_run(run, &codes, shortform::expected_set(seed.as_deref()))?;
+            let report = shortform::linearity_run(run, &codes, shortform::expected_set(seed.as_deref()), &wires)?;
             let curve: String = report.curve.iter().enumerate().map(|(c, v)| format!("{c} {v:.16e}\n")).collect();
             write(&run.join(delrung::spice::CURVE_FILE), &curve)?;
             print!("{}", report.text());
             report.verdict()
         }
-        Shortform::Window { file, design, out } => {
-            let first = shortform::window_start(file, &shortform_codes(design)?)?;
+        Shortform::Window { file, design, out, wires } => {
+            let (codes, wires) = shortform_setup(design, wires.as_deref())?;
+            let first = shortform::window_start(file, &codes, &wires)?;
             if let Some(path) = out {
                 write(path, &shortform::window_commands(first))?;
             }
@@ -762,8 +783,9 @@ fn shortform_step(step: &Shortform) -> Result<()> {
             }
             result.map(|_| ()).with_context(|| format!("{} against {}", rebuilt.display(), full.display()))
         }
-        Shortform::Supply { run, design } => {
-            let report = shortform::supply_run(run, &shortform_codes(design)?)?;
+        Shortform::Supply { run, design, wires } => {
+            let (codes, wires) = shortform_setup(design, wires.as_deref())?;
+            let report = shortform::supply_run(run, &codes, &wires)?;
             print!("{}", report.text());
             Ok(())
         }

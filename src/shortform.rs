@@ -15,6 +15,7 @@
 
 use crate::ladder::{Drive, Ladder, Leak, Mode, Switch};
 use crate::linearity::{Extreme, Line, Linearity};
+use crate::rails::{At, Wire, Wires};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::HashSet;
 use std::fmt::Write;
@@ -382,6 +383,32 @@ pub struct Fit {
 /// Fit the network to the fit codes' operating points; `leakage` false
 /// takes every state as a resistance alone.
 pub fn fit(msb: u32, lsb: u32, points: &[Point], leakage: bool) -> Result<Fit> {
+    fit_wired(msb, lsb, points, leakage, &Wires::NONE)
+}
+
+/// A wire's fitted scale outside 1 / WIRE_SPAN to WIRE_SPAN of its report
+/// fails the run: the report does not describe the swept netlist.
+pub const WIRE_SPAN: f64 = 10.0;
+
+/// Hold a wire's fitted scale to `WIRE_SPAN`.
+pub fn check_scale(net: &str, scale: f64) -> Result<()> {
+    ensure!(
+        scale.is_finite() && scale >= 1.0 / WIRE_SPAN && scale <= WIRE_SPAN,
+        "the {net} wire fits to {scale:.4e} times its report, outside 1/{WIRE_SPAN} to {WIRE_SPAN}: the report does not describe the swept netlist"
+    );
+    Ok(())
+}
+
+/// Largest number of rounds of the wires' fits, each a least-squares solve.
+pub const WIRE_ROUNDS: usize = 100;
+/// A round that moves no figure by more than this fraction ends the fit.
+const SETTLED: f64 = 1e-10;
+
+/// Fit the network with the shared wires of a wire report (review E4): the
+/// bus's scale beside the conductances, each rail's beside the switch states.
+/// Each leg state is fitted against its own tap. With no wires this is the
+/// plain fit.
+pub fn fit_wired(msb: u32, lsb: u32, points: &[Point], leakage: bool, wires: &Wires) -> Result<Fit> {
     let n = lsb as usize;
     let legs = (1usize << msb) - 1;
     ensure!(!points.is_empty(), "no fit codes");
@@ -395,6 +422,7 @@ pub fn fit(msb: u32, lsb: u32, points: &[Point], leakage: bool) -> Result<Fit> {
             p.thermometer.len()
         );
     }
+    wires.check(msb, lsb)?;
     let drive = Drive { high: points[0].vrefh, low: points[0].vrefl };
     for p in points {
         ensure!(
@@ -406,102 +434,38 @@ pub fn fit(msb: u32, lsb: u32, points: &[Point], leakage: bool) -> Result<Fit> {
         );
     }
 
-    // unknowns: thermometer legs, bit legs, rungs, the joining unit; the
-    // termination's conductance is 1
     let bit = |i: usize| legs + i;
     let rung = |i: usize| legs + n + i;
     let join = legs + 2 * n - 1;
-    let unknowns = legs + 2 * n;
-    let names = |j: usize| -> String {
-        if j < legs {
-            format!("thermometer leg {}", j + 1)
-        } else if j < legs + n {
-            format!("ladder bit {}", j - legs)
-        } else if j < join {
-            format!("rung {}", j - legs - n)
-        } else {
-            "the joining unit".into()
-        }
-    };
-    let mut rows = Vec::new();
-    let mut rhs = Vec::new();
-    for p in points {
-        let mut row = vec![0.0; unknowns];
-        for k in 0..legs {
-            row[k] = p.vout - p.thermometer[k];
-        }
-        row[join] = p.vout - p.nodes[n - 1];
-        rows.push(row);
-        rhs.push(0.0);
-        for i in 0..n {
-            let mut row = vec![0.0; unknowns];
-            row[bit(i)] = p.nodes[i] - p.bits[i];
-            if i > 0 {
-                row[rung(i - 1)] = p.nodes[i] - p.nodes[i - 1];
-            }
-            if i + 1 < n {
-                row[rung(i)] = p.nodes[i] - p.nodes[i + 1];
-            } else {
-                row[join] = p.nodes[i] - p.vout;
-            }
-            rows.push(row);
-            rhs.push(if i == 0 { -(p.nodes[0] - p.termination) } else { 0.0 });
-        }
-    }
-    let g = least_squares(&rows, &rhs, &names)?;
-    for (j, &value) in g.iter().enumerate() {
-        ensure!(value.is_finite() && value > 0.0, "{} fits to a conductance of {value}", names(j));
-    }
+    let stage = conductances(msb, lsb, points, wires.vout.as_ref())?;
+    let g = &stage.g;
 
-    // each leg state from its switch node against its reference
+    // every switched leg at every fit code: its state, the current from its
+    // top node and its switch node
     let mut ladder = Ladder::nominal(msb, lsb, 1.0, Switch::IDEAL, Mode::Voltage)?;
-    let state = |what: String, conductance: f64, samples: Vec<(bool, f64, f64)>, low_only: bool| -> Result<(Switch, Leak)> {
-        let mut result = [(0.0, 0.0); 2];
-        for (slot, high) in [(0, true), (1, false)] {
-            let line_points: Vec<(f64, f64)> = samples
-                .iter()
-                .filter(|s| s.0 == high)
-                .map(|&(_, top, node)| {
-                    let reference = if high { drive.high } else { drive.low };
-                    (conductance * (top - node), node - reference)
-                })
-                .collect();
-            let state_name = if high { "high" } else { "low" };
-            if line_points.is_empty() && high && low_only {
-                continue;
-            }
-            ensure!(!line_points.is_empty(), "{what}: never {state_name} at the fit codes");
-            let (ohm, offset) = if leakage {
-                let (slope, offset) = line(&line_points, &format!("{what}, {state_name} state"))?;
-                (slope, offset)
-            } else {
-                // one resistance through the origin
-                let sxx: f64 = line_points.iter().map(|p| p.0 * p.0).sum();
-                let sxy: f64 = line_points.iter().map(|p| p.0 * p.1).sum();
-                (sxy / sxx, 0.0)
-            };
-            ensure!(ohm.is_finite() && ohm > 0.0, "{what}, {state_name} state: the switch fits to {ohm} (in units of the termination)");
-            result[slot] = (ohm, offset / ohm);
-        }
-        Ok((Switch { high: result[0].0, low: result[1].0 }, Leak { high: result[0].1, low: result[1].1 }))
-    };
-    let split = |conductance: f64| [0.5 / conductance, 0.5 / conductance];
+    let mut switched: Vec<Switched> = Vec::with_capacity(legs + n + 1);
     for k in 0..legs {
-        let samples = points.iter().map(|p| ((p.code >> lsb) > k, p.vout, p.thermometer[k])).collect();
-        let (switch, leak) = state(format!("thermometer leg {}", k + 1), g[k], samples, false)?;
-        ladder.thermometer[k].units = split(g[k]);
-        ladder.thermometer[k].switch = switch;
-        ladder.thermometer[k].leak = leak;
+        let samples = points.iter().enumerate().map(|(j, p)| ((p.code >> lsb) > k, g[k] * (stage.tops[j][k] - p.thermometer[k]), p.thermometer[k])).collect();
+        switched.push(Switched { what: format!("thermometer leg {}", k + 1), at: At::Thermometer(k + 1), low_only: false, samples });
     }
     for i in 0..n {
-        let samples = points.iter().map(|p| ((p.code >> i) & 1 == 1, p.nodes[i], p.bits[i])).collect();
-        let (switch, leak) = state(format!("ladder bit {i}"), g[bit(i)], samples, false)?;
-        ladder.bits[i].units = split(g[bit(i)]);
-        ladder.bits[i].switch = switch;
-        ladder.bits[i].leak = leak;
+        let samples = points.iter().map(|p| ((p.code >> i) & 1 == 1, g[bit(i)] * (p.nodes[i] - p.bits[i]), p.bits[i])).collect();
+        switched.push(Switched { what: format!("ladder bit {i}"), at: At::Bit(i), low_only: false, samples });
     }
-    let samples = points.iter().map(|p| (false, p.nodes[0], p.termination)).collect();
-    let (switch, leak) = state("the termination".into(), 1.0, samples, true)?;
+    let samples = points.iter().map(|p| (false, p.nodes[0] - p.termination, p.termination)).collect();
+    switched.push(Switched { what: "the termination".into(), at: At::Termination, low_only: true, samples });
+    let (states, rail_scales) = switch_states(&switched, drive, leakage, wires)?;
+
+    let split = |conductance: f64| [0.5 / conductance, 0.5 / conductance];
+    for k in 0..legs {
+        ladder.thermometer[k].units = split(g[k]);
+        (ladder.thermometer[k].switch, ladder.thermometer[k].leak) = states[k];
+    }
+    for i in 0..n {
+        ladder.bits[i].units = split(g[bit(i)]);
+        (ladder.bits[i].switch, ladder.bits[i].leak) = states[legs + i];
+    }
+    let (switch, leak) = states[legs + n];
     ladder.termination.units = split(1.0);
     ladder.termination.switch = Switch { high: switch.low, low: switch.low };
     ladder.termination.leak = Leak { high: leak.low, low: leak.low };
@@ -509,6 +473,23 @@ pub fn fit(msb: u32, lsb: u32, points: &[Point], leakage: bool) -> Result<Fit> {
         ladder.rungs[i] = 1.0 / g[rung(i)];
     }
     ladder.rungs[n - 1] = 1.0 / g[join];
+    let mut fitted = wires.clone();
+    if let (Some(w), Some(scale)) = (fitted.vout.as_mut(), stage.bus_scale) {
+        w.scale = scale;
+    }
+    for (w, scale) in [(fitted.vrefh.as_mut(), rail_scales[0]), (fitted.vrefl.as_mut(), rail_scales[1])] {
+        if let (Some(w), Some(scale)) = (w, scale) {
+            w.scale = scale;
+        }
+    }
+    for (net, w) in fitted.each() {
+        ensure!(
+            w.scale > 0.0,
+            "the {net} wire fits to a scale of zero or below ({:.3e} in the fit's units): the report does not describe the swept netlist",
+            w.scale
+        );
+    }
+    let mut ladder = ladder.with_wires(fitted)?;
 
     // the drawn VREFH current sets the scale
     let model: Vec<f64> = points.iter().map(|p| ladder.solve(p.code, drive).map(|o| o.reference_current)).collect::<Result<_>>()?;
@@ -524,6 +505,12 @@ pub fn fit(msb: u32, lsb: u32, points: &[Point], leakage: bool) -> Result<Fit> {
     for r in ladder.rungs.iter_mut() {
         *r /= alpha;
     }
+    for (_, w) in ladder.wires.each_mut() {
+        w.scale /= alpha;
+    }
+    for (net, w) in ladder.wires.each() {
+        check_scale(net, w.scale)?;
+    }
 
     let mut vout_residual: f64 = 0.0;
     let mut current_residual: f64 = 0.0;
@@ -535,6 +522,308 @@ pub fn fit(msb: u32, lsb: u32, points: &[Point], leakage: bool) -> Result<Fit> {
     }
     Ok(Fit { ladder, drive, vout_residual, current_residual })
 }
+
+/// The conductances of the first stage, in units of the termination's, and
+/// what the bus gives each thermometer leg's top.
+struct Conductances {
+    /// Thermometer legs, bit legs, rungs, the joining unit.
+    g: Vec<f64>,
+    /// The bus's scale in units of the termination, where there is a bus.
+    bus_scale: Option<f64>,
+    /// The top of thermometer leg k at fit code j: VOUT, or its bus tap.
+    tops: Vec<Vec<f64>>,
+}
+
+/// KCL at VOUT and at every ladder node. With a bus, each thermometer leg and
+/// the joining unit meet VOUT at their own taps, which sit below VOUT by the
+/// bus's scale times its transfer resistances times the currents drawn; the
+/// scale and the conductances are fitted together, a linearised round at a
+/// time from the plain fit, until a round moves nothing.
+fn conductances(msb: u32, lsb: u32, points: &[Point], bus: Option<&Wire>) -> Result<Conductances> {
+    let n = lsb as usize;
+    let legs = (1usize << msb) - 1;
+    let bit = |i: usize| legs + i;
+    let rung = |i: usize| legs + n + i;
+    let join = legs + 2 * n - 1;
+    let plain = legs + 2 * n;
+    let names = |j: usize| -> String {
+        if j < legs {
+            format!("thermometer leg {}", j + 1)
+        } else if j < legs + n {
+            format!("ladder bit {}", j - legs)
+        } else if j < join {
+            format!("rung {}", j - legs - n)
+        } else if j == join {
+            "the joining unit".into()
+        } else {
+            "the scale of the VOUT bus".into()
+        }
+    };
+    // bus taps: each thermometer leg's and the joining unit's
+    let taps: Option<(Vec<Vec<f64>>, Vec<usize>, usize)> = match bus {
+        Some(w) => {
+            let z = w.resistances();
+            let leg_taps = (1..=legs).map(|k| w.tap(At::Thermometer(k)).unwrap()).collect();
+            Some((z, leg_taps, w.tap(At::Join).unwrap()))
+        }
+        None => None,
+    };
+    // a round: the linearised equations about (g, scale) with the drops d of
+    // the currents at the bus's taps (thermometer legs, then the joining unit)
+    let round = |last: Option<(&[f64], f64, &[Vec<f64>])>| -> Result<Vec<f64>> {
+        let unknowns = if last.is_some() { plain + 1 } else { plain };
+        let mut rows = Vec::new();
+        let mut rhs = Vec::new();
+        for (j, p) in points.iter().enumerate() {
+            let (drop, g0, s0) = match last {
+                Some((g0, s0, d)) => (&d[j][..], g0, s0),
+                None => (&[][..], &[][..], 0.0),
+            };
+            let d = |t: usize| if drop.is_empty() { 0.0 } else { drop[t] };
+            let mut row = vec![0.0; unknowns];
+            let mut pull = 0.0;
+            for k in 0..legs {
+                row[k] = p.vout - s0 * d(k) - p.thermometer[k];
+                if !g0.is_empty() {
+                    pull += g0[k] * d(k);
+                }
+            }
+            row[join] = p.vout - s0 * d(legs) - p.nodes[n - 1];
+            if !g0.is_empty() {
+                pull += g0[join] * d(legs);
+                row[plain] = -pull;
+            }
+            rows.push(row);
+            rhs.push(-s0 * pull);
+            for i in 0..n {
+                let mut row = vec![0.0; unknowns];
+                let mut right = if i == 0 { -(p.nodes[0] - p.termination) } else { 0.0 };
+                row[bit(i)] = p.nodes[i] - p.bits[i];
+                if i > 0 {
+                    row[rung(i - 1)] = p.nodes[i] - p.nodes[i - 1];
+                }
+                if i + 1 < n {
+                    row[rung(i)] = p.nodes[i] - p.nodes[i + 1];
+                } else {
+                    row[join] = p.nodes[i] - p.vout + s0 * d(legs);
+                    if !g0.is_empty() {
+                        row[plain] = g0[join] * d(legs);
+                        right += s0 * g0[join] * d(legs);
+                    }
+                }
+                rows.push(row);
+                rhs.push(right);
+            }
+        }
+        least_squares(&rows, &rhs, &names)
+    };
+    // every conductance positive; the bus's scale is held to its span at the end
+    let positive = |x: &[f64]| -> Result<()> {
+        for (j, &value) in x.iter().enumerate() {
+            ensure!(value.is_finite() && (j == plain || value > 0.0), "{} fits to {value}", if j < plain { format!("{} (a conductance)", names(j)) } else { names(j) });
+        }
+        Ok(())
+    };
+    let mut g = round(None)?;
+    positive(&g)?;
+    let plain_tops = || points.iter().map(|p| vec![p.vout; legs]).collect();
+    let Some((z, leg_taps, join_tap)) = taps else {
+        return Ok(Conductances { g, bus_scale: None, tops: plain_tops() });
+    };
+
+    // currents drawn at the bus's taps and the tops they give, for (g, scale)
+    let at_taps = |g: &[f64], scale: f64| -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+        let mut drops = Vec::with_capacity(points.len());
+        let mut tops = Vec::with_capacity(points.len());
+        let size = z.len();
+        for p in points {
+            // tap t draws g_t * (VOUT - scale * (Z c)_t - far_t)
+            let mut a = vec![vec![0.0; size]; size];
+            let mut b = vec![0.0; size];
+            let mut put = |tap: usize, gt: f64, far: f64| {
+                for u in 0..size {
+                    a[tap][u] += scale * gt * z[tap][u];
+                }
+                a[tap][tap] += 1.0;
+                b[tap] = gt * (p.vout - far);
+            };
+            for k in 0..legs {
+                put(leg_taps[k], g[k], p.thermometer[k]);
+            }
+            put(join_tap, g[join], p.nodes[n - 1]);
+            let c = crate::rails::dense_solve(a, b)?;
+            let v: Vec<f64> = (0..size).map(|t| (0..size).map(|u| z[t][u] * c[u]).sum::<f64>()).collect();
+            let mut d: Vec<f64> = leg_taps.iter().map(|&t| v[t]).collect();
+            d.push(v[join_tap]);
+            tops.push(leg_taps.iter().map(|&t| p.vout - scale * v[t]).collect());
+            drops.push(d);
+        }
+        Ok((drops, tops))
+    };
+    let mut scale = 0.0;
+    for _ in 0..WIRE_ROUNDS {
+        let (drops, _) = at_taps(&g, scale)?;
+        let x = round(Some((&g, scale, &drops)))?;
+        positive(&x)?;
+        // the scale's move as the move of the taps, against the legs' drop
+        let reach = drops.iter().flatten().fold(0.0f64, |m, d| m.max(d.abs()));
+        let span = points.iter().flat_map(|p| p.thermometer.iter().map(move |s| (p.vout - s).abs())).fold(0.0f64, f64::max);
+        let moved = x[..plain].iter().zip(&g).map(|(a, b)| ((a - b) / b).abs()).fold((x[plain] - scale).abs() * reach / span, f64::max);
+        g = x[..plain].to_vec();
+        scale = x[plain];
+        if moved < SETTLED {
+            let (_, tops) = at_taps(&g, scale)?;
+            return Ok(Conductances { g, bus_scale: Some(scale), tops });
+        }
+    }
+    bail!("the fit of the VOUT bus does not settle in {WIRE_ROUNDS} rounds")
+}
+
+/// One switched leg at every fit code: (high, current from its top node into
+/// its switch node, the switch node).
+struct Switched {
+    what: String,
+    at: At,
+    low_only: bool,
+    samples: Vec<(bool, f64, f64)>,
+}
+
+/// Every leg state from its switch node against its tap: the node sits at the
+/// tap plus R * (I + L), and with a rail the tap sits at the port plus the
+/// rail's scale times its transfer resistances times the currents that the
+/// switches put into it. Each rail's scale is fitted across every state that
+/// meets it, each state's line then takes the rest; rounds repeat, since the
+/// currents hold the leakages, until one moves nothing. Returns every leg's
+/// states in the order given and the scales of the VREFH and VREFL rails.
+fn switch_states(legs: &[Switched], drive: Drive, leakage: bool, wires: &Wires) -> Result<(Vec<(Switch, Leak)>, [Option<f64>; 2])> {
+    let rails = [wires.vrefh.as_ref(), wires.vrefl.as_ref()];
+    let count = legs.first().map_or(0, |l| l.samples.len());
+    let z: Vec<Option<(Vec<Vec<f64>>, Vec<usize>)>> = rails
+        .iter()
+        .map(|r| r.map(|w| (w.resistances(), legs.iter().map(|l| w.tap(l.at).unwrap()).collect())))
+        .collect();
+    let mut states = vec![(Switch::IDEAL, Leak::NONE); legs.len()];
+    let mut scales: [Option<f64>; 2] = [None, None];
+    for _ in 0..WIRE_ROUNDS {
+        // the rise at every leg's tap on each rail at every fit code
+        let rise = |slot: usize| -> Vec<Vec<f64>> {
+            let Some((z, taps)) = &z[slot] else { return vec![vec![0.0; legs.len()]; count] };
+            let high_rail = slot == 0;
+            (0..count)
+                .map(|j| {
+                    let mut into = vec![0.0; z.len()];
+                    for (l, leg) in legs.iter().enumerate() {
+                        let (high, current, _) = leg.samples[j];
+                        let (_, leak) = states[l];
+                        into[taps[l]] += if high == high_rail {
+                            current + if high { leak.high } else { leak.low }
+                        } else {
+                            -(if high { leak.high } else { leak.low })
+                        };
+                    }
+                    taps.iter().map(|&t| (0..z.len()).map(|u| z[t][u] * into[u]).sum()).collect()
+                })
+                .collect()
+        };
+        let rises = [rise(0), rise(1)];
+        // each state's points: (current, offset from the port, rise at its tap)
+        let groups = |l: usize, high: bool| -> Vec<(f64, f64, f64)> {
+            let slot = if high { 0 } else { 1 };
+            let reference = if high { drive.high } else { drive.low };
+            legs[l].samples.iter().enumerate().filter(|(_, s)| s.0 == high).map(|(j, s)| (s.1, s.2 - reference, rises[slot][j][l])).collect()
+        };
+        let mut new_scales: [Option<f64>; 2] = [None, None];
+        for slot in 0..2 {
+            if z[slot].is_none() {
+                continue;
+            }
+            let high = slot == 0;
+            let (mut sdd, mut sdy, mut total) = (0.0, 0.0, 0.0);
+            for l in 0..legs.len() {
+                let g = groups(l, high);
+                total += g.iter().map(|p| p.2 * p.2).sum::<f64>();
+                let rd = residual(&g, |p| p.2, leakage);
+                let ry = residual(&g, |p| p.1, leakage);
+                sdd += rd.iter().map(|r| r * r).sum::<f64>();
+                sdy += rd.iter().zip(&ry).map(|(a, b)| a * b).sum::<f64>();
+            }
+            let net = if high { "VREFH" } else { "VREFL" };
+            ensure!(sdd > 1e-12 * total && total > 0.0, "the fit codes do not tell the scale of the {net} rail from the switch states");
+            let scale = sdy / sdd;
+            ensure!(scale.is_finite(), "the {net} rail fits to a scale of {scale}");
+            new_scales[slot] = Some(scale);
+        }
+        let mut new_states = Vec::with_capacity(legs.len());
+        for (l, leg) in legs.iter().enumerate() {
+            let mut result = [(0.0, 0.0); 2];
+            for (slot, high) in [(0, true), (1, false)] {
+                let kappa = new_scales[slot].unwrap_or(0.0);
+                let line_points: Vec<(f64, f64)> = groups(l, high).iter().map(|p| (p.0, p.1 - kappa * p.2)).collect();
+                let state_name = if high { "high" } else { "low" };
+                if line_points.is_empty() && high && leg.low_only {
+                    continue;
+                }
+                ensure!(!line_points.is_empty(), "{}: never {state_name} at the fit codes", leg.what);
+                let (ohm, offset) = if leakage {
+                    line(&line_points, &format!("{}, {state_name} state", leg.what))?
+                } else {
+                    // one resistance through the origin
+                    let sxx: f64 = line_points.iter().map(|p| p.0 * p.0).sum();
+                    let sxy: f64 = line_points.iter().map(|p| p.0 * p.1).sum();
+                    (sxy / sxx, 0.0)
+                };
+                ensure!(ohm.is_finite() && ohm > 0.0, "{}, {state_name} state: the switch fits to {ohm} (in units of the termination)", leg.what);
+                result[slot] = (ohm, offset / ohm);
+            }
+            new_states.push((Switch { high: result[0].0, low: result[1].0 }, Leak { high: result[0].1, low: result[1].1 }));
+        }
+        // every move as a move of the switch nodes, against their largest offset
+        let no_rails = z.iter().all(Option::is_none);
+        let span = (0..legs.len()).flat_map(|l| groups(l, true).into_iter().chain(groups(l, false))).fold(0.0f64, |m, p| m.max(p.1.abs()));
+        let mut moved: f64 = 0.0;
+        for slot in 0..2 {
+            if let Some(b) = new_scales[slot] {
+                let reach = rises[slot].iter().flatten().fold(0.0f64, |m, r| m.max(r.abs()));
+                moved = moved.max(scales[slot].map_or(f64::INFINITY, |a| (a - b).abs() * reach / span));
+            }
+        }
+        for (a, b) in new_states.iter().zip(&states) {
+            let offsets = |s: &(Switch, Leak)| [s.0.high * s.1.high, s.0.low * s.1.low];
+            for (p, q) in offsets(a).iter().zip(&offsets(b)) {
+                moved = moved.max((p - q).abs() / span);
+            }
+        }
+        states = new_states;
+        scales = new_scales;
+        if no_rails || moved < SETTLED {
+            return Ok((states, scales));
+        }
+    }
+    bail!("the fit of the rails does not settle in {WIRE_ROUNDS} rounds")
+}
+
+/// What is left of f over a state's points once a line in the current
+/// (through the origin without leakage) is taken out.
+fn residual(points: &[(f64, f64, f64)], f: impl Fn(&(f64, f64, f64)) -> f64, leakage: bool) -> Vec<f64> {
+    let m = points.len() as f64;
+    if points.is_empty() {
+        return Vec::new();
+    }
+    if leakage {
+        let mean_i = points.iter().map(|p| p.0).sum::<f64>() / m;
+        let mean_f = points.iter().map(&f).sum::<f64>() / m;
+        let sxx: f64 = points.iter().map(|p| (p.0 - mean_i).powi(2)).sum();
+        let sxf: f64 = points.iter().map(|p| (p.0 - mean_i) * (f(p) - mean_f)).sum();
+        let slope = if sxx > 0.0 { sxf / sxx } else { 0.0 };
+        points.iter().map(|p| f(p) - mean_f - slope * (p.0 - mean_i)).collect()
+    } else {
+        let sxx: f64 = points.iter().map(|p| p.0 * p.0).sum();
+        let sxf: f64 = points.iter().map(|p| p.0 * f(p)).sum();
+        let slope = if sxx > 0.0 { sxf / sxx } else { 0.0 };
+        points.iter().map(|p| f(p) - slope * p.0).collect()
+    }
+}
+
 
 /// The rebuild against the check codes.
 #[derive(Clone, Debug, PartialEq)]
@@ -557,6 +846,23 @@ pub fn check(curve: &[f64], points: &[Point]) -> Result<Check> {
         }
     }
     Ok(Check { worst, codes: points.len() })
+}
+
+/// Every check point's drawn VREFH current against the rebuild's, as a
+/// share of the largest current drawn at the check codes, at its code.
+pub fn current_check(currents: &[f64], points: &[Point]) -> Result<Extreme> {
+    ensure!(!points.is_empty(), "no check codes");
+    let largest = points.iter().map(|p| p.drawn.abs()).fold(0.0, f64::max);
+    ensure!(largest > 0.0 && largest.is_finite(), "the check codes draw no VREFH current");
+    let mut worst = Extreme { code: points[0].code, value: 0.0 };
+    for p in points {
+        let rebuilt = *currents.get(p.code).with_context(|| format!("check code {} is past the currents", p.code))?;
+        let difference = (p.drawn - rebuilt) / largest;
+        if difference.abs() > worst.value.abs() {
+            worst = Extreme { code: p.code, value: difference };
+        }
+    }
+    Ok(worst)
 }
 
 /// Window of `WINDOW` codes around `peak`, inside 0 to `total - 1`.
@@ -771,8 +1077,16 @@ pub struct LinearityReport {
     pub check: Check,
     pub fit_lsb: f64,
     pub fit_current: f64,
+    /// The drawn VREFH current at the check codes against the rebuild's, a
+    /// figure that no limit holds (the model takes a low leg's leakage as
+    /// drawn from VREFH, and a network that draws it elsewhere misses here).
+    pub check_current: Extreme,
     /// The rebuild's VREFH current at code 0, all of it leakage.
     pub leak: f64,
+    /// The VREFH current that the sweep drew at code 0 (a check code).
+    pub swept_leak: f64,
+    /// Each shared wire's fitted scale against its report.
+    pub wire_scales: Vec<(&'static str, f64)>,
     pub curve: Vec<f64>,
 }
 
@@ -796,13 +1110,17 @@ impl LinearityReport {
         put("inl_code", inl.code.to_string());
         put("check_lsb", format!("{:.6}", self.check.worst.value.abs()));
         put("check_code", self.check.worst.code.to_string());
+        put("check_current_pct", format!("{:.3e}", 100.0 * self.check_current.value.abs()));
+        put("check_current_code", self.check_current.code.to_string());
         put("fit_lsb", format!("{:.3e}", self.fit_lsb));
         put("fit_current_pct", format!("{:.3e}", 100.0 * self.fit_current));
         put("leak_na", format!("{:.4}", self.leak * 1e9));
+        put("swept_leak_na", format!("{:.4}", self.swept_leak * 1e9));
+        s.push_str(&scale_lines(&self.wire_scales));
         s
     }
 
-    /// The check: every check code within `CHECK_LSB` of the rebuild.
+    /// The check: every check code's VOUT within `CHECK_LSB` of the rebuild.
     pub fn verdict(&self) -> Result<()> {
         let worst = self.check.worst;
         ensure!(
@@ -821,20 +1139,20 @@ fn read_table(path: &std::path::Path) -> Result<Table> {
 }
 
 /// Fit and rebuild from a sweep of the fit codes, with leakage.
-pub fn fit_file(path: &std::path::Path, codes: &Codes) -> Result<(Fit, Vec<Point>)> {
+pub fn fit_file(path: &std::path::Path, codes: &Codes, wires: &Wires) -> Result<(Fit, Vec<Point>)> {
     let probes = Probes::new(codes.msb, codes.lsb);
     let points = points(&read_table(path)?, &probes, index_code(codes)).with_context(|| format!("in {}", path.display()))?;
     let fit_count = codes.fit.len();
     ensure!(points.len() >= fit_count, "{} holds {} codes, fewer than the {fit_count} fit codes", path.display(), points.len());
-    let fitted = fit(codes.msb, codes.lsb, &points[..fit_count], true).with_context(|| format!("fitting {}", path.display()))?;
+    let fitted = fit_wired(codes.msb, codes.lsb, &points[..fit_count], true, wires).with_context(|| format!("fitting {}", path.display()))?;
     Ok((fitted, points))
 }
 
 /// The linearity post on a run folder; `expect_sample` names the check set
 /// that the run must have swept, when known.
-pub fn linearity_run(run: &std::path::Path, codes: &Codes, expect_sample: Option<bool>) -> Result<LinearityReport> {
+pub fn linearity_run(run: &std::path::Path, codes: &Codes, expect_sample: Option<bool>, wires: &Wires) -> Result<LinearityReport> {
     let path = run.join(SWEEP_FILE);
-    let (fitted, points) = fit_file(&path, codes)?;
+    let (fitted, points) = fit_file(&path, codes, wires)?;
     let swept = points.len();
     let sample_set = if swept == codes.sample_sweep() {
         true
@@ -850,7 +1168,9 @@ pub fn linearity_run(run: &std::path::Path, codes: &Codes, expect_sample: Option
     let curve = fitted.ladder.transfer(fitted.drive);
     let figures = Linearity::of(&curve, Line::Endpoint)?;
     let check = check(&curve, &points[codes.fit.len()..])?;
+    let check_current = current_check(&fitted.ladder.reference_currents(fitted.drive), &points[codes.fit.len()..])?;
     let leak = fitted.ladder.solve(0, fitted.drive)?.reference_current;
+    let swept_leak = points[codes.fit.len()..].iter().find(|p| p.code == 0).context("the sweep holds no code 0")?.drawn;
     Ok(LinearityReport {
         swept,
         fit_codes: codes.fit.len(),
@@ -861,15 +1181,27 @@ pub fn linearity_run(run: &std::path::Path, codes: &Codes, expect_sample: Option
         fit_current: fitted.current_residual,
         figures,
         check,
+        check_current,
         leak,
+        swept_leak,
+        wire_scales: wire_scales(&fitted),
         curve,
     })
 }
 
+/// Each shared wire's fitted scale against its wire report.
+pub fn wire_scales(fitted: &Fit) -> Vec<(&'static str, f64)> {
+    fitted.ladder.wires.each().into_iter().map(|(net, w)| (net, w.scale)).collect()
+}
+
+/// "scale_vrefh = ..." lines, none without wires.
+fn scale_lines(scales: &[(&'static str, f64)]) -> String {
+    scales.iter().map(|(net, scale)| format!("scale_{} = {scale:.6}\n", net.to_lowercase())).collect()
+}
+
 /// Every code's VREFH current from the rebuild, leakage included.
 pub fn currents(fitted: &Fit) -> Result<Vec<f64>> {
-    let codes = fitted.ladder.codes();
-    (0..codes).map(|c| fitted.ladder.solve(c, fitted.drive).map(|o| o.reference_current)).collect()
+    Ok(fitted.ladder.reference_currents(fitted.drive))
 }
 
 /// What the supply post finds in one run folder.
@@ -879,6 +1211,7 @@ pub struct SupplyReport {
     pub code_error: f64,
     pub leak: f64,
     pub fit_current: f64,
+    pub wire_scales: Vec<(&'static str, f64)>,
 }
 
 impl SupplyReport {
@@ -895,20 +1228,20 @@ impl SupplyReport {
             self.code_error,
             self.leak * 1e9,
             100.0 * self.fit_current
-        )
+        ) + &scale_lines(&self.wire_scales)
     }
 }
 
 /// First code of the supply window, from the fit sweep.
-pub fn window_start(path: &std::path::Path, codes: &Codes) -> Result<usize> {
-    let (fitted, _) = fit_file(path, codes)?;
+pub fn window_start(path: &std::path::Path, codes: &Codes, wires: &Wires) -> Result<usize> {
+    let (fitted, _) = fit_file(path, codes, wires)?;
     let all = currents(&fitted)?;
     Ok(window(peak(&all)?.code, all.len())?[0])
 }
 
 /// The supply post on a run folder.
-pub fn supply_run(run: &std::path::Path, codes: &Codes) -> Result<SupplyReport> {
-    let (fitted, points) = fit_file(&run.join(SWEEP_FILE), codes)?;
+pub fn supply_run(run: &std::path::Path, codes: &Codes, wires: &Wires) -> Result<SupplyReport> {
+    let (fitted, points) = fit_file(&run.join(SWEEP_FILE), codes, wires)?;
     ensure!(points.len() == codes.fit.len(), "the supply sweep holds {} codes, not the {} fit codes", points.len(), codes.fit.len());
     let all = currents(&fitted)?;
     let path = run.join(WINDOW_FILE);
@@ -925,7 +1258,7 @@ pub fn supply_run(run: &std::path::Path, codes: &Codes) -> Result<SupplyReport> 
         window_points.push((want, -current[r]));
     }
     let supply = supply(&all, &window_points)?;
-    Ok(SupplyReport { supply, code_error: error.max(code_error(&points)?), leak: all[0], fit_current: fitted.current_residual })
+    Ok(SupplyReport { supply, code_error: error.max(code_error(&points)?), leak: all[0], fit_current: fitted.current_residual, wire_scales: wire_scales(&fitted) })
 }
 
 /// The rebuild of a run against a full sweep of the same netlist.

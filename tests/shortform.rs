@@ -1,6 +1,7 @@
 mod bench;
 
 use delrung::ladder::{Drive, Ladder, Mode, Switch};
+use delrung::rails::{At, Place, Wires};
 use delrung::shortform::{self, Codes, Probes, Table};
 use std::collections::HashSet;
 use std::fmt::Write;
@@ -19,6 +20,20 @@ fn deviation(j: usize) -> f64 {
 /// schematic's net names. Every switch has `roff` across its open side, and
 /// `planted` amperes flow from VSS into thermometer leg 5's switch node.
 fn network(roff: f64, planted: f64) -> String {
+    network_wired(roff, planted, &Wires::NONE)
+}
+
+/// The node at `at` on a wire of the stand-in, or its port.
+fn tap_node(wires: &Wires, net: &str, port: &str, at: At) -> String {
+    let Some((_, wire)) = wires.each().into_iter().find(|(n, _)| *n == net) else { return port.into() };
+    match wire.places().0[wire.tap(at).unwrap()] {
+        Place::Port => port.into(),
+        Place::Inner(i) => format!("w{}_{i}", net.to_lowercase()),
+    }
+}
+
+/// The stand-in with the shared wires of `wires` as resistors.
+fn network_wired(roff: f64, planted: f64, wires: &Wires) -> String {
     let mut s = String::new();
     writeln!(s, ".param MC_MM_SWITCH=0").unwrap();
     writeln!(s, ".subckt dac12 {}", bench::ports()).unwrap();
@@ -30,29 +45,40 @@ fn network(roff: f64, planted: f64) -> String {
         writeln!(s, "RU{j} {a} {b} {}", UNIT * deviation(j)).unwrap();
         j += 1;
     };
-    let mut leg = |s: &mut String, name: &str, top: &str, control: &str| {
+    let mut leg = |s: &mut String, name: &str, top: &str, control: &str, at: At| {
         unit(s, top, &format!("{name}_m"));
         unit(s, &format!("{name}_m"), &format!("{name}_s"));
+        let (high, low) = (tap_node(wires, "VREFH", "vrefh", at), tap_node(wires, "VREFL", "vrefl", at));
         writeln!(s, "BN{name} {name}_c 0 V = 1.8 - v({control})").unwrap();
-        writeln!(s, "SH{name} {name}_s vrefh {control} 0 swh").unwrap();
-        writeln!(s, "SL{name} {name}_s vrefl {name}_c 0 swl").unwrap();
+        writeln!(s, "SH{name} {name}_s {high} {control} 0 swh").unwrap();
+        writeln!(s, "SL{name} {name}_s {low} {name}_c 0 swl").unwrap();
     };
     for k in 1..32 {
         writeln!(s, "BT{k} th{k} 0 V = v(c) > {} ? 1.8 : 0", k * 128 - 1).unwrap();
-        leg(&mut s, &format!("t{k}"), "vout", &format!("th{k}"));
+        let top = tap_node(wires, "VOUT", "vout", At::Thermometer(k));
+        leg(&mut s, &format!("t{k}"), &top, &format!("th{k}"), At::Thermometer(k));
     }
     for i in 0..7 {
         writeln!(s, "BB{i} bit{i} 0 V = v(d{i}) > v(vdd) / 2 ? 1.8 : 0").unwrap();
-        leg(&mut s, &format!("b{i}"), &format!("n{i}"), &format!("bit{i}"));
+        leg(&mut s, &format!("b{i}"), &format!("n{i}"), &format!("bit{i}"), At::Bit(i));
     }
     writeln!(s, "VLOW low 0 0").unwrap();
-    leg(&mut s, "e", "n0", "low");
+    leg(&mut s, "e", "n0", "low", At::Termination);
     for i in 0..6 {
         unit(&mut s, &format!("n{i}"), &format!("n{}", i + 1));
     }
-    unit(&mut s, "n6", "vout");
+    unit(&mut s, "n6", &tap_node(wires, "VOUT", "vout", At::Join));
     if planted != 0.0 {
         writeln!(s, "ILEAK vss t5_s {planted}").unwrap();
+    }
+    for (net, wire) in wires.each() {
+        let port = net.to_lowercase();
+        for (i, ((a, b), ohm)) in wire.taps.iter().zip(&wire.taps[1..]).zip(&wire.segments).enumerate() {
+            let (a, b) = (tap_node(wires, net, &port, *a), tap_node(wires, net, &port, *b));
+            if a != b {
+                writeln!(s, "RW{net}{i} {a} {b} {}", ohm * wire.scale).unwrap();
+            }
+        }
     }
     writeln!(s, ".ends dac12").unwrap();
     s
@@ -155,7 +181,7 @@ fn leakage_fit_rebuilds_a_network_with_planted_leakage() {
     // 20 Mohm across every open side and 300 nA into leg 5's switch node
     let folder = sweep("linearity", "planted", &network(20e6, 300e-9), false);
     let c = codes();
-    let report = shortform::linearity_run(&folder, &c, Some(false)).unwrap();
+    let report = shortform::linearity_run(&folder, &c, Some(false), &Wires::NONE).unwrap();
     println!("{}", report.text());
     assert!(report.check.worst.value.abs() < 1e-3, "{:?}", report.check.worst);
     assert_eq!(report.code_error, 0.0);
@@ -175,7 +201,7 @@ fn leakage_fit_rebuilds_a_network_with_planted_leakage() {
 fn fit_finds_the_units_and_switches_of_a_network_without_leakage() {
     let folder = sweep("linearity", "plain", &network(1e15, 0.0), false);
     let c = codes();
-    let (fitted, _) = shortform::fit_file(&folder.join(shortform::SWEEP_FILE), &c).unwrap();
+    let (fitted, _) = shortform::fit_file(&folder.join(shortform::SWEEP_FILE), &c, &Wires::NONE).unwrap();
     let truth = model();
     // the scale comes from the drawn VREFH current: absolute ohms
     for (k, (ours, true_leg)) in fitted.ladder.thermometer.iter().zip(&truth.thermometer).enumerate() {
@@ -194,16 +220,114 @@ fn fit_finds_the_units_and_switches_of_a_network_without_leakage() {
     assert!(worst < 1e-3 * 1.8 / 4096.0, "{worst}");
 }
 
+/// The committed stand-in case: 2 ohm rails and bus, pins at one end.
+fn case_wires(name: &str) -> Wires {
+    Wires::read(Path::new(&format!("tests/cases/wires/{name}.txt")), 5, 7).unwrap()
+}
+
+#[test]
+fn wired_solve_is_ngspices_and_the_fit_recovers_the_wired_network() {
+    let wires = case_wires("rails2_bus2_end");
+    let folder = sweep("linearity", "wired", &network_wired(1e15, 0.0, &wires), false);
+    let c = codes();
+    let truth = model().with_wires(wires.clone()).unwrap();
+    let drive = Drive { high: 1.8, low: 0.0 };
+    let lsb = 1.8 / 4095.0;
+
+    // the solve with the wires against ngspice at every swept code
+    let probes = Probes::new(5, 7);
+    let table = Table::parse(&std::fs::read_to_string(folder.join(shortform::SWEEP_FILE)).unwrap()).unwrap();
+    let points = shortform::points(&table, &probes, shortform::index_code(&c)).unwrap();
+    let (mut vout, mut current, mut plain_vout) = (0.0f64, 0.0f64, 0.0f64);
+    let bare = model();
+    for p in &points {
+        let op = truth.solve(p.code, drive).unwrap();
+        vout = vout.max((op.output - p.vout).abs() / lsb);
+        current = current.max((op.reference_current - p.drawn).abs() / p.drawn.abs().max(1e-6));
+        plain_vout = plain_vout.max((bare.solve(p.code, drive).unwrap().output - p.vout).abs() / lsb);
+    }
+    println!("wired solve against ngspice: {vout:.2e} LSB, {current:.2e} of the VREFH current; without the wires {plain_vout:.4} LSB");
+    assert!(vout < 1e-4 && current < 1e-6, "{vout} LSB, {current}");
+    assert!(plain_vout > 0.01, "the wires move VOUT by only {plain_vout} LSB");
+
+    // the fit with the wires: every unit, state and scale
+    let (fitted, _) = shortform::fit_file(&folder.join(shortform::SWEEP_FILE), &c, &wires).unwrap();
+    for (k, (ours, true_leg)) in fitted.ladder.thermometer.iter().zip(&truth.thermometer).enumerate() {
+        let (a, b) = (ours.units[0] + ours.units[1], true_leg.units[0] + true_leg.units[1]);
+        assert!((a / b - 1.0).abs() < 1e-5, "leg {}: {a} against {b}", k + 1);
+        assert!((ours.switch.high - RON_HIGH).abs() < 0.5 && (ours.switch.low - RON_LOW).abs() < 0.5, "leg {}: {:?}", k + 1, ours.switch);
+    }
+    for (i, (ours, true_leg)) in fitted.ladder.bits.iter().zip(&truth.bits).enumerate() {
+        let (a, b) = (ours.units[0] + ours.units[1], true_leg.units[0] + true_leg.units[1]);
+        assert!((a / b - 1.0).abs() < 1e-5, "bit {i}: {a} against {b}");
+        assert!((ours.switch.high - RON_HIGH).abs() < 0.5 && (ours.switch.low - RON_LOW).abs() < 0.5, "bit {i}: {:?}", ours.switch);
+    }
+    assert!((fitted.ladder.termination.switch.low - RON_LOW).abs() < 0.5, "{:?}", fitted.ladder.termination.switch);
+    for (i, (ours, r)) in fitted.ladder.rungs.iter().zip(&truth.rungs).enumerate() {
+        assert!((ours / r - 1.0).abs() < 1e-5, "rung {i}: {ours} against {r}");
+    }
+    for (net, scale) in shortform::wire_scales(&fitted) {
+        println!("{net}: scale {scale:.6}");
+        assert!((scale - 1.0).abs() < 1e-3, "{net}: scale {scale}");
+    }
+    let (ours, theirs) = (fitted.ladder.transfer(drive), truth.transfer(drive));
+    let worst = ours.iter().zip(&theirs).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max);
+    assert!(worst < 1e-3 * lsb, "{worst}");
+    let report = shortform::linearity_run(&folder, &c, Some(false), &wires).unwrap();
+    assert!(report.check.worst.value.abs() < 1e-3, "{:?}", report.check.worst);
+    assert!(report.check_current.value.abs() < 1e-6, "{:?}", report.check_current);
+
+    // a report whose rails are a quarter of the drawn ones fits them to 4
+    let (quarter, _) = shortform::fit_file(&folder.join(shortform::SWEEP_FILE), &c, &case_wires("rails0.5_bus2_end")).unwrap();
+    for (net, scale) in shortform::wire_scales(&quarter) {
+        let want = if net == "VOUT" { 1.0 } else { 4.0 };
+        assert!((scale / want - 1.0).abs() < 1e-3, "{net}: scale {scale}");
+    }
+    // and the same sweep fitted without the wires misses
+    let plain = shortform::linearity_run(&folder, &c, Some(false), &Wires::NONE).unwrap();
+    println!("without the wires: {:+.4} LSB at {:#05x}", plain.check.worst.value, plain.check.worst.code);
+    assert!(plain.verdict().is_err(), "{:?}", plain.check.worst);
+}
+
+#[test]
+fn wire_scale_just_past_its_span_fails() {
+    for (scale, passes) in [(0.099, false), (0.101, true), (1.0, true), (9.9, true), (10.1, false), (-1.0, false), (f64::NAN, false)] {
+        let result = shortform::check_scale("VREFH", scale);
+        assert_eq!(result.is_ok(), passes, "{scale}: {result:?}");
+    }
+    let message = format!("{}", shortform::check_scale("VOUT", 10.1).unwrap_err());
+    assert!(message.contains("the VOUT wire fits to 1.0100e1 times its report, outside 1/10 to 10"), "{message}");
+}
+
+#[test]
+fn wire_report_that_the_netlist_does_not_hold_fails() {
+    let c = codes();
+    // wires in the report where the network has none
+    let plain = sweep("linearity", "plain_reported", &network(1e15, 0.0), false);
+    let message = format!("{:#}", shortform::fit_file(&plain.join(shortform::SWEEP_FILE), &c, &case_wires("rails2_bus2_end")).unwrap_err());
+    assert!(message.contains("does not describe the swept netlist"), "{message}");
+    // a report at a twentieth of the drawn rails fits them to 20
+    let wired = sweep("linearity", "wired_twentieth", &network_wired(1e15, 0.0, &case_wires("rails2_bus2_end")), false);
+    let mut small = case_wires("rails2_bus2_end");
+    for (net, w) in small.each_mut() {
+        if net != "VOUT" {
+            w.segments.iter_mut().for_each(|r| *r /= 20.0);
+        }
+    }
+    let message = format!("{:#}", shortform::fit_file(&wired.join(shortform::SWEEP_FILE), &c, &small).unwrap_err());
+    assert!(message.contains("wire fits to 2.0000e1 times its report, outside 1/10 to 10"), "{message}");
+}
+
 #[test]
 fn sample_run_sweeps_the_sample_set() {
     let folder = sweep("linearity", "sample", &network(20e6, 300e-9), true);
     let c = codes();
-    let report = shortform::linearity_run(&folder, &c, Some(true)).unwrap();
+    let report = shortform::linearity_run(&folder, &c, Some(true), &Wires::NONE).unwrap();
     assert!(report.sample_set && report.check.codes == 64, "{}", report.text());
     // a sample's run where signoff ran a corner fails, and the other way round
-    assert!(shortform::linearity_run(&folder, &c, Some(false)).is_err());
+    assert!(shortform::linearity_run(&folder, &c, Some(false), &Wires::NONE).is_err());
     let corner = sweep("linearity", "corner", &network(20e6, 300e-9), false);
-    assert!(shortform::linearity_run(&corner, &c, Some(true)).is_err());
+    assert!(shortform::linearity_run(&corner, &c, Some(true), &Wires::NONE).is_err());
 }
 
 #[test]
@@ -230,7 +354,7 @@ fn copy_run(from: &Path, name: &str) -> PathBuf {
 fn missing_or_garbled_sweeps_fail() {
     let good = sweep("linearity", "garble_source", &network(20e6, 300e-9), false);
     let c = codes();
-    assert!(shortform::linearity_run(&good, &c, None).is_ok());
+    assert!(shortform::linearity_run(&good, &c, None, &Wires::NONE).is_ok());
     let text = std::fs::read_to_string(good.join(shortform::SWEEP_FILE)).unwrap();
     let lines: Vec<&str> = text.lines().collect();
 
@@ -255,23 +379,23 @@ fn missing_or_garbled_sweeps_fail() {
     for (name, garbled) in cases {
         let folder = copy_run(&good, &name.replace(' ', "_"));
         std::fs::write(folder.join(shortform::SWEEP_FILE), garbled).unwrap();
-        let result = shortform::linearity_run(&folder, &c, None);
+        let result = shortform::linearity_run(&folder, &c, None, &Wires::NONE);
         assert!(result.is_err(), "{name}: {:?}", result.map(|r| r.text()));
         println!("{name}: {:#}", result.unwrap_err());
     }
     let folder = copy_run(&good, "missing");
     std::fs::remove_file(folder.join(shortform::SWEEP_FILE)).unwrap();
-    assert!(shortform::linearity_run(&folder, &c, None).is_err());
+    assert!(shortform::linearity_run(&folder, &c, None, &Wires::NONE).is_err());
 }
 
 #[test]
 fn check_just_past_its_limit_fails() {
     let folder = sweep("linearity", "limit", &network(1e15, 0.0), false);
     let c = codes();
-    let report = shortform::linearity_run(&folder, &c, None).unwrap();
+    let report = shortform::linearity_run(&folder, &c, None, &Wires::NONE).unwrap();
     let lsb = report.figures.lsb;
     // move one check point's VOUT by just under and just over the limit
-    let (fitted, mut points) = shortform::fit_file(&folder.join(shortform::SWEEP_FILE), &c).unwrap();
+    let (fitted, mut points) = shortform::fit_file(&folder.join(shortform::SWEEP_FILE), &c, &Wires::NONE).unwrap();
     let curve = fitted.ladder.transfer(fitted.drive);
     let at = c.fit.len() + 10;
     let base = points[at].vout;
@@ -282,6 +406,48 @@ fn check_just_past_its_limit_fails() {
         assert_eq!(check.worst.code, points[at].code);
     }
     points[at].vout = base;
+}
+
+#[test]
+fn current_check_finds_a_drawn_current_moved_at_one_check_code() {
+    let folder = sweep("linearity", "current_moved", &network(1e15, 0.0), false);
+    let c = codes();
+    let report = shortform::linearity_run(&folder, &c, None, &Wires::NONE).unwrap();
+    assert!(report.check_current.value.abs() < 1e-6, "{:?}", report.check_current);
+    // a drawn current moved at one check code is found there
+    let (fitted, mut points) = shortform::fit_file(&folder.join(shortform::SWEEP_FILE), &c, &Wires::NONE).unwrap();
+    let currents = fitted.ladder.reference_currents(fitted.drive);
+    let checks = &mut points[c.fit.len()..];
+    let largest = checks.iter().map(|p| p.drawn.abs()).fold(0.0, f64::max);
+    for p in checks.iter_mut() {
+        p.drawn = currents[p.code];
+    }
+    checks[10].drawn += 1.01e-3 * largest;
+    let worst = shortform::current_check(&currents, checks).unwrap();
+    assert_eq!(worst.code, checks[10].code);
+    assert!((worst.value - 1.01e-3).abs() < 1e-9, "{worst:?}");
+}
+
+#[test]
+fn current_check_keeps_the_larger_difference_in_either_order() {
+    let currents: Vec<f64> = (0..4096).map(|c| 1e-6 * (1.0 + c as f64 / 4096.0)).collect();
+    let point = |code: usize, off: f64| shortform::Point { drawn: currents[code] + off, ..bare_point(code, code as f64, 0.0) };
+    for (a, b, code) in [(1e-9, -3e-9, 200), (-3e-9, 1e-9, 100)] {
+        let worst = shortform::current_check(&currents, &[point(100, a), point(200, b)]).unwrap();
+        assert_eq!(worst.code, code, "{a} {b}");
+        assert!(worst.value < 0.0, "{worst:?}");
+    }
+}
+
+#[test]
+fn current_check_without_points_or_current_fails() {
+    let currents = vec![1e-6; 4096];
+    assert!(shortform::current_check(&currents, &[]).is_err());
+    // no current drawn at any check code
+    assert!(shortform::current_check(&currents, &[bare_point(5, 5.0, 0.0)]).is_err());
+    // a code past the rebuild's currents
+    let past = shortform::Point { drawn: 1e-6, ..bare_point(4096, 4096.0, 0.0) };
+    assert!(shortform::current_check(&currents, &[past]).is_err());
 }
 
 /// A point with only its code, re-encoded code and VOUT.
@@ -325,7 +491,7 @@ fn supply_window_holds_the_rebuild() {
     for (name, roff) in [("supply_plain", 1e15), ("supply_leak", 20e6)] {
         let folder = sweep("supply", name, &network(roff, 0.0), false);
         let c = codes();
-        let report = shortform::supply_run(&folder, &c).unwrap();
+        let report = shortform::supply_run(&folder, &c, &Wires::NONE).unwrap();
         println!("{name}\n{}", report.text());
         let s = report.supply;
         assert!(s.worst.value.abs() < 1e-3, "{:?}", s.worst);
@@ -386,7 +552,7 @@ fn peak_keeps_the_first_of_the_largest_in_either_order() {
 fn missing_or_garbled_window_fails() {
     let good = sweep("supply", "window_source", &network(20e6, 0.0), false);
     let c = codes();
-    assert!(shortform::supply_run(&good, &c).is_ok());
+    assert!(shortform::supply_run(&good, &c, &Wires::NONE).is_ok());
     let text = std::fs::read_to_string(good.join(shortform::WINDOW_FILE)).unwrap();
     let lines: Vec<&str> = text.lines().collect();
     let cases: Vec<(&str, Option<String>)> = vec![
@@ -402,7 +568,7 @@ fn missing_or_garbled_window_fails() {
             Some(t) => std::fs::write(folder.join(shortform::WINDOW_FILE), t).unwrap(),
             None => std::fs::remove_file(folder.join(shortform::WINDOW_FILE)).unwrap(),
         }
-        let result = shortform::supply_run(&folder, &c);
+        let result = shortform::supply_run(&folder, &c, &Wires::NONE);
         assert!(result.is_err(), "{name}");
         println!("{name}: {:#}", result.unwrap_err());
     }
@@ -414,7 +580,7 @@ fn a_failed_window_command_fails_the_run() {
     let run = bench::run(&text, &network(20e6, 0.0), "shortform", "window_command");
     assert!(!run.folder.join(shortform::WINDOW_COMMANDS).exists());
     let c = codes();
-    let result = shortform::supply_run(&run.folder, &c);
+    let result = shortform::supply_run(&run.folder, &c, &Wires::NONE);
     assert!(!run.ok || result.is_err(), "{}", run.log);
 }
 

@@ -2,15 +2,18 @@
 # Own checks against planted errors. A copy of the project with every patch
 # of tests/planted applied is built:
 # - heavy_leg.patch: its linearity post must fail the short form's check on
-#   copies of this run's tt corner and first tt sample, where the product's
-#   post passes;
+#   copies of this run's tt corner and first tt sample, and on the stand-in
+#   with 2 ohm rails and bus pinned at one end (make wires) fitted with its
+#   wires, where the product's post passes;
 # - doubled_unit.patch: its predict current must fail against the full-sweep
 #   supply bench at ff_cold, where the product's passes.
-# usage: tests/planted/run.sh SPEC_RUNS FULL [WORK]
+# usage: tests/planted/run.sh SPEC_RUNS FULL WIRES [WORK]
 set -uo pipefail
-runs=${1:?usage: run.sh SPEC_RUNS FULL [WORK]}
-full=${2:?usage: run.sh SPEC_RUNS FULL [WORK]}
-work=${3:-build/planted}
+usage="usage: run.sh SPEC_RUNS FULL WIRES [WORK]"
+runs=${1:?$usage}
+full=${2:?$usage}
+wired=${3:?$usage}
+work=${4:-build/planted}
 cargo=${CARGO:-cargo}
 
 rm -rf "$work" && mkdir -p "$work/src" || exit 1
@@ -24,14 +27,20 @@ done
 (cd "$work/src" && CARGO_TARGET_DIR=../target $cargo build --release --locked --quiet) || { echo "planted: the copy does not build"; exit 1; }
 
 status=0
-for run in tt tt_sample_1; do
-    [ -f "$runs/linearity/$run/shortform.txt" ] || { echo "planted: no sweep in $runs/linearity/$run"; status=1; continue; }
+wire_case=tests/cases/wires/rails2_bus2_end.txt
+for run in tt tt_sample_1 wired_tt; do
+    if [ "$run" = wired_tt ]; then
+        source_dir="$wired/tt_rails2_bus2_end"; wires=(--wires "$wire_case")
+    else
+        source_dir="$runs/linearity/$run"; wires=()
+    fi
+    [ -f "$source_dir/shortform.txt" ] || { echo "planted: no sweep in $source_dir"; status=1; continue; }
     copy="$work/$run"
-    mkdir -p "$copy" && cp "$runs/linearity/$run/shortform.txt" "$copy/" || exit 1
-    if ! target/release/delrung shortform linearity --run "$copy" > "$copy/product.txt" 2>&1; then
+    mkdir -p "$copy" && cp "$source_dir/shortform.txt" "$copy/" || exit 1
+    if ! target/release/delrung shortform linearity --run "$copy" "${wires[@]}" > "$copy/product.txt" 2>&1; then
         echo "planted: the product's post fails on $run:"; cat "$copy/product.txt"; status=1; continue
     fi
-    if "$work/target/release/delrung" shortform linearity --run "$copy" > "$copy/planted.txt" 2>&1; then
+    if "$work/target/release/delrung" shortform linearity --run "$copy" "${wires[@]}" > "$copy/planted.txt" 2>&1; then
         echo "planted: the planted bug passes the check on $run:"; cat "$copy/planted.txt"; status=1
     elif grep -q "LSB from the rebuild, over 0.02 LSB" "$copy/planted.txt"; then
         echo "planted: $run fails the check as it must: $(tail -1 "$copy/planted.txt")"

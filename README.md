@@ -23,14 +23,15 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | `tests/hand/leg_resistance.py` | the leg bench's 2R and both states at tt against 2R from the kit's sheet and head resistance, within 1 % |
 | `tests/hand/switch_resistance.py` | the switch bench at tt and ss_cold against kit operating points of the single devices and their contacts, within 15 %; while signoff/pending lists its low-state miss, `--listed r_low_ohm:31` lets the low state stand up to 31 % above, and any other miss, a missing or garbled log or a failed ngspice run fails |
 | `delrung linearity CURVE --limits FILE --against LOG` | the full-sweep linearity bench's tt curve read back: the same worst DNL and INL within 1e-3 LSB, at the same codes, as the bench printed, and within the dnl and inl rows |
-| `delrung shortform linearity`, `supply` | the posts of the short-form benches: every check code's VOUT within 0.02 LSB of the rebuild, and the supply window within 1 % of it with its largest current off the window's edge |
+| `delrung shortform linearity`, `supply` | the posts of the short-form benches: every check code's VOUT within 0.02 LSB of the rebuild, and the supply window within 1 % of it with its largest current off the window's edge; with `--wires REPORT` the shared rails and bus enter the fit and the rebuild, each wire's fitted scale within 1/10 to 10 of its report |
+| `make wires` | the short form on stand-ins of the dac12 schematic with shared rails and bus (`tests/cases/wires`): every case passes with its report, the end-pinned 2 Ω case fails without it, rails reported at a quarter fit to a scale of 4 within 1 %, and at tt and ff_hot the rebuild is within 0.02 LSB of a full sweep of the same stand-in on every code and its leakage near the current drawn at code 0 |
 | `make predictions` | full sweeps of the schematic with `signoff sim`, then the nodal solve against them at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply sweep's worst current at ff_cold (1 %, and every code's current within 1 % of the worst), each log from its own corner, the short form's rebuild of the sign-off run against the full sweep at tt, ff_hot and in two samples (every code and the worst DNL and INL within 0.02 LSB), and the switch table's design point against the switch bench on signoff's extraction at tt and ss_hot (the wiring part within 10 %) |
-| `make planted` | a copy with deliberate test bugs must fail: the rebuild with thermometer leg 16 0.1 % high, the short form's check on this run's tt corner and first tt sample; `predict current` with a unit of thermometer leg 1 doubled, against this run's supply sweep at ff_cold |
-| `make characterise-linearity` | outside CI: the short form against the full sweep on every code, on the stand-in for the extracted dac12 at tt and ff_hot (`doc/shortform.md`) |
+| `make planted` | a copy with deliberate test bugs must fail: the rebuild with thermometer leg 16 0.1 % high, the short form's check on this run's tt corner and first tt sample and on the end-pinned stand-in of `make wires` with its report; `predict current` with a unit of thermometer leg 1 doubled, against this run's supply sweep at ff_cold |
+| `make characterise-linearity` | outside CI: the short form against the full sweep on every code, on the stand-in for the extracted dac12 at tt and ff_hot, then `make wires` on its own schematic runs (`doc/shortform.md`) |
 
 ## Ladder model
 
-delrung holds the segmented network as unit resistors with a high-state and a low-state resistance for every leg switch, in voltage mode (dac12) and in current mode (the nonlinearity paper's DAC), for any split up to 16 bits. Every code is solved with each switch in its own state. A 4+8 curve costs about 6,000 steps, and a Monte Carlo of 10,200 draws took about 0.6 s on one core (`doc/speed.md`).
+delrung holds the segmented network as unit resistors with a high-state and a low-state resistance for every leg switch, in voltage mode (dac12) and in current mode (the nonlinearity paper's DAC), for any split up to 16 bits. Every code is solved with each switch in its own state. In voltage mode the network may also carry the shared VREFH and VREFL rails and the VOUT bus of a wire report (`src/rails.rs`). The short form's rebuild solves that network, and `delrung predict` solves the same type, without wires until dac12 has a report. A 4+8 curve costs about 6,000 steps, and a Monte Carlo of 10,200 draws took about 0.6 s on one core (`doc/speed.md`).
 
 | command | result |
 |---|---|
