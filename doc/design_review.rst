@@ -588,7 +588,8 @@ Review of the short form on the extracted DAC
 ---------------------------------------------
 
 V2 came from the array and bias plan, E1 to E3 from a reading of the plan
-that moved every linearity row to the short form. ``doc/shortform.md``
+that moved every linearity row to the short form, and E4 from a probe of the
+short form with wires put into the dac12 schematic. ``doc/shortform.md``
 gives the bench and its runs.
 
 .. list-table::
@@ -653,6 +654,32 @@ gives the bench and its runs.
        with the short form, -1.907 to -1.920 LSB at 0x800 at every corner
        (CI run of df940bb). The labels wait for the drawn dac12
        (``delrung:review:E3``).
+   * - E4
+     - high
+     - Every switch reaches VREFH and VREFL through a shared rail and every
+       thermometer leg reaches VOUT through the bus, and the fit gave each
+       leg only its own resistance and leakage. With rails of 2 Ω end to
+       end, pins at one end, put into the dac12 schematic, the fit read
+       3.07 uA of leakage at tt and its check missed by 0.0213 LSB at code
+       0; with the bus added the supply window missed by 3.2 % at ff_cold.
+       Pinned at the middle the check passed, but the leakage read 444 nA
+       where the schematic without wires reads -3.3 nA.
+     - The short form carries each shared wire as a chain of branches from
+       a wire report (each tap's leg, each segment's ohms, the pin taps),
+       fits one scale a wire beside the legs' resistances and leakages, and
+       fits each leg state against its own tap. The rebuild is the nodal
+       solve of ``delrung predict`` with the wires.
+     - ``make wires``: every stand-in case of the review passes with its
+       report, the end-pinned 2 Ω case is within 1.95e-5 LSB of its full
+       sweep at tt and 2.39e-5 LSB at ff_hot on every code, its leakage
+       reads within 1 nA of the current drawn at code 0 at both corners,
+       and without the wires it still fails (CI run of 9784672).
+       ``tests/shortform.rs`` holds the fit on a wired resistor network
+       (every unit within 1e-5, every state within 0.5 Ω, every scale
+       within 1e-3) and ``tests/rails.rs`` the wired solve to a hand
+       calculation. A report with its pins in the wrong place still passes
+       the check (``delrung:shortform:wrong_pins``), and the drawn dac12's
+       report waits for its array (``delrung:review:E4``).
 
 Found by a probe of the guard-ring check
 ----------------------------------------
