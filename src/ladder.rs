@@ -338,15 +338,15 @@ impl Ladder {
         ensure!(self.mode == Mode::Voltage, "shared wires belong to a voltage-mode network");
         let n = self.lsb as usize;
         let upper = self.upper(code);
-        // every leg with its state, its top (a ladder node, or the bus) and what sits at its taps
-        let mut legs: Vec<(&Leg, bool, Option<usize>, At)> = Vec::with_capacity(self.thermometer.len() + n + 1);
+        // every switched leg in prepare's order, with its state and its top (a ladder node, or the bus)
+        let mut legs: Vec<(&Leg, bool, Option<usize>)> = Vec::with_capacity(self.thermometer.len() + n + 1);
         for (k, leg) in self.thermometer.iter().enumerate() {
-            legs.push((leg, k < upper, None, At::Thermometer(k + 1)));
+            legs.push((leg, k < upper, None));
         }
         for (i, leg) in self.bits.iter().enumerate() {
-            legs.push((leg, self.bit(code, i), Some(i), At::Bit(i)));
+            legs.push((leg, self.bit(code, i), Some(i)));
         }
-        legs.push((&self.termination, false, Some(0), At::Termination));
+        legs.push((&self.termination, false, Some(0)));
         let count = legs.len();
         let out = n;
         let current = |l: usize| n + 1 + l;
@@ -360,7 +360,7 @@ impl Ladder {
         let mut a = vec![vec![0.0; size]; size];
         let mut rhs = vec![0.0; size];
         // KCL at every ladder node and at the bus, whose port draws nothing
-        for (l, &(_, _, top, _)) in legs.iter().enumerate() {
+        for (l, &(_, _, top)) in legs.iter().enumerate() {
             match top {
                 Some(i) => a[i][current(l)] += 1.0,
                 None => a[out][current(l)] += 1.0,
@@ -385,7 +385,7 @@ impl Ladder {
             }
         };
         // every leg: g (top - tap - R L) = I, its tap raised by what the rail carries
-        for (l, &(leg, high, top, _)) in legs.iter().enumerate() {
+        for (l, &(leg, high, top)) in legs.iter().enumerate() {
             let g = leg.conductance(high);
             let row = &mut a[join - count + l];
             let mut right = g * (leg.switch_ohm(high) * leg.leak_amp(high) + ports[slot(high)]);
@@ -400,7 +400,7 @@ impl Ladder {
             }
             row[current(l)] -= 1.0;
             if let Some((z, taps)) = &rails[slot(high)] {
-                for (m, &(other, other_high, _, _)) in legs.iter().enumerate() {
+                for (m, &(other, other_high, _)) in legs.iter().enumerate() {
                     let r = z[taps[l]][taps[m]];
                     if other_high == high {
                         row[current(m)] -= g * r;
@@ -431,7 +431,7 @@ impl Ladder {
         // a high leg draws its own current and its node's leakage from its
         // VREFH tap; a low leg's leakage is taken as drawn from VREFH
         let mut drawn = 0.0;
-        for (l, &(leg, high, _, _)) in legs.iter().enumerate() {
+        for (l, &(leg, high, _)) in legs.iter().enumerate() {
             drawn += if high { -(x[current(l)] + leg.leak.high) } else { leg.leak.low };
         }
         Ok(Operating { nodes: x[..n].to_vec(), output: x[out], reference_current: drawn })

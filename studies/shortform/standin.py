@@ -36,6 +36,37 @@ def swap_subckt(cells, name, replacement):
     return "\n".join(lines[:start] + body[first : last + 1] + lines[end + 1 :]) + "\n"
 
 
+def find_spiceinit(run, given=None):
+    """signoff's .spiceinit: the one given, or the one in a spice/ folder above the run."""
+    spiceinit = given or next((p / "spice" / ".spiceinit" for p in run.parents if (p / "spice" / ".spiceinit").is_file()), None)
+    if spiceinit is None or not spiceinit.is_file():
+        raise SystemExit(f"standin: no signoff .spiceinit above {run}")
+    return spiceinit
+
+
+def run_copy(out, spiceinit, deck, cells, post=None, env=None, name="standin"):
+    """Write the deck and cells into a fresh folder `out`, run ngspice there
+    with signoff's .spiceinit, then the post in the project's root with
+    SIGNOFF_DIR pointing at the copy. Returns the first non-zero status."""
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    shutil.copy(spiceinit, out / ".spiceinit")
+    (out / "run.sp").write_text(deck)
+    (out / "cells.spice").write_text(cells)
+    start = time.time()
+    with open(out / "run.log", "w") as log:
+        status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
+    print(f"{name}: ngspice exited {status} after {time.time() - start:.0f} s in {out}")
+    if status != 0 or not post:
+        return status
+    env = dict(os.environ, SIGNOFF_DIR=str(out), **(env or {}))
+    with open(out / "post.log", "w") as log:
+        status = subprocess.call(["bash", "-e", "-o", "pipefail", "-c", post], stdout=log, stderr=subprocess.STDOUT, env=env)
+    print(f"{name}: post exited {status} in {out}")
+    return status
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", type=Path, help="a signoff run folder holding run.sp and cells.spice")
@@ -46,35 +77,12 @@ def main():
     args = parser.parse_args()
 
     run = args.run.resolve()
-    spiceinit = args.spiceinit or next((p / "spice" / ".spiceinit" for p in run.parents if (p / "spice" / ".spiceinit").is_file()), None)
-    if spiceinit is None or not spiceinit.is_file():
-        raise SystemExit(f"standin: no signoff .spiceinit above {run}")
+    spiceinit = find_spiceinit(run, args.spiceinit)
     for name in ("run.sp", "cells.spice"):
         if not (run / name).is_file():
             raise SystemExit(f"standin: {run / name} is missing")
-
-    out = args.out.resolve()
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
-    shutil.copy(run / "run.sp", out / "run.sp")
-    shutil.copy(spiceinit, out / ".spiceinit")
     cells = swap_subckt((run / "cells.spice").read_text(), "leg_switch", args.switch.read_text())
-    (out / "cells.spice").write_text(cells)
-
-    start = time.time()
-    with open(out / "run.log", "w") as log:
-        status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.time() - start
-    print(f"standin: ngspice exited {status} after {seconds:.0f} s in {out}")
-    if status != 0:
-        sys.exit(status)
-    if args.post:
-        env = dict(os.environ, SIGNOFF_DIR=str(out))
-        with open(out / "post.log", "w") as log:
-            status = subprocess.call(["bash", "-e", "-o", "pipefail", "-c", args.post], stdout=log, stderr=subprocess.STDOUT, env=env)
-        print(f"standin: post exited {status}")
-        sys.exit(status)
+    sys.exit(run_copy(args.out.resolve(), spiceinit, (run / "run.sp").read_text(), cells, args.post))
 
 
 if __name__ == "__main__":

@@ -23,13 +23,11 @@ wired.
 """
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
+
+from standin import find_spiceinit, run_copy
 
 NETS = ("VREFH", "VREFL", "VOUT")
 HEADER = ["net", "tap", "at", "to_next_ohm", "pin"]
@@ -166,20 +164,16 @@ def wire_subckt(cells, wires, source):
 
 def standin(args):
     run = args.run.resolve()
-    spiceinit = next((p / "spice" / ".spiceinit" for p in run.parents if (p / "spice" / ".spiceinit").is_file()), None)
-    if spiceinit is None:
-        raise WireError(f"no signoff .spiceinit above {run}")
+    try:
+        spiceinit = find_spiceinit(run)
+    except SystemExit as error:
+        raise WireError(str(error))
     for name in ("run.sp", "cells.spice"):
         if not (run / name).is_file():
             raise WireError(f"{run / name} is missing")
     wire_file = args.wires.resolve()
     wires = read_wires(wire_file)
-    out = args.out.resolve()
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
-    shutil.copy(spiceinit, out / ".spiceinit")
-    (out / "cells.spice").write_text(wire_subckt((run / "cells.spice").read_text(), wires, wire_file))
+    cells = wire_subckt((run / "cells.spice").read_text(), wires, wire_file)
     deck = (run / "run.sp").read_text()
     if args.deck:
         lines = deck.splitlines()
@@ -190,20 +184,7 @@ def standin(args):
         deck = "\n".join(lines[: cut + 1] + [f"* bench {args.deck} after the header of {run / 'run.sp'}"] + bench) + "\n"
     # the supply deck's window command reads the same wires
     deck = re.sub(r"^(shell .* shortform window .*)$", lambda m: f"{m.group(1)} --wires {wire_file}", deck, flags=re.M)
-    (out / "run.sp").write_text(deck)
-
-    start = time.time()
-    with open(out / "run.log", "w") as log:
-        status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
-    print(f"wires: ngspice exited {status} after {time.time() - start:.0f} s in {out}")
-    if status != 0:
-        return status
-    if args.post:
-        env = dict(os.environ, SIGNOFF_DIR=str(out), WIRES=str(wire_file))
-        with open(out / "post.log", "w") as log:
-            status = subprocess.call(["bash", "-e", "-o", "pipefail", "-c", args.post], stdout=log, stderr=subprocess.STDOUT, env=env)
-        print(f"wires: post exited {status} in {out}")
-    return status
+    return run_copy(args.out.resolve(), spiceinit, deck, cells, args.post, {"WIRES": str(wire_file)}, name="wires")
 
 
 def main():

@@ -56,6 +56,19 @@ POST = {
 }
 
 
+def leak_bound(corner, swept_na):
+    """How far the leakage read may lie from the current drawn at code 0, in nA."""
+    return LEAK_NA_TT if corner == "tt" else LEAK_SHARE_FF_HOT * abs(swept_na)
+
+
+def leak_holds(corner, leak_na, swept_na):
+    return abs(leak_na - swept_na) <= leak_bound(corner, swept_na)
+
+
+def scale_holds(value, want):
+    return value is not None and abs(value / want - 1) <= QUARTER_TOLERANCE
+
+
 def figures(text):
     out = {}
     for line in text.splitlines():
@@ -141,7 +154,7 @@ def main():
     f = figures(text)
     print(f"quarter rails: scales {f.get('scale_vrefh')}, {f.get('scale_vrefl')}, {f.get('scale_vout')}")
     for key, want in (("scale_vrefh", 4.0), ("scale_vrefl", 4.0), ("scale_vout", 1.0)):
-        if status != 0 or key not in f or abs(f[key] / want - 1) > QUARTER_TOLERANCE:
+        if status != 0 or not scale_holds(f.get(key), want):
             failures.append(f"quarter rails: {key} is {f.get(key)}, not {want} within {QUARTER_TOLERANCE:.0%} (exit {status})")
 
     # the rebuild against the full sweep, and the leakage against code 0
@@ -156,9 +169,8 @@ def main():
             continue
         gap = abs(f["leak_na"] - f["swept_leak_na"])
         print(f"{corner}: leakage read {f['leak_na']:.2f} nA, drawn at code 0 {f['swept_leak_na']:.2f} nA, {gap:.2f} nA apart")
-        bound = LEAK_NA_TT if corner == "tt" else LEAK_SHARE_FF_HOT * abs(f["swept_leak_na"])
-        if not gap <= bound:
-            failures.append(f"{corner}: the leakage read is {gap:.2f} nA from the drawn current, over {bound:.2f} nA")
+        if not leak_holds(corner, f["leak_na"], f["swept_leak_na"]):
+            failures.append(f"{corner}: the leakage read is {gap:.2f} nA from the drawn current, over {leak_bound(corner, f['swept_leak_na']):.2f} nA")
 
     # a wire file with the pins in the wrong place must fail
     status, text = post(copy_sweep(out, "tt_rails2_bus2_end", "wrong_pins"), WRONG)

@@ -6,6 +6,8 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "studies" / "shortform"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import run  # noqa: E402
 import wires  # noqa: E402
 
 CASES = Path("tests/cases/wires")
@@ -124,6 +126,26 @@ class Netlist(unittest.TestCase):
     def test_cells_without_dac12_fail(self):
         with self.assertRaisesRegex(wires.WireError, "no .subckt dac12"):
             wires.wire_subckt("* nothing\n", wires.read_wires(written(TINY)), "tiny")
+
+
+class Judgments(unittest.TestCase):
+    def test_leakage_just_past_each_bound_fails(self):
+        self.assertTrue(run.leak_holds("tt", 9.9, 0.0))
+        self.assertFalse(run.leak_holds("tt", 10.1, 0.0))
+        self.assertFalse(run.leak_holds("tt", -10.1, 0.0))
+        self.assertTrue(run.leak_holds("ff_hot", 1.049 * 876, 876))
+        self.assertFalse(run.leak_holds("ff_hot", 1.051 * 876, 876))
+        self.assertFalse(run.leak_holds("ff_hot", 0.949 * 876, 876))
+
+    def test_scale_just_past_its_tolerance_fails(self):
+        self.assertTrue(run.scale_holds(4.039, 4.0))
+        self.assertFalse(run.scale_holds(4.041, 4.0))
+        self.assertFalse(run.scale_holds(3.959, 4.0))
+        self.assertFalse(run.scale_holds(None, 4.0))
+
+    def test_figures_skip_what_is_not_a_figure(self):
+        text = "check_lsb = 0.000019\nleak_na = x\ndelrung: check code 0x000 is -0.0213 LSB\nscale_vout = 0.9999\n"
+        self.assertEqual(run.figures(text), {"check_lsb": 0.000019, "scale_vout": 0.9999})
 
 
 if __name__ == "__main__":
