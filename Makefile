@@ -153,14 +153,18 @@ characterise-vrefh: netlist
 # signoff's extracted leg switch in every leg, at tt and ff_hot, every code
 # within 0.02 LSB (doc/shortform.md). Four ngspice runs at once; the full
 # sweeps take about 45 minutes each. Then make wires on this target's own
-# schematic runs: the stand-ins with shared rails and bus.
+# schematic runs: the stand-ins with shared rails and bus. The supply row
+# has no value until ibias is built, so its run's status is not taken, but
+# the run must print its window.
 STANDIN := build/standin
 STANDIN_CORNERS := tt ff_hot
 characterise-linearity: netlist
 	signoff extract signoff/dac12.toml leg_switch
 	signoff sim signoff/dac12.toml linearity --schematic --samples 0 --corner tt,ff_hot --out $(STANDIN)/schematic_short
 	signoff sim signoff/dac12.toml linearity_full --schematic --samples 0 --corner tt,ff_hot --out $(STANDIN)/schematic_full
-	signoff sim signoff/dac12.toml supply --schematic --samples 0 --corner ff_cold --out $(STANDIN)/schematic_supply
+	-signoff sim signoff/dac12.toml supply --schematic --samples 0 --corner ff_cold --out $(STANDIN)/schematic_supply
+	@grep -q '^window_pct = ' $(STANDIN)/schematic_supply/spec/supply/ff_cold/post.log \
+	  || { echo "characterise-linearity: the supply run at ff_cold printed no window"; exit 1; }
 	@status=0; pids=; for c in $(STANDIN_CORNERS); do \
 	  $(PYTHON) studies/shortform/standin.py $(STANDIN)/schematic_full/spec/linearity_full/$$c $(STANDIN)/full_$$c & pids="$$pids $$!"; \
 	  $(PYTHON) studies/shortform/standin.py $(STANDIN)/schematic_short/spec/linearity/$$c $(STANDIN)/short_$$c \

@@ -76,7 +76,7 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 
     make          # every netlist and layout of the default design, in build/
     make size     # the design point and its report, from design/sizing.toml
-    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks, full sweeps and predictions, the planted bugs
+    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks, full sweeps and predictions, the stand-ins with shared wires, the planted bugs
 
 `delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic, with `CELL.resistors`, the number of poly resistors it drew, for the guard-ring check. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
 
