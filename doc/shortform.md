@@ -108,7 +108,7 @@ dac12 is not drawn yet. The stand-in is the dac12 schematic with signoff's extra
 | ff_hot | full sweep | -0.0406 | 0xf80 | +0.1228 | 0x77f | | 2450 s, 4096 codes |
 | ff_hot | short form | -0.0406 | 0xf80 | +0.1228 | 0x77f | 3.9e-5 at 0x000 | 313 s, 292 codes |
 
-The largest difference is that of the rebuild from the full sweep over all 4096 codes, in LSB of the full sweep's endpoint line; the worst DNL and INL of the two agree within 3.4e-5 LSB. Every check code of both short-form runs was within 3.9e-5 LSB of its rebuild, and the rebuild's VREFH current at code 0 at ff_hot was 875 nA. The figures are from `make characterise-linearity` at 761bae8, begun on 2026-12-24, which took 3612 s in all; an earlier run of the same steps on the decks and post of df940bb gave the same figures. Each run held one thread beside the target's other runs and a CI run on the same machine, so its time is a thread time under load: about 0.8 s a code for the full sweep at tt and 0.6 s at ff_hot, and 1.1 to 1.2 s a code for the short form with the kit's loading. On the schematic the same comparison in `make predictions` gave at most 3.4e-5 LSB at tt and ff_hot and in two tt samples (CI run of df940bb).
+The largest difference is that of the rebuild from the full sweep over all 4096 codes, in LSB of the full sweep's endpoint line; the worst DNL and INL of the two agree within 3.4e-5 LSB. Every check code of both short-form runs was within 3.9e-5 LSB of its rebuild, and the rebuild's VREFH current at code 0 at ff_hot was 875 nA. The figures are from `make characterise-linearity` at 761bae8, begun on 2026-12-24, which took 3612 s in all; an earlier run of the same steps on the decks and post of df940bb gave the same figures. A run of the target at bc8cf8c on 2026-12-25, with the post that takes wire reports, gave the same figures on both stand-ins (largest differences 3.29e-5 LSB at tt and 3.89e-5 LSB at ff_hot, both at 0x000), with ngspice times of 296 and 193 s for the short form and 2165 and 1729 s for the full sweep, beside a CI run; its `make wires` on the target's own schematic runs gave every figure of the table under Shared wires. Each run held one thread beside the target's other runs and a CI run on the same machine, so its time is a thread time under load: about 0.8 s a code for the full sweep at tt and 0.6 s at ff_hot, and 1.1 to 1.2 s a code for the short form with the kit's loading. On the schematic the same comparison in `make predictions` gave at most 3.4e-5 LSB at tt and ff_hot and in two tt samples (CI run of df940bb).
 
 The stand-in holds the extracted switch but none of the array's straps, rails or drawn decoder, so it shows that the bench reads the right nets through an extracted cell, not how the drawn DAC will fare.
 
