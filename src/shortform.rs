@@ -837,14 +837,7 @@ pub struct Check {
 pub fn check(curve: &[f64], points: &[Point]) -> Result<Check> {
     ensure!(!points.is_empty(), "no check codes");
     let lsb = Linearity::of(curve, Line::Endpoint)?.lsb;
-    let mut worst = Extreme { code: points[0].code, value: 0.0 };
-    for p in points {
-        let rebuilt = *curve.get(p.code).with_context(|| format!("check code {} is past the curve", p.code))?;
-        let difference = (p.vout - rebuilt) / lsb;
-        if difference.abs() > worst.value.abs() {
-            worst = Extreme { code: p.code, value: difference };
-        }
-    }
+    let worst = worst_difference(curve, points, |p| p.vout, lsb, "curve")?;
     Ok(Check { worst, codes: points.len() })
 }
 
@@ -854,10 +847,16 @@ pub fn current_check(currents: &[f64], points: &[Point]) -> Result<Extreme> {
     ensure!(!points.is_empty(), "no check codes");
     let largest = points.iter().map(|p| p.drawn.abs()).fold(0.0, f64::max);
     ensure!(largest > 0.0 && largest.is_finite(), "the check codes draw no VREFH current");
+    worst_difference(currents, points, |p| p.drawn, largest, "currents")
+}
+
+/// The largest |measured - rebuilt| / unit over the check points, the first
+/// of equal ones kept.
+fn worst_difference(rebuilt: &[f64], points: &[Point], measured: impl Fn(&Point) -> f64, unit: f64, what: &str) -> Result<Extreme> {
     let mut worst = Extreme { code: points[0].code, value: 0.0 };
     for p in points {
-        let rebuilt = *currents.get(p.code).with_context(|| format!("check code {} is past the currents", p.code))?;
-        let difference = (p.drawn - rebuilt) / largest;
+        let value = *rebuilt.get(p.code).with_context(|| format!("check code {} is past the {what}", p.code))?;
+        let difference = (measured(p) - value) / unit;
         if difference.abs() > worst.value.abs() {
             worst = Extreme { code: p.code, value: difference };
         }
