@@ -663,7 +663,8 @@ gives the bench and its runs.
        3.07 uA of leakage at tt and its check missed by 0.0213 LSB at code
        0; with the bus added the supply window missed by 3.2 % at ff_cold.
        Pinned at the middle the check passed, but the leakage read 444 nA
-       where the schematic without wires reads -3.3 nA.
+       where the schematic without wires reads -3.3 nA (the review's
+       probe on the dac12 schematic of the CI run of 515ba4a).
      - The short form carries each shared wire as a chain of branches from
        a wire report (each tap's leg, each segment's ohms, the pin taps),
        fits one scale a wire beside the legs' resistances and leakages, and

@@ -59,7 +59,7 @@ A rail's tap is a leg switch's reference pin, a bus tap the top of a thermometer
 
 The fit takes the bus's scale beside the conductances. The thermometer legs' tops and the joining unit's end then sit below VOUT by the bus's drops, so the KCL is bilinear in the scale and the conductances: each round linearises it about the last, from the plain fit, until a round moves no conductance by more than 1e-10 of itself and no tap by more than 1e-10 of the legs' largest drop, at most 100 rounds. Each rail's scale is fitted across every leg state that the rail serves, once each state's own line in its current is taken out, and each state's line is then fitted against its own tap; rounds repeat, because the currents into the rails hold the leakages, until a round moves no switch node by more than 1e-10 of the largest offset from its port, at most 100 rounds. The drawn VREFH current scales the wires with the rest, so a fitted scale of 1 is the report's ohms. The post prints each wire's scale as `scale_vrefh`, `scale_vrefl` and `scale_vout`, and a scale outside 1/10 to 10 fails the run: the report does not describe the swept netlist, such as a report of wires that the netlist does not have (`tests/shortform.rs`, just past both ends, and a report at a twentieth of the drawn rails). A via or contact that the report counts differently from the extraction moves the scale, not the legs. The fit reads only the nets above, because an extracted rail is one net whose inner nodes have no names known in advance.
 
-Every linearity post also prints `swept_leak_na`, the VREFH current that the sweep drew at code 0 (a check code), and `check_current_pct`, the largest difference of a check code's drawn VREFH current from the rebuild's, as a share of the largest current drawn at the check codes. No limit holds either figure: the model takes a low leg's leakage as drawn from VREFH, and the resistor network of `tests/shortform.rs` with 300 nA planted from VSS into one switch node reads 0.65 % there while its VOUT check passes. A wire report whose pins sit at the middle, fitted to a sweep whose wires are pinned at one end, passes the check at 0.0099 LSB; its leakage reads 1836 nA and `check_current_pct` 4.6 %, and the case stands as a listed miss (`delrung:shortform:wrong_pins`).
+Every linearity post also prints `swept_leak_na`, the VREFH current that the sweep drew at code 0 (a check code), and `check_current_pct`, the largest difference of a check code's drawn VREFH current from the rebuild's, as a share of the largest current drawn at the check codes. No limit holds either figure: the model takes a low leg's leakage as drawn from VREFH, and the resistor network of `tests/shortform.rs` with 300 nA planted from VSS into one switch node reads 0.65 % there while its VOUT check passes (its leakage test, run on 2026-12-25). A wire report whose pins sit at the middle, fitted to a sweep whose wires are pinned at one end, passes the check at 0.0099 LSB; its leakage reads 1836 nA and `check_current_pct` 4.6 % (`make wires` in the CI run of 9784672), and the case stands as a listed miss (`delrung:shortform:wrong_pins`).
 
 The committed decks and the posts in `signoff/dac12.toml` name no wire report: the tiler writes none for dac12 until the array and its periphery are drawn (`delrung:review:E4`).
 
@@ -93,7 +93,7 @@ Fitted without its wires, the end-pinned sweep at tt misses the check by 0.0213 
 | ff_hot | full sweep | -0.03111 | 0xc00 | +0.15335 | 0x6ff | | 218 s, 4096 codes |
 | ff_hot | short form | -0.03111 | 0xc00 | +0.15335 | 0x6ff | 2.39e-5 at 0x3fc | 18 s, 292 codes |
 
-The leakage read is 0.78 nA from the current drawn at code 0 at tt and 0.86 nA (0.1 %) at ff_hot. The rails' scales come out 0.1 to 0.3 % under 1, where the resistor network of `tests/shortform.rs` gives 1 within 1e-6; the transmission gates' resistance moves with their operating point, but that this is the cause is not traced. The eleven stand-in runs took 680 s of thread time beside `make predictions`.
+The leakage read is 0.78 nA from the current drawn at code 0 at tt and 0.86 nA (0.1 %) at ff_hot. The rails' scales come out 0.1 to 0.3 % under 1, where the resistor network of `tests/shortform.rs` gives 1 within 1e-6 (its wired test, run on 2026-12-25); the transmission gates' resistance moves with their operating point, but that this is the cause is not traced. The eleven stand-in runs took 680 s of thread time beside `make predictions`.
 
 Some cases differ from the review's stand-ins in where the pins sit: here the pin at one end is at tap 1 (thermometer leg 1), and on the review's bus pinned at one end the plain fit read 0.0044 LSB where this one reads 0.0027 LSB. The same cases fitted without their wires gave 0.0213, 0.0038, 0.0027, 0.0038 and 0.0106 LSB in the order of the table (the post without `--wires` on stand-ins of a `signoff sim` of the same schematic on 2026-12-25, outside make).
 
