@@ -10,7 +10,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 SWITCH_TABLE := tests/fixtures/switch_table.toml
 SIZE := $(DELRUNG) size --input design/sizing.toml --switch-table $(SWITCH_TABLE) --threads 4
 
-.PHONY: all netlist layout decks guard-ring size size-check switch-table test unit-test signoff hand full-sweeps predictions wires planted characterise-vrefh characterise-linearity clean
+.PHONY: all netlist layout decks bias-study guard-ring size size-check switch-table test unit-test signoff hand full-sweeps predictions wires planted characterise-vrefh characterise-linearity clean
 
 all: netlist layout
 
@@ -23,10 +23,18 @@ netlist: $(DELRUNG)
 layout: $(DELRUNG)
 	$(DELRUNG) tile --design $(DESIGN) --out $(LAYOUT_DIR)
 
-# the short-form decks, written from the design (tests/shortform.rs holds
-# the committed decks to this)
+# the short-form decks and ibias's mirror and tempco decks, written from the
+# design (tests/shortform.rs and tests/bias.rs hold the committed decks to this)
 decks: $(DELRUNG)
 	$(DELRUNG) shortform decks --design $(DESIGN) --out benches
+	$(DELRUNG) bias decks --design $(DESIGN) --out benches
+
+# the bias study into build/, which must give the committed report and pick
+# the design's core and resistor (doc/bias.md)
+BIAS_STUDY := build/studies/bias
+bias-study: $(DELRUNG)
+	$(DELRUNG) study bias --design $(DESIGN) --threads 4 --runs $(BIAS_STUDY) --out $(BIAS_STUDY).md
+	diff -u doc/bias_study.md $(BIAS_STUDY).md
 
 # cells whose outermost tap ring must hold every poly resistor, as many as
 # the tiler drew; the tiler spaces ring contacts at most 10 um apart, so
@@ -73,6 +81,9 @@ SWITCH_LISTED = $$(grep -q '^delrung:check:switch_hand ' signoff/pending && echo
 HAND_SWITCH := $(PYTHON) tests/hand/switch_resistance.py $(SWITCH_LISTED) build/signoff/dac12/spec/switch
 HAND_LEG := $(PYTHON) tests/hand/leg_resistance.py build/signoff/dac12/spec/leg
 HAND_WIRE := $(PYTHON) tests/hand/leg_wire.py $(LAYOUT_DIR)/leg.wires build/signoff/dac12/netlists/leg.spice
+# every ibias output over the mirror bench's samples, since signoff's row
+# takes one output a sample (signoff/pending), and IBN0 against its hand figure
+HAND_MIRROR := $(PYTHON) tests/hand/mirror.py build/signoff/dac12/spec/mirror
 
 # Full sweeps of every code on the schematic, outside signoff run: tt and two
 # tt samples, ss_cold and ff_hot, and the supply at ff_cold. The dac12
@@ -184,9 +195,12 @@ hand:
 	$(HAND_SWITCH) || status=1; \
 	$(HAND_LEG) || status=1; \
 	$(HAND_WIRE) || status=1; \
+	$(HAND_MIRROR) || status=1; \
 	$(MAKE) wires > build/wires.txt 2>&1 & wires=$$!; \
+	$(MAKE) bias-study > build/bias_study.txt 2>&1 & study=$$!; \
 	$(MAKE) predictions || status=1; \
 	wait $$wires || status=1; cat build/wires.txt; \
+	wait $$study || status=1; cat build/bias_study.txt; \
 	$(MAKE) planted || status=1; \
 	exit $$status
 
@@ -196,9 +210,12 @@ test: unit-test size-check guard-ring
 	$(HAND_SWITCH) || exit 1; \
 	$(HAND_LEG) || exit 1; \
 	$(HAND_WIRE) || exit 1; \
+	$(HAND_MIRROR) || exit 1; \
 	$(MAKE) wires > build/wires.txt 2>&1 & wires=$$!; \
+	$(MAKE) bias-study > build/bias_study.txt 2>&1 & study=$$!; \
 	$(MAKE) predictions || exit 1; \
 	wait $$wires; w=$$?; cat build/wires.txt; [ $$w = 0 ] || exit 1; \
+	wait $$study; b=$$?; cat build/bias_study.txt; [ $$b = 0 ] || exit 1; \
 	$(MAKE) planted || exit 1; \
 	exit $$status
 

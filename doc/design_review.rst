@@ -93,7 +93,8 @@ row of ``signoff/pending`` that stands for it is named instead.
        most (ff_cold, 0x82B, CI run of e0d0651), and ``delrung predict
        current`` holds the nodal solve to it at ff_cold within 1 % (under
        0.001 % apart, at the same code). The project row supply_dac holds the current to
-       85 uA. The supply row waits for ibias (``delrung:review:R5``).
+       85 uA. The supply row adds ibias's supply current and waits for the
+       layouts (``delrung:review:R5``).
    * - R6
      - medium
      - A pfet_01v8 at L = 0.15 um leaks about 115 nA/um at ff_hot. With
@@ -107,7 +108,7 @@ row of ``signoff/pending`` that stands for it is named instead.
        leakage, 0.88 uA at code 0 at ff_hot, where every leg is low
        (CI run of e0d0651), against the sizing's count of 0.88 uA on the
        extracted switch. The supply row at ff_hot
-       waits for ibias (``delrung:review:R6``).
+       waits for the layouts (``delrung:review:R6``).
    * - R7
      - medium
      - In ngspice 45 a B-source test floor(v(code)/256) >= 15 is false at
@@ -141,9 +142,15 @@ row of ``signoff/pending`` that stands for it is named instead.
        two stages about 2.6 %, close to the 3 % row. A long PMOS at 2 uA
        needs about 1.33 V at ss_cold, leaving about 0.3 V for the rest of the
        core at 1.62 V.
-     - Every output mirrors the reference branch in one stage, the core is
-       not cascoded, and its headroom is checked at ss_cold.
-     - The mirror_mc and startup rows (``delrung:review:R9``).
+     - The core is not cascoded, and its headroom is checked at ss_cold.
+       S2 replaced the one-stage rule for the sinking outputs: IBP mirrors
+       the core's PMOS diode in one stage and IBN takes two.
+     - The mirror_mc row on the ibias schematic (2.59 %, IBN0's mean plus
+       3σ), the startup row at every corner, and the core's partner at
+       ss_cold: 0.133 V of drain-source voltage over its saturation voltage
+       in ``doc/bias_study.md`` and 0.181 V of drain-source voltage in the
+       startup bench (``doc/bias.md``). The rows on the drawn ibias wait
+       for its layout.
    * - R10
      - medium
      - For 4+8 at σ = 0.05 % the worst |INL| of 40 draws has a median of
@@ -215,8 +222,16 @@ shortest run that shows it, and both held.
      - Every output's ratio is taken against the resistor-branch current.
        The core PMOS pair and the NMOS mirrors are drawn at about twice the
        planned area (300 um² and 100 um², 2.05 % in the same run with
-       argument 2), and the core PMOS drain voltages are matched.
-     - ``delrung:review:S2`` until ibias and its mirror bench exist.
+       argument 2). The sizing takes the units from the kit's mismatch
+       for 2.1 % on IBN: 8.72/16 um PMOS (140 um²) and 6.19/20 um NMOS
+       (124 um²). Longer units would need lengths past the kit's 20 um
+       bins, and a wider unit at the same length runs at a higher gm/Id
+       and gains little. The drain voltages are not matched, which leaves
+       a mean error of +0.5 % on IBN and -0.7 % on IBP at mid-supply.
+     - The mirror bench divides every output by the resistor current:
+       IBN0 2.09 % (3σ) over 40 samples against 2.10 % by hand, and every
+       output's mean plus 3σ within 2.59 % (``tests/hand/mirror.py``,
+       ``doc/bias.md``).
 
 Found by the ladder model
 -------------------------
@@ -552,6 +567,22 @@ Review of the array and bias plan
        with 2.06 %·um.
      - ``tests/models.rs``: an ngspice Monte Carlo of 1000 units through
        the combined set agrees with the kit reader's σ within 10 %.
+   * - V3
+     - high
+     - IBN mirrors the core's NMOS diode, which runs at the core's
+       inversion level. In weak inversion gm/Id is near 30 /V against about
+       10 /V at 0.2 V of overdrive, which takes IBN from about 2.05 % to
+       about 4.8 % 3σ at twice the planned area. The plan's n-well resistor
+       has no device in Magic's technology file, so it could not pass LVS.
+     - The outputs mirror strong-inversion diodes: IBP the core's PMOS
+       diode, IBN an NMOS diode of its own fed by a PMOS unit, both
+       counted as stages. The temperature study keeps the mirror row as a
+       constraint and weighs res_generic_nd, res_generic_pd, res_iso_pw and
+       res_high_po. It picks a core in moderate inversion (gm/Id 15.7 /V),
+       where mirroring the core's own diode at the units' area would give
+       2.34 % against 2.10 % for the design's own diode.
+     - ``delrung study bias`` in make test (``doc/bias_study.md``) and the
+       mirror_mc row on the ibias schematic.
 
 Found by the whole DAC
 ----------------------
@@ -819,3 +850,52 @@ only on C3's case, in a worktree of f15fa0f, and passed it.
      - An ngspice operating point of the netlisted unit_res: the kit's tt
        section at tt, the netlists' model header at ss_cold.
      - ``tests/compare.rs``, within 1e-5.
+
+Found by the bias study
+-----------------------
+
+The bias study and the first start-up runs turned up two more cases.
+``doc/bias.md`` gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - B1
+     - high
+     - ngspice resolves the current of res_generic_pd and res_iso_pw only
+       in coarse steps. At tt and 27 C a 1 by 100 um res_generic_pd reads
+       20971.5 Ω at 50 mV and 8.75 % less at 73 mV, and does not move with
+       temperature, and a 2.65 by 20 um res_iso_pw moves by up to 21 % from
+       one degree to the next. res_generic_nd and res_high_po read smooth
+       values. Both failing models hang a parasitic diode of the kit's
+       ``diodeint`` model on the resistor.
+     - The study screens every candidate resistor in ngspice and weighs
+       only those that pass, and the design file refuses res_generic_pd
+       and res_iso_pw.
+     - The screen in ``delrung study bias`` (``doc/bias_study.md``) and
+       ``tests/bias.rs``.
+   * - B2
+     - high
+     - A start-up device from VDD into the core's NMOS gate line, its gate
+       on the PMOS gate line, draws no current once the core runs, but it
+       stops injecting while the PMOS gate line still sits a threshold
+       above the NMOS one. At ss_cold (1.62 V, -40 C) the core was then left
+       at nanoamps, charging about 9 pF of PMOS gates, and neither the
+       ramped copy nor the copy started from the zero-current state had
+       reached 5 % of its current after 200 us. A diode from the PMOS gate
+       line to the NMOS one failed the same way.
+     - The start-up senses the gate lines: a small NMOS pulls a node low
+       while the PMOS gate line sits a threshold above the NMOS one, a
+       PMOS copy of the core lifts it once the core PMOS conduct, and an
+       inverter of that node drives a pull-down on the PMOS gate line.
+       Once the core runs the pull-down is off and the sense node rests at
+       VDD, so the branch carries only leakage.
+     - The startup row at every corner, and ``make planted``: ibias
+       netlisted without its start-up fails the startup bench at tt from
+       the zero-current state.

@@ -4,6 +4,7 @@ use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::path::Path;
 
+use crate::bias::Bias;
 use crate::kit::Kit;
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -15,6 +16,8 @@ pub struct Design {
     pub switch: Switch,
     pub driver: Driver,
     pub decoder: Decoder,
+    /// The bias block; a design file for the DAC's cells alone may leave it out.
+    pub bias: Option<Bias>,
 }
 
 /// Thermometer bits and R-2R bits.
@@ -139,7 +142,16 @@ impl Design {
         }
         check_switch(&self.switch)?;
         check_driver(&self.driver)?;
-        check_decoder(&self.decoder)
+        check_decoder(&self.decoder)?;
+        if let Some(bias) = &self.bias {
+            bias.check()?;
+        }
+        Ok(())
+    }
+
+    /// The [bias] table, which ibias needs.
+    pub fn bias(&self) -> Result<&Bias> {
+        self.bias.as_ref().context("the design file has no [bias] table, which ibias is netlisted from")
     }
 
     /// The design file's text under `header`, one comment line per entry.
@@ -161,6 +173,10 @@ impl Design {
         text.push_str(&format!("l_um = {:?}\n\n", s.l_um));
         text.push_str(&format!("[driver]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n\n", d.nfet_w_um, d.pfet_w_um, d.l_um));
         text.push_str(&format!("[decoder]\nnfet_w_um = {:?}\npfet_w_um = {:?}\nl_um = {:?}\n", g.nfet_w_um, g.pfet_w_um, g.l_um));
+        if let Some(bias) = &self.bias {
+            text.push('\n');
+            text.push_str(&bias.toml());
+        }
         text
     }
 }

@@ -1,4 +1,5 @@
 pub mod analytic;
+pub mod bias;
 pub mod compare;
 pub mod dac;
 pub mod decoder;

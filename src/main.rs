@@ -52,7 +52,12 @@ enum Action {
         #[arg(long)]
         against: Option<PathBuf>,
     },
-    /// Recompute the reference documents' cases
+    /// The bias block's generated benches
+    Bias {
+        #[command(subcommand)]
+        step: BiasStep,
+    },
+    /// Recompute the reference documents' cases, or run the bias study
     Study {
         #[command(subcommand)]
         study: Study,
@@ -276,6 +281,35 @@ enum Study {
     },
     /// The nonlinearity paper's single-deviation DNL cases by formula and by nodal solve
     Superposition,
+    /// ibias's core resistor and inversion level against the temperature stretch row
+    Bias {
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "signoff/dac12.limits.toml")]
+        spec: PathBuf,
+        #[arg(long, default_value_t = 1)]
+        threads: usize,
+        /// Folder of the ngspice runs
+        #[arg(long, default_value = "build/studies/bias")]
+        runs: PathBuf,
+        /// Write the report here rather than to standard output
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// The sizing input whose gm/Id figures the design's units must run at
+        #[arg(long, default_value = "design/sizing.toml")]
+        sizing: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum BiasStep {
+    /// Write the mirror and tempco decks of the design's ibias
+    Decks {
+        #[arg(long, default_value = "design/dac12.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "benches")]
+        out: PathBuf,
+    },
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {
@@ -293,6 +327,35 @@ fn netlist(design_path: &Path, out: &Path) -> Result<()> {
         write(&out.join(format!("{name}.spice")), &text)?;
     }
     Ok(())
+}
+
+fn bias_decks(design_path: &Path, out: &Path) -> Result<()> {
+    let design = Design::load(design_path)?;
+    let (bias, kit) = (design.bias()?, design.kit()?);
+    let source = design_path.display().to_string();
+    write(&out.join("mirror.sp"), &delrung::bias::mirror_deck(bias, kit, &source)?)?;
+    write(&out.join("tempco.sp"), &delrung::bias::tempco_deck(bias, kit, &source)?)
+}
+
+/// The study, which must pick the design's own core and resistor.
+fn bias_study(design_path: &Path, spec_path: &Path, sizing_path: &Path, threads: usize, runs: &Path, out: Option<&Path>) -> Result<()> {
+    use delrung::study::bias as study;
+    let design = Design::load(design_path)?;
+    let input = sizing::Input::load(sizing_path)?;
+    let spec = Spec::load(spec_path)?;
+    let models = Models::load(spec.kit)?;
+    let options = study::Options { spec: &spec, models: &models, base: design.bias()?, threads, folder: runs.to_path_buf() };
+    let result = study::run(&options)?;
+    let command = format!("delrung study bias --design {} --spec {}", design_path.display(), spec_path.display());
+    let text = study::report(&result, &command);
+    match out {
+        Some(path) => write(path, &text)?,
+        None => print!("{text}"),
+    }
+    study::matches(&result.outcomes[result.pick].bias, design.bias()?, 5e-3)
+        .with_context(|| format!("{} does not hold the study's pick", design_path.display()))?;
+    let tt = result.design.iter().find(|(c, _)| c == "tt").context("the study ran no tt corner")?.1;
+    study::gm_id_agrees(&tt.gm_id, &input.bias, 0.02).with_context(|| format!("{} sizes the mirror units at other gm/Id figures", sizing_path.display()))
 }
 
 fn tile(design_path: &Path, out: &Path, script_only: bool) -> Result<()> {
@@ -715,11 +778,14 @@ fn size(input_path: &Path, design_path: &Path, report_path: &Path, folder: &Path
     };
     let context = sizing::Sizer::new(&input, &spec, &models, &table, threads)?;
     let result = sizing::size(&context)?;
-    let text = sizing::report::document(&result, &input, &context)?;
+    let bias = delrung::bias::size(&models, &input.bias)?;
+    let mut text = sizing::report::document(&result, &input, &context)?;
+    text.push_str(&sizing::report::bias_section(&models, &bias, &input)?);
     write(report_path, &text)?;
-    let Some(design) = sizing::report::design(&result, &input, spec.kit_name()) else {
+    let Some(mut design) = sizing::report::design(&result, &input, spec.kit_name()) else {
         bail!("no candidate that the tiler can draw meets every row; {} lists the refusals", report_path.display());
     };
+    design.bias = Some(bias);
     write(design_path, &sizing::report::design_text(&design))?;
     let pick = &result.outcomes[result.pick.unwrap()];
     println!("picked {}", pick.candidate.name());
@@ -801,6 +867,10 @@ fn main() {
         Action::Study { study: Study::Thesis { reference, batches, seed, threads, plots } } => {
             thesis_study(&reference, thesis::Options { batches, seed, threads }, plots.as_deref())
         }
+        Action::Study { study: Study::Bias { design, spec, threads, runs, out, sizing } } => {
+            bias_study(&design, &spec, &sizing, threads, &runs, out.as_deref())
+        }
+        Action::Bias { step: BiasStep::Decks { design, out } } => bias_decks(&design, &out),
         Action::Study { study: Study::Superposition } => superposition::cases().and_then(|cases| {
             print!("{}", superposition::report(&cases));
             superposition::check(&cases)

@@ -62,6 +62,14 @@ impl Segment {
     }
 }
 
+/// Mismatch of one MOS device: threshold sigma in volts and current-factor
+/// sigma as a fraction.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct MosMismatch {
+    pub vth_v: f64,
+    pub beta: f64,
+}
+
 /// Temperature coefficients of a resistor model, R(T) = R(tnom) (1 + tc1 dT + tc2 dT^2).
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Tc {
@@ -960,6 +968,50 @@ impl Models {
         for site in sites {
             let env = self.instance(&subckt, &globals, &given, Some(site));
             variance += (env.text(delvto, env.top())? - base).powi(2);
+        }
+        Ok(variance.sqrt())
+    }
+
+    /// Threshold sigma in volts and current-factor sigma (a fraction) of one
+    /// device. Every key of the model's MOS element is evaluated with the
+    /// mismatch switch on; delvto gives the threshold, mulu0 the current
+    /// factor, and a draw on any other key is refused. In the combined set
+    /// only delvto draws, so the current factor comes out as zero.
+    pub fn mos_mismatch(&self, device: Device, w_um: f64, l_um: f64) -> Result<MosMismatch> {
+        ensure!(w_um > 0.0 && l_um > 0.0, "device size {w_um} x {l_um} um");
+        let subckt = self.subckt(device.name())?;
+        let element = subckt
+            .elements
+            .iter()
+            .find(|e| e.words[0].to_ascii_lowercase().starts_with('m'))
+            .with_context(|| format!("no MOS element in {}", device.name()))?;
+        let globals = self.globals(Process::Tt, Level::Nominal, Level::Nominal, true)?;
+        let given = [("w", w_um), ("l", l_um), ("mult", 1.0)];
+        let mut beta = 0.0;
+        for key in &element.keys {
+            let env = self.instance(&subckt, &globals, &given, None);
+            env.text(key, env.top())?;
+            if env.sites.into_inner().is_empty() {
+                continue;
+            }
+            match key.name.as_str() {
+                "delvto" => {}
+                "mulu0" => beta = self.key_sigma(&subckt, &globals, &given, key)?,
+                other => bail!("{}: a mismatch draw on {other} is not handled", self.place(key.at)),
+            }
+        }
+        Ok(MosMismatch { vth_v: self.vth_sigma(device, w_um, l_um)?, beta })
+    }
+
+    /// Sigma of one key's value over its draws, each moved by one sigma on its own.
+    fn key_sigma(&self, subckt: &Subckt, globals: &Rc<Table>, given: &[(&str, f64)], key: &Assign) -> Result<f64> {
+        let base_env = self.instance(subckt, globals, given, None);
+        let base = base_env.text(key, base_env.top())?;
+        let sites = base_env.sites.into_inner();
+        let mut variance = 0.0;
+        for site in sites {
+            let env = self.instance(subckt, globals, given, Some(site));
+            variance += (env.text(key, env.top())? - base).powi(2);
         }
         Ok(variance.sqrt())
     }

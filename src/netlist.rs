@@ -199,12 +199,14 @@ pub fn dac12_of(design: &Design, dac: &Dac, source: &str) -> Result<String> {
 }
 
 /// Every cell's name and netlist.
+/// Every cell, the DAC's and ibias.
 pub fn all(design: &Design, source: &str) -> Result<Vec<(&'static str, String)>> {
     Ok(vec![
         (UNIT, unit(design, source)?),
         (SWITCH, switch(design, source)?),
         (LEG, leg(design, source)?),
         (DAC, dac12(design, source)?),
+        (crate::bias::CELL, crate::bias::netlist(design.bias()?, design.kit()?, source)?),
     ])
 }
 

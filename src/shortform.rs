@@ -151,6 +151,8 @@ pub const VOUT: &str = "v(vout)";
 pub const VREFH: &str = "v(vrefh)";
 pub const VREFL: &str = "v(vrefl)";
 pub const IREFH: &str = "i(VREFH)";
+/// The bias block's supply current in the supply window.
+pub const IBIAS: &str = "i(VDDB)";
 pub const TERMINATION: &str = "v(xdac.e_s)";
 pub const SCALE: &str = "v-sweep";
 
@@ -1041,10 +1043,14 @@ pub fn supply_deck(codes: &Codes, source: &str) -> String {
 * window` rebuilds every code's VREFH current from it, leakage included, and
 * writes the {WINDOW} codes around the largest to window.ctl, which a second sweep
 * drives directly (index {DIRECT} and up) into window.txt. The post holds the
-* window to the rebuild.
+* window to the rebuild, and adds ibias's supply current from the window to
+* the largest VREFH current for the supply row.
 "
     );
     let mut s = preamble(codes, "Short form of the supply bench of dac12", source, true, &what);
+    writeln!(s, "* the bias block on its own supply source, every output at mid-supply").unwrap();
+    let outputs = vec!["bmid"; 2 * crate::bias::OUTPUTS].join(" ");
+    writeln!(s, "VDDB vddb 0 {{vdd}}\nVBMID bmid 0 {{vdd/2}}\nXBIAS {outputs} vddb 0 {}\n", crate::bias::CELL).unwrap();
     writeln!(s, ".control").unwrap();
     writeln!(s, "dc VINDEX 0 {} 1", codes.fit.len() - 1).unwrap();
     s.push_str(&write_sweep(SWEEP_FILE, codes));
@@ -1053,7 +1059,7 @@ pub fn supply_deck(codes: &Codes, source: &str) -> String {
     // circuit, and setcirc 2 returns to the DAC's
     writeln!(s, "shell $ROOT/target/release/delrung shortform window {SWEEP_FILE} --design $ROOT/{source} --out {WINDOW_COMMANDS}").unwrap();
     writeln!(s, "source {WINDOW_COMMANDS}\nsetcirc 2\ndc VINDEX $&from $&to 1").unwrap();
-    writeln!(s, "wrdata {WINDOW_FILE} {CODE} {ENC} {IREFH}").unwrap();
+    writeln!(s, "wrdata {WINDOW_FILE} {CODE} {ENC} {IREFH} {IBIAS}").unwrap();
     writeln!(s, ".endc\n.end").unwrap();
     s
 }
@@ -1207,6 +1213,8 @@ pub fn currents(fitted: &Fit) -> Result<Vec<f64>> {
 #[derive(Clone, Debug, PartialEq)]
 pub struct SupplyReport {
     pub supply: Supply,
+    /// ibias's supply current
+    pub bias: f64,
     pub code_error: f64,
     pub leak: f64,
     pub fit_current: f64,
@@ -1217,7 +1225,9 @@ impl SupplyReport {
     pub fn text(&self) -> String {
         let s = &self.supply;
         format!(
-            "vrefh_ua = {:.6}\nvrefh_code = {}\nrebuilt_ua = {:.6}\nrebuilt_code = {}\nwindow_pct = {:.4}\nwindow_code = {}\ncode_error = {}\nleak_na = {:.4}\nfit_current_pct = {:.3e}\n",
+            "current_ua = {:.6}\nbias_ua = {:.6}\nvrefh_ua = {:.6}\nvrefh_code = {}\nrebuilt_ua = {:.6}\nrebuilt_code = {}\nwindow_pct = {:.4}\nwindow_code = {}\ncode_error = {}\nleak_na = {:.4}\nfit_current_pct = {:.3e}\n",
+            (s.measured.value + self.bias) * 1e6,
+            self.bias * 1e6,
             s.measured.value * 1e6,
             s.measured.code,
             s.rebuilt.value * 1e6,
@@ -1238,6 +1248,17 @@ pub fn window_start(path: &std::path::Path, codes: &Codes, wires: &Wires) -> Res
     Ok(window(peak(&all)?.code, all.len())?[0])
 }
 
+/// ibias's supply current over the window, which must not move with the
+/// DAC's code: the largest, drawn from the source, and within 0.1 % of the least.
+pub fn bias_current(column: &[f64]) -> Result<f64> {
+    ensure!(!column.is_empty(), "no bias current");
+    let drawn: Vec<f64> = column.iter().map(|i| -i).collect();
+    ensure!(drawn.iter().all(|i| i.is_finite() && *i > 0.0), "the bias block draws no current: {:?}", &drawn[..drawn.len().min(4)]);
+    let (least, most) = drawn.iter().fold((f64::INFINITY, 0.0_f64), |(l, m), &i| (l.min(i), m.max(i)));
+    ensure!(most <= least * 1.001, "the bias current moves with the code, {least:e} to {most:e} A");
+    Ok(most)
+}
+
 /// The supply post on a run folder.
 pub fn supply_run(run: &std::path::Path, codes: &Codes, wires: &Wires) -> Result<SupplyReport> {
     let (fitted, points) = fit_file(&run.join(SWEEP_FILE), codes, wires)?;
@@ -1247,7 +1268,7 @@ pub fn supply_run(run: &std::path::Path, codes: &Codes, wires: &Wires) -> Result
     let table = read_table(&path)?;
     let total = all.len();
     let scale = table.column(SCALE)?;
-    let (code, enc, current) = (table.column(CODE)?, table.column(ENC)?, table.column(IREFH)?);
+    let (code, enc, current, bias) = (table.column(CODE)?, table.column(ENC)?, table.column(IREFH)?, table.column(IBIAS)?);
     let mut window_points = Vec::new();
     let mut error: f64 = 0.0;
     for r in 0..scale.len() {
@@ -1257,7 +1278,8 @@ pub fn supply_run(run: &std::path::Path, codes: &Codes, wires: &Wires) -> Result
         window_points.push((want, -current[r]));
     }
     let supply = supply(&all, &window_points)?;
-    Ok(SupplyReport { supply, code_error: error.max(code_error(&points)?), leak: all[0], fit_current: fitted.current_residual, wire_scales: wire_scales(&fitted) })
+    let bias = bias_current(&bias).with_context(|| format!("in {}", path.display()))?;
+    Ok(SupplyReport { supply, bias, code_error: error.max(code_error(&points)?), leak: all[0], fit_current: fitted.current_residual, wire_scales: wire_scales(&fitted) })
 }
 
 /// The rebuild of a run against a full sweep of the same netlist.

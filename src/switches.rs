@@ -506,7 +506,7 @@ pub const SIZES_PER_RUN: usize = 2;
 
 /// Run `work` on every job over `threads` threads, results in job order.
 /// No new job starts after one has failed, and the first failure is returned.
-fn spread<J: Sync, T: Send>(jobs: &[J], threads: usize, work: impl Fn(&J) -> Result<T> + Sync) -> Result<Vec<T>> {
+pub(crate) fn spread<J: Sync, T: Send>(jobs: &[J], threads: usize, work: impl Fn(&J) -> Result<T> + Sync) -> Result<Vec<T>> {
     let next = AtomicUsize::new(0);
     let failed = AtomicBool::new(false);
     let results: Mutex<Vec<Option<Result<T>>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());

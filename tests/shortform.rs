@@ -81,8 +81,12 @@ fn network_wired(roff: f64, planted: f64, wires: &Wires) -> String {
         }
     }
     writeln!(s, ".ends dac12").unwrap();
+    // the supply deck's bias block: a resistor that draws BIAS_UA from its supply
+    writeln!(s, ".subckt ibias IBN3 IBN2 IBN1 IBN0 IBP3 IBP2 IBP1 IBP0 VDD VSS\nRB VDD VSS {}\n.ends ibias", 1.8 / (BIAS_UA * 1e-6)).unwrap();
     s
 }
+
+const BIAS_UA: f64 = 10.0;
 
 /// The same network in delrung's model, the open side's leakage left out.
 fn model() -> Ladder {
@@ -493,6 +497,8 @@ fn supply_window_holds_the_rebuild() {
         let c = codes();
         let report = shortform::supply_run(&folder, &c, &Wires::NONE).unwrap();
         println!("{name}\n{}", report.text());
+        assert!((report.bias * 1e6 - BIAS_UA).abs() < 1e-9, "{}", report.bias);
+        assert!(report.text().starts_with(&format!("current_ua = {:.6}\n", report.supply.measured.value * 1e6 + BIAS_UA)));
         let s = report.supply;
         assert!(s.worst.value.abs() < 1e-3, "{:?}", s.worst);
         // the model's own peak, from the known units
@@ -561,6 +567,7 @@ fn missing_or_garbled_window_fails() {
         ("one code lost", Some(lines[..lines.len() - 1].join("\n"))),
         ("garbled current", Some(text.replacen("e-05", "e-0y", 1))),
         ("no current column", Some(text.replace("i(VREFH)", "i(VX)"))),
+        ("no bias column", Some(text.replace("i(VDDB)", "i(VX)"))),
     ];
     for (name, content) in cases {
         let folder = copy_run(&good, &format!("window_{}", name.replace(' ', "_")));
@@ -684,4 +691,17 @@ fn code_error_counts_a_wrong_code_and_refuses_a_fraction() {
     assert_eq!(shortform::code_error(&[point(5, 5.0), point(6, 134.0)]).unwrap(), 128.0);
     assert_eq!(shortform::code_error(&[point(6, 134.0), point(5, 6.0)]).unwrap(), 128.0);
     assert!(shortform::code_error(&[point(5, 5.3)]).is_err());
+}
+
+#[test]
+fn bias_current_is_drawn_and_steady() {
+    assert_eq!(shortform::bias_current(&[-9e-6, -9.005e-6]).unwrap(), 9.005e-6);
+    assert_eq!(shortform::bias_current(&[-9.005e-6, -9e-6]).unwrap(), 9.005e-6);
+    // just inside and just past 0.1 % of movement, either order
+    assert!(shortform::bias_current(&[-9e-6, -9e-6 * 1.00099]).is_ok());
+    assert!(shortform::bias_current(&[-9e-6, -9e-6 * 1.00101]).is_err());
+    assert!(shortform::bias_current(&[-9e-6 * 1.00101, -9e-6]).is_err());
+    for bad in [vec![], vec![0.0], vec![9e-6], vec![-9e-6, f64::NAN]] {
+        assert!(shortform::bias_current(&bad).is_err(), "{bad:?}");
+    }
 }

@@ -46,6 +46,7 @@ pub struct Input {
     pub switch: Grid,
     pub driver: Driver,
     pub decoder: Decoder,
+    pub bias: crate::bias::Input,
 }
 
 #[derive(Clone, Copy, Debug, Deserialize)]
@@ -183,6 +184,7 @@ pub fn switch_cell(spec: &Spec, driver: &Driver) -> Design {
         switch: SwitchSize::new(1.0, 1.0, 1.0, design::SWITCH_L_UM.0).switch(),
         driver: driver.clone(),
         decoder: Decoder { nfet_w_um: driver.nfet_w_um, pfet_w_um: driver.pfet_w_um, l_um: driver.l_um },
+        bias: None,
     }
 }
 
@@ -242,6 +244,7 @@ impl Candidate {
             switch: self.switch.switch(),
             driver: driver.clone(),
             decoder: decoder.clone(),
+            bias: None,
         }
     }
 }

@@ -390,3 +390,38 @@ The margins in design/sizing.toml stand for these.
 Its run on 2026-12-25, with units of 3 segments of 280 um, gave 0.77924 us in ngspice and 0.77919 us in the model for both directions, and 0.80183 and 0.80178 us falling with switches of 10 kohm (high) and 5 kohm (low), within 6.4e-5 of each other. \
 The test's bound is 5 %.
 ";
+
+/// The bias block's mirror units in the sizing report.
+pub fn bias_section(models: &crate::models::Models, bias: &crate::bias::Bias, input: &Input) -> Result<String> {
+    let b = &input.bias;
+    let predicted = crate::bias::sized_spread(models, bias, b)?;
+    let pmos = crate::bias::unit_sigma(models, Device::Pfet, bias.pfet_w_um, bias.pfet_l_um)?;
+    let nmos = crate::bias::unit_sigma(models, Device::Nfet, bias.nfet_w_um, bias.nfet_l_um)?;
+    let mut s = String::new();
+    writeln!(s, "\n## Bias block\n")?;
+    writeln!(
+        s,
+        "ibias's core, resistor and currents are the pick of `delrung study bias` (doc/bias.md), copied into design/sizing.toml. \
+         The sizing takes the mirror units' width from the kit's mismatch for a 3 sigma of {:.2} % on IBN, split evenly between \
+         its PMOS stage (the core's diode of {} units into one unit) and its NMOS stage (a diode unit into one unit), at the \
+         gm/Id of design/sizing.toml for a unit at {} uA and tt.\n",
+        b.mirror_3sigma_pct,
+        bias.units(),
+        number(bias.output_ua)
+    )?;
+    writeln!(s, "| unit | W x L (um) | gm/Id (1/V) | threshold sigma (mV) | current-factor sigma (%) |")?;
+    writeln!(s, "|---|---|---|---|---|")?;
+    writeln!(s, "| pfet_01v8 | {} x {} | {:.2} | {:.3} | {:.3} |", number(bias.pfet_w_um), number(bias.pfet_l_um), b.pfet_gm_id, 1e3 * pmos.vth_v, 100.0 * pmos.beta)?;
+    writeln!(s, "| nfet_01v8 | {} x {} | {:.2} | {:.3} | {:.3} |", number(bias.nfet_w_um), number(bias.nfet_l_um), b.nfet_gm_id, 1e3 * nmos.vth_v, 100.0 * nmos.beta)?;
+    writeln!(
+        s,
+        "\nThe kit's combined model set draws the threshold alone (delvto), so the current factor carries no mismatch. \
+         The units predict {:.2} % (3 sigma) on IBN and {:.2} % on IBP.",
+        predicted.ibn_pct, predicted.ibp_pct
+    )?;
+    Ok(s)
+}
+
+fn number(value: f64) -> String {
+    crate::netlist::number(value)
+}

@@ -6,7 +6,10 @@
 #   with 2 ohm rails and bus pinned at one end (make wires) fitted with its
 #   wires, where the product's post passes;
 # - doubled_unit.patch: its predict current must fail against the full-sweep
-#   supply bench at ff_cold, where the product's passes.
+#   supply bench at ff_cold, where the product's passes;
+# - no_startup.patch: its ibias, netlisted without the start-up branch, must
+#   fail the startup bench at tt from the zero-current state, where this
+#   run's startup bench printed both times.
 # usage: tests/planted/run.sh SPEC_RUNS FULL WIRES [WORK]
 set -uo pipefail
 usage="usage: run.sh SPEC_RUNS FULL WIRES [WORK]"
@@ -18,10 +21,10 @@ cargo=${CARGO:-cargo}
 
 rm -rf "$work" && mkdir -p "$work/src" || exit 1
 rsync -a --exclude /build --exclude /target --exclude /.git ./ "$work/src/" || exit 1
-for patch in heavy_leg doubled_unit; do
+for patch in heavy_leg doubled_unit no_startup; do
     patch -s -d "$work/src" -p1 < "tests/planted/$patch.patch" || { echo "planted: $patch.patch does not apply"; exit 1; }
 done
-for file in src/shortform.rs src/main.rs; do
+for file in src/shortform.rs src/main.rs src/bias.rs; do
     grep -q "deliberate test bug" "$work/src/$file" || { echo "planted: the patches left no bug in $file"; exit 1; }
 done
 (cd "$work/src" && CARGO_TARGET_DIR=../target $cargo build --release --locked --quiet) || { echo "planted: the copy does not build"; exit 1; }
@@ -60,5 +63,20 @@ elif grep -q "of the bench's worst apart, over 1 %" "$work/current_planted.txt";
     echo "planted: the doubled unit fails predict current as it must: $(tail -1 "$work/current_planted.txt")"
 else
     echo "planted: the doubled unit fails predict current for another reason:"; cat "$work/current_planted.txt"; status=1
+fi
+product="$runs/startup/tt/run.log"
+planted_runs="$work/startup"
+if [ "$(grep -c '^time_us = ' "$product" 2>/dev/null)" != 2 ]; then
+    echo "planted: this run's startup bench at tt printed no two times ($product)"; status=1
+elif ! (cd "$work/src" && ../target/release/delrung netlist > /dev/null); then
+    echo "planted: the copy writes no netlists"; status=1
+else
+    (cd "$work/src" && signoff sim signoff/dac12.toml startup --schematic --corner tt --out ../startup) > "$work/startup.txt" 2>&1
+    sim=$?
+    if grep -q "^Error: startup: the copy from the zero-current state is outside 5 %" "$planted_runs/spec/startup/tt/run.log" 2>/dev/null && [ $sim -ne 0 ]; then
+        echo "planted: ibias without its start-up fails the startup bench as it must: $(grep -m1 '^Error: startup:' "$planted_runs/spec/startup/tt/run.log")"
+    else
+        echo "planted: ibias without its start-up does not fail from the zero-current state (signoff sim exit $sim):"; cat "$work/startup.txt"; status=1
+    fi
 fi
 exit $status

@@ -60,3 +60,20 @@ l_um = 0.15
 nfet_w_um = 1.0
 pfet_w_um = 2.0
 l_um = 0.15
+
+[bias]
+reference_ua = 2.0
+output_ua = 1.0
+core_w_um = 1.7
+core_l_um = 1.0
+core_ratio = 8
+pfet_l_um = 16.0
+nfet_l_um = 20.0
+pfet_gm_id = 8.15
+nfet_gm_id = 11.61
+mirror_3sigma_pct = 2.1
+
+[[bias.resistor]]
+device = "res_generic_nd"
+w_um = 1.0
+l_um = 371.0

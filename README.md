@@ -10,8 +10,9 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | leg_switch | two transmission gates, to VREFH and to VREFL, driven by a local inverter pair | D, VREFH, VREFL, OUT, VDD, VSS |
 | leg | two ringless unit cores in series inside one p+ tap ring, and the leg switch | D, VREFH, VREFL, TOP, VDD, VSS |
 | dac12 | the whole DAC: thermometer legs, R-2R ladder, termination, dummies, leg switches and a static CMOS thermometer decoder (netlist only) | D[11:0], VREFH, VREFL, VOUT, VDD, VSS |
+| ibias | beta multiplier in moderate inversion on res_generic_nd, start-up branch, four sinking and four sourcing 1 uA outputs (netlist only) | IBN[3:0], IBP[3:0], VDD, VSS |
 
-`doc/cells.md` describes the cells with their figures, `doc/dac12.md` the whole DAC, its decoder and its linearity, settle and supply benches, and `doc/shortform.md` the short form that the linearity and supply rows run. dac12 is not drawn yet, so its rows hold its schematic, and the bias block is not built. `signoff/pending` lists what is open.
+`doc/cells.md` describes the cells with their figures, `doc/dac12.md` the whole DAC, its decoder and its linearity, settle and supply benches, `doc/shortform.md` the short form that the linearity and supply rows run, and `doc/bias.md` the bias block, its benches and the temperature study. dac12 and ibias are not drawn yet, so their rows hold their schematics. `signoff/pending` lists what is open.
 
 ## Own checks
 
@@ -26,7 +27,9 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | `delrung shortform linearity`, `supply` | the posts of the short-form benches: every check code's VOUT within 0.02 LSB of the rebuild, and the supply window within 1 % of it with its largest current off the window's edge; with `--wires REPORT` the shared rails and bus enter the fit and the rebuild, each wire's fitted scale within 1/10 to 10 of its report |
 | `make wires` | the short form on stand-ins of the dac12 schematic with shared rails and bus (`tests/cases/wires`): every case passes with its report, the end-pinned 2 Ω case fails without it, rails reported at a quarter fit to a scale of 4 within 1 %, and at tt and ff_hot the rebuild is within 0.02 LSB of a full sweep of the same stand-in on every code and its leakage near the current drawn at code 0 |
 | `make predictions` | full sweeps of the schematic with `signoff sim`, then the nodal solve against them at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply sweep's worst current at ff_cold (1 %, and every code's current within 1 % of the worst), each log from its own corner, the short form's rebuild of the sign-off run against the full sweep at tt, ff_hot and in two samples (every code and the worst DNL and INL within 0.02 LSB), and the switch table's design point against the switch bench on signoff's extraction at tt and ss_hot (the wiring part within 10 %) |
-| `make planted` | a copy with deliberate test bugs must fail: the rebuild with thermometer leg 16 0.1 % high, the short form's check on this run's tt corner and first tt sample and on the end-pinned stand-in of `make wires` with its report; `predict current` with a unit of thermometer leg 1 doubled, against this run's supply sweep at ff_cold |
+| `tests/hand/mirror.py` | every ibias output's mean plus 3σ over the mirror bench's 40 samples within the mirror_mc row's 3 % (signoff's row judges IBN0 alone), and IBN0's 3σ within 25 % of the hand figure from the kit's threshold mismatch, the units' areas and each unit's gm/Id from its own ngspice operating point |
+| `make bias-study` | `delrung study bias`: the resistor screen, every candidate core at every corner, and the design's bias block; the report must equal `doc/bias_study.md`, the design must hold the pick, and the output units must run within 2 % of the sizing's gm/Id |
+| `make planted` | a copy with deliberate test bugs must fail: the rebuild with thermometer leg 16 0.1 % high, the short form's check on this run's tt corner and first tt sample and on the end-pinned stand-in of `make wires` with its report; `predict current` with a unit of thermometer leg 1 doubled, against this run's supply sweep at ff_cold; ibias without its start-up branch, on the startup bench at tt from the zero-current state |
 | `make characterise-linearity` | outside CI: the short form against the full sweep on every code, on the stand-in for the extracted dac12 at tt and ff_hot, then `make wires` on its own schematic runs (`doc/shortform.md`) |
 
 ## Ladder model
@@ -42,13 +45,15 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 | `delrung linearity FILE` | DNL and INL of a transfer curve written by ngspice's wrdata, against the endpoint and the best-fit line |
 | `delrung netlist` | every cell's netlist, dac12 with its decoder for any split from 2+10 to 5+7 |
 | `delrung shortform decks` | the short-form linearity and supply decks of the design (`make decks`) |
+| `delrung bias decks` | ibias's mirror and tempco decks of the design (`make decks`) |
+| `delrung study bias` | ibias's temperature study: the candidate resistors in ngspice, every core of the grid at every corner, the pick, and the design's own operating points (`doc/bias_study.md`) |
 | `cargo bench --bench speed` | the 10,200-draw Monte Carlo of 4+8 against one ngspice sweep of the same ladder |
 
 `doc/prediction.md` derives the closed form and gives the predictions and the superposition study, and `doc/thesis.md` gives the thesis study. `tests/ngspice.rs` sweeps the netlister's resistor-only deck of drawn ladders in ngspice and holds the solve to it at every code.
 
 ## Sizing
 
-`delrung size` chooses the split, the unit resistor and the leg switch against the specification and writes the design point `design/dac12.toml` and its report `doc/sizing.md`. It reads the kit's resistor and MOS numbers from the model files under `$PDK_ROOT` at run time, the switch figures from a table of ngspice runs, and its margins, budgets and search grid from `design/sizing.toml`. The current design point is 5+7 with units of 3 stripes of 280 um (194.4 kΩ at tt), a leg switch whose VREFH gate is a 28 um pfet and whose VREFL gate is a 7 um nfet, each with a 0.42 um partner, all at L = 0.18 um, and its driver and the decoder's gates at 1/2/0.18 um.
+`delrung size` chooses the split, the unit resistor and the leg switch against the specification, sizes ibias's mirror units from the kit's threshold mismatch, and writes the design point `design/dac12.toml` and its report `doc/sizing.md`. It reads the kit's resistor and MOS numbers from the model files under `$PDK_ROOT` at run time, the switch figures from a table of ngspice runs, and its margins, budgets and search grid from `design/sizing.toml`. The current design point is 5+7 with units of 3 stripes of 280 um (194.4 kΩ at tt), a leg switch whose VREFH gate is a 28 um pfet and whose VREFL gate is a 7 um nfet, each with a 0.42 um partner, all at L = 0.18 um, and its driver and the decoder's gates at 1/2/0.18 um.
 
 | command | result |
 |---|---|
@@ -76,7 +81,7 @@ delrung holds the segmented network as unit resistors with a high-state and a lo
 
     make          # every netlist and layout of the default design, in build/
     make size     # the design point and its report, from design/sizing.toml
-    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks, full sweeps and predictions, the stand-ins with shared wires, the planted bugs
+    make test     # unit tests and model checks against ngspice, the sizing rerun, the guard-ring check, signoff run signoff/dac12.toml, hand checks, full sweeps and predictions, the stand-ins with shared wires, the bias study, the planted bugs
 
 `delrung netlist` writes `build/netlist/CELL.spice` and `delrung tile` writes `build/layout/CELL.mag` and `CELL.gds` through Magic, with `CELL.resistors`, the number of poly resistors it drew, for the guard-ring check. Both take `--design FILE`. A design file with a missing key, a wrong type, an unknown kit or a value outside the range the tiler draws stops the tool with the key and the value, and nothing is written.
 

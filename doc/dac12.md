@@ -97,7 +97,7 @@ The figures of this table and the next are from the CI run of e0d0651 on 2026-12
 
 The rows supply and supply_dac run the short form, `benches/supply.sp` (`doc/shortform.md`). It sweeps the 36 fit codes, rebuilds every code's VREFH current from them, leakage included, and sweeps the 16 codes around the rebuild's largest. Its post, `delrung shortform supply`, prints the largest measured current of that window with its code, and fails when any of the 16 is more than 1 % from the rebuild or the largest lies on the window's edge. VREFH's current holds the leakage of every off VREFH gate (review R6). At code 0 every leg is low, so the current there is leakage alone, and the post prints the rebuild's current there as `leak_na`.
 
-The supply row adds the current of ibias, which is not built, so the bench does not print that row's figure and the row stays open. Until then the project row supply_dac holds the largest VREFH current to 85 uA, the supply row's 100 uA less the 15 uA that the sizing budgets for ibias at its worst corner (`design/sizing.toml`).
+The bench also holds ibias on a supply source of its own, every output at mid-supply, and the post adds ibias's supply current in the window to the largest VREFH current as the supply row's `current_ua` (`doc/bias.md`). The project row supply_dac holds the largest VREFH current alone to 85 uA, the supply row's 100 uA less the 15 uA that the sizing budgets for ibias at its worst corner (`design/sizing.toml`).
 
 | corner | largest VREFH current (uA) | at | window from the rebuild | rebuilt current at code 0 (nA) |
 |---|---|---|---|---|

@@ -131,3 +131,14 @@ What the sizing does not model: wire resistance outside the switch cell, the swi
 ## Settling model against ngspice
 
 `cargo test --release --test settle` holds the settling model to an ngspice transient of a 4+8 network of the committed design point's unit at ss_hot, VREFH at 1.62 V and 1 pF on VOUT, with each leg's bottom driven by an ideal source or by two switches of fixed resistance. Its run on 2026-12-25, with units of 3 segments of 280 um, gave 0.77924 us in ngspice and 0.77919 us in the model for both directions, and 0.80183 and 0.80178 us falling with switches of 10 kohm (high) and 5 kohm (low), within 6.4e-5 of each other. The test's bound is 5 %.
+
+## Bias block
+
+ibias's core, resistor and currents are the pick of `delrung study bias` (doc/bias.md), copied into design/sizing.toml. The sizing takes the mirror units' width from the kit's mismatch for a 3 sigma of 2.10 % on IBN, split evenly between its PMOS stage (the core's diode of 2 units into one unit) and its NMOS stage (a diode unit into one unit), at the gm/Id of design/sizing.toml for a unit at 1 uA and tt.
+
+| unit | W x L (um) | gm/Id (1/V) | threshold sigma (mV) | current-factor sigma (%) |
+|---|---|---|---|---|
+| pfet_01v8 | 8.72 x 16 | 8.15 | 0.496 | 0.000 |
+| nfet_01v8 | 6.19 x 20 | 11.61 | 0.301 | 0.000 |
+
+The kit's combined model set draws the threshold alone (delvto), so the current factor carries no mismatch. The units predict 2.10 % (3 sigma) on IBN and 1.48 % on IBP.
