@@ -149,11 +149,11 @@ row of ``signoff/pending`` that stands for it is named instead.
        3σ), the startup row at every corner, and the core's partner at
        ss_cold: 0.133 V of drain-source voltage over its saturation voltage
        in ``doc/bias_study.md`` and 0.181 V of drain-source voltage in the
-       startup bench (``doc/bias.md``). The rows on the drawn ibias wait
-       for its layout.
+       startup bench (CI run of 7989797, ``doc/bias.md``). The rows on the
+       drawn ibias wait for its layout.
    * - R10
      - medium
-     - For 4+8 at σ = 0.05 % the worst |INL| of 40 draws has a median of
+     - For 4+8 at σ = 0.05 % the worst \|INL\| of 40 draws has a median of
        0.53 LSB, above the 0.5 LSB stretch row, and a smaller σ needs longer
        units, which R4 forbids.
      - Sizing evaluates every split and prefers the best chance that 40
@@ -230,8 +230,8 @@ shortest run that shows it, and both held.
        a mean error of +0.5 % on IBN and -0.7 % on IBP at mid-supply.
      - The mirror bench divides every output by the resistor current:
        IBN0 2.09 % (3σ) over 40 samples against 2.10 % by hand, and every
-       output's mean plus 3σ within 2.59 % (``tests/hand/mirror.py``,
-       ``doc/bias.md``).
+       output's mean plus 3σ within 2.59 % (``tests/hand/mirror.py`` in
+       the CI run of 7989797, ``doc/bias.md``).
 
 Found by the ladder model
 -------------------------
@@ -873,8 +873,9 @@ The bias study and the first start-up runs turned up two more cases.
        20971.5 Ω at 50 mV and 8.75 % less at 73 mV, and does not move with
        temperature, and a 2.65 by 20 um res_iso_pw moves by up to 21 % from
        one degree to the next. res_generic_nd and res_high_po read smooth
-       values. Both failing models hang a parasitic diode of the kit's
-       ``diodeint`` model on the resistor.
+       values. Both failing models hang a parasitic diode of a model named
+       ``diodeint`` on the resistor, where res_generic_nd's diode has
+       another model; the cause was not traced further.
      - The study screens every candidate resistor in ngspice and weighs
        only those that pass, and the design file refuses res_generic_pd
        and res_iso_pw.
