@@ -92,14 +92,14 @@ pub const SWITCH_W_UM: (f64, f64) = (0.42, 32.0);
 pub const DRIVER_L_UM: (f64, f64) = (0.15, 1.0);
 pub const DRIVER_W_UM: (f64, f64) = (0.42, 8.0);
 
-fn within(key: &str, value: f64, range: (f64, f64)) -> Result<()> {
+pub(crate) fn within(key: &str, value: f64, range: (f64, f64)) -> Result<()> {
     if !value.is_finite() || value < range.0 || value > range.1 {
         bail!("{key} = {value} is outside {} to {}", range.0, range.1);
     }
     Ok(())
 }
 
-fn on_grid(key: &str, value: f64) -> Result<()> {
+pub(crate) fn on_grid(key: &str, value: f64) -> Result<()> {
     let nm = value * 1000.0;
     if (nm / 5.0 - (nm / 5.0).round()).abs() > 1e-6 {
         bail!("{key} = {value} is off the 0.005 um grid");

@@ -62,6 +62,15 @@ impl Segment {
     }
 }
 
+/// The MOS element of a kit device's subcircuit.
+fn mos_element(subckt: &Subckt) -> Result<&Element> {
+    subckt
+        .elements
+        .iter()
+        .find(|e| e.words[0].to_ascii_lowercase().starts_with('m'))
+        .with_context(|| format!("no MOS element in {}", subckt.name))
+}
+
 /// Mismatch of one MOS device: threshold sigma in volts and current-factor
 /// sigma as a fraction.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -951,11 +960,7 @@ impl Models {
     pub fn vth_sigma(&self, device: Device, w_um: f64, l_um: f64) -> Result<f64> {
         ensure!(w_um > 0.0 && l_um > 0.0, "device size {w_um} x {l_um} um");
         let subckt = self.subckt(device.name())?;
-        let element = subckt
-            .elements
-            .iter()
-            .find(|e| e.words[0].to_ascii_lowercase().starts_with('m'))
-            .with_context(|| format!("no MOS element in {}", device.name()))?;
+        let element = mos_element(&subckt)?;
         let delvto = element.key("delvto").with_context(|| format!("{}: no delvto", self.place(element.at)))?;
         let globals = self.globals(Process::Tt, Level::Nominal, Level::Nominal, true)?;
         let given = [("w", w_um), ("l", l_um), ("mult", 1.0)];
@@ -980,11 +985,7 @@ impl Models {
     pub fn mos_mismatch(&self, device: Device, w_um: f64, l_um: f64) -> Result<MosMismatch> {
         ensure!(w_um > 0.0 && l_um > 0.0, "device size {w_um} x {l_um} um");
         let subckt = self.subckt(device.name())?;
-        let element = subckt
-            .elements
-            .iter()
-            .find(|e| e.words[0].to_ascii_lowercase().starts_with('m'))
-            .with_context(|| format!("no MOS element in {}", device.name()))?;
+        let element = mos_element(&subckt)?;
         let globals = self.globals(Process::Tt, Level::Nominal, Level::Nominal, true)?;
         let given = [("w", w_um), ("l", l_um), ("mult", 1.0)];
         let mut beta = 0.0;

@@ -6,47 +6,8 @@ use delrung::netlist;
 use delrung::study::bias::{self as study, Figures, Screen, HEADROOM_V};
 use std::path::Path;
 
-fn default_text() -> String {
-    std::fs::read_to_string("design/dac12.toml").unwrap()
-}
-
-/// The design file with `key` (table.name, the array table as bias.resistor) set to `value`.
-fn with(key: &str, value: &str) -> String {
-    let (table, name) = key.rsplit_once('.').unwrap();
-    let mut table_now = String::new();
-    let mut out = String::new();
-    let mut found = false;
-    for line in default_text().lines() {
-        if line.starts_with('[') {
-            table_now = line.trim_matches(|c| c == '[' || c == ']').to_string();
-        }
-        if table_now == table && line.starts_with(&format!("{name} =")) {
-            out.push_str(&format!("{name} = {value}\n"));
-            found = true;
-        } else {
-            out.push_str(line);
-            out.push('\n');
-        }
-    }
-    assert!(found, "{key} not found");
-    out
-}
-
-fn without(key: &str) -> String {
-    let (table, name) = key.rsplit_once('.').unwrap();
-    let mut table_now = String::new();
-    let mut out = String::new();
-    for line in default_text().lines() {
-        if line.starts_with('[') {
-            table_now = line.trim_matches(|c| c == '[' || c == ']').to_string();
-        }
-        if !(table_now == table && line.starts_with(&format!("{name} ="))) {
-            out.push_str(line);
-            out.push('\n');
-        }
-    }
-    out
-}
+mod design_text;
+use design_text::{default_text, with, without};
 
 fn design() -> Design {
     Design::load(Path::new("design/dac12.toml")).unwrap()

@@ -1,30 +1,8 @@
 use delrung::design::Design;
 use std::path::Path;
 
-fn default_text() -> String {
-    std::fs::read_to_string("design/dac12.toml").unwrap()
-}
-
-fn with(key: &str, value: &str) -> String {
-    let (table, name) = key.split_once('.').unwrap();
-    let mut table_now = String::new();
-    let mut out = String::new();
-    let mut found = false;
-    for line in default_text().lines() {
-        if line.starts_with('[') {
-            table_now = line.trim_matches(|c| c == '[' || c == ']').to_string();
-        }
-        if table_now == table && line.starts_with(&format!("{name} =")) {
-            out.push_str(&format!("{name} = {value}\n"));
-            found = true;
-        } else {
-            out.push_str(line);
-            out.push('\n');
-        }
-    }
-    assert!(found, "{key} not found");
-    out
-}
+mod design_text;
+use design_text::{default_text, with};
 
 fn error(path: &str) -> String {
     format!("{:#}", Design::load(Path::new(path)).unwrap_err())

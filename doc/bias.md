@@ -23,7 +23,7 @@ Every output's ratio is defined against the current in the resistor branch, 2 uA
 | IBP outputs | IBPk VGP VDD | 8.72 / 16 | 4 |
 | start-up, MS1 to MS5 | see below | 0.42 to 1 | 5 |
 
-The core is not cascoded. At ss_cold a PMOS unit needs about 1.34 V of gate-source voltage at 1 uA, which leaves the partner 0.181 V of drain-source voltage at 1.62 V, 0.133 V above its saturation voltage (review R9).
+The core is not cascoded. At ss_cold a PMOS unit needs about 1.3 V of gate-source voltage at 1 uA, which leaves the partner 0.181 V of drain-source voltage at 1.62 V, 0.133 V above its saturation voltage (review R9).
 
 ## Start-up
 
@@ -62,7 +62,7 @@ Mismatch in the kit's combined model set is a threshold shift alone (delvto): 3.
 | IBP1 | 1.48 | 1.71 | -0.75 | 2.46 |
 | IBP0 | 1.48 | 1.33 | -0.70 | 2.03 |
 
-The prediction takes the gm/Id of `doc/bias_study.md` at tt (8.09 and 8.12 /V for the PMOS diode and an IBP output, 11.70 and 11.67 /V for the NMOS diode and an IBN output), and `tests/hand/mirror.py` checks IBN0 by hand from the kit's coefficients, the units' areas and gm/Id from an ngspice operating point of each unit alone (2.10 % by hand at gm/Id 8.10 and 11.69 /V against 2.09 % over the 40 samples in the CI run of 7989797). The mean errors come from the drain voltages: an IBN output sits at 0.9 V against its diode's 0.76 V, and an IBP output at 0.9 V of source-drain voltage against its diode's 1.27 V. signoff's figure for the row is the mean plus 3σ, and it takes one value a sample, so the bench prints IBN0's error as the row's figure and every output under its own name (`delrung:tool:mirror_outputs` in `signoff/pending`).
+The prediction takes the gm/Id of `doc/bias_study.md` at tt (8.09 and 8.12 /V for the PMOS diode and an IBP output, 11.70 and 11.67 /V for the NMOS diode and an IBN output), and `tests/hand/mirror.py` checks IBN0 by hand from the kit's coefficients, the units' areas and gm/Id from an ngspice operating point of each unit alone (2.10 % by hand at gm/Id 8.10 and 11.69 /V against 2.09 % over the 40 samples in the CI run of 7989797). The mean errors come from the drain voltages: an IBN output sits at 0.9 V against its diode's 0.69 V, and an IBP output at 0.9 V of source-drain voltage against its diode's 1.27 V. signoff's figure for the row is the mean plus 3σ, and it takes one value a sample, so the bench prints IBN0's error as the row's figure and every output under its own name (`delrung:tool:mirror_outputs` in `signoff/pending`).
 
 ## Benches
 
@@ -83,7 +83,7 @@ From the CI run of 7989797 (2026-12-25), on the ibias schematic; the mirror tabl
 |---|---|---|---|
 | mirror_mc | 3 % | 2.59 % | IBN0, mean plus 3σ of 40 samples at tt |
 | startup | 100 us | 21.1 us | fs, the ramp; from the zero-current state 1.48 us at most (ss_hot) |
-| bias_temp_stretch (stretch) | 15 % | 8.04 % | IBN0 at ff_hot |
+| bias_temp_stretch (stretch) | 15 % | 8.04 % | the IBP outputs at ff_hot (IBN 8.00 %) |
 | supply | 100 uA | 67.51 uA | ff_cold, with 9.24 uA of ibias |
 
 | corner | resistor current at 27 °C (uA) | ibias supply current (uA) | startup, ramp / held (us) | largest spread (%) |
