@@ -6,7 +6,7 @@
 
 use crate::design::{on_grid, within};
 use crate::kit::Kit;
-use crate::models::{Device, Models};
+use crate::models::{Device, Models, MosMismatch};
 use crate::netlist::number;
 use anyhow::{bail, ensure, Context, Result};
 use serde::Deserialize;
@@ -68,13 +68,6 @@ impl Resistor {
             "res_generic_nd" => Ok(Resistor::Diffusion),
             "res_high_po" => Ok(Resistor::Poly),
             other => bail!("resistor \"{other}\" is not res_generic_nd or res_high_po"),
-        }
-    }
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Resistor::Diffusion => "res_generic_nd",
-            Resistor::Poly => "res_high_po",
         }
     }
 }
@@ -272,9 +265,6 @@ pub fn resistor_copy(bias: &Bias, kit: Kit, top: &str) -> Result<String> {
     Ok(s)
 }
 
-/// Nets the benches probe inside ibias by their schematic names.
-pub const PROBES: &str = "VGP, VGN, VR and VND";
-
 fn instance(name: &str, outputs: &[String], supply: &str) -> String {
     format!("{name} {} {supply} 0 {CELL}", outputs.join(" "))
 }
@@ -328,7 +318,7 @@ pub fn mirror_deck(bias: &Bias, kit: Kit, source: &str) -> Result<String> {
     let notes = [
         "Every output is held at mid-supply and compared with its design ratio".to_string(),
         format!("({}) of the resistor current, which is the voltage on VR over a copy", number(bias.ratio())),
-        format!("of the core resistor at 50 mV. It reads {PROBES} of ibias by their schematic names."),
+        "of the core resistor at 50 mV. It reads VR and VGP of ibias by their schematic names.".to_string(),
     ];
     let (mut s, nets) = bench_head(bias, kit, "Mirror bench of ibias", source, &notes)?;
     writeln!(s, "\n.control\nop")?;
@@ -356,8 +346,8 @@ pub fn tempco_deck(bias: &Bias, kit: Kit, source: &str) -> Result<String> {
         "Every output at mid-supply, swept from -40 to 125 C in steps of 1 C,",
         "against the sweep's point at 27 C. Each spread is the largest deviation",
         "from that point, in percent; hot_pct and cold_pct are IBN0's at the ends.",
-        "reference_ua is the resistor current at 27 C, the voltage on VR over a",
-        "copy of the core resistor.",
+        "reference_ua is the resistor current at 27 C, the voltage on VR (read by",
+        "its schematic name) over a copy of the core resistor.",
     ]
     .map(String::from);
     let (mut s, nets) = bench_head(bias, kit, "Temperature bench of ibias", source, &notes)?;
@@ -374,13 +364,6 @@ pub fn tempco_deck(bias: &Bias, kit: Kit, source: &str) -> Result<String> {
     writeln!(s, "let cold_pct = 100 * (ibn0[0] / ibn0[{AT_27}] - 1)\nprint cold_pct")?;
     writeln!(s, ".endc\n.end")?;
     Ok(s)
-}
-
-/// Threshold and current-factor sigma of one mirror unit.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct UnitSigma {
-    pub vth_v: f64,
-    pub beta: f64,
 }
 
 /// gm/Id of the devices an output's error comes from, at the operating point.
@@ -401,7 +384,7 @@ pub struct Spread {
     pub ibp_pct: f64,
 }
 
-fn unit_variance(gm_id: f64, sigma: UnitSigma) -> f64 {
+fn unit_variance(gm_id: f64, sigma: MosMismatch) -> f64 {
     (gm_id * sigma.vth_v).powi(2) + sigma.beta.powi(2)
 }
 
@@ -409,7 +392,7 @@ fn unit_variance(gm_id: f64, sigma: UnitSigma) -> f64 {
 /// moves by gm/Id times its threshold shift plus its current-factor shift,
 /// the diode's units share their shifts, and IBN carries the PMOS stage into
 /// its NMOS diode as well as the NMOS stage.
-pub fn spread(units: usize, pmos: UnitSigma, nmos: UnitSigma, gm_id: GmId) -> Result<Spread> {
+pub fn spread(units: usize, pmos: MosMismatch, nmos: MosMismatch, gm_id: GmId) -> Result<Spread> {
     ensure!(units >= 1, "the PMOS diode needs at least one unit");
     for (name, value) in [
         ("pmos_diode", gm_id.pmos_diode),
@@ -425,12 +408,6 @@ pub fn spread(units: usize, pmos: UnitSigma, nmos: UnitSigma, gm_id: GmId) -> Re
     let pmos_stage = unit_variance(gm_id.pmos_copy, pmos) + unit_variance(gm_id.pmos_diode, pmos) / units as f64;
     let nmos_stage = unit_variance(gm_id.nmos_copy, nmos) + unit_variance(gm_id.nmos_diode, nmos);
     Ok(Spread { ibp_pct: 300.0 * pmos_stage.sqrt(), ibn_pct: 300.0 * (pmos_stage + nmos_stage).sqrt() })
-}
-
-/// A unit's mismatch from the kit's model files.
-pub fn unit_sigma(models: &Models, device: Device, w_um: f64, l_um: f64) -> Result<UnitSigma> {
-    let mismatch = models.mos_mismatch(device, w_um, l_um)?;
-    Ok(UnitSigma { vth_v: mismatch.vth_v, beta: mismatch.beta })
 }
 
 /// What `delrung size` needs to size the mirror units.
@@ -456,7 +433,7 @@ pub struct Input {
 fn narrowest(models: &Models, device: Device, l_um: f64, gm_id: f64, copies: f64, variance: f64) -> Result<f64> {
     let mut w = MIRROR_W_UM.0;
     loop {
-        let sigma = unit_sigma(models, device, w, l_um)?;
+        let sigma = models.mos_mismatch(device, w, l_um)?;
         if copies * unit_variance(gm_id, sigma) <= variance {
             return Ok(w);
         }
@@ -490,8 +467,8 @@ pub fn size(models: &Models, input: &Input) -> Result<Bias> {
 
 /// Sizing's prediction at its own gm/Id figures.
 pub fn sized_spread(models: &Models, bias: &Bias, input: &Input) -> Result<Spread> {
-    let pmos = unit_sigma(models, Device::Pfet, bias.pfet_w_um, bias.pfet_l_um)?;
-    let nmos = unit_sigma(models, Device::Nfet, bias.nfet_w_um, bias.nfet_l_um)?;
+    let pmos = models.mos_mismatch(Device::Pfet, bias.pfet_w_um, bias.pfet_l_um)?;
+    let nmos = models.mos_mismatch(Device::Nfet, bias.nfet_w_um, bias.nfet_l_um)?;
     let g = GmId { pmos_diode: input.pfet_gm_id, pmos_copy: input.pfet_gm_id, nmos_diode: input.nfet_gm_id, nmos_copy: input.nfet_gm_id };
     spread(bias.units(), pmos, nmos, g)
 }

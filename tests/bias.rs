@@ -1,7 +1,7 @@
-use delrung::bias::{self, Bias, GmId, UnitSigma};
+use delrung::bias::{self, Bias, GmId};
 use delrung::design::Design;
 use delrung::kit::Kit;
-use delrung::models::{Device, Models};
+use delrung::models::{Device, Models, MosMismatch};
 use delrung::netlist;
 use delrung::study::bias::{self as study, Figures, Screen, HEADROOM_V};
 use std::path::Path;
@@ -184,8 +184,8 @@ fn resistor_copy_refuses_a_resistor_with_mismatch() {
 
 #[test]
 fn spread_by_hand() {
-    let pmos = UnitSigma { vth_v: 0.5e-3, beta: 0.0 };
-    let nmos = UnitSigma { vth_v: 0.3e-3, beta: 0.0 };
+    let pmos = MosMismatch { vth_v: 0.5e-3, beta: 0.0 };
+    let nmos = MosMismatch { vth_v: 0.3e-3, beta: 0.0 };
     let g = GmId { pmos_diode: 8.0, pmos_copy: 9.0, nmos_diode: 11.0, nmos_copy: 12.0 };
     let s = bias::spread(2, pmos, nmos, g).unwrap();
     let p = (9.0 * 0.5e-3_f64).powi(2) + (8.0 * 0.5e-3_f64).powi(2) / 2.0;
@@ -193,12 +193,12 @@ fn spread_by_hand() {
     assert!((s.ibp_pct - 300.0 * p.sqrt()).abs() < 1e-12);
     assert!((s.ibn_pct - 300.0 * (p + n).sqrt()).abs() < 1e-12);
     // a current-factor sigma adds in quadrature on every device
-    let with_beta = bias::spread(2, UnitSigma { beta: 1e-3, ..pmos }, nmos, g).unwrap();
+    let with_beta = bias::spread(2, MosMismatch { beta: 1e-3, ..pmos }, nmos, g).unwrap();
     assert!((with_beta.ibp_pct - 300.0 * (p + 1e-6 * 1.5).sqrt()).abs() < 1e-12);
     // a missing or garbled figure fails
     for bad in [f64::NAN, 0.0, -8.0] {
         assert!(bias::spread(2, pmos, nmos, GmId { pmos_copy: bad, ..g }).is_err());
-        assert!(bias::spread(2, UnitSigma { vth_v: bad, beta: 0.0 }, nmos, g).is_err());
+        assert!(bias::spread(2, MosMismatch { vth_v: bad, beta: 0.0 }, nmos, g).is_err());
     }
     assert!(bias::spread(0, pmos, nmos, g).is_err());
 }
@@ -223,7 +223,7 @@ fn sizing_takes_the_narrowest_unit_that_keeps_its_stage() {
     assert_eq!(b, bias());
     let stage = (input.bias.mirror_3sigma_pct / 300.0).powi(2) / 2.0;
     let variance = |device, w: f64, l, gm_id: f64, copies: f64| {
-        let s = bias::unit_sigma(&models, device, w, l).unwrap();
+        let s = models.mos_mismatch(device, w, l).unwrap();
         copies * (gm_id * s.vth_v).powi(2)
     };
     let copies_p = 1.0 + 1.0 / b.units() as f64;

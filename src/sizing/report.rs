@@ -395,8 +395,8 @@ The test's bound is 5 %.
 pub fn bias_section(models: &crate::models::Models, bias: &crate::bias::Bias, input: &Input) -> Result<String> {
     let b = &input.bias;
     let predicted = crate::bias::sized_spread(models, bias, b)?;
-    let pmos = crate::bias::unit_sigma(models, Device::Pfet, bias.pfet_w_um, bias.pfet_l_um)?;
-    let nmos = crate::bias::unit_sigma(models, Device::Nfet, bias.nfet_w_um, bias.nfet_l_um)?;
+    let pmos = models.mos_mismatch(Device::Pfet, bias.pfet_w_um, bias.pfet_l_um)?;
+    let nmos = models.mos_mismatch(Device::Nfet, bias.nfet_w_um, bias.nfet_l_um)?;
     let mut s = String::new();
     writeln!(s, "\n## Bias block\n")?;
     writeln!(

@@ -14,7 +14,7 @@ use std::collections::HashMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-/// The kit resistors the issue names as candidates, with the size each is
+/// The kit resistors that Magic can extract for LVS, with the size each is
 /// screened at and the net its body goes to.
 pub const SCREENED: [(&str, &str, &str); 4] = [
     ("res_high_po", "w=1.41 l=100", "0"),
@@ -163,15 +163,15 @@ pub fn grid(screens: &[Screen]) -> Result<Vec<Candidate>> {
     Ok(out)
 }
 
-/// The tt operating point of one bias block: resistor current, supply
-/// current and the gm/Id of the devices the outputs' error comes from.
+/// The operating point of one bias block at a corner: resistor current,
+/// supply current and the gm/Id of the devices the outputs' error comes from.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Point {
     pub reference_ua: f64,
     pub supply_ua: f64,
     pub gm_id: GmId,
     pub core_gm_id: f64,
-    /// Current out of VDD into the start-up branch, and through its pull-down
+    /// Channel current of the start-up branch's devices on VDD and of its pull-down
     pub startup_na: f64,
     pub headroom_v: f64,
     /// The gate lines and the partner's drain-source voltage
@@ -185,8 +185,8 @@ fn device(name: &str, nfet: bool) -> String {
     format!("@m.xb.{name}.msky130_fd_pr__{model}_01v8")
 }
 
-/// The bench body around one ibias: outputs at mid-supply and a copy of the
-/// core resistor; `lines` go into the control section.
+/// The bench body around one ibias with its outputs at mid-supply; `lines`
+/// go into the control section.
 fn bench(bias: &Bias, kit: Kit, corner: &Corner, lines: &str) -> Result<String> {
     let mut s = format!("ibias study run\n{}", kit.spice_header(corner)?);
     s.push_str(&bias::netlist(bias, kit, "the bias study")?);
@@ -196,13 +196,10 @@ fn bench(bias: &Bias, kit: Kit, corner: &Corner, lines: &str) -> Result<String> 
     Ok(s)
 }
 
-/// Operating point at a corner; the start-up current is what its branch
-/// draws from VDD and what its pull-down takes from VGP.
+/// Operating point at a corner.
 pub fn point(bias: &Bias, kit: Kit, corner: &Corner, folder: &Path) -> Result<Point> {
     let mut lines = String::new();
     writeln!(lines, "op")?;
-    let r = bias.resistor.iter().map(|s| s.l_um).sum::<f64>();
-    ensure!(r > 0.0, "resistor without length");
     // the resistor current from the partner devices, which carry all of it
     let partners: Vec<String> = (1..=bias.core_ratio).map(|k| format!("abs({}[id])", device(&format!("xm2_{k}"), true))).collect();
     writeln!(lines, "let reference_ua = 1e6 * ({})\nprint reference_ua", partners.join(" + "))?;
@@ -366,8 +363,8 @@ pub struct Options<'a> {
 }
 
 fn mirror(models: &Models, bias: &Bias, point: &Point) -> Result<(Spread, f64)> {
-    let pmos = bias::unit_sigma(models, Device::Pfet, bias.pfet_w_um, bias.pfet_l_um)?;
-    let nmos = bias::unit_sigma(models, Device::Nfet, bias.nfet_w_um, bias.nfet_l_um)?;
+    let pmos = models.mos_mismatch(Device::Pfet, bias.pfet_w_um, bias.pfet_l_um)?;
+    let nmos = models.mos_mismatch(Device::Nfet, bias.nfet_w_um, bias.nfet_l_um)?;
     let own = bias::spread(bias.units(), pmos, nmos, point.gm_id)?;
     let g = point.gm_id;
     let units = bias.units() as f64;
