@@ -581,7 +581,8 @@ Review of the array and bias plan
        res_high_po. It picks a core in moderate inversion (gm/Id 15.7 /V),
        where mirroring the core's own diode at the units' area would give
        2.34 % against 2.10 % for the design's own diode.
-     - ``delrung study bias`` in make test (``doc/bias_study.md``) and the
+     - ``delrung study bias`` in make test (``doc/bias_study.md``; the
+       figures here are from its run in the CI run of 7989797) and the
        mirror_mc row on the ibias schematic.
 
 Found by the whole DAC
@@ -879,8 +880,9 @@ The bias study and the first start-up runs turned up two more cases.
      - The study screens every candidate resistor in ngspice and weighs
        only those that pass, and the design file refuses res_generic_pd
        and res_iso_pw.
-     - The screen in ``delrung study bias`` (``doc/bias_study.md``) and
-       ``tests/bias.rs``.
+     - The screen in ``delrung study bias`` (``doc/bias_study.md``; the
+       figures here are from ``make bias-study`` in the CI run of 7989797)
+       and ``tests/bias.rs``.
    * - B2
      - high
      - A start-up device from VDD into the core's NMOS gate line, its gate
@@ -890,7 +892,8 @@ The bias study and the first start-up runs turned up two more cases.
        at nanoamps, charging about 9 pF of PMOS gates, and neither the
        ramped copy nor the copy started from the zero-current state had
        reached 5 % of its current after 200 us. A diode from the PMOS gate
-       line to the NMOS one failed the same way.
+       line to the NMOS one failed the same way. These were ngspice runs of
+       trial netlists on 2026-12-25, which the project does not keep.
      - The start-up senses the gate lines: a small NMOS pulls a node low
        while the PMOS gate line sits a threshold above the NMOS one, a
        PMOS copy of the core lifts it once the core PMOS conduct, and an

@@ -23,19 +23,19 @@ Every output's ratio is defined against the current in the resistor branch, 2 uA
 | IBP outputs | IBPk VGP VDD | 8.72 / 16 | 4 |
 | start-up, MS1 to MS5 | see below | 0.42 to 1 | 5 |
 
-The core is not cascoded. At ss_cold a PMOS unit needs about 1.3 V of gate-source voltage at 1 uA, which leaves the partner 0.181 V of drain-source voltage at 1.62 V, 0.133 V above its saturation voltage (review R9).
+The core is not cascoded. At ss_cold a PMOS unit needs about 1.3 V of gate-source voltage at 1 uA, which leaves the partner 0.181 V of drain-source voltage at 1.62 V, 0.133 V above its saturation voltage (review R9; `doc/bias_study.md` in the CI run of 7989797).
 
 ## Start-up
 
-With no current in the loop VGP rests at VDD and VGN at VSS. MS1, an NMOS from the sense node SU to VGN with its gate on VGP, then holds SU low, and an inverter (MS3, MS4) turns on MS5, which pulls VGP down. The core PMOS conduct at once, M4 charges VGN and the loop runs. MS2, a small PMOS on VGP, lifts SU as soon as the core PMOS conduct, so MS5 turns off again. Once the loop runs, VGP sits at most about 0.2 V above VGN (ff_cold), MS1 is off and SU rests at VDD with no load, so the branch carries only leakage: 1.9 pA of channel current at tt and 25 pA at ff_hot (`doc/bias_study.md`), which a second simulation of the branch alone at the same gate voltages gives within 0.1 % (`tests/bias.rs`).
+With no current in the loop VGP rests at VDD and VGN at VSS. MS1, an NMOS from the sense node SU to VGN with its gate on VGP, then holds SU low, and an inverter (MS3, MS4) turns on MS5, which pulls VGP down. The core PMOS conduct at once, M4 charges VGN and the loop runs. MS2, a small PMOS on VGP, lifts SU as soon as the core PMOS conduct, so MS5 turns off again. Once the loop runs, VGP sits at most about 0.2 V above VGN (ff_cold), MS1 is off and SU rests at VDD with no load, so the branch carries only leakage: 1.9 pA of channel current at tt and 25 pA at ff_hot (`doc/bias_study.md`, in the CI run of 7989797), which a second simulation of the branch alone at the same gate voltages gives within 0.1 % (`tests/bias.rs`).
 
-A first start-up, a device from VDD into VGN with its gate on VGP, stopped injecting while VGP was still a threshold above VGN, and at ss_cold the core then crept up from nanoamps through about 9 pF of PMOS gates. It had not started after 200 us (review B2).
+A first start-up, a device from VDD into VGN with its gate on VGP, stopped injecting while VGP was still a threshold above VGN, and at ss_cold the core then crept up from nanoamps through about 9 pF of PMOS gates. It had not started after 200 us in ngspice runs of that trial netlist on 2026-12-25, which the project does not keep (review B2).
 
 ## Temperature study
 
 In strong inversion the core's current goes as 1/(µ·R²) and in weak inversion as T/R, so the resistor's temperature coefficient and the core's inversion level together set the spread from -40 to 125 °C. `delrung study bias` first runs each candidate resistor alone in ngspice. res_generic_pd and res_iso_pw read values that ngspice resolves only in coarse steps (8.75 % apart at 50 and 73 mV for res_generic_pd, and up to 21 % from one degree to the next for res_iso_pw), so they are dropped (review B1). The study then takes every core of the grid (M1 from 0.84 to 20 um wide at 1 um, a partner of 4 or 8, and res_generic_nd, res_high_po or a series mix with a quarter of high_po), scales its resistor to 2 uA at tt, and sweeps it from -40 to 125 °C at every corner.
 
-The high_po mixes only lower the resistor's coefficient (0.5e-3 /K against res_generic_nd's 1.4e-3 /K), and both widen the spread. With res_generic_nd the spread falls as the core moves from weak into moderate inversion, down to a width of 1.25 to 1.7 um, and rises again below that at the cold corners. The pick is the least worst spread among the cores that keep the mirror row (with margin in the prediction) and 50 mV of headroom at every corner:
+The figures of this section are from `make bias-study` in the CI run of 7989797. The high_po mixes only lower the resistor's coefficient (0.5e-3 /K against res_generic_nd's 1.4e-3 /K), and both widen the spread. With res_generic_nd the spread falls as the core moves from weak into moderate inversion, down to a width of 1.25 to 1.7 um, and rises again below that at the cold corners. The pick is the least worst spread among the cores that keep the mirror row (with margin in the prediction) and 50 mV of headroom at every corner:
 
 | core and resistor | spread at tt (%) | worst spread (%) | headroom (V) | IBN, predicted 3σ (%) |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ Mismatch in the kit's combined model set is a threshold shift alone (delvto): 3.
 | IBP1 | 1.48 | 1.71 | -0.75 | 2.46 |
 | IBP0 | 1.48 | 1.33 | -0.70 | 2.03 |
 
-The prediction takes the gm/Id of `doc/bias_study.md` at tt (8.09 and 8.12 /V for the PMOS diode and an IBP output, 11.70 and 11.67 /V for the NMOS diode and an IBN output), and `tests/hand/mirror.py` checks IBN0 by hand from the kit's coefficients, the units' areas and gm/Id from an ngspice operating point of each unit alone (2.10 % by hand at gm/Id 8.10 and 11.69 /V against 2.09 % over the 40 samples in the CI run of 7989797). The mean errors come from the drain voltages: an IBN output sits at 0.9 V against its diode's 0.69 V, and an IBP output at 0.9 V of source-drain voltage against its diode's 1.27 V. signoff's figure for the row is the mean plus 3σ, and it takes one value a sample, so the bench prints IBN0's error as the row's figure and every output under its own name (`delrung:tool:mirror_outputs` in `signoff/pending`).
+The prediction takes the gm/Id of `doc/bias_study.md` at tt (8.09 and 8.12 /V for the PMOS diode and an IBP output, 11.70 and 11.67 /V for the NMOS diode and an IBN output), and `tests/hand/mirror.py` checks IBN0 by hand from the kit's coefficients, the units' areas and gm/Id from an ngspice operating point of each unit alone (2.10 % by hand at gm/Id 8.10 and 11.69 /V against 2.09 % over the 40 samples in the CI run of 7989797). The mean errors come from the drain voltages: an IBN output sits at 0.9 V against its diode's 0.69 V, and an IBP output at 0.9 V of source-drain voltage against its diode's 1.27 V (an operating point of that CI run's mirror deck at tt with the mismatch switch off, run on its own on 2026-12-25). signoff's figure for the row is the mean plus 3σ, and it takes one value a sample, so the bench prints IBN0's error as the row's figure and every output under its own name (`delrung:tool:mirror_outputs` in `signoff/pending`).
 
 ## Benches
 
