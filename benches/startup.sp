@@ -1,14 +1,14 @@
 Start-up bench of ibias
 * Three copies of ibias, every output at mid-supply of its own supply. XB1's
 * supply ramps from 0 V in 10 us. XB2's is up from the start while its core
-* is held in the zero-current state until the transient begins (.ic, so that
-* the start-up branch alone must pull it out). XB3 runs at its operating
-* point throughout. The resistor current goes as the voltage on VR, so each
-* copy's current against its operating value is v(VR) over XB3's. time_us
-* is the last time the current is more than 5 % from that value, once for
-* the ramp and once from the zero-current state; a copy that is still
-* outside the band at 200 us fails the run. The deck reads VGP, VGN, VND
-* and VR of ibias by their schematic names.
+* is held with no current, VGP at VDD and VGN, VND and VR at 0 V, until the
+* transient begins (.ic, so that the start-up branch alone must pull it
+* out). XB3 runs at its operating point throughout. The resistor current
+* goes as the voltage on VR, so each copy's current against its operating
+* value is v(VR) over XB3's. time_us is the last time the current is more
+* than 5 % from that value, once for the ramp and once from that held
+* state; a copy that is still outside the band at 200 us fails the run. The
+* deck reads VGP, VGN, VND and VR of ibias by their schematic names.
 
 VDD1 vdd1 0 PWL(0 0 10u {vdd})
 VDD2 vdd2 0 {vdd}

@@ -145,8 +145,9 @@ row of ``signoff/pending`` that stands for it is named instead.
      - The core is not cascoded, and its headroom is checked at ss_cold.
        S2 replaced the one-stage rule for the sinking outputs: IBP mirrors
        the core's PMOS diode in one stage and IBN takes two.
-     - The mirror_mc row on the ibias schematic (2.59 %, IBN0's mean plus
-       3σ), the startup row at every corner, and the core's partner at
+     - The mirror_mc row on the ibias schematic (2.59 % at tt, IBN0's mean
+       plus 3σ; missed at ff_cold and ss_cold), the startup row at every
+       corner, and the core's partner at
        ss_cold: 0.133 V of drain-source voltage over its saturation voltage
        in ``doc/bias_study.md`` and 0.181 V of drain-source voltage in the
        startup bench (CI run of 7989797, ``doc/bias.md``). The rows on the
@@ -227,11 +228,13 @@ shortest run that shows it, and both held.
        (124 um²). Longer units would need lengths past the kit's 20 um
        bins, and a wider unit at the same length runs at a higher gm/Id
        and gains little. The drain voltages are not matched, which leaves
-       a mean error of +0.5 % on IBN and -0.7 % on IBP at mid-supply.
+       a mean error of +0.5 % on IBN and -0.7 % on IBP at mid-supply at
+       tt.
      - The mirror bench divides every output by the resistor current:
-       IBN0 2.09 % (3σ) over 40 samples against 2.10 % by hand, and every
-       output's mean plus 3σ within 2.59 % (``tests/hand/mirror.py`` in
-       the CI run of 7989797, ``doc/bias.md``).
+       IBN0 2.09 % (3σ) over 40 samples at tt against 2.10 % by hand, and
+       every output's mean plus 3σ within 2.59 % at tt
+       (``tests/hand/mirror.py`` in the CI run of 7989797); the mirror_mc
+       row is missed at ff_cold and ss_cold (``doc/bias.md``).
 
 Found by the ladder model
 -------------------------
@@ -855,8 +858,9 @@ only on C3's case, in a worktree of f15fa0f, and passed it.
 Found by the bias study
 -----------------------
 
-The bias study and the first start-up runs turned up two more cases.
-``doc/bias.md`` gives the runs.
+The bias study and the first start-up runs turned up two more cases, whose
+runs ``doc/bias.md`` gives, and an ngspice transient of a supply dip at
+ss_cold on 2026-12-25, which the project does not keep, a third.
 
 .. list-table::
    :header-rows: 1
@@ -903,3 +907,10 @@ The bias study and the first start-up runs turned up two more cases.
      - The startup row at every corner, and ``make planted``: ibias
        netlisted without its start-up fails the startup bench at tt from
        the zero-current state.
+   * - B3
+     - medium
+     - A VDD dip to about half at the cold corners leaves no current, VGN
+       charged and VGP below VDD; the start-up stays off and the loop
+       returns through leakage.
+     - Not fixed; no row holds a dip.
+     - No bench.

@@ -27,7 +27,7 @@ delrung sizes and compiles segmented resistor DACs on SKY130. The first product 
 | `delrung shortform linearity`, `supply` | the posts of the short-form benches: every check code's VOUT within 0.02 LSB of the rebuild, and the supply window within 1 % of it with its largest current off the window's edge; with `--wires REPORT` the shared rails and bus enter the fit and the rebuild, each wire's fitted scale within 1/10 to 10 of its report |
 | `make wires` | the short form on stand-ins of the dac12 schematic with shared rails and bus (`tests/cases/wires`): every case passes with its report, the end-pinned 2 Ω case fails without it, rails reported at a quarter fit to a scale of 4 within 1 %, and at tt and ff_hot the rebuild is within 0.02 LSB of a full sweep of the same stand-in on every code and its leakage near the current drawn at code 0 |
 | `make predictions` | full sweeps of the schematic with `signoff sim`, then the nodal solve against them at tt and ss_cold (INL within 0.002 LSB at every code), against mismatch sample 1 at tt rebuilt from its operating points (VOUT within 0.02 LSB), and against the supply sweep's worst current at ff_cold (1 %, and every code's current within 1 % of the worst), each log from its own corner, the short form's rebuild of the sign-off run against the full sweep at tt, ff_hot and in two samples (every code and the worst DNL and INL within 0.02 LSB), and the switch table's design point against the switch bench on signoff's extraction at tt and ss_hot (the wiring part within 10 %) |
-| `tests/hand/mirror.py` | every ibias output's mean plus 3σ over the mirror bench's 40 samples within the mirror_mc row's 3 % (signoff's row judges IBN0 alone), and IBN0's 3σ within 25 % of the hand figure from the kit's threshold mismatch, the units' areas and each unit's gm/Id from its own ngspice operating point |
+| `tests/hand/mirror.py` | every ibias output's mean plus 3σ over the mirror bench's 40 samples at tt within the mirror_mc row's 3 % (signoff's row judges IBN0 alone), and IBN0's 3σ within 25 % of the hand figure from the kit's threshold mismatch, the units' areas and each unit's gm/Id from its own ngspice operating point |
 | `make bias-study` | `delrung study bias`: the resistor screen, every candidate core at every corner, and the design's bias block; the report must equal `doc/bias_study.md`, the design must hold the pick, and the output units must run within 2 % of the sizing's gm/Id |
 | `make planted` | a copy with deliberate test bugs must fail: the rebuild with thermometer leg 16 0.1 % high, the short form's check on this run's tt corner and first tt sample and on the end-pinned stand-in of `make wires` with its report; `predict current` with a unit of thermometer leg 1 doubled, against this run's supply sweep at ff_cold; ibias without its start-up branch, on the startup bench at tt from the zero-current state |
 | `make characterise-linearity` | outside CI: the short form against the full sweep on every code, on the stand-in for the extracted dac12 at tt and ff_hot, then `make wires` on its own schematic runs (`doc/shortform.md`) |

@@ -27,7 +27,9 @@ The core is not cascoded. At ss_cold a PMOS unit needs about 1.3 V of gate-sourc
 
 ## Start-up
 
-With no current in the loop VGP rests at VDD and VGN at VSS. MS1, an NMOS from the sense node SU to VGN with its gate on VGP, then holds SU low, and an inverter (MS3, MS4) turns on MS5, which pulls VGP down. The core PMOS conduct at once, M4 charges VGN and the loop runs. MS2, a small PMOS on VGP, lifts SU as soon as the core PMOS conduct, so MS5 turns off again. Once the loop runs, VGP sits at most about 0.2 V above VGN (ff_cold), MS1 is off and SU rests at VDD with no load, so the branch carries only leakage: 1.9 pA of channel current at tt and 25 pA at ff_hot (`doc/bias_study.md`, in the CI run of 7989797), which a second simulation of the branch alone at the same gate voltages gives within 0.1 % (`tests/bias.rs`).
+After a ramp from 0 V, with no current in the loop yet, VGP rests at VDD and VGN at VSS. MS1, an NMOS from the sense node SU to VGN with its gate on VGP, then holds SU low, and an inverter (MS3, MS4) turns on MS5, which pulls VGP down. The core PMOS conduct at once, M4 charges VGN and the loop runs. MS2, a small PMOS on VGP, lifts SU as soon as the core PMOS conduct, so MS5 turns off again. Once the loop runs, VGP sits at most about 0.2 V above VGN (ff_cold), MS1 is off and SU rests at VDD with no load, so the branch carries only leakage: 1.9 pA of channel current at tt and 25 pA at ff_hot (`doc/bias_study.md`, in the CI run of 7989797), which a second simulation of the branch alone at the same gate voltages gives within 0.1 % (`tests/bias.rs`).
+
+The branch fires only while VGP sits a threshold above VGN. A dip of VDD to about half its value at the cold corners leaves the loop without current but with VGN charged and VGP below VDD. MS1 then stays off, and the loop comes back only through leakage, long after the startup row's 100 us (failing; no row of the specification holds a dip).
 
 A first start-up, a device from VDD into VGN with its gate on VGP, stopped injecting while VGP was still a threshold above VGN, and at ss_cold the core then crept up from nanoamps through about 9 pF of PMOS gates. It had not started after 200 us in ngspice runs of that trial netlist on 2026-12-25, which the project does not keep (review B2).
 
@@ -51,7 +53,7 @@ The figures of this section are from `make bias-study` in the CI run of 7989797.
 
 Mismatch in the kit's combined model set is a threshold shift alone (delvto): 3.356 mV·um for nfet_01v8 and 5.856 mV·um for pfet_01v8, and the current factor carries none. A unit's current then moves by gm/Id times its threshold shift. IBN adds its PMOS stage (M5 against the two units of M3) and its NMOS stage (an output against M6), IBP has the PMOS stage alone. `delrung size` takes the narrowest unit of each kind that keeps IBN at 2.1 % (3σ) with the sizing's gm/Id, the stages sharing it evenly (`doc/sizing.md`). The lengths stand at the kit's 20 um bins (16 um for the PMOS), and near that limit a wider unit at the same length runs at a higher gm/Id and gains little.
 
-| output | predicted 3σ (%) | bench 3σ, 40 samples (%) | bench mean (%) | mean plus 3σ (%) |
+| output | predicted 3σ (%) | bench 3σ, 40 samples at tt (%) | bench mean at tt (%) | mean plus 3σ at tt (%) |
 |---|---|---|---|---|
 | IBN3 | 2.10 | 2.00 | +0.50 | 2.50 |
 | IBN2 | 2.10 | 2.03 | +0.35 | 2.38 |
@@ -62,7 +64,7 @@ Mismatch in the kit's combined model set is a threshold shift alone (delvto): 3.
 | IBP1 | 1.48 | 1.71 | -0.75 | 2.46 |
 | IBP0 | 1.48 | 1.33 | -0.70 | 2.03 |
 
-The prediction takes the gm/Id of `doc/bias_study.md` at tt (8.09 and 8.12 /V for the PMOS diode and an IBP output, 11.70 and 11.67 /V for the NMOS diode and an IBN output), and `tests/hand/mirror.py` checks IBN0 by hand from the kit's coefficients, the units' areas and gm/Id from an ngspice operating point of each unit alone (2.10 % by hand at gm/Id 8.10 and 11.69 /V against 2.09 % over the 40 samples in the CI run of 7989797). The mean errors come from the drain voltages: an IBN output sits at 0.9 V against its diode's 0.69 V, and an IBP output at 0.9 V of source-drain voltage against its diode's 1.27 V (an operating point of that CI run's mirror deck at tt with the mismatch switch off, run on its own on 2026-12-25). signoff's figure for the row is the mean plus 3σ, and it takes one value a sample, so the bench prints IBN0's error as the row's figure and every output under its own name (`delrung:tool:mirror_outputs` in `signoff/pending`).
+The prediction takes the gm/Id of `doc/bias_study.md` at tt (8.09 and 8.12 /V for the PMOS diode and an IBP output, 11.70 and 11.67 /V for the NMOS diode and an IBN output), and `tests/hand/mirror.py` checks IBN0 by hand from the kit's coefficients, the units' areas and gm/Id from an ngspice operating point of each unit alone (2.10 % by hand at gm/Id 8.10 and 11.69 /V against 2.09 % over the 40 samples in the CI run of 7989797). The mean errors come from the drain voltages: an IBN output sits at 0.9 V against its diode's 0.69 V, and an IBP output at 0.9 V of source-drain voltage against its diode's 1.27 V (an operating point of that CI run's mirror deck at tt with the mismatch switch off, run on its own on 2026-12-25). At ff_cold and ss_cold these mean errors grow, and the row is missed there (failing). signoff's figures for the row are the mean plus and minus 3σ at every corner, and it takes one value a sample, so the bench prints IBN0's error as the row's figure and every output under its own name (`delrung:tool:mirror_outputs` in `signoff/pending`).
 
 ## Benches
 
@@ -71,7 +73,7 @@ Each bench holds every output at mid-supply. The resistor current is the voltage
 | bench | what it prints | rows |
 |---|---|---|
 | `benches/mirror.sp` | each output's error against half the resistor current, in percent of its design current | mirror_mc (IBN0) |
-| `benches/startup.sp` | the last time the resistor current is more than 5 % from its operating value, for a 10 us ramp from 0 V and from the zero-current state with VDD up; the partner's drain-source voltage | startup |
+| `benches/startup.sp` | the last time the resistor current is more than 5 % from its operating value, for a 10 us ramp from 0 V and from the zero-current state with VGP at VDD and VGN at VSS; the partner's drain-source voltage | startup |
 | `benches/tempco.sp` | each output's largest deviation from its 27 °C value over -40 to 125 °C, from one sweep at each corner | bias_temp_stretch |
 | `benches/supply.sp` | ibias's supply current beside the DAC, added to the largest VREFH current | supply |
 
@@ -81,8 +83,8 @@ From the CI run of 7989797 (2026-12-25), on the ibias schematic; the mirror tabl
 
 | row | limit | figure | where |
 |---|---|---|---|
-| mirror_mc | 3 % | 2.59 % | IBN0, mean plus 3σ of 40 samples at tt |
-| startup | 100 us | 21.1 us | fs, the ramp; from the zero-current state 1.48 us at most (ss_hot) |
+| mirror_mc | 3 % | 2.59 % at tt; missed at ff_cold and ss_cold (failing) | IBN0, mean plus 3σ of 40 samples at tt; at ff_cold +3.57 % and at ss_cold -3.03 % (mean ± 3σ, signoff run --only spec on 2026-12-25) |
+| startup | 100 us | 21.1 us | fs, the ramp; from the zero-current state with VGP at VDD and VGN at VSS 1.48 us at most (ss_hot) |
 | bias_temp_stretch (stretch) | 15 % | 8.04 % | the IBP outputs at ff_hot (IBN 8.00 %) |
 | supply | 100 uA | 67.51 uA | ff_cold, with 9.24 uA of ibias |
 
