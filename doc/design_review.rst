@@ -147,11 +147,11 @@ row of ``signoff/pending`` that stands for it is named instead.
        the core's PMOS diode in one stage and IBN takes two.
      - The mirror_mc row on the ibias schematic (2.59 % at tt, IBN0's mean
        plus 3σ; missed at ff_cold and ss_cold), the startup row at every
-       corner, and the core's partner at
-       ss_cold: 0.133 V of drain-source voltage over its saturation voltage
-       in ``doc/bias_study.md`` and 0.181 V of drain-source voltage in the
-       startup bench (CI run of 7989797, ``doc/bias.md``). The rows on the
-       drawn ibias wait for its layout.
+       corner, and the core's partner at ss_cold: 0.133 V of drain-source
+       voltage over its saturation voltage in ``doc/bias_study.md`` and
+       0.181 V of drain-source voltage in the startup bench (CI run of
+       7989797, ``doc/bias.md``). The rows on the drawn ibias wait for its
+       layout.
    * - R10
      - medium
      - For 4+8 at σ = 0.05 % the worst \|INL\| of 40 draws has a median of
@@ -579,11 +579,12 @@ Review of the array and bias plan
        has no device in Magic's technology file, so it could not pass LVS.
      - The outputs mirror strong-inversion diodes: IBP the core's PMOS
        diode, IBN an NMOS diode of its own fed by a PMOS unit, both
-       counted as stages. The temperature study keeps the mirror row as a
-       constraint and weighs res_generic_nd, res_generic_pd, res_iso_pw and
-       res_high_po. It picks a core in moderate inversion (gm/Id 15.7 /V),
-       where mirroring the core's own diode at the units' area would give
-       2.34 % against 2.10 % for the design's own diode.
+       counted as stages. The temperature study keeps IBN's predicted 3σ at
+       tt within the mirror row as a constraint and weighs res_generic_nd,
+       res_generic_pd, res_iso_pw and res_high_po. It picks a core in
+       moderate inversion (gm/Id 15.7 /V), where mirroring the core's own
+       diode at the units' area would give 2.34 % against 2.10 % for the
+       design's own diode.
      - ``delrung study bias`` in make test (``doc/bias_study.md``; the
        figures here are from its run in the CI run of 7989797) and the
        mirror_mc row on the ibias schematic.

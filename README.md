@@ -91,7 +91,7 @@ The specification is `signoff/dac12.limits.toml`, a locked copy that is never ed
 
 `.ci/run` installs what is missing, runs `make test`, fails when `signoff run` fails, and prints `signoff/pending`.
 
-On 2026-12-24 a run of `.ci/run` in a fresh clone of df940bb, with an empty HOME, took 14 min 1 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed; the CI run of cfb6d63, with the full sweep in every row, had taken 44 min 33 s. In that run the build and unit tests took about 3 min, `signoff run` about 4 min (its spec check 197 s and the shifted-leg fault 50 s), `make predictions` 6.5 min, nearly all of it the six full sweeps side by side, and `make planted` 25 s. The CI run of 0a55bd2 (2026-12-25, the same way) took 13 min 13 s (`make test` 793 s); the repair of the own checks in it added no sign-off work. The CI run of 9784672 (2026-12-25, the same way) took 9 min 53 s (`make test` 593 s); it adds `make wires`, eleven stand-in runs with shared rails and bus beside `make predictions`, 680 s of thread time (`doc/shortform.md`). The CI run of 7989797 (2026-12-25, the same way) took 16 min 16 s (`make test` 975 s); it adds ibias's mirror, startup and tempco benches to `signoff run` (43 s of thread time, `doc/bias.md`) and `make bias-study`, which took 3 min 48 s on four threads beside `make wires` and `make predictions`, and slowed both.
+On 2026-12-24 a run of `.ci/run` in a fresh clone of df940bb, with an empty HOME, took 14 min 1 s on an 8-core machine of this project, with the tools, the kit and cargo's crate cache already installed; the CI run of cfb6d63, with the full sweep in every row, had taken 44 min 33 s. In that run the build and unit tests took about 3 min, `signoff run` about 4 min (its spec check 197 s and the shifted-leg fault 50 s), `make predictions` 6.5 min, nearly all of it the six full sweeps side by side, and `make planted` 25 s. The CI run of 0a55bd2 (2026-12-25, the same way) took 13 min 13 s (`make test` 793 s); the repair of the own checks in it added no sign-off work. The CI run of 9784672 (2026-12-25, the same way) took 9 min 53 s (`make test` 593 s); it adds `make wires`, eleven stand-in runs with shared rails and bus beside `make predictions`, 680 s of thread time (`doc/shortform.md`). The CI run of 7989797 (2026-12-25, the same way) took 16 min 16 s (`make test` 975 s); it adds ibias's mirror, startup and tempco benches to `signoff run` (43 s of thread time, `doc/bias.md`) and `make bias-study`, which took 3 min 48 s on four threads beside `make wires` and `make predictions`, and slowed both. The CI run of cf60fb7 (2026-12-25, the same way) took 15 min 55 s (`make test` 955 s); the locked specification's mirror_mc row draws its 40 samples at all seven corners there, 280 mirror runs of 75 s thread time against 10 s for the 40 at tt.
 
 | run | codes | time of one run (s) |
 |---|---|---|
@@ -101,4 +101,4 @@ On 2026-12-24 a run of `.ci/run` in a fresh clone of df940bb, with an empty HOME
 | short form of the supply (`supply`) | 36 + 16 | 5 to 8 |
 | ibias mirror sample, startup corner, tempco corner (CI run of 7989797) | | 0.2 to 0.4, 3.6 to 5.7, 0.4 to 0.5 |
 
-Each run holds one thread and these ran up to eight at once. The thread time of each bench over the run was 216 s for the linearity corners, 528 s for its 40 samples, 176 s for the fault's seven runs, 52 s for the supply, 611 s for the settle transients, 7 s for the leg and switch benches, and 1915 s for the full sweeps of `make predictions` (`doc/shortform.md`). Planned on two effective cores (review R8), the 58 thread-minutes of simulation come to about 29 minutes and the builds, tests, DRC, LVS and extraction to about 5 more, about 34 minutes in all; with the 11 thread-minutes of `make wires` (CI run of 9784672) about 40 minutes, and with the bias study's 5 thread-minutes (4 min 38 s of user time in a run of `make bias-study` alone at 7989797, 58 s on four threads) and the bias benches' 43 s about 43 minutes. That is an estimate from these runs' thread times, not a run on two cores. The short form of the extracted DAC is measured only on a stand-in so far: 358 s for a corner's 292 codes at tt, beside other runs (`doc/shortform.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) took 521 s of Magic and ngspice runs on four threads.
+Each run holds one thread and these ran up to eight at once. The thread time of each bench over the run was 216 s for the linearity corners, 528 s for its 40 samples, 176 s for the fault's seven runs, 52 s for the supply, 611 s for the settle transients, 7 s for the leg and switch benches, and 1915 s for the full sweeps of `make predictions` (`doc/shortform.md`). Planned on two effective cores (review R8), the 58 thread-minutes of simulation come to about 29 minutes and the builds, tests, DRC, LVS and extraction to about 5 more, about 34 minutes in all; with the 11 thread-minutes of `make wires` (CI run of 9784672) about 40 minutes, and with the bias study's 5 thread-minutes (4 min 38 s of user time in a run of `make bias-study` alone at 7989797, 58 s on four threads) and the bias benches' 105 s (mirror samples at every corner, CI run of cf60fb7) about 44 minutes. That is an estimate from these runs' thread times, not a run on two cores. The short form of the extracted DAC is measured only on a stand-in so far: 358 s for a corner's 292 codes at tt, beside other runs (`doc/shortform.md`). The switch table is committed rather than built in CI, because its 693 entries (99 extracted sizes at 7 corners) took 521 s of Magic and ngspice runs on four threads.

@@ -37,7 +37,7 @@ A first start-up, a device from VDD into VGN with its gate on VGP, stopped injec
 
 In strong inversion the core's current goes as 1/(µ·R²) and in weak inversion as T/R, so the resistor's temperature coefficient and the core's inversion level together set the spread from -40 to 125 °C. `delrung study bias` first runs each candidate resistor alone in ngspice. res_generic_pd and res_iso_pw read values that ngspice resolves only in coarse steps (8.75 % apart at 50 and 73 mV for res_generic_pd, and up to 21 % from one degree to the next for res_iso_pw), so they are dropped (review B1). The study then takes every core of the grid (M1 from 0.84 to 20 um wide at 1 um, a partner of 4 or 8, and res_generic_nd, res_high_po or a series mix with a quarter of high_po), scales its resistor to 2 uA at tt, and sweeps it from -40 to 125 °C at every corner.
 
-The figures of this section are from `make bias-study` in the CI run of 7989797. The high_po mixes only lower the resistor's coefficient (0.5e-3 /K against res_generic_nd's 1.4e-3 /K), and both widen the spread. With res_generic_nd the spread falls as the core moves from weak into moderate inversion, down to a width of 1.25 to 1.7 um, and rises again below that at the cold corners. The pick is the least worst spread among the cores that keep the mirror row (with margin in the prediction) and 50 mV of headroom at every corner:
+The figures of this section are from `make bias-study` in the CI run of 7989797. The high_po mixes only lower the resistor's coefficient (0.5e-3 /K against res_generic_nd's 1.4e-3 /K), and both widen the spread. With res_generic_nd the spread falls as the core moves from weak into moderate inversion, down to a width of 1.25 to 1.7 um, and rises again below that at the cold corners. The pick is the least worst spread among the cores whose predicted 3σ on IBN at tt is within the mirror row's 3 % (the outputs' mean error is not counted) and that keep 50 mV of headroom at every corner:
 
 | core and resistor | spread at tt (%) | worst spread (%) | headroom (V) | IBN, predicted 3σ (%) |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ From the CI run of 7989797 (2026-12-25), on the ibias schematic; the mirror tabl
 
 | row | limit | figure | where |
 |---|---|---|---|
-| mirror_mc | 3 % | 2.59 % at tt; missed at ff_cold and ss_cold (failing) | IBN0, mean plus 3σ of 40 samples at tt; at ff_cold +3.57 % and at ss_cold -3.03 % (mean ± 3σ, signoff run --only spec on 2026-12-25) |
+| mirror_mc | 3 % | 2.59 % at tt; missed at ff_cold and ss_cold (failing) | IBN0, mean plus 3σ of 40 samples at tt; at ff_cold +3.57 % and at ss_cold -3.03 % (mean ± 3σ, CI run of cf60fb7) |
 | startup | 100 us | 21.1 us | fs, the ramp; from the zero-current state with VGP at VDD and VGN at VSS 1.48 us at most (ss_hot) |
 | bias_temp_stretch (stretch) | 15 % | 8.04 % | the IBP outputs at ff_hot (IBN 8.00 %) |
 | supply | 100 uA | 67.51 uA | ff_cold, with 9.24 uA of ibias |
@@ -98,6 +98,6 @@ From the CI run of 7989797 (2026-12-25), on the ibias schematic; the mirror tabl
 | sf | 2.0001 | 8.955 | 10.51 / 1.38 | 7.15 |
 | fs | 2.0040 | 8.980 | 21.10 / 1.41 | 7.10 |
 
-The study's own runs agree with the benches of the same netlist in that CI run: ibias's supply current at ff_cold is 9.245 uA in both, the partner's drain-source voltage at ss_cold 0.1810 V in both, and at tt the study's resistor current moves by +6.77 % and -5.74 % where the tempco bench's IBN0 moves by +7.01 % and -5.95 %. The bench times of that run were 10 s of thread time for the 40 mirror samples, 30 s for the seven startup runs and 3 s for the tempco runs.
+The study's own runs agree with the benches of the same netlist in that CI run: ibias's supply current at ff_cold is 9.245 uA in both, the partner's drain-source voltage at ss_cold 0.1810 V in both, and at tt the study's resistor current moves by +6.77 % and -5.74 % where the tempco bench's IBN0 moves by +7.01 % and -5.95 %. The bench times of that run were 10 s of thread time for the 40 mirror samples, 30 s for the seven startup runs and 3 s for the tempco runs. With mirror_mc's samples drawn at every corner, the CI run of cf60fb7 took 75 s for the 280 mirror samples.
 
 Not done yet: the layout of ibias, the outputs' compliance ranges for the datasheet, and the extracted rows.
