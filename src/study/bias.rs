@@ -1,7 +1,8 @@
 //! The bias study: the core resistor and the core's inversion level against
 //! the temperature stretch row, with IBN's predicted 3 sigma at tt within
-//! the mirror row and the core's headroom as constraints. Every figure comes from ngspice runs of ibias as the
-//! netlister writes it, each in its own folder on one thread.
+//! the mirror row and the core's headroom as constraints. Every figure
+//! comes from ngspice runs of ibias as the netlister writes it, each in its
+//! own folder on one thread.
 
 use crate::bias::{self, Bias, GmId, Segment, Spread};
 use crate::kit::{Corner, Kit};
