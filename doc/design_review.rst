@@ -914,4 +914,4 @@ ss_cold on 2026-12-25, which the project does not keep, a third.
        charged and VGP below VDD; the start-up stays off and the loop
        returns through leakage.
      - Not fixed; no row holds a dip.
-     - No bench.
+     - No bench (``delrung:review:B3``).
